@@ -1,0 +1,15 @@
+* pixel
+.subckt pixel vdd vss rst_n sel_n pd col
+
+* photodiode, n+ in p-well
+XD0 vss pd sky130_fd_pr__diode_pw2nd_05v5 area={{ photodiode_area }} perim={{ photodiode_perim }}
+
+* hard reset to vdd
+XRST pd rst_n vdd vdd sky130_fd_pr__pfet_01v8 w={{ reset_w }} l={{ reset_l }}
+
+* row select on the follower's drain side
+XSEL dr sel_n vdd vdd sky130_fd_pr__pfet_01v8 w={{ select_w }} l={{ select_l }}
+
+* source follower
+XSF dr pd col vss sky130_fd_pr__nfet_01v8 w={{ follower_w }} l={{ follower_l }}
+.ends pixel

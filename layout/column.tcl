@@ -1,0 +1,189 @@
+# Column layout
+
+# Vertical tracks: tails on the left, vss trunk, column line, bias trunk on the right
+set TAIL_X 0.45
+set VSS_X 2.6
+set IB_X 9.5
+set UNIT_X0 1.0
+set TRACK_X0 5.6
+set TRACK_PITCH 0.6
+
+# Substrate tap and vss line under a row whose base is y; returns the diffusion's lower edge
+proc row_base {x0 x1 y} {
+    global VSS_X PITCH
+    ptap $x0 $y $x1 [expr {$y + 0.45}]
+    rect m1 0 [expr {$y + 0.05}] $PITCH [expr {$y + 0.40}]
+    via_stack [expr {$x0 + 0.5}] [expr {$y + 0.225}] m1
+    via12 $VSS_X [expr {$y + 0.225}]
+    return [expr {$y + 0.75}]
+}
+
+# Sources on even columns down to the row's tap
+proc sources_to_vss {device base} {
+    set index 0
+    foreach xs [dict get $device sd] {
+        if {$index % 2 == 0} {
+            rect li [expr {$xs - 0.085}] [expr {$base + 0.1}] [expr {$xs + 0.085}] [dict get $device y0]
+        }
+        incr index
+    }
+}
+
+# Fingers that fit in one row between the unit origin and the bias trunk
+proc unit_fingers {} {
+    global size IB_X UNIT_X0 CONTACT_REGION
+    set room [expr {$IB_X - 0.365 - $UNIT_X0 - $CONTACT_REGION}]
+    set fingers [expr {int(floor($room / ($CONTACT_REGION + $size(trim_unit_l)) + 1e-9))}]
+    if {$fingers < 1} { error "trim unit length $size(trim_unit_l) does not fit the column pitch" }
+    return $fingers
+}
+
+# Fold a width into fingers of at most the given width on the 5 nm grid
+proc fold {w wmax} {
+    set nf [expr {int(ceil($w / $wmax - 1e-9))}]
+    while {abs(round($w / $nf / 0.005) * 0.005 * $nf - $w) > 1e-6} { incr nf }
+    return [list $nf [expr {$w / $nf}]]
+}
+
+proc draw_column {} {
+    global size PITCH COL_X TAIL_X VSS_X IB_X UNIT_X0 TRACK_X0 TRACK_PITCH
+
+    set fingers [unit_fingers]
+    set uw $size(trim_unit_w)
+    set ul $size(trim_unit_l)
+    set y 0.8
+    set bits $size(trim_bits)
+    set col_bottom ""
+
+    # Trim DAC, bit 0 at the bottom
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set units [expr {1 << $bit}]
+        set tail_low ""
+        while {$units > 0} {
+            set n [expr {min($units, $fingers)}]
+            set units [expr {$units - $n}]
+            set x1 [expr {$UNIT_X0 + 0.29 * ($n + 1) + $n * $ul}]
+            set y0 [row_base $UNIT_X0 $x1 $y]
+            set row [mos n $UNIT_X0 $y0 $uw $ul $n right $IB_X]
+            sources_to_vss $row $y
+            set y1 [dict get $row y1]
+            set tail_y [expr {$y1 + 0.3}]
+            set index 0
+            set last_drain 0
+            foreach xd [dict get $row sd] {
+                if {$index % 2 == 1} {
+                    rect li [expr {$xd - 0.085}] $y1 [expr {$xd + 0.085}] $tail_y
+                    via_stack $xd $tail_y m1
+                    set last_drain $xd
+                }
+                incr index
+            }
+            rect m1 [expr {$TAIL_X - 0.145}] [expr {$y1 + 0.15}] [expr {$last_drain + 0.145}] [expr {$y1 + 0.45}]
+            via12 $TAIL_X $tail_y
+            if {$tail_low eq ""} { set tail_low $tail_y }
+            via_stack $IB_X [lindex [dict get $row pc] 1] m2
+            set y [expr {$y1 + 0.7}]
+        }
+
+        # Switch above its units, drain on the column line
+        set sl $size(trim_switch_l)
+        set sw $size(trim_switch_w)
+        set sx [expr {$COL_X - 0.435 - $sl}]
+        set sx1 [expr {$sx + 0.58 + $sl}]
+        set y0 [row_base $sx $sx1 $y]
+        set switch [mos n $sx $y0 $sw $sl 1 left]
+        set mid [expr {$y0 + $sw / 2.0}]
+        set xs [lindex [dict get $switch sd] 0]
+        via_stack $xs $mid m1
+        rect m1 [expr {$TAIL_X - 0.145}] [expr {$mid - 0.145}] [expr {$xs + 0.145}] [expr {$mid + 0.145}]
+        via12 $TAIL_X $mid
+        rect m2 [expr {$TAIL_X - 0.16}] [expr {$tail_low - 0.16}] [expr {$TAIL_X + 0.16}] [expr {$mid + 0.16}]
+        via_stack $COL_X $mid m2
+        if {$col_bottom eq ""} { set col_bottom [expr {$mid - 0.16}] }
+
+        # Trim input down to the lower edge
+        set pc [dict get $switch pc]
+        set track [expr {$TRACK_X0 + $bit * $TRACK_PITCH}]
+        via_stack [lindex $pc 0] [lindex $pc 1] m3
+        rect m3 [expr {[lindex $pc 0] - 0.2}] [expr {[lindex $pc 1] - 0.15}] [expr {$track + 0.15}] [expr {[lindex $pc 1] + 0.15}]
+        rect m3 [expr {$track - 0.15}] 0 [expr {$track + 0.15}] [expr {[lindex $pc 1] + 0.15}]
+        port_label trim$bit m3 [expr {$track - 0.15}] 0 [expr {$track + 0.15}] 0.5
+        set y [expr {[dict get $switch y1] + 0.7}]
+    }
+
+    # Decoupling capacitor on the bias line
+    lassign [fold $size(decap_w) 2.0] nf w
+    set x1 [expr {$UNIT_X0 + 0.29 * ($nf + 1) + $nf * $size(decap_l)}]
+    set y0 [row_base $UNIT_X0 $x1 $y]
+    set decap [mos n $UNIT_X0 $y0 $w $size(decap_l) $nf right $IB_X]
+    foreach xs [dict get $decap sd] {
+        rect li [expr {$xs - 0.085}] [expr {$y + 0.1}] [expr {$xs + 0.085}] $y0
+    }
+    via_stack $IB_X [lindex [dict get $decap pc] 1] m2
+    set y [expr {[dict get $decap y1] + 0.7}]
+
+    # Quarter of the bias reference, diode connected; its gate line is the ibias port
+    lassign [fold $size(reference_w) 2.0] nf w
+    set x1 [expr {$UNIT_X0 + 0.29 * ($nf + 1) + $nf * $size(reference_l)}]
+    set y0 [row_base $UNIT_X0 $x1 $y]
+    set reference [mos n $UNIT_X0 $y0 $w $size(reference_l) $nf right $IB_X]
+    sources_to_vss $reference $y
+    set y1 [dict get $reference y1]
+    set index 0
+    foreach xd [dict get $reference sd] {
+        if {$index % 2 == 1} {
+            rect li [expr {$xd - 0.085}] $y1 [expr {$xd + 0.085}] [expr {$y1 + 0.3}]
+            via_stack $xd [expr {$y1 + 0.3}] m1
+        }
+        incr index
+    }
+    via_stack $IB_X [lindex [dict get $reference pc] 1] m2
+    port_label ibias m1 0 [expr {$y1 + 0.15}] $PITCH [expr {$y1 + 0.45}]
+    set y [expr {$y1 + 0.7}]
+
+    # Bias sink, drain on the column line
+    lassign [fold $size(bias_w) 2.0] nf w
+    if {$nf % 2 == 1} { incr nf; set w [expr {$size(bias_w) / $nf}] }
+    set bl $size(bias_l)
+    set bx [expr {$COL_X - 0.145 - ($nf / 2) * (0.29 + $bl)}]
+    set bx1 [expr {$bx + 0.29 * ($nf + 1) + $nf * $bl}]
+    set y0 [row_base $bx $bx1 $y]
+    set bias [mos n $bx $y0 $w $bl $nf right $IB_X]
+    sources_to_vss $bias $y
+    set mid [expr {$y0 + $w / 2.0}]
+    set index 0
+    foreach xd [dict get $bias sd] {
+        if {$index % 2 == 1} {
+            via_stack $xd $mid m2
+            rect m2 [expr {$xd - 0.16}] [expr {$mid - 0.16}] [expr {$COL_X + 0.16}] [expr {$mid + 0.16}]
+        }
+        incr index
+    }
+    via_stack $IB_X [lindex [dict get $bias pc] 1] m2
+    set y [expr {[dict get $bias y1] + 0.7}]
+
+    # Precharge, drain on the column line, gate on the pre line
+    set pl $size(precharge_l)
+    set pw $size(precharge_w)
+    set px [expr {$COL_X - 0.435 - $pl}]
+    set px1 [expr {$px + 0.58 + $pl}]
+    set y0 [row_base $px $px1 $y]
+    set precharge [mos n $px $y0 $pw $pl 1 right]
+    sources_to_vss $precharge $y
+    via_stack $COL_X [expr {$y0 + $pw / 2.0}] m2
+    set pc [dict get $precharge pc]
+    via_stack [lindex $pc 0] [lindex $pc 1] m1
+    set y1 [dict get $precharge y1]
+    port_label pre m1 0 [expr {$y1 + 0.15}] $PITCH [expr {$y1 + 0.45}]
+    set top [expr {$y1 + 0.7}]
+
+    # Trunks and ports
+    rect m2 [expr {$COL_X - 0.16}] $col_bottom [expr {$COL_X + 0.16}] $top
+    rect m2 [expr {$VSS_X - 0.16}] 0.8 [expr {$VSS_X + 0.16}] $top
+    rect m2 [expr {$IB_X - 0.16}] 0.8 [expr {$IB_X + 0.16}] [expr {[lindex [dict get $bias pc] 1] + 0.16}]
+    port_label col m2 [expr {$COL_X - 0.16}] [expr {$top - 0.5}] [expr {$COL_X + 0.16}] $top
+    port_label vss m1 0 0.85 $PITCH 1.2
+    global COLUMN_HEIGHT
+    set COLUMN_HEIGHT $top
+    return $top
+}

@@ -1,0 +1,31 @@
+"""sweep-sizer command"""
+
+import argparse
+import sys
+
+from . import render
+from .sizes import SizesError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sweep-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    render_parser = commands.add_parser("render", help="render netlists and layout sizes from a sizes file")
+    render_parser.add_argument("--sizes", default="sizes/pixel_tile.toml")
+    render_parser.add_argument("--templates", default="cells")
+    render_parser.add_argument("--build", default="build")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "render":
+        try:
+            written = render.render_all(arguments.sizes, arguments.templates, arguments.build)
+        except SizesError as error:
+            print(f"sweep-sizer: error: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""Sizes file reader"""
+
+import math
+import tomllib
+from pathlib import Path
+
+# Each key with its least value; None means any positive number
+PIXEL_KEYS = {
+    "photodiode_width": 1.0,
+    "photodiode_height": 1.0,
+    "reset_w": 0.42,
+    "reset_l": 0.5,
+    "select_w": 0.42,
+    "select_l": 0.15,
+    "follower_w": 0.84,
+    "follower_l": 0.15,
+}
+COLUMN_KEYS = {
+    "bias_w": 0.42,
+    "bias_l": 0.15,
+    "reference_w": 0.42,
+    "reference_l": 0.15,
+    "decap_w": 0.42,
+    "decap_l": 0.15,
+    "precharge_w": 0.42,
+    "precharge_l": 0.15,
+    "trim_bits": 6,
+    "trim_unit_w": 0.42,
+    "trim_unit_l": 0.15,
+    "trim_switch_w": 0.42,
+    "trim_switch_l": 0.15,
+}
+OPERATING_KEYS = {
+    "ibias": None,
+}
+SECTIONS = {"pixel": PIXEL_KEYS, "column": COLUMN_KEYS, "operating": OPERATING_KEYS}
+
+# Largest width and length that the kit's 1.8 V models bin
+MOS_MAX_UM = 100.0
+TRIM_BITS_MAX = 10
+GRID_UM = 0.005
+
+
+class SizesError(ValueError):
+    """A sizes file that can't be used."""
+
+
+def _on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check(sizes, source="sizes"):
+    """Hold every value against its least value, the model bins and the layout grid."""
+    for section, keys in SECTIONS.items():
+        if section not in sizes:
+            raise SizesError(f"{source}: section [{section}] is missing")
+        table = sizes[section]
+        unknown = sorted(set(table) - set(keys))
+        if unknown:
+            raise SizesError(f"{source}: unknown key {section}.{unknown[0]}")
+        for key, least in keys.items():
+            if key not in table:
+                raise SizesError(f"{source}: {section}.{key} is missing")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizesError(f"{source}: {section}.{key} is not a number: {value!r}")
+            if not math.isfinite(value) or value <= 0:
+                raise SizesError(f"{source}: {section}.{key} must be a positive number, not {value}")
+            if least is not None and value < least - 1e-9:
+                raise SizesError(f"{source}: {section}.{key} = {value} is below its least value {least}")
+            if key == "trim_bits":
+                if not isinstance(value, int) or value > TRIM_BITS_MAX:
+                    raise SizesError(f"{source}: column.trim_bits must be a whole number from 6 to {TRIM_BITS_MAX}")
+            elif section != "operating":
+                if value > MOS_MAX_UM:
+                    raise SizesError(f"{source}: {section}.{key} = {value} is beyond the model bins ({MOS_MAX_UM} um)")
+                if not _on_grid(value):
+                    raise SizesError(f"{source}: {section}.{key} = {value} is off the {GRID_UM} um grid")
+    return sizes
+
+
+def load(path):
+    """Read and check a sizes file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: sizes file not found")
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizesError(f"{path}: not a readable TOML file: {error}") from error
+    return check(sizes, str(path))
+
+
+def flatten(sizes):
+    """One dictionary of every value, with the derived photodiode area and perimeter."""
+    values = {}
+    for section in SECTIONS:
+        values.update(sizes[section])
+    width = sizes["pixel"]["photodiode_width"]
+    height = sizes["pixel"]["photodiode_height"]
+    values["photodiode_area"] = round(width * height, 6)
+    values["photodiode_perim"] = round(2 * (width + height), 6)
+    return values
