@@ -36,13 +36,13 @@ def transfer_deck(cells, corner, ibias, with_ac):
     deck += "Vsel sel_n 0 0\nVpre pre 0 0\n"
     deck += f"Vpd pdf 0 {vdd} ac 1\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    deck += f"save v(col0) v(col1) v(col2) v(col3) @{FOLLOWER}[gm] @{FOLLOWER}[id]\n"
+    deck += f"save v(col0) v(col1) v(col2) v(col3) i(vpd) @{FOLLOWER}[gm] @{FOLLOWER}[id]\n"
     deck += f"dc Vpd 0 {vdd} {STEP}\n"
     deck += f"let gmf = @{FOLLOWER}[gm]\nlet idf = @{FOLLOWER}[id]\n"
     deck += "wrdata transfer.txt v(col0) v(col1) v(col2) v(col3) gmf idf\n"
     if with_ac:
         deck += f"alter Vpd dc = {vdd - 0.3:.4f}\nac lin 1 1k 1k\n"
-        deck += "let cpd = -imag(i(vpd))/(2*pi*frequency)/4\nprint cpd[0]\n"
+        deck += "let cpd = -imag(i(vpd))/(2*pi*frequency)/4\nprint cpd\n"
     deck += ".endc\n.end\n"
     return deck
 
@@ -126,7 +126,7 @@ def main():
     for w, ib in points:
         tt = transfer_result(folders[(w, ib, "tt")] / "transfer.txt", 1.8)
         cold = transfer_result(folders[(w, ib, "ss_cold")] / "transfer.txt", 1.71)
-        cpd = sb.values(outs[(w, ib, "tt")], ["cpd[0]"])["cpd[0]"]
+        cpd = sb.values(outs[(w, ib, "tt")], ["cpd"])["cpd"]
         if not cpd > 0:
             raise sb.StudyError(f"pd capacitance {cpd} at W={w} ibias={ib} is not positive")
         settle = settle_time(folders[(w, ib, "ss_hot")] / "settle.txt")

@@ -1,0 +1,53 @@
+# Pixel tile build
+
+SYSTEM_PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+SIZES ?= sizes/pixel_tile.toml
+BUILD ?= build
+CELLS := pixel column pixel_tile
+MAGIC := layout/run_magic.sh
+
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUT_SOURCES := layout/build.tcl layout/lib.tcl layout/pixel.tcl layout/column.tcl layout/pixel_tile.tcl
+
+.PHONY: setup netlists layout tile signoff unit test clean
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) $(BUILD)/sizes.tcl &: $(VENV)/installed $(SIZES) $(wildcard cells/*.spice) $(wildcard sweep_sizer/*.py)
+	$(PYTHON) -m sweep_sizer render --sizes $(SIZES) --templates cells --build $(BUILD)
+
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: $(BUILD)/sizes.tcl $(LAYOUT_SOURCES)
+	@mkdir -p $(BUILD)/gds $(BUILD)/layout
+	cd $(BUILD)/layout && SIZES_TCL=$(abspath $(BUILD)/sizes.tcl) CELL=$* GDS_OUT=$(abspath $@).tmp \
+		$(abspath $(MAGIC)) $(abspath layout/build.tcl) > $*.log 2>&1 \
+		|| { grep -E "DRC|rror" $*.log; echo "layout of $* failed, see $(BUILD)/layout/$*.log"; rm -f $(abspath $@).tmp; exit 1; }
+	@grep -E "^DRC" $(BUILD)/layout/$*.log
+	mv $@.tmp $@
+
+tile: netlists layout
+
+signoff: tile
+	signoff run signoff/pixel_tile.toml
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+test: unit tile
+	signoff run signoff/pixel_tile.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

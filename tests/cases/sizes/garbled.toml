@@ -1,0 +1,3 @@
+# Test case: a sizes file that is not TOML
+[pixel
+follower_w = = 1.0

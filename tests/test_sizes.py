@@ -1,0 +1,105 @@
+"""Sizes file reader tests"""
+
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sweep_sizer import sizes
+
+CASES = Path(__file__).parent / "cases" / "sizes"
+
+
+def good():
+    return tomllib.loads((CASES / "good.toml").read_text())
+
+
+def test_good_file_loads():
+    loaded = sizes.load(CASES / "good.toml")
+    assert loaded["pixel"]["follower_w"] == 1.0
+    assert loaded["column"]["trim_bits"] == 6
+
+
+def test_project_sizes_file_loads():
+    sizes.load(Path(__file__).parent.parent / "sizes" / "pixel_tile.toml")
+
+
+def test_missing_file_fails():
+    with pytest.raises(sizes.SizesError, match="not found"):
+        sizes.load(CASES / "absent.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(sizes.SizesError, match="not a readable TOML file"):
+        sizes.load(CASES / "garbled.toml")
+
+
+@pytest.mark.parametrize(
+    "section, key, value, message",
+    [
+        ("pixel", "follower_w", 0.835, "below its least value 0.84"),
+        ("pixel", "reset_l", 0.495, "below its least value 0.5"),
+        ("column", "trim_unit_w", 0.415, "below its least value 0.42"),
+        ("column", "trim_bits", 5, "below its least value 6"),
+        ("column", "trim_bits", 11, "whole number"),
+        ("column", "trim_bits", 6.5, "whole number"),
+        ("column", "bias_w", 100.005, "beyond the model bins"),
+        ("pixel", "select_w", 0.843, "off the 0.005 um grid"),
+        ("pixel", "follower_l", -1.0, "positive number"),
+        ("pixel", "follower_l", float("nan"), "positive number"),
+        ("pixel", "follower_l", "0.5", "not a number"),
+        ("pixel", "follower_l", True, "not a number"),
+        ("operating", "ibias", 0.0, "positive number"),
+    ],
+)
+def test_bad_value_fails(section, key, value, message):
+    table = good()
+    table[section][key] = value
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.check(table)
+
+
+@pytest.mark.parametrize(
+    "section, key, value",
+    [
+        ("pixel", "follower_w", 0.84),
+        ("pixel", "reset_l", 0.5),
+        ("column", "trim_bits", 10),
+        ("column", "bias_w", 100.0),
+    ],
+)
+def test_value_at_its_limit_passes(section, key, value):
+    table = good()
+    table[section][key] = value
+    sizes.check(table)
+
+
+def test_missing_key_fails():
+    table = good()
+    del table["pixel"]["follower_w"]
+    with pytest.raises(sizes.SizesError, match="pixel.follower_w is missing"):
+        sizes.check(table)
+
+
+def test_missing_section_fails():
+    table = good()
+    del table["column"]
+    with pytest.raises(sizes.SizesError, match=r"section \[column\] is missing"):
+        sizes.check(table)
+
+
+def test_unknown_key_fails():
+    table = good()
+    table["pixel"]["follower_width"] = 1.0
+    with pytest.raises(sizes.SizesError, match="unknown key pixel.follower_width"):
+        sizes.check(table)
+
+
+def test_flatten_derives_photodiode_area_and_perimeter():
+    table = good()
+    table["pixel"]["photodiode_width"] = 3.0
+    table["pixel"]["photodiode_height"] = 2.5
+    values = sizes.flatten(sizes.check(copy.deepcopy(table)))
+    assert values["photodiode_area"] == pytest.approx(7.5)
+    assert values["photodiode_perim"] == pytest.approx(11.0)
