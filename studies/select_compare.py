@@ -1,0 +1,78 @@
+# Review case 1: PMOS drain-side select against NMOS drain-side selects, follower transfer
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
+import spicebench as sb  # noqa: E402
+
+FOLLOWER_W, FOLLOWER_L = 1.0, 0.5
+IBIAS = 0.7
+STEP = 0.002
+RATIO = 19 * FOLLOWER_W / FOLLOWER_L          # 19x the follower's W/L
+VARIANTS = [
+    ("PMOS select as drawn", None),
+    ("NMOS select 2/0.15", (2.0, 0.15)),
+    (f"NMOS select {RATIO * 0.15:g}/0.15 (19x W/L)", (round(RATIO * 0.15, 3), 0.15)),
+]
+
+
+def deck(cells, corner, nmos):
+    vdd = corner[1]
+    text = sb.header(cells, corner, "select compare")
+    text += f"Ib vdd ibias {IBIAS}u\nVrst rst_n 0 {vdd}\nVpre pre 0 0\n"
+    # PMOS select: sel_n = 0 selects; NMOS select: its gate (the sel_n pin) at vdd selects
+    text += f"Vsel sel_n 0 {vdd if nmos else 0}\n"
+    text += f"Vpd pdf 0 {vdd}\n"
+    text += sb.trim_sources([32] * 4, vdd)
+    text += sb.tile_instance(pd=None)
+    text += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    text += f"dc Vpd 0 {vdd} {STEP}\nwrdata transfer.txt v(col0) v(col1) v(col2) v(col3)\n.endc\n.end\n"
+    return text
+
+
+def main():
+    work = sb.workdir("select_compare")
+    jobs, keys = [], []
+    for n, (name, nmos) in enumerate(VARIANTS):
+        cells = sb.render(None, {"follower_w": FOLLOWER_W, "follower_l": FOLLOWER_L}, work / f"v{n}")
+        if nmos:
+            w, l = nmos
+            sb.patch_line(cells / "pixel.spice", "XSEL ",
+                          f"XSEL vdd sel_n dr vss sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}")
+        for corner in ("tt", "ss_cold"):
+            jobs.append((work / f"v{n}_{corner}", deck(cells, sb.CORNERS[corner], nmos)))
+            keys.append((n, corner))
+    sb.run_many(jobs)
+    rows = []
+    for (n, corner), (folder, _) in zip(keys, jobs):
+        vdd = sb.CORNERS[corner][1]
+        data = sb.read_table(folder / "transfer.txt", ["v-sweep"] + [f"v(col{c})" for c in range(4)])
+        vpd = data["v-sweep"]
+        worst = None
+        for c in range(4):
+            m = sb.transfer_measure(vpd, data[f"v(col{c})"])
+            gain = m["gain"]
+            top = float(gain[-1]) / m["peak"]
+            above = np.nonzero(gain >= 0.95 * m["peak"])[0]
+            pd95 = float(vpd[above[-1]])
+            entry = (m["swing"], m, top, pd95)
+            if worst is None or entry[0] < worst[0]:
+                worst = entry
+        swing, m, top, pd95 = worst
+        rows.append([VARIANTS[n][0], corner, f"{vdd:.2f}", f"{m['peak']:.3f}", f"{top:.3f}",
+                     f"{pd95:.3f}", f"{vdd - pd95:.3f}", f"{swing:.3f}", f"{m['gain_min']:.3f}",
+                     f"{m['pd_lo']:.3f}-{m['pd_hi']:.3f}"])
+    print(f"Select compare: pixel_tile, follower {FOLLOWER_W:g}/{FOLLOWER_L:g}, ibias {IBIAS} uA, trim 32")
+    print(sb.table(["select", "corner", "vdd V", "peak gain", "gain(pd=vdd)/peak",
+                    "pd at 95% from top V", "vdd - that V", "swing V", "least gain", "swing pd span V"], rows))
+    print(f"dc step {STEP * 1000:g} mV on all four pd; worst column; swing by the spec's measure")
+    sb.cleanup(work)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sb.StudyError as error:
+        sb.fail(str(error))
