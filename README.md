@@ -1,0 +1,35 @@
+# sweep-sizer
+
+sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, follower and row select; column bias, precharge and a 6-bit offset trim DAC).
+
+This release builds the tile's cells from the sizes file and signs off their layout. The sizer itself, the benches and the characterisation come in later releases.
+
+## Commands
+
+You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, Python 3.11 or newer with `venv`, GNU make, and the sign-off tool `signoff`. The project depends on `signoff` to judge what it builds: it runs DRC, LVS, extraction and the specification's benches. The last line of `signoff run` gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), so the block is not signed off yet.
+
+| command | what it does |
+|---|---|
+| `make signoff` | the main job: sets up a Python environment in build/venv, renders the netlists, draws the layouts and runs `signoff run signoff/pixel_tile.toml` |
+| `make test` | the tests: unit tests, then the tile build and the whole sign-off run; it fails when sign-off fails and prints signoff/pending |
+
+Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
+
+Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both) and `make unit` (unit tests only).
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| sizes/pixel_tile.toml | every device size of the tile, the only source of sizes |
+| cells/ | SPICE templates of pixel, column and pixel_tile |
+| layout/ | Magic Tcl generators |
+| sweep_sizer/ | the Python package (sizes reader and renderer) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| studies/ | schematic studies behind the first sizes |
+| doc/ | the tile's design notes, sizing notes and design review table |
+| tests/ | unit and layout generator tests, with their cases in tests/cases/ |
+
+## Run time
+
+CI time is given in doc/tile.md under "Build and sign-off".
