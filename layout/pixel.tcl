@@ -16,17 +16,24 @@ proc draw_pixel {} {
     rect m1 0 9.35 $PITCH 9.85
     rect nwell 0 6.5 $PITCH $top
 
-    # Follower, source on the column track
-    set fw $size(follower_w)
+    # Follower, folded into two fingers when wide; sources on the column track
+    lassign [fold $size(follower_w) 4.0] fnf fw
+    if {$fnf > 2} { error "follower width $size(follower_w) needs $fnf fingers; the pixel draws at most 2" }
     set fl $size(follower_l)
     set fx [expr {$COL_X - 0.145}]
     set fy 1.5
-    set follower [mos n $fx $fy $fw $fl 1 left]
+    set follower [mos n $fx $fy $fw $fl $fnf left]
     set fsource [lindex [dict get $follower sd] 0]
     set fdrain [lindex [dict get $follower sd] 1]
     set fmid [expr {$fy + $fw / 2.0}]
     via_stack $fsource $fmid m2
     rect m2 [expr {$COL_X - 0.16}] 0 [expr {$COL_X + 0.16}] [expr {$fmid + 0.16}]
+    if {$fnf == 2} {
+        set fsource2 [lindex [dict get $follower sd] 2]
+        via_stack $fsource2 $fmid m1
+        rect m1 [expr {$fsource - 0.145}] [expr {$fmid - 0.145}] [expr {$fsource2 + 0.145}] [expr {$fmid + 0.145}]
+    }
+    if {[dict get $follower y1] + 0.34 > 6.5} { error "follower width $fw does not fit under the n-well" }
 
     # Row select, drain above the follower's drain
     set sw $size(select_w)
@@ -46,7 +53,9 @@ proc draw_pixel {} {
     set reset [mos p $rx $sy $rw $rl 1 left]
     set rsource [lindex [dict get $reset sd] 0]
     set pcy [lindex [dict get $follower pc] 1]
-    rect li [expr {$pdx - 0.085}] $pcy [expr {$pdx + 0.085}] [expr {$sy + 0.1}]
+    set dy1 [expr {1.3 + $size(photodiode_height)}]
+    set trunk0 [expr {min($pcy, $dy1 - 0.25)}]
+    rect li [expr {$pdx - 0.085}] $trunk0 [expr {$pdx + 0.085}] [expr {$sy + 0.1}]
 
     # Sources up to vdd
     foreach xs [list $ssource $rsource] {

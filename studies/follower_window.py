@@ -86,7 +86,7 @@ def transfer_result(path, vdd):
     vpd = data["v-sweep"]
     measures = [sb.transfer_measure(vpd, data[f"v(col{c})"]) for c in range(4)]
     worst = min(measures, key=lambda m: (m["swing"], m["gain_min"]))
-    result = {"swing": min(m["swing"] for m in measures),
+    result = {"swing": worst["swing"], "col_lo": worst["col_lo"], "col_hi": worst["col_hi"],
               "gain_min": min(m["gain_min"] for m in measures),
               "peak": worst["peak"]}
     m0 = measures[0]
@@ -135,20 +135,20 @@ def main():
         sigma = AVT / math.sqrt(w * LENGTH)
         rows.append([
             f"{w:g}", f"{ib:g}",
-            f"{cold['swing']:.3f}", f"{cold['gain_min']:.3f}",
+            f"{cold['swing']:.3f}", f"{cold['col_lo']:.2f}-{cold['col_hi']:.2f}", f"{cold['gain_min']:.3f}",
             f"{tt['swing']:.3f}", f"{tt['gain_min']:.3f}",
             f"{settle:.0f}", f"{settle_twin:.0f}",
-            f"{tt['gm_id']:.1f}", f"{tt['pd_mid']:.3f}",
+            f"{tt['gm_id']:.1f}", f"{tt['id_mid'] * 1e6:.2f}", f"{tt['pd_mid']:.3f}",
             f"{cpd * 1e15:.2f}", f"{cg:.2f}", f"{sigma:.1f}", f"{w * LENGTH:.2f}",
         ])
     print("Follower window: pixel_tile, L = 0.5 um, PMOS select, trim 32 (transfer) / 0 (settling)")
     print(sb.table(
-        ["W um", "ibias uA", "swing ss_cold V", "gain ss_cold", "swing tt V", "gain tt",
-         "settle ss_hot ns", "settle W/2 ns", "gm/Id tt 1/V", "pd mid tt V", "Cpd fF",
+        ["W um", "ibias uA", "swing ss_cold V", "col span ss_cold V", "gain ss_cold", "swing tt V", "gain tt",
+         "settle ss_hot ns", "settle W/2 ns", "gm/Id tt 1/V", "Id tt uA", "pd mid tt V", "Cpd fF",
          "CG uV/e", "sigma mV", "W*L um2"], rows))
     print("swing and gain by the spec's measure, worst of four columns; settling: rising read edge, "
           "pd forced to vdd, worst column, 1 mV of the value at the end of a 10 us read; "
-          "gm/Id of pixel 0's follower at the dc step nearest mid swing (tt); Cpd from a 1 kHz .ac "
+          "gm/Id and Id of pixel 0's follower at the dc step nearest mid swing (tt, trim 32); Cpd from a 1 kHz .ac "
           f"on the pd forcing source at vdd-0.3 V, sel_n=0, /4; CG = q*gain(vdd-0.3)/Cpd; sigma = {AVT} mV*um/sqrt(WL)")
     sb.cleanup(work)
 

@@ -46,6 +46,7 @@ def main():
             keys.append((n, corner))
     sb.run_many(jobs)
     rows = []
+    pmos_peak = {}
     for (n, corner), (folder, _) in zip(keys, jobs):
         vdd = sb.CORNERS[corner][1]
         data = sb.read_table(folder / "transfer.txt", ["v-sweep"] + [f"v(col{c})" for c in range(4)])
@@ -61,13 +62,19 @@ def main():
             if worst is None or entry[0] < worst[0]:
                 worst = entry
         swing, m, top, pd95 = worst
+        if n == 0:
+            pmos_peak[corner] = m["peak"]
+        same = min(sb.transfer_measure(vpd, data[f"v(col{c})"], threshold=0.95 * pmos_peak[corner])["swing"]
+                   for c in range(4))
         rows.append([VARIANTS[n][0], corner, f"{vdd:.2f}", f"{m['peak']:.3f}", f"{top:.3f}",
                      f"{pd95:.3f}", f"{vdd - pd95:.3f}", f"{swing:.3f}", f"{m['gain_min']:.3f}",
-                     f"{m['pd_lo']:.3f}-{m['pd_hi']:.3f}"])
+                     f"{m['pd_lo']:.3f}-{m['pd_hi']:.3f}", f"{same:.3f}"])
     print(f"Select compare: pixel_tile, follower {FOLLOWER_W:g}/{FOLLOWER_L:g}, ibias {IBIAS} uA, trim 32")
     print(sb.table(["select", "corner", "vdd V", "peak gain", "gain(pd=vdd)/peak",
-                    "pd at 95% from top V", "vdd - that V", "swing V", "least gain", "swing pd span V"], rows))
-    print(f"dc step {STEP * 1000:g} mV on all four pd; worst column; swing by the spec's measure")
+                    "pd at 95% from top V", "vdd - that V", "swing V", "least gain", "swing pd span V",
+                    "span gain>=0.95*PMOS peak V"], rows))
+    print(f"dc step {STEP * 1000:g} mV on all four pd; worst column; swing by the spec's measure; "
+          "last column: widest output span where gain >= 95% of the PMOS select's peak at that corner")
     sb.cleanup(work)
 
 

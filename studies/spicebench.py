@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "pixel_tile.toml"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
 LIB = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 MAX_JOBS = 3
 TRIM_BITS = 6
@@ -85,6 +85,8 @@ def patch_line(path, prefix, new_line):
 
 def header(cells, corner, title, options=".option reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-15"):
     process, vdd, temp = corner
+    if not PDK_ROOT or not LIB.is_file():
+        raise StudyError(f"no model library at {LIB}; set PDK_ROOT")
     return "\n".join([
         f"* {title}",
         f".lib {LIB} {process}",
@@ -173,11 +175,13 @@ def values(stdout, names):
     return found
 
 
-def transfer_measure(vpd, vcol, frac=0.95):
-    """Spec measure: peak gain, widest span where gain >= frac*peak, least gain inside it."""
+def transfer_measure(vpd, vcol, frac=0.95, threshold=None):
+    """Spec measure: peak gain, widest span where gain >= frac*peak, least gain inside it.
+
+    With threshold, the span is where gain >= threshold instead."""
     gain = np.gradient(vcol, vpd)
     peak = float(np.max(gain))
-    ok = gain >= frac * peak
+    ok = gain >= (frac * peak if threshold is None else threshold)
     best = None
     i = 0
     n = len(gain)

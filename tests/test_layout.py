@@ -55,3 +55,18 @@ def test_unit_too_long_for_the_column_fails(tmp_path):
     assert result.returncode != 0
     assert "does not fit the column pitch" in result.stdout
     assert not gds.exists()
+
+
+def test_follower_needing_three_fingers_fails(tmp_path):
+    sizes_file = tmp_path / "wide_follower.toml"
+    sizes_file.write_text((CASES / "good.toml").read_text().replace("follower_w = 1.0", "follower_w = 12.0"))
+    result, gds = draw(sizes_file, "pixel", tmp_path)
+    assert result.returncode != 0
+    assert "needs 3 fingers" in result.stdout
+    assert not gds.exists()
+
+
+def test_project_sizes_draw_a_folded_follower(tmp_path):
+    result, gds = draw(ROOT / "sizes" / "pixel_tile.toml", "pixel", tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert "DRC pixel: clean" in result.stdout

@@ -1,0 +1,121 @@
+# First point: the committed sizes at every corner
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
+import follower_window as fw  # noqa: E402
+import spicebench as sb  # noqa: E402
+
+T_RESET = 0.5e-6
+T_HOLD = 0.2e-6
+CLOAD = 2e-12
+ROW_TIME = 2.7e-6
+READ_TIME = 2.0e-6
+
+
+def reset_deck(cells, corner, ibias):
+    vdd = corner[1]
+    deck = sb.header(cells, corner, "reset level")
+    deck += f"Ib vdd ibias {ibias}u\nVsel sel_n 0 0\nVpre pre 0 0\n"
+    deck += f"Vrst rst_n 0 PWL(0 0 {T_RESET} 0 {T_RESET + 1e-9} {vdd})\n"
+    deck += sb.trim_sources([32] * 4, vdd)
+    deck += "".join(f"Cl{c} col{c} 0 2p\n" for c in range(4))
+    deck += sb.tile_instance()
+    deck += ".control\n"
+    deck += f"tran 1n {T_RESET + T_HOLD}\n"
+    deck += f"meas tran reset_level find v(pd0) at={T_RESET + T_HOLD}\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def transfer_deck(cells, corner, ibias, top):
+    vdd = corner[1]
+    deck = fw.common(cells, corner, ibias, "transfer", [32] * 4)
+    deck += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vdd}\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"dc Vpd 0 {top:.4f} {fw.STEP}\n"
+    deck += "wrdata transfer.txt v(col0) v(col1) v(col2) v(col3)\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def transfer_result(path):
+    data = sb.read_table(path, ["v-sweep"] + [f"v(col{c})" for c in range(4)])
+    measures = [sb.transfer_measure(data["v-sweep"], data[f"v(col{c})"]) for c in range(4)]
+    return {"swing": min(m["swing"] for m in measures), "gain_min": min(m["gain_min"] for m in measures)}
+
+
+def settle_deck(cells, corner, ibias, code):
+    deck = fw.settle_deck(cells, corner, ibias)
+    if code:
+        vdd = corner[1]
+        for c in range(4):
+            for bit in range(sb.TRIM_BITS):
+                deck = deck.replace(f"Vt{c}_{bit} trim{c}_{bit} 0 0\n", f"Vt{c}_{bit} trim{c}_{bit} 0 {vdd}\n")
+    return deck
+
+
+def supply_deck(cells, corner, ibias):
+    vdd = corner[1]
+    deck = fw.common(cells, corner, ibias, "read current", [63] * 4)
+    deck += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vdd}\n"
+    deck += ".control\nop\nlet itotal = -vdd#branch\nlet vread = v(col0)\nprint itotal vread\n.endc\n.end\n"
+    return deck
+
+
+def main():
+    work = sb.workdir("first_point")
+    cells = sb.render(None, {}, work / "build")
+    ibias = sb.sizes_value("ibias")
+    corners = list(sb.CORNERS)
+    print(f"running the reset level at {len(corners)} corners", flush=True)
+    outs = sb.run_many([(work / f"reset_{n}", reset_deck(cells, sb.CORNERS[n], ibias)) for n in corners])
+    reset = {n: sb.values(o, ["reset_level"])["reset_level"] for n, o in zip(corners, outs)}
+
+    print("running transfers, settling at codes 0 and 63, and the read current", flush=True)
+    jobs, keys = [], []
+    for n in corners:
+        corner = sb.CORNERS[n]
+        jobs.append((work / f"dc_vdd_{n}", transfer_deck(cells, corner, ibias, corner[1])))
+        keys.append(("vdd", n))
+        jobs.append((work / f"dc_reset_{n}", transfer_deck(cells, corner, ibias, reset[n])))
+        keys.append(("reset", n))
+        for code in (0, 63):
+            jobs.append((work / f"settle_{code}_{n}", settle_deck(cells, corner, ibias, code)))
+            keys.append((f"settle{code}", n))
+        jobs.append((work / f"supply_{n}", supply_deck(cells, corner, ibias)))
+        keys.append(("supply", n))
+    outs = sb.run_many(jobs)
+    results = {}
+    for (kind, n), (folder, _), out in zip(keys, jobs, outs):
+        if kind in ("vdd", "reset"):
+            results[kind, n] = transfer_result(folder / "transfer.txt")
+        elif kind.startswith("settle"):
+            results[kind, n] = fw.settle_time(folder / "settle.txt")
+        else:
+            results[kind, n] = sb.values(out, ["itotal", "vread"])
+
+    rows = []
+    for n in corners:
+        read = results["supply", n]
+        column = (read["itotal"] - ibias * 1e-6) / 4
+        estimate = column * READ_TIME / ROW_TIME + ibias * 1e-6 / 4 + 2 * CLOAD * read["vread"] / ROW_TIME
+        rows.append([
+            n, f"{reset[n]:.3f}",
+            f"{results['vdd', n]['swing']:.3f}", f"{results['reset', n]['swing']:.3f}",
+            f"{results['reset', n]['gain_min']:.3f}",
+            f"{results['settle0', n]:.0f}", f"{results['settle63', n]:.0f}",
+            f"{column * 1e6:.2f}", f"{estimate * 1e6:.2f}",
+        ])
+    print(sb.table(["corner", "reset level V", "swing to vdd V", "swing to reset V", "least gain",
+                    "settle code 0 ns", "settle code 63 ns", "read current uA", "supply estimate uA"], rows))
+    sb.cleanup(work)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except sb.StudyError as error:
+        sb.fail(str(error))

@@ -1,0 +1,70 @@
+# Pixel tile
+
+The tile holds four columns. Each column is one pixel drawn directly above its column circuit, and the four columns sit side by side at a pitch of 10 um. The pixel holds the photodiode, a PMOS hard reset, the source follower and a PMOS row select on the follower's drain side. The column circuit holds a quarter of the shared bias reference, a MOS capacitor on the bias gate line, the bias sink, the precharge switch and a 6-bit binary-weighted trim DAC.
+
+Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE templates in cells/ with those sizes into build/cells/, and `make layout` runs the Magic generators in layout/ on the same values (build/sizes.tcl) to write build/gds/. A patched size therefore changes the schematic and the layout together.
+
+## Devices
+
+| cell | device | kind | connection (d g s b) | size (W/L, um) |
+|---|---|---|---|---|
+| pixel | XD0 photodiode | diode_pw2nd_05v5 | anode vss, cathode pd | 3 x 3 (9 um2, 12 um perimeter) |
+| pixel | XRST reset | pfet_01v8 | pd rst_n vdd vdd | 0.42/0.5 |
+| pixel | XSEL row select | pfet_01v8 | dr sel_n vdd vdd | 0.84/0.15 |
+| pixel | XSF follower | nfet_01v8 | dr pd col vss | 1.0/0.5 |
+| column | XREF reference quarter | nfet_01v8 | ibias ibias vss vss | 1.0/1.0 |
+| column | XDECAP bias line capacitor | nfet_01v8 | vss ibias vss vss | 4.0/2.0 |
+| column | XBIAS bias sink | nfet_01v8 | col ibias vss vss | 4.0/1.0 |
+| column | XPRE precharge | nfet_01v8 | col pre vss vss | 1.0/0.15 |
+| column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss | 0.42/0.15 |
+| column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss | 0.42/1.68 |
+
+The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (4/1 against 4 x 1/1, so one times ibias). The trim units are mirrored from the same line. The wide devices are drawn folded into fingers of at most 2 um, which LVS merges back into one device. The first sizes and how they were chosen are in doc/sizing.md.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| ibias | input | bias current, sunk into the tile |
+| rst_n | input | pixel reset, active low, shared by the row |
+| sel_n | input | row select, active low, shared by the row |
+| pre | input | column precharge, active high, shared by the columns |
+| pd0 to pd3 | analog | photodiode nodes, for the bench's photocurrent source and probes |
+| col0 to col3 | output | column outputs |
+| trim0_0 to trim3_5 | input | trim code of each column, bit 0 first |
+
+The row select is active low because it is a PMOS (see the design review table, second review, case 1). Every port is labelled on metal in the top cell. The row lines (vdd, vss, rst_n, sel_n) are metal1 across the top of the tile, the column lines (vss, ibias, pre) are metal1 across the columns, each col is a metal2 line from the follower to the column circuit, and each trim input is a metal3 track that ends at the lower edge of its column.
+
+## Readout sequence
+
+A row is read with correlated double sampling. The column is precharged low before each sample, so the follower always drives a rising edge and the bias sink then sets the final value.
+
+| phase | rst_n | sel_n | pre | shortest time |
+|---|---|---|---|---|
+| integrate | 1 | 1 | 0 | |
+| precharge | 1 | 1 | 1 | 0.1 us |
+| signal read | 1 | 0 | 0 | 1 us |
+| reset | 0 | 0 | 0 | 0.5 us |
+| precharge | 1 | 1 | 1 | 0.1 us |
+| reset read | 1 | 0 | 0 | 1 us |
+
+The order of the edges that end the reset phase matters. rst_n must rise first, and sel_n and pre must change at least 10 ns after it. If sel_n and pre move first, the column is pulled to vss while pd is still held at vdd, pd then floats, and the reset read lifts it with the column through the follower's gate capacitance. At schematic level this put pd 279 mV (tt) and 245 mV (ss_cold) above its value in the right order, and moved the reset sample by 243 mV and 212 mV (the reset order study in doc/studies.md). With rst_n first, gaps of 0, 2, 5 and 10 ns gave the same pd within 0.2 mV, so the 10 ns gap is a margin for slow row lines rather than a measured need. Every bench and the datasheet use this order.
+
+After reset, pd settles above vdd by the reset switch's charge injection and feedthrough (the reset level in doc/sizing.md), and the transfer bench sweeps pd up to that level.
+
+## Layout
+
+The generators paint every device and wire directly with Magic's sky130 layers and run Magic's DRC before they write the GDS, so a size that does not fit stops the build with the rule that failed. Wells and substrate are tied inside each cell. The pixel has one n-well tap on vdd and one substrate tap on vss, and every row of the column circuit sits on a substrate tap strip on vss. The tile is drawn flat from the same procedures, with the ports renamed for each column.
+
+| cell | width (um) | height (um) |
+|---|---|---|
+| pixel | 10.0 | 10.0 |
+| column | 10.0 | 68.7 |
+| pixel_tile | 40.0 | 78.7 |
+
+The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
+
+## Build and sign-off
+
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. On a clean clone with an empty HOME, `bash .ci/run` CI_TIME_TEXT. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the verdict is SIGNOFF OPEN. The open items are the specification's rows, which have no benches yet, and the other parts of the plan that are not built yet, all listed on signoff/pending.
