@@ -65,3 +65,33 @@ Findings of the plan's review
      - medium
      - The calibration target will be a level fixed per sample and corner before trimming starts.
      - Later part: the calibration routine and the 40-sample study (``pixel_tile:spec:offset_col*``).
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification without simulating. Each case was then run at schematic level with the shortest study that shows it (doc/studies.md). All three held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With an NMOS select on the follower's drain side and its gate at vdd, the follower leaves saturation near the reset level, so the darkest signals are read at reduced gain. The swing row can still pass, because the lower peak gain lowers its 95% threshold. A 2/0.15 NMOS gave 90% (tt) and 82% (ss_cold) of the peak gain at pd = vdd.
+     - high
+     - Fixed. The row select is a PMOS in the reset's n-well, between vdd and the follower's drain, with sel_n active low. The gain at the reset level is then the peak gain at both corners. The transfer bench sweeps pd up to the pixel's own reset level, so the span it judges reaches the reset level.
+     - ``studies/select_compare.py``; LVS of pixel and pixel_tile in ``signoff run`` (XSEL is a pfet_01v8 on sel_n); ``tests/test_render.py`` (select connection). The rule for the transfer bench stands in the reason of ``pixel_tile:spec:swing*`` until the bench exists.
+   * - 2
+     - The order of the edges from reset to precharge was open. If sel_n and pre move before rst_n, pd is held at vdd while the column is pulled low, and the reset read then lifts pd by 279 mV (tt) and 245 mV (ss_cold) above its value in the other order.
+     - medium
+     - Fixed in the readout sequence of doc/tile.md. rst_n rises first, and sel_n and pre change at least 10 ns later. Gaps of 0 to 10 ns with rst_n first gave the same pd within 0.2 mV.
+     - ``studies/reset_order.py``. The benches that use the sequence come later, and the rule stands in the reasons of ``pixel_tile:spec:settling*`` and ``pixel_tile:spec:supply_current*`` until they exist.
+   * - 3
+     - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
+     - medium
+     - Not built yet. The calibration routine's description (doc/tile.md, "Trim and calibration") states that calibration is repeated after a given temperature change, found by a temperature sweep with the codes held on the final sizes and printed in the datasheet. The figures above are from the earlier sizes (doc/studies.md), and the drift scales with the correction, which the 8/0.5 follower makes smaller.
+     - ``studies/trim_drift.py`` at schematic level. The held-code sweep comes with the calibration routine, and the case stands in the reason of ``pixel_tile:spec:offset_col*`` until it is built.

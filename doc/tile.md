@@ -6,20 +6,20 @@ Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE t
 
 ## Devices
 
-| cell | device | kind | connection (d g s b) | size (W/L, um) |
-|---|---|---|---|---|
-| pixel | XD0 photodiode | diode_pw2nd_05v5 | anode vss, cathode pd | 3 x 3 (9 um2, 12 um perimeter) |
-| pixel | XRST reset | pfet_01v8 | pd rst_n vdd vdd | 0.42/0.5 |
-| pixel | XSEL row select | pfet_01v8 | dr sel_n vdd vdd | 0.84/0.15 |
-| pixel | XSF follower | nfet_01v8 | dr pd col vss | 1.0/0.5 |
-| column | XREF reference quarter | nfet_01v8 | ibias ibias vss vss | 1.0/1.0 |
-| column | XDECAP bias line capacitor | nfet_01v8 | vss ibias vss vss | 4.0/2.0 |
-| column | XBIAS bias sink | nfet_01v8 | col ibias vss vss | 4.0/1.0 |
-| column | XPRE precharge | nfet_01v8 | col pre vss vss | 1.0/0.15 |
-| column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss | 0.42/0.15 |
-| column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss | 0.42/1.68 |
+| cell | device | kind | connection (d g s b) |
+|---|---|---|---|
+| pixel | XD0 photodiode | diode_pw2nd_05v5 | anode vss, cathode pd |
+| pixel | XRST reset | pfet_01v8 | pd rst_n vdd vdd |
+| pixel | XSEL row select | pfet_01v8 | dr sel_n vdd vdd |
+| pixel | XSF follower | nfet_01v8 | dr pd col vss |
+| column | XREF reference quarter | nfet_01v8 | ibias ibias vss vss |
+| column | XDECAP bias line capacitor | nfet_01v8 | vss ibias vss vss |
+| column | XBIAS bias sink | nfet_01v8 | col ibias vss vss |
+| column | XPRE precharge | nfet_01v8 | col pre vss vss |
+| column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss |
+| column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss |
 
-The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (4/1 against 4 x 1/1, so one times ibias). The trim units are mirrored from the same line. The wide devices are drawn folded into fingers of at most 2 um, which LVS merges back into one device. The first sizes and how they were chosen are in doc/sizing.md.
+The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (at the first sizes, 4/1 against 4 x 1/1, so one times ibias). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn folded into two fingers of at most 4 um, and the column's wide devices into fingers of at most 2 um, which LVS merges back into one device each.
 
 ## Ports
 
@@ -53,6 +53,16 @@ The order of the edges that end the reset phase matters. rst_n must rise first, 
 
 After reset, pd settles above vdd by the reset switch's charge injection and feedthrough (the reset level in doc/sizing.md), and the transfer bench sweeps pd up to that level.
 
+## Trim and calibration
+
+Each column's trim code adds binary-weighted unit currents to its bias sink, which raises the follower's gate-source voltage and lowers the column output. Code 0 leaves the sink alone and code 63 adds every unit. A column without mismatch is calibrated near mid code (32), where the gain and swing rows are judged. Six bits are drawn. At the earlier sizes of doc/studies.md the codes reached 68 mV above and 34 mV below mid code at tt, against about 10 mV either side that 3.5 sigma of an 8/0.5 follower's offset needs, so the span does not ask for more bits. The LSB and span for the final sizes are settled with the calibration routine.
+
+The calibration routine is not built yet. It will hold to these rules:
+
+- It trims every column to a target level that is fixed per sample and corner before trimming starts and does not depend on the unit current (DR-10).
+- It fixes its mismatch sample with `.option seed`, so that repeated readings at one code agree (DR-6).
+- The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. The routine therefore states the temperature change after which calibration must be repeated, found by a temperature sweep with the codes held, and the datasheet prints it (second review, case 3).
+
 ## Layout
 
 The generators paint every device and wire directly with Magic's sky130 layers and run Magic's DRC before they write the GDS, so a size that does not fit stops the build with the rule that failed. Wells and substrate are tied inside each cell. The pixel has one n-well tap on vdd and one substrate tap on vss, and every row of the column circuit sits on a substrate tap strip on vss. The tile is drawn flat from the same procedures, with the ports renamed for each column.
@@ -62,6 +72,12 @@ The generators paint every device and wire directly with Magic's sky130 layers a
 | pixel | 10.0 | 10.0 |
 | column | 10.0 | 68.7 |
 | pixel_tile | 40.0 | 78.7 |
+
+![pixel layout](pixel.png)
+
+![pixel tile layout](pixel_tile.png)
+
+The two pictures are made from build/gds/ by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`, where `$PYTHON_EXE` is a Python with the klayout module.
 
 The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
 
