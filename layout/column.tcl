@@ -45,6 +45,14 @@ proc fold {w wmax} {
     return [list $nf [expr {$w / $nf}]]
 }
 
+# One-finger device in a row of its own, drain on the column line
+proc line_device {w l side y} {
+    global COL_X
+    set x [expr {$COL_X - 0.435 - $l}]
+    set y0 [row_base $x [expr {$x + 0.58 + $l}] $y]
+    return [mos n $x $y0 $w $l 1 $side]
+}
+
 proc draw_column {} {
     global size PITCH COL_X TAIL_X VSS_X IB_X UNIT_X0 TRACK_X0 TRACK_PITCH
 
@@ -86,12 +94,9 @@ proc draw_column {} {
         }
 
         # Switch above its units, drain on the column line
-        set sl $size(trim_switch_l)
         set sw $size(trim_switch_w)
-        set sx [expr {$COL_X - 0.435 - $sl}]
-        set sx1 [expr {$sx + 0.58 + $sl}]
-        set y0 [row_base $sx $sx1 $y]
-        set switch [mos n $sx $y0 $sw $sl 1 left]
+        set switch [line_device $sw $size(trim_switch_l) left $y]
+        set y0 [dict get $switch y0]
         set mid [expr {$y0 + $sw / 2.0}]
         set xs [lindex [dict get $switch sd] 0]
         via_stack $xs $mid m1
@@ -163,12 +168,9 @@ proc draw_column {} {
     set y [expr {[dict get $bias y1] + 0.7}]
 
     # Precharge, drain on the column line, gate on the pre line
-    set pl $size(precharge_l)
     set pw $size(precharge_w)
-    set px [expr {$COL_X - 0.435 - $pl}]
-    set px1 [expr {$px + 0.58 + $pl}]
-    set y0 [row_base $px $px1 $y]
-    set precharge [mos n $px $y0 $pw $pl 1 right]
+    set precharge [line_device $pw $size(precharge_l) right $y]
+    set y0 [dict get $precharge y0]
     sources_to_vss $precharge $y
     via_stack $COL_X [expr {$y0 + $pw / 2.0}] m2
     set pc [dict get $precharge pc]

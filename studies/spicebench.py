@@ -39,6 +39,14 @@ def fail(message):
     sys.exit(1)
 
 
+def run_study(main):
+    """Run a study's main, turning a study error into a message and exit 1."""
+    try:
+        main()
+    except StudyError as error:
+        fail(str(error))
+
+
 def workdir(name):
     """A fresh temporary folder for one study."""
     return Path(tempfile.mkdtemp(prefix=f"sweep_sizer_{name}_"))
@@ -152,9 +160,17 @@ def read_table(path, columns):
         raise StudyError(f"{path} was not written")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.size == 0:
+    body = [line for line in lines[1:] if line.strip()]
+    if not body:
         raise StudyError(f"{path} is empty")
+    try:
+        data = np.loadtxt(body, ndmin=2)
+    except ValueError as error:
+        raise StudyError(f"{path}: unreadable data ({error})") from None
+    if data.shape[1] != len(names):
+        raise StudyError(f"{path}: {data.shape[1]} data columns under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise StudyError(f"{path}: data that is not a finite number")
     table = {}
     for wanted in columns:
         matches = [i for i, n in enumerate(names) if n.lower() == wanted.lower()]
@@ -168,10 +184,15 @@ def values(stdout, names):
     """Pull 'name = value' lines printed by the deck's control block."""
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", stdout, re.M | re.I)
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", stdout, re.M | re.I)
         if not match:
             raise StudyError(f"measure {name} missing from ngspice output")
-        found[name] = float(match.group(1))
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise StudyError(f"measure {name} is not a number: {match.group(1)!r}") from None
+        if not np.isfinite(found[name]):
+            raise StudyError(f"measure {name} is not a finite number: {match.group(1)!r}")
     return found
 
 
@@ -179,6 +200,14 @@ def transfer_measure(vpd, vcol, frac=0.95, threshold=None):
     """Spec measure: peak gain, widest span where gain >= frac*peak, least gain inside it.
 
     With threshold, the span is where gain >= threshold instead."""
+    vpd = np.asarray(vpd, dtype=float)
+    vcol = np.asarray(vcol, dtype=float)
+    if vpd.shape != vcol.shape or vpd.ndim != 1 or len(vpd) < 3:
+        raise StudyError(f"transfer needs two equal curves of 3 or more points, got {vpd.shape} and {vcol.shape}")
+    if not (np.all(np.isfinite(vpd)) and np.all(np.isfinite(vcol))):
+        raise StudyError("transfer holds a value that is not a finite number")
+    if not np.all(np.diff(vpd) > 0):
+        raise StudyError("transfer sweep is not increasing")
     gain = np.gradient(vcol, vpd)
     peak = float(np.max(gain))
     ok = gain >= (frac * peak if threshold is None else threshold)

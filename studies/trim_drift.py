@@ -106,7 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sb.StudyError as error:
-        sb.fail(str(error))
+    sb.run_study(main)

@@ -13,7 +13,6 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sizes"
 
 
-
 def test_magic_is_installed():
     assert shutil.which("magic"), "Magic is needed to draw the layouts"
 
@@ -39,30 +38,20 @@ def test_good_sizes_draw_clean(cell, tmp_path):
     assert gds.stat().st_size > 1000
 
 
-def test_follower_too_long_for_the_pixel_fails(tmp_path):
-    sizes_file = tmp_path / "long_follower.toml"
-    sizes_file.write_text((CASES / "good.toml").read_text().replace("follower_l = 0.5", "follower_l = 30.0"))
-    result, gds = draw(sizes_file, "pixel", tmp_path)
+@pytest.mark.parametrize("cell, old, new, messages", [
+    ("pixel", "follower_l = 0.5", "follower_l = 30.0", ["DRC pixel:", "errors"]),
+    ("column", "trim_unit_l = 1.68", "trim_unit_l = 9.0", ["does not fit the column pitch"]),
+    ("pixel", "follower_w = 1.0", "follower_w = 12.0", ["needs 3 fingers"]),
+])
+def test_size_that_does_not_fit_fails(tmp_path, cell, old, new, messages):
+    text = (CASES / "good.toml").read_text()
+    assert old in text
+    sizes_file = tmp_path / "misfit.toml"
+    sizes_file.write_text(text.replace(old, new))
+    result, gds = draw(sizes_file, cell, tmp_path)
     assert result.returncode != 0
-    assert "DRC pixel:" in result.stdout and "errors" in result.stdout
-    assert not gds.exists()
-
-
-def test_unit_too_long_for_the_column_fails(tmp_path):
-    sizes_file = tmp_path / "long_unit.toml"
-    sizes_file.write_text((CASES / "good.toml").read_text().replace("trim_unit_l = 1.68", "trim_unit_l = 9.0"))
-    result, gds = draw(sizes_file, "column", tmp_path)
-    assert result.returncode != 0
-    assert "does not fit the column pitch" in result.stdout
-    assert not gds.exists()
-
-
-def test_follower_needing_three_fingers_fails(tmp_path):
-    sizes_file = tmp_path / "wide_follower.toml"
-    sizes_file.write_text((CASES / "good.toml").read_text().replace("follower_w = 1.0", "follower_w = 12.0"))
-    result, gds = draw(sizes_file, "pixel", tmp_path)
-    assert result.returncode != 0
-    assert "needs 3 fingers" in result.stdout
+    for message in messages:
+        assert message in result.stdout
     assert not gds.exists()
 
 
