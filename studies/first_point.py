@@ -47,16 +47,6 @@ def transfer_result(path):
     return {"swing": min(m["swing"] for m in measures), "gain_min": min(m["gain_min"] for m in measures)}
 
 
-def settle_deck(cells, corner, ibias, code):
-    deck = fw.settle_deck(cells, corner, ibias)
-    if code:
-        vdd = corner[1]
-        for c in range(4):
-            for bit in range(sb.TRIM_BITS):
-                deck = deck.replace(f"Vt{c}_{bit} trim{c}_{bit} 0 0\n", f"Vt{c}_{bit} trim{c}_{bit} 0 {vdd}\n")
-    return deck
-
-
 def supply_deck(cells, corner, ibias):
     vdd = corner[1]
     deck = fw.common(cells, corner, ibias, "read current", [63] * 4)
@@ -83,7 +73,7 @@ def main():
         jobs.append((work / f"dc_reset_{n}", transfer_deck(cells, corner, ibias, reset[n])))
         keys.append(("reset", n))
         for code in (0, 63):
-            jobs.append((work / f"settle_{code}_{n}", settle_deck(cells, corner, ibias, code)))
+            jobs.append((work / f"settle_{code}_{n}", fw.settle_deck(cells, corner, ibias, code)))
             keys.append((f"settle{code}", n))
         jobs.append((work / f"supply_{n}", supply_deck(cells, corner, ibias)))
         keys.append(("supply", n))

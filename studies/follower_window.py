@@ -47,9 +47,9 @@ def transfer_deck(cells, corner, ibias, with_ac):
     return deck
 
 
-def settle_deck(cells, corner, ibias):
+def settle_deck(cells, corner, ibias, code=0):
     vdd = corner[1]
-    deck = common(cells, corner, ibias, "settling", [0] * 4)
+    deck = common(cells, corner, ibias, "settling", [code] * 4)
     pre = f"PWL(0 0 {T_PRE} 0 {T_PRE + 1e-9} {vdd} {T_EDGE} {vdd} {T_EDGE + 1e-9} 0)"
     deck += f"Vsel sel_n 0 {pre}\nVpre pre 0 {pre}\nVpd pdf 0 {vdd}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"

@@ -1,0 +1,356 @@
+"""Cross-checks of the follower figures"""
+
+import math
+import re
+import time
+
+import numpy as np
+import pytest
+
+import first_point as fp
+import follower_window as fw
+import spicebench as sb
+
+CORNER = sb.CORNERS["tt"]
+VDD = CORNER[1]
+C_LOAD = 2e-12
+NFET = "msky130_fd_pr__nfet_01v8"
+GAIN_PD = VDD - 0.3
+SMALL_CHUNK_EVERY = 12
+FORCED_STEP = 0.004
+SETTLE_BAND = 1e-3
+
+
+def column_device(instance, col=0):
+    return f"m.x1.xc{col}.{instance}.{NFET}"
+
+
+def follower(col):
+    return f"m.x1.xp{col}.xsf.{NFET}"
+
+
+def tile_bench(cells, ibias, code, pd_source, title):
+    """The tile on a forced pd, selected, precharge off, one trim code on every column."""
+    deck = sb.header(cells, CORNER, title)
+    deck += f"Ib vdd ibias {ibias}u\nVrst rst_n 0 {VDD}\nVsel sel_n 0 0\nVpre pre 0 0\n"
+    deck += f"Vpd pdf 0 {pd_source}\n"
+    deck += sb.trim_sources([code] * 4, VDD)
+    deck += "".join(f"Cl{c} col{c} 0 {C_LOAD}\n" for c in range(4))
+    deck += sb.tile_instance(pd=None)
+    return deck
+
+
+def op_control(quantities):
+    """An op that prints each name = expression with 12 digits."""
+    text = ".control\nset numdgt=12\nop\n"
+    text += "".join(f"let {name} = {expr}\n" for name, expr in quantities.items())
+    text += "print " + " ".join(quantities) + "\n.endc\n.end\n"
+    return text
+
+
+def follower_quantities():
+    return {f"sf_{key}": f"@{fw.FOLLOWER}[{key}]" for key in ("gm", "gmbs", "gds", "id")}
+
+
+def time_job(label, start):
+    print(f"  {label} done in {time.monotonic() - start:.1f} s", flush=True)
+
+
+def widest_span(vcol, gain, frac=0.95):
+    """Widest output span over which gain stays at or above frac of its peak."""
+    ok = gain >= frac * np.max(gain)
+    best = None
+    i = 0
+    while i < len(gain):
+        if not ok[i]:
+            i += 1
+            continue
+        j = i
+        while j + 1 < len(gain) and ok[j + 1]:
+            j += 1
+        span = abs(vcol[j] - vcol[i])
+        if best is None or span > best[0]:
+            best = (span, i, j)
+        i = j + 1
+    if best is None:
+        raise sb.StudyError("no gain reaches the fraction of its peak")
+    return best
+
+
+def test_least_gain_against_small_signal(tmp_path):
+    cells = sb.render(None, {}, tmp_path / "build")
+    ibias = sb.sizes_value("ibias")
+    start = time.monotonic()
+
+    # Run the study's dc transfer at trim 32
+    study = (tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))
+
+    # Read the follower and the sinking devices of column 0 from an op at the same pd
+    units = [column_device(f"xu5_{u}") for u in range(32)]
+    quantities = follower_quantities()
+    quantities.update({"sink_gds": f"@{column_device('xbias')}[gds]",
+                       "sw_gm": f"@{column_device('xsw5')}[gm]",
+                       "sw_gmbs": f"@{column_device('xsw5')}[gmbs]",
+                       "sw_gds": f"@{column_device('xsw5')}[gds]",
+                       "vcol": "v(col0)"})
+    quantities.update({f"unit{u}_gds": f"@{name}[gds]" for u, name in enumerate(units)})
+    second = (tmp_path / "op", tile_bench(cells, ibias, 32, f"{GAIN_PD:.4f}", "gain op")
+              + op_control(quantities))
+    print(f"running the transfer and the op at pd = {GAIN_PD:.3f} V", flush=True)
+    _, out = sb.run_many([study, second])
+    time_job("transfer and op", start)
+
+    # Take the study's gradient at the point
+    data = sb.read_table(study[0] / "transfer.txt", ["v-sweep", "v(col0)"])
+    measure = sb.transfer_measure(data["v-sweep"], data["v(col0)"])
+    gain_study = float(np.interp(GAIN_PD, data["v-sweep"], measure["gain"]))
+
+    # Sum the conductances at col0
+    q = sb.values(out, list(quantities))
+    r_units = 1 / sum(q[f"unit{u}_gds"] for u in range(32))
+    r_switch = 1 / q["sw_gds"]
+    # The on switch cascodes the 32 units of bit 5 with its gm + gmbs
+    g_trim = 1 / (r_switch + r_units + (q["sw_gm"] + q["sw_gmbs"]) * r_switch * r_units)
+    g_load = q["sink_gds"] + g_trim
+    gain_hand = q["sf_gm"] / (q["sf_gm"] + q["sf_gmbs"] + q["sf_gds"] + g_load)
+
+    print(f"gain at pd {GAIN_PD:.3f} V: transfer gradient {gain_study:.4f}, "
+          f"gm/(gm+gmbs+gds+gload) {gain_hand:.4f} (gm {q['sf_gm'] * 1e6:.2f} uS, gmbs "
+          f"{q['sf_gmbs'] * 1e6:.2f} uS, gds {q['sf_gds'] * 1e6:.3f} uS, sink {q['sink_gds'] * 1e6:.3f} uS, "
+          f"trim {g_trim * 1e6:.3f} uS)", flush=True)
+    # Both sides use one small-signal model. The hand formula leaves out the select's
+    # degeneration and the gradient is a central difference over 4 mV, so 2% is allowed;
+    # that still catches a lost gmbs, which moves the gain by more than 10%.
+    assert gain_study == pytest.approx(gain_hand, rel=0.02)
+
+
+def ac_gain_deck(cells, ibias, points):
+    deck = tile_bench(cells, ibias, 32, "0 ac 1", "ac gain per dc point")
+    deck += ".control\n"
+    for vpd in points:
+        deck += f"alter Vpd dc = {vpd:.4f}\nac lin 1 1 1\n"
+        deck += "".join(f"let g{c} = real(v(col{c}))\nlet s{c} = @{follower(c)}[vgs]\n" for c in range(4))
+        deck += f"echo point {vpd:.4f} " + " ".join(f"$&g{c}" for c in range(4))
+        deck += " " + " ".join(f"$&s{c}" for c in range(4)) + "\ndestroy\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def test_swing_against_ac_gain(tmp_path):
+    cells = sb.render(None, {}, tmp_path / "build")
+    ibias = sb.sizes_value("ibias")
+    start = time.monotonic()
+
+    # Split the ac points so that two large runs go beside the dc transfer and a small one follows it
+    count = round(VDD / fw.STEP) + 1
+    points = [k * fw.STEP for k in range(count)]
+    small = points[::SMALL_CHUNK_EVERY]
+    rest = [point for k, point in enumerate(points) if k % SMALL_CHUNK_EVERY]
+    chunks = [rest[0::2], rest[1::2], small]
+    jobs = [(tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))]
+    jobs += [(tmp_path / f"ac{k}", ac_gain_deck(cells, ibias, chunk)) for k, chunk in enumerate(chunks)]
+    print(f"running the dc transfer and {count} ac points in {len(chunks)} runs", flush=True)
+    outs = sb.run_many(jobs)
+    time_job("transfer and ac points", start)
+
+    # Read the first point's swing, worst column, and column 0's edges
+    swing_study = fp.transfer_result(jobs[0][0] / "transfer.txt")["swing"]
+    data = sb.read_table(jobs[0][0] / "transfer.txt", ["v-sweep", "v(col0)"])
+    edges_study = sb.transfer_measure(data["v-sweep"], data["v(col0)"])
+
+    # Parse the ac gain and the column level (vpd - vgs) of every point
+    number = r"([-+0-9.eE]+)"
+    rows = []
+    for out in outs[1:]:
+        rows += [[float(x) for x in row]
+                 for row in re.findall(rf"^point {number}" + rf" {number}" * 8 + r"\s*$", out, re.M)]
+    if len(rows) != count:
+        raise sb.StudyError(f"{len(rows)} ac points parsed, {count} run")
+    rows = np.array(sorted(rows))
+    vpd = rows[:, 0]
+
+    # Apply the widest-span rule to the ac gains of each column
+    spans = []
+    for c in range(4):
+        gain = rows[:, 1 + c]
+        vcol = vpd - rows[:, 5 + c]
+        spans.append(widest_span(vcol, gain))
+    swing_ac = min(span for span, _, _ in spans)
+    _, lo, hi = spans[0]
+
+    print(f"swing: dc transfer {swing_study:.4f} V (col0 pd {edges_study['pd_lo']:.3f}-"
+          f"{edges_study['pd_hi']:.3f} V), ac gains {swing_ac:.4f} V (col0 pd {vpd[lo]:.3f}-{vpd[hi]:.3f} V)",
+          flush=True)
+    # An edge found on the gradient and on the exact gain may differ by a step or two
+    # at each end; three dc steps of pd (about 5 mV of column) is far below a factor of 2.
+    step = 3 * fw.STEP
+    assert swing_study == pytest.approx(swing_ac, abs=step * edges_study["peak"])
+    assert edges_study["pd_lo"] == pytest.approx(vpd[lo], abs=step)
+    assert edges_study["pd_hi"] == pytest.approx(vpd[hi], abs=step)
+
+
+def test_settling_against_slew_and_tail(tmp_path):
+    cells = sb.render(None, {}, tmp_path / "build")
+    ibias = sb.sizes_value("ibias")
+    start = time.monotonic()
+
+    # Run the study's rising read edge at trim code 0
+    study = (tmp_path / "settle", fw.settle_deck(cells, CORNER, ibias))
+
+    # Run an op at the read level and a sweep of col0 forced by a source
+    quantities = follower_quantities()
+    quantities.update({"sink_gds": f"@{column_device('xbias')}[gds]", "vcol": "v(col0)"})
+    op = (tmp_path / "op", tile_bench(cells, ibias, 0, f"{VDD}", "read level op") + op_control(quantities))
+    forced = tile_bench(cells, ibias, 0, f"{VDD}", "forced column") + "Vforce col0 0 0\n"
+    forced += f".control\nset wr_singlescale\nset wr_vecnames\ndc Vforce 0 1.2 {FORCED_STEP}\n"
+    forced += "let inet = i(vforce)\nwrdata forced.txt inet\n.endc\n.end\n"
+    sweep = (tmp_path / "forced", forced)
+    print("running the settling transient, the read level op and the forced column", flush=True)
+    _, out, _ = sb.run_many([study, op, sweep])
+    time_job("settling runs", start)
+
+    settle_study = fw.settle_time(study[0] / "settle.txt")
+
+    # Check that the precharge leaves col0 at vss, where the slew starts
+    wave = sb.read_table(study[0] / "settle.txt", ["time", "v(col0)"])
+    v_edge = float(np.interp(fw.T_EDGE, wave["time"], wave["v(col0)"]))
+    assert abs(v_edge) < 10e-3
+
+    # Take the tail time constant from the op
+    q = sb.values(out, list(quantities))
+    g_total = q["sf_gm"] + q["sf_gmbs"] + q["sf_gds"] + q["sink_gds"]
+    tau = C_LOAD / g_total
+
+    # Find the read level on the forced sweep; i(vforce) is the net current into col0 and C_load
+    data = sb.read_table(sweep[0] / "forced.txt", ["v-sweep", "inet"])
+    vcol, inet = data["v-sweep"], data["inet"]
+    if not inet[0] > 0 or not inet[-1] < 0:
+        raise sb.StudyError(f"forced column current {inet[0]:.3g} .. {inet[-1]:.3g} A does not cross zero")
+    k = int(np.nonzero(inet <= 0)[0][0])
+    final = vcol[k - 1] + (vcol[k] - vcol[k - 1]) * inet[k - 1] / (inet[k - 1] - inet[k])
+    assert final == pytest.approx(q["vcol"], abs=2e-3)
+
+    # Take the tail to start where the net current has fallen to the follower's final current
+    n = int(np.nonzero(inet <= q["sf_id"])[0][0])
+    if n == 0:
+        raise sb.StudyError(f"forced column current at vss {inet[0]:.3g} A is below the final current")
+    v_start = vcol[n - 1] + (vcol[n] - vcol[n - 1]) * (inet[n - 1] - q["sf_id"]) / (inet[n - 1] - inet[n])
+
+    # Integrate C dV / I up to the start on a grid finer than the sweep
+    grid = np.linspace(0, v_start, 4001)
+    t_slew = float(np.trapezoid(C_LOAD / np.interp(grid, vcol, inet), grid))
+
+    # Add the linear tail from the start to the 1 mV band
+    step = q["vcol"] - v_start
+    t_tail = tau * math.log(step / SETTLE_BAND)
+    estimate = (t_slew + t_tail) * 1e9
+
+    print(f"settling at code 0: transient {settle_study:.0f} ns, estimate {estimate:.0f} ns "
+          f"(col0 {v_edge * 1e3:.2f} mV at the edge, slew 0 to {v_start:.3f} V {t_slew * 1e9:.0f} ns "
+          f"from {inet[0] * 1e6:.1f} uA at col 0 V, "
+          f"tail {t_tail * 1e9:.0f} ns = tau {tau * 1e9:.1f} ns x ln({step * 1e3:.1f} mV / 1 mV); "
+          f"read level {q['vcol']:.4f} V, Id {q['sf_id'] * 1e6:.3f} uA)", flush=True)
+    # In weak inversion a linear tail from that start over-counts the exponential approach
+    # by about 10%, and device capacitance on col is left out, so the estimate is held to 30%.
+    assert settle_study == pytest.approx(estimate, rel=0.30)
+
+
+def test_read_current_against_lone_devices(tmp_path):
+    cells = sb.render(None, {}, tmp_path / "build")
+    ibias = sb.sizes_value("ibias")
+    start = time.monotonic()
+
+    # Run the study's read current at code 63 with pd at vdd
+    print("running the read current", flush=True)
+    out = sb.run_deck(tmp_path / "supply", fp.supply_deck(cells, CORNER, ibias))
+    read = sb.values(out, ["itotal", "vread"])
+    column_study = (read["itotal"] - ibias * 1e-6) / 4
+    time_job("read current", start)
+
+    # Mirror a lone reference quarter into one sink and one unit with its switch
+    size = {key: sb.sizes_value(key) for key in (
+        "reference_w", "reference_l", "bias_w", "bias_l", "trim_unit_w", "trim_unit_l",
+        "trim_switch_w", "trim_switch_l")}
+    deck = sb.header(cells, CORNER, "lone mirror devices")
+    deck += f"Iref vdd gate {ibias / 4}u\n"
+    deck += f"XREF gate gate 0 0 sky130_fd_pr__nfet_01v8 w={size['reference_w']} l={size['reference_l']}\n"
+    deck += f"Vsink dsink 0 {read['vread']}\n"
+    deck += f"XBIAS dsink gate 0 0 sky130_fd_pr__nfet_01v8 w={size['bias_w']} l={size['bias_l']}\n"
+    deck += f"Vunit dunit 0 {read['vread']}\n"
+    deck += (f"XSW dunit vdd tail 0 sky130_fd_pr__nfet_01v8 "
+             f"w={size['trim_switch_w']} l={size['trim_switch_l']}\n")
+    deck += f"XU tail gate 0 0 sky130_fd_pr__nfet_01v8 w={size['trim_unit_w']} l={size['trim_unit_l']}\n"
+    deck += op_control({"isink": "-i(vsink)", "iunit": "-i(vunit)"})
+    start = time.monotonic()
+    print(f"running the lone devices at drain {read['vread']:.4f} V", flush=True)
+    q = sb.values(sb.run_deck(tmp_path / "lone", deck), ["isink", "iunit"])
+    time_job("lone devices", start)
+    column_lone = q["isink"] + 63 * q["iunit"]
+
+    ratio = (size["trim_unit_w"] / size["trim_unit_l"]) / (size["bias_w"] / size["bias_l"])
+    print(f"read current: tile {column_study * 1e6:.4f} uA, lone devices {column_lone * 1e6:.4f} uA "
+          f"(sink {q['isink'] * 1e9:.1f} nA, unit {q['iunit'] * 1e9:.2f} nA, "
+          f"{q['iunit'] / q['isink']:.3f} of the sink against {ratio:.3f} by W/L)", flush=True)
+    # One model on both sides. The lone switch carries one unit's current, where the switch of
+    # bit 5 carries 32, so the tile's wider bits sit lower and carry a little less; 3% allows
+    # for that and still catches a factor of 2 or a wrong mirror ratio.
+    assert column_study == pytest.approx(column_lone, rel=0.03)
+
+
+def test_gm_id_against_lone_follower(tmp_path):
+    cells = sb.render(None, {}, tmp_path / "build")
+    ibias = sb.sizes_value("ibias")
+    start = time.monotonic()
+
+    # Run the study's transfer for gm/Id of pixel 0's follower at mid swing
+    study_deck = fw.transfer_deck(cells, CORNER, ibias, False)
+    print("running the follower window transfer", flush=True)
+    sb.run_deck(tmp_path / "transfer", study_deck)
+    result = fw.transfer_result(tmp_path / "transfer" / "transfer.txt", VDD)
+    time_job("transfer", start)
+
+    # Rerun the study's deck as an op at the mid-swing pd for the terminal voltages
+    op_deck = study_deck[:study_deck.index(".control")]
+    quantities = {"vg": "v(pdf)", "vd": "v(x1.xp0.dr)", "vs": "v(col0)"}
+    quantities.update(follower_quantities())
+    op_deck += f".control\nset numdgt=12\nalter Vpd dc = {result['pd_mid']:.6f}\nop\n"
+    op_deck += "".join(f"let {name} = {expr}\n" for name, expr in quantities.items())
+    op_deck += "print " + " ".join(quantities) + "\n.endc\n.end\n"
+    start = time.monotonic()
+    print(f"running the op at pd {result['pd_mid']:.3f} V", flush=True)
+    q = sb.values(sb.run_deck(tmp_path / "op", op_deck), list(quantities))
+    time_job("op", start)
+    assert q["sf_id"] == pytest.approx(result["id_mid"], rel=1e-3)
+
+    # Step the gate of a lone follower by 1 mV either side
+    lines = [x for x in (cells / "pixel.spice").read_text().splitlines() if x.startswith("XSF ")]
+    if len(lines) != 1:
+        raise sb.StudyError(f"{len(lines)} XSF lines in the rendered pixel")
+    size = " ".join(lines[0].split()[6:])
+    delta = 1e-3
+    deck = sb.header(cells, CORNER, "lone follower")
+    deck += f"Vd d 0 {q['vd']}\nVg g 0 {q['vg']}\nVs s 0 {q['vs']}\n"
+    deck += f"XM d g s 0 sky130_fd_pr__nfet_01v8 {size}\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"dc Vg {q['vg'] - delta:.9f} {q['vg'] + delta * 1.5:.9f} {delta:.9f}\n"
+    deck += "let idrain = -i(vd)\nwrdata lone.txt idrain\n.endc\n.end\n"
+    start = time.monotonic()
+    print(f"running the lone follower ({size}) at vg {q['vg']:.4f} vd {q['vd']:.4f} vs {q['vs']:.4f} V",
+          flush=True)
+    sb.run_deck(tmp_path / "lone", deck)
+    time_job("lone follower", start)
+
+    # Take gm/Id from the central difference
+    data = sb.read_table(tmp_path / "lone" / "lone.txt", ["v-sweep", "idrain"])
+    if len(data["idrain"]) < 3:
+        raise sb.StudyError(f"lone follower sweep has {len(data['idrain'])} points")
+    i_minus, i_mid, i_plus = data["idrain"][:3]
+    v_minus, _, v_plus = data["v-sweep"][:3]
+    gm_id_lone = (i_plus - i_minus) / (v_plus - v_minus) / i_mid
+
+    print(f"gm/Id at pd {result['pd_mid']:.3f} V: study {result['gm_id']:.3f} 1/V, lone follower "
+          f"{gm_id_lone:.3f} 1/V (Id study {result['id_mid'] * 1e6:.4f} uA, lone {i_mid * 1e6:.4f} uA)",
+          flush=True)
+    # One model at one bias point; the central difference over 2 mV errs by well under
+    # 0.1%, so 2% catches a wrong device, a wrong terminal or a factor of 2.
+    assert result["gm_id"] == pytest.approx(gm_id_lone, rel=0.02)
