@@ -187,10 +187,15 @@ def values(stdout, names):
         match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", stdout, re.M | re.I)
         if not match:
             raise StudyError(f"measure {name} missing from ngspice output")
+        # A value from an ac analysis prints as "real,imaginary"; only a real one is taken
+        text = match.group(1)
+        real, comma, imaginary = text.partition(",")
         try:
-            found[name] = float(match.group(1))
+            found[name] = float(real)
+            if comma and float(imaginary) != 0:
+                raise StudyError(f"measure {name} is complex: {text!r}")
         except ValueError:
-            raise StudyError(f"measure {name} is not a number: {match.group(1)!r}") from None
+            raise StudyError(f"measure {name} is not a number: {text!r}") from None
         if not np.isfinite(found[name]):
             raise StudyError(f"measure {name} is not a finite number: {match.group(1)!r}")
     return found

@@ -234,11 +234,18 @@ def test_values_reads_printed_measures():
     assert sb.values(out, ["itotal", "vread"]) == {"itotal": 3.16e-06, "vread": 0.95}
 
 
+def test_values_reads_a_real_value_from_an_ac_print():
+    print("ac value with zero imaginary part", flush=True)
+    assert sb.values("cpd = 1.457337e-14,0.000000e+00\n", ["cpd"]) == {"cpd": 1.457337e-14}
+
+
 @pytest.mark.parametrize("out, message", [
     ("vread = 0.95\n", "missing"),
     ("itotal = failed\n", "not a number"),
     ("itotal = 1.2.3\n", "not a number"),
     ("itotal = nan\n", "finite"),
+    ("itotal = 1.4e-14,2.0e-16\n", "complex"),
+    ("itotal = 1.4e-14,x\n", "not a number"),
 ])
 def test_values_bad_output_fails(out, message):
     print(f"bad value: {out.strip()}", flush=True)

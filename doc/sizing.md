@@ -46,7 +46,7 @@ The follower therefore runs in weak to moderate inversion, at a gm/Id of about 2
 | 2.52 | 0.45 | 1.84 | 0.717 | 0.817 |
 | 2.52 | 0.6 | 2.45 | 0.714 | 0.817 |
 
-Units of 2.52 um would add another 13 mV, but only two fingers fit in a row, and the column would grow by about a third. The narrow units carry more current than their W/L suggests against the 4/1 sink, which is why the read current at code 63 in the first point's table is close to 6 times ibias. The DAC's LSB and span are settled with the calibration routine and the offset study, against the 0.9 to 1.1 mV LSB at the worst offset corner that DR-2 asks for.
+Units of 2.52 um would add another 13 mV, but only two fingers fit in a row, and the column would grow by about a third. The narrow units carry more current than their W/L suggests against the 4/1 sink, which is why the read current at code 63 in the first point's table is close to 6 times ibias. The switches are 0.42/0.15 um and run close to threshold at the read level. A single op at code 63 and tt, run outside the tests, showed the bit-5 switch dropping about 125 mV and each bit-5 unit carrying 2.9% less current than a bit-0 unit, so the weighting is not exactly binary. Other corners were not run. The DAC's LSB and span are settled with the calibration routine and the offset study, against the 0.9 to 1.1 mV LSB at the worst offset corner that DR-2 asks for.
 
 **Current.** ibias is 0.45 uA, set by the supply at the greatest code against the settling at the least. The first point's study run with ibias = 0.6 in the sizes file (`python3 studies/first_point.py`) gave a supply estimate of 5.32 uA at ff_cold and 5.42 uA at sf_cold, over the specification's 5 uA. At 0.45 uA the estimate stays under 4.5 uA at every corner, and the slowest settling, at code 0 and ff_hot, is 706 ns.
 

@@ -84,3 +84,29 @@ What you see: the tile at ibias 0.7 uA and vdd 1.8 V, pd forced to 1.5 V, sel_n 
 At 27 C, tt, code 0 sits 68.3 mV and code 63 sits 34.2 mV from code 32, and one LSB near code 32 is 1.29 mV (1.22 ss, 1.36 ff). What the numbers show: the correction grows with absolute temperature, by about 0.03 mV per K for an 18 mV correction. The drift is -1.9 to +2.0 mV over -20..85 C and reaches 0.25 mV within 8 K of the trim temperature.
 
 Command: `python3 studies/trim_drift.py`.
+
+## Cross-checks of the study figures
+
+Each kind of figure above is compared at one point with a second simulation or a hand estimate by the tests in tests/test_cross_follower.py and tests/test_cross_pixel.py, which CI runs with the unit tests. They run at the committed sizes of doc/sizing.md (follower 8/0.5, ibias 0.45 uA, trim units 0.42/2.25), not at the sizes of the studies above, so they check each study's method rather than its printed table. Every test calls the study's own deck and measure for the study side. The figures below are from `build/venv/bin/python -m pytest -s tests/test_cross_follower.py tests/test_cross_pixel.py` on commit 834a8dd with the change that added this section.
+
+| figure | point (tt) | study | second side | how the second side is made | tolerance |
+|---|---|---|---|---|---|
+| least gain | pd 1.5 V, trim 32 | 0.8479 | 0.8479 | gm/(gm + gmbs + gds + load) from the op | 2% |
+| swing | pd 0 to vdd | 0.8072 V | 0.8072 V | 95% rule on a `.ac` gain at every dc point | 3 dc steps |
+| settling | code 0, rising read edge | 529 ns | 542 ns | slew integrated on a forced-column sweep, then the tail C/(gm + gmbs + gds + load) down to 1 mV | 30% |
+| read current | code 63, pd at vdd | 3.162 uA | 3.222 uA | lone reference, sink and one unit with its switch, I_sink + 63 I_unit | 3% |
+| gm/Id | nearest mid swing | 23.15 1/V | 23.14 1/V | lone nfet at the same terminal voltages, 1 mV gate step | 2% |
+| Cpd | pd 1.5 V | 14.57 fF | 14.56 fF | kit diode card at 1.5 V reverse bias, follower Cgs (1 - gain) + Cgd + Cgb with overlaps, reset drain | 15% |
+| trim LSB | code 31 to 33 | -0.809 mV | -0.853 mV | one bit-0 unit current over the follower's source-side conductance | 10% |
+| trim drift, sense and size | code 58, 27 to 85 C | +13.3% | +19.3% | (85 + 273.15)/(27 + 273.15) - 1, within a factor of 2 | factor 2 |
+| trim drift, with inversion level | same | +13.3% | +19.3% | same, allowed 13.2% from the follower's (gm + gmbs)/Id of 26.1 1/V | 13.2% (listed miss) |
+| reset order shift | order B - order A, 10 ns | 311 mV | 935 mV | column and drain rise times Cgs and Cgd over the pd node capacitance | 25% (listed miss) |
+
+The conversion gain follows from Cpd and the gain at the same point (9.32 uV/e from the study against 9.33 uV/e by hand). The settling tolerance of 30% would not catch a time counted from the precharge edge instead of the read edge (about 100 ns, or 19%). The measure's start is tested on its own in tests/test_studies.py, where an exponential that starts at the read edge must give its time constant times ln(1 V / 1 mV) within 1 ns.
+
+### Listed misses
+
+Two comparisons fall outside the tolerance that was set before they were run. They stay in the tests as expected failures, which do not fail CI.
+
+- **Reset order shift.** The charge-coupling estimate gives 935 mV and the study 311 mV. With the 8/0.5 follower, order B takes pd up to 2.47 V during the reset read. There the reset PMOS's drain junction to its n-well is forward biased (about 1.4 uA in a separate run outside the tests that saved the junction current), and pd is still falling by 35 mV/us at the end of the run. The coupling estimate has no such clamp. The order rule of doc/tile.md does not depend on the size of the shift, and it stays as stated.
+- **Trim drift with the inversion level.** The correction grows with temperature as it should, by 13.3% from 27 to 85 C against 19.3% for pure weak inversion. The allowance of 13.2%, derived from the follower's inversion factor at 27 C, is missed because that factor itself falls from 1.48 to 1.40 between 27 and 85 C, which the derivation holds constant. The test of sense and size (within a factor of 2) passes.
