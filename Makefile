@@ -43,7 +43,7 @@ signoff: tile
 	signoff run signoff/pixel_tile.toml
 
 unit: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 test: unit tile
 	signoff run signoff/pixel_tile.toml; status=$$?; \

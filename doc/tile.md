@@ -49,7 +49,7 @@ A row is read with correlated double sampling. The column is precharged low befo
 | precharge | 1 | 1 | 1 | 0.1 us |
 | reset read | 1 | 0 | 0 | 1 us |
 
-The order of the edges that end the reset phase matters. rst_n must rise first, and sel_n and pre must change at least 10 ns after it. If sel_n and pre move first, the column is pulled to vss while pd is still held at vdd, pd then floats, and the reset read lifts it with the column through the follower's gate capacitance. At schematic level this put pd 279 mV (tt) and 245 mV (ss_cold) above its value in the right order, and moved the reset sample by 243 mV and 212 mV (the reset order study in doc/studies.md). With rst_n first, gaps of 0, 2, 5 and 10 ns gave the same pd within 0.2 mV, so the 10 ns gap is a margin for slow row lines rather than a measured need. Every bench and the datasheet use this order.
+The order of the edges that end the reset phase matters. rst_n must rise first, and sel_n and pre must change at least 10 ns after it. If sel_n and pre move first, the column is pulled to vss while pd is still held at vdd, pd then floats, and the reset read lifts it with the column through the follower's gate capacitance. At schematic level this put pd 279 mV (tt) and 245 mV (ss_cold) above its value in the right order, and moved the reset sample by 243 mV and 212 mV (the reset order study in doc/studies.md). Those runs had a 1/0.5 follower. With the first sizes (8/0.5), the reset order cross-check in doc/studies.md puts pd at 2.47 V during the reset read in the wrong order, where the reset PMOS's drain junction conducts, and pd ends 311 mV above the right order. With rst_n first, gaps of 0, 2, 5 and 10 ns gave the same pd within 0.2 mV, so the 10 ns gap is a margin for slow row lines rather than a measured need. Every bench and the datasheet use this order.
 
 After reset, pd settles above vdd by the reset switch's charge injection and feedthrough (the reset level in doc/sizing.md), and the transfer bench sweeps pd up to that level.
 
@@ -83,4 +83,4 @@ The pixel pitch and the column pitch are both 10 um, so each column circuit lies
 
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. On a clean clone with an empty HOME, `bash .ci/run` CI_TIME_TEXT. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the verdict is SIGNOFF OPEN. The open items are the specification's rows, which have no benches yet, and the other parts of the plan that are not built yet, all listed on signoff/pending.
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the verdict is SIGNOFF OPEN. The open items are the specification's rows, which have no benches yet, and the other parts of the plan that are not built yet, all listed on signoff/pending.
