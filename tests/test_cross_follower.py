@@ -31,13 +31,8 @@ def follower(col):
 
 def tile_bench(cells, ibias, code, pd_source, title):
     """The tile on a forced pd, selected, precharge off, one trim code on every column."""
-    deck = sb.header(cells, CORNER, title)
-    deck += f"Ib vdd ibias {ibias}u\nVrst rst_n 0 {VDD}\nVsel sel_n 0 0\nVpre pre 0 0\n"
-    deck += f"Vpd pdf 0 {pd_source}\n"
-    deck += sb.trim_sources([code] * 4, VDD)
-    deck += "".join(f"Cl{c} col{c} 0 {C_LOAD}\n" for c in range(4))
-    deck += sb.tile_instance(pd=None)
-    return deck
+    deck = fw.common(cells, CORNER, ibias, title, [code] * 4)
+    return deck + f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {pd_source}\n"
 
 
 def op_control(quantities):

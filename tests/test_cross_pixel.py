@@ -222,12 +222,8 @@ def load_conductance(op):
 def tile_op_deck(cells, corner, ibias, vpd, states):
     """The tile as the follower and trim studies bias it, one op per state."""
     vdd = corner[1]
-    text = sb.header(cells, corner, "pixel tile operating points")
-    text += f"Ib vdd ibias {ibias}u\nVrst rst_n 0 {vdd}\nVsel sel_n 0 0\nVpre pre 0 0\n"
-    text += f"Vpd pdf 0 {vpd:.4f}\n"
-    text += sb.trim_sources([32] * 4, vdd)
-    text += "".join(f"Cl{c} col{c} 0 2p\n" for c in range(4))
-    text += sb.tile_instance(pd=None)
+    text = fw.common(cells, corner, ibias, "pixel tile operating points", [32] * 4)
+    text += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vpd:.4f}\n"
     text += ".control\n"
     for code, lines in states:
         for bit in range(sb.TRIM_BITS):
@@ -339,7 +335,8 @@ def pixel_op_deck(cells, corner, states):
 
 @pytest.mark.xfail(reason="tt, last run: pd(B) - pd(A) = 311.3 mV from the study against 934.6 mV from the charge "
                           "coupling estimate (ratio 0.333); in order B pd peaks at 2.469 V during the read and still "
-                          "falls 34.8 mV/us over the last 100 ns of the run", strict=False)
+                          "falls 34.8 mV/us over the last 100 ns of the run",
+                   strict=False, raises=AssertionError)
 def test_reset_order_shift_matches_charge_coupling(work, cells):
     corner = sb.CORNERS["tt"]
     vdd = corner[1]
@@ -462,7 +459,8 @@ def test_trim_drift_has_the_sense_and_size_of_absolute_temperature(corrections):
 
 @pytest.mark.xfail(reason="tt, last run: the -18 mV correction (code 58) goes from -17.839 mV at 27 C to -20.213 mV "
                           "at 85 C, a drift of +13.31 % against +19.32 % for weak inversion, outside the 13.2 % "
-                          "allowed for the follower's (gm + gmbs)/Id of 26.1 1/V", strict=False)
+                          "allowed for the follower's (gm + gmbs)/Id of 26.1 1/V",
+                   strict=False, raises=AssertionError)
 def test_trim_drift_scales_with_absolute_temperature(trim_ops, corrections):
     minus, ops = trim_ops
     correction = corrections

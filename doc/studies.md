@@ -102,7 +102,7 @@ Each kind of figure above is compared at one point with a second simulation or a
 | trim drift, with inversion level | same | +13.3% | +19.3% | same, allowed 13.2% from the follower's (gm + gmbs)/Id of 26.1 1/V | 13.2% (listed miss) |
 | reset order shift | order B - order A, 10 ns | 311 mV | 935 mV | column and drain rise times Cgs and Cgd over the pd node capacitance | 25% (listed miss) |
 
-The conversion gain follows from Cpd and the gain at the same point (9.32 uV/e from the study against 9.33 uV/e by hand). The settling tolerance of 30% would not catch a time counted from the precharge edge instead of the read edge (about 100 ns, or 19%). The measure's start is tested on its own in tests/test_studies.py, where an exponential that starts at the read edge must give its time constant times ln(1 V / 1 mV) within 1 ns.
+The conversion gain follows from Cpd and the gain at the same point (9.32 uV/e from the study against 9.33 uV/e from the estimate). The settling tolerance of 30% would not catch a time counted from the precharge edge instead of the read edge (about 100 ns, or 19%). The measure's start is tested on its own in tests/test_studies.py, where an exponential that starts at the read edge must give its time constant times ln(1 V / 1 mV) within 1 ns.
 
 ### Listed misses
 
