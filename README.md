@@ -32,4 +32,4 @@ Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gd
 
 ## Run time
 
-On a clean clone of commit 2138a75 with an empty HOME, `bash .ci/run` took 249 s on the build machine. The tests took 221 s of that, most of it in the cross-checks that run ngspice (tests/test_cross_*.py). The rest went to apt, the tile build and the sign-off run.
+On a clean clone of commit 825f724 with an empty HOME, `bash .ci/run` took 227 s on the build machine. The tests took 204 s of that, most of it in the cross-checks that run ngspice (tests/test_cross_*.py). The rest went to apt, the tile build and the sign-off run.
