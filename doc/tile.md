@@ -79,7 +79,7 @@ The generators paint every device and wire directly with Magic's sky130 layers a
 
 The two pictures are made from build/gds/ by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`, where `$PYTHON_EXE` is a Python with the klayout module.
 
-The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
+The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports in the clean-clone CI run of commit 825f724 (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
 
 ## Build and sign-off
 
