@@ -201,6 +201,27 @@ def values(stdout, names):
     return found
 
 
+def widest_span(vcol, ok):
+    """Widest output span over a run of points where ok holds: (span, first, last)."""
+    best = None
+    i = 0
+    n = len(ok)
+    while i < n:
+        if ok[i]:
+            j = i
+            while j + 1 < n and ok[j + 1]:
+                j += 1
+            span = abs(vcol[j] - vcol[i])
+            if best is None or span > best[0]:
+                best = (span, i, j)
+            i = j + 1
+        else:
+            i += 1
+    if best is None:
+        raise StudyError("no point of the transfer reaches 95% of its peak gain")
+    return best
+
+
 def transfer_measure(vpd, vcol, frac=0.95, threshold=None):
     """Spec measure: peak gain, widest span where gain >= frac*peak, least gain inside it.
 
@@ -215,24 +236,7 @@ def transfer_measure(vpd, vcol, frac=0.95, threshold=None):
         raise StudyError("transfer sweep is not increasing")
     gain = np.gradient(vcol, vpd)
     peak = float(np.max(gain))
-    ok = gain >= (frac * peak if threshold is None else threshold)
-    best = None
-    i = 0
-    n = len(gain)
-    while i < n:
-        if ok[i]:
-            j = i
-            while j + 1 < n and ok[j + 1]:
-                j += 1
-            span = abs(vcol[j] - vcol[i])
-            if best is None or span > best[0]:
-                best = (span, i, j)
-            i = j + 1
-        else:
-            i += 1
-    if best is None:
-        raise StudyError("no point of the transfer reaches 95% of its peak gain")
-    span, i, j = best
+    span, i, j = widest_span(vcol, gain >= (frac * peak if threshold is None else threshold))
     return {
         "peak": peak,
         "swing": float(span),

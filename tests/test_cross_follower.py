@@ -51,27 +51,6 @@ def time_job(label, start):
     print(f"  {label} done in {time.monotonic() - start:.1f} s", flush=True)
 
 
-def widest_span(vcol, gain, frac=0.95):
-    """Widest output span over which gain stays at or above frac of its peak."""
-    ok = gain >= frac * np.max(gain)
-    best = None
-    i = 0
-    while i < len(gain):
-        if not ok[i]:
-            i += 1
-            continue
-        j = i
-        while j + 1 < len(gain) and ok[j + 1]:
-            j += 1
-        span = abs(vcol[j] - vcol[i])
-        if best is None or span > best[0]:
-            best = (span, i, j)
-        i = j + 1
-    if best is None:
-        raise sb.StudyError("no gain reaches the fraction of its peak")
-    return best
-
-
 def test_least_gain_against_small_signal(tmp_path):
     cells = sb.render(None, {}, tmp_path / "build")
     ibias = sb.sizes_value("ibias")
@@ -169,7 +148,7 @@ def test_swing_against_ac_gain(tmp_path):
     for c in range(4):
         gain = rows[:, 1 + c]
         vcol = vpd - rows[:, 5 + c]
-        spans.append(widest_span(vcol, gain))
+        spans.append(sb.widest_span(vcol, gain >= 0.95 * np.max(gain)))
     swing_ac = min(span for span, _, _ in spans)
     _, lo, hi = spans[0]
 

@@ -74,6 +74,18 @@ def test_dip_just_either_side_of_95_percent(dip, whole):
         assert measure["swing"] < 0.85 * (1.8 - VPD[k]) + 1e-9
 
 
+@pytest.mark.parametrize("ok, expected", [
+    ([1, 1, 1, 1, 0, 1, 1], (0.3, 0, 3)),
+    ([1, 1, 0, 1, 1, 1, 1], (0.3, 3, 6)),
+])
+def test_widest_span_takes_the_wider_run_in_either_order(ok, expected):
+    print(f"runs {ok}", flush=True)
+    vcol = np.arange(7) * 0.1
+    span, first, last = sb.widest_span(vcol, np.array(ok, dtype=bool))
+    assert span == pytest.approx(expected[0])
+    assert (first, last) == expected[1:]
+
+
 def test_falling_transfer_has_no_span():
     print("inverted sense", flush=True)
     with pytest.raises(sb.StudyError, match="95%"):
