@@ -22,9 +22,9 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/benches/operating.spice
 
-$(NETLISTS) $(BUILD)/sizes.tcl &: $(VENV)/installed $(SIZES) $(wildcard cells/*.spice) $(wildcard sweep_sizer/*.py)
+$(NETLISTS) $(BUILD)/benches/operating.spice $(BUILD)/sizes.tcl &: $(VENV)/installed $(SIZES) $(wildcard cells/*.spice) $(wildcard sweep_sizer/*.py)
 	$(PYTHON) -m sweep_sizer render --sizes $(SIZES) --templates cells --build $(BUILD)
 
 layout: $(LAYOUTS)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import render
+from . import measures, render
 from .sizes import SizesError
 
 
@@ -14,7 +14,19 @@ def main(argv=None):
     render_parser.add_argument("--sizes", default="sizes/pixel_tile.toml")
     render_parser.add_argument("--templates", default="cells")
     render_parser.add_argument("--build", default="build")
+    measure_parser = commands.add_parser("measure", help="print the figures of one bench run from the files it wrote")
+    measure_parser.add_argument("bench", choices=sorted(measures.BENCHES))
+    measure_parser.add_argument("folder")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "measure":
+        try:
+            lines = measures.bench_lines(arguments.bench, arguments.folder)
+        except measures.MeasureError as error:
+            print(f"sweep-sizer: error: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
 
     if arguments.command == "render":
         try:

@@ -1,0 +1,308 @@
+"""Bench measures"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+GAIN_FRACTION = 0.95
+BAND = 1e-3
+FIT_FRACTION = 1 / 3
+LEAST_STEP = 10e-3
+MERGE = 5e-9
+EDGE_GUARD = 2e-9
+TRANSFER_COLUMNS = [f"v(col{c})" for c in range(4)]
+CONTROLS = ["v(pre)", "v(sel_n)", "v(rst_n)"]
+
+
+class MeasureError(ValueError):
+    """A simulation result that can't be measured."""
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    body = [line for line in lines[1:] if line.strip()]
+    if not body:
+        raise MeasureError(f"{path} is empty")
+    try:
+        data = np.loadtxt(body, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from None
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} data columns under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data that is not a finite number")
+    table = {}
+    for wanted in columns:
+        matches = [i for i, n in enumerate(names) if n.lower() == wanted.lower()]
+        if not matches:
+            raise MeasureError(f"{path}: no column {wanted} (have {names})")
+        table[wanted] = data[:, matches[0]]
+    return table
+
+
+def read_values(path, names):
+    """Read 'name = value' lines that a deck printed into a file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    found = {}
+    for line in path.read_text().split("\n"):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+    values = []
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"{path}: no value {name}")
+        value = found[name.lower()]
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not a finite number")
+        values.append(value)
+    return values
+
+
+# Transfer
+
+def widest_span(vcol, ok):
+    """Widest output span over a run of points where ok holds: (span, first, last)."""
+    best = None
+    i = 0
+    n = len(ok)
+    while i < n:
+        if ok[i]:
+            j = i
+            while j + 1 < n and ok[j + 1]:
+                j += 1
+            span = abs(vcol[j] - vcol[i])
+            if best is None or span > best[0]:
+                best = (span, i, j)
+            i = j + 1
+        else:
+            i += 1
+    if best is None:
+        raise MeasureError("no point of the transfer reaches 95% of its peak gain")
+    return best
+
+
+def transfer_measure(vpd, vcol, frac=GAIN_FRACTION, threshold=None):
+    """Peak gain, widest span where gain >= frac * peak, least gain inside it.
+
+    With threshold, the span is where gain >= threshold instead."""
+    vpd = np.asarray(vpd, dtype=float)
+    vcol = np.asarray(vcol, dtype=float)
+    if vpd.shape != vcol.shape or vpd.ndim != 1 or len(vpd) < 3:
+        raise MeasureError(f"transfer needs two equal curves of 3 or more points, got {vpd.shape} and {vcol.shape}")
+    if not (np.all(np.isfinite(vpd)) and np.all(np.isfinite(vcol))):
+        raise MeasureError("transfer holds a value that is not a finite number")
+    if not np.all(np.diff(vpd) > 0):
+        raise MeasureError("transfer sweep is not increasing")
+    gain = np.gradient(vcol, vpd)
+    peak = float(np.max(gain))
+    span, i, j = widest_span(vcol, gain >= (frac * peak if threshold is None else threshold))
+    return {
+        "peak": peak,
+        "swing": float(span),
+        "gain_min": float(np.min(gain[i:j + 1])),
+        "pd_lo": float(vpd[i]), "pd_hi": float(vpd[j]),
+        "col_lo": float(vcol[i]), "col_hi": float(vcol[j]),
+        "gain": gain,
+    }
+
+
+def transfer_figures(vpd, curves, reset_levels):
+    """Swing and least gain of the worst column, each curve cut at its pixel's reset level."""
+    if len(curves) != len(reset_levels) or not curves:
+        raise MeasureError(f"{len(curves)} transfer curves against {len(reset_levels)} reset levels")
+    vpd = np.asarray(vpd, dtype=float)
+    if len(vpd) < 3:
+        raise MeasureError("transfer sweep holds fewer than 3 points")
+    step = float(np.median(np.diff(vpd)))
+    figures = {}
+    measures = []
+    for c, (vcol, level) in enumerate(zip(curves, reset_levels)):
+        if not vpd[0] <= 0.0 + step / 2:
+            raise MeasureError(f"transfer sweep starts at {vpd[0]:g} V, not at ground")
+        if vpd[-1] < level - step / 2:
+            raise MeasureError(f"transfer sweep ends at {vpd[-1]:g} V, below col{c}'s reset level {level:g} V")
+        keep = vpd <= level + step / 2
+        measure = transfer_measure(vpd[keep], np.asarray(vcol, dtype=float)[keep])
+        measures.append(measure)
+        figures[f"swing_col{c}"] = measure["swing"]
+        figures[f"sf_gain_col{c}"] = measure["gain_min"]
+        figures[f"reset_level_col{c}"] = float(level)
+    swing_col = min(range(len(measures)), key=lambda c: measures[c]["swing"])
+    gain_col = min(range(len(measures)), key=lambda c: measures[c]["gain_min"])
+    figures["swing"] = measures[swing_col]["swing"]
+    figures["swing_worst_col"] = swing_col
+    figures["swing_col_lo"] = measures[swing_col]["col_lo"]
+    figures["swing_col_hi"] = measures[swing_col]["col_hi"]
+    figures["sf_gain"] = measures[gain_col]["gain_min"]
+    figures["sf_gain_worst_col"] = gain_col
+    return figures
+
+
+# Settling
+
+def edges(time, wave):
+    """Times where a control crosses its mid level, with True for a rising edge."""
+    wave = np.asarray(wave, dtype=float)
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low < 0.5:
+        return []
+    mid = 0.5 * (low + high)
+    above = wave > mid
+    found = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (mid - wave[k]) / (wave[k + 1] - wave[k])
+        found.append((float(time[k] + fraction * (time[k + 1] - time[k])), bool(above[k + 1])))
+    return found
+
+
+def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, fit_fraction=FIT_FRACTION):
+    """Settling of one transition from start: the last exit from the band around the line fitted over the late window.
+
+    Returns (seconds, step, slope), step being the line's value at start less the wave's. A transition
+    that moves the column less than least_step fails, and one that stays inside the band takes no time."""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than 10 points between {start:.4g} s and {end:.4g} s")
+    fit_start = end - fit_fraction * (end - start)
+    late = inside & (time >= fit_start)
+    if np.count_nonzero(late) < 3:
+        raise MeasureError(f"fewer than 3 points to fit the final value after {fit_start:.4g} s")
+    slope, offset = np.polyfit(time[late], wave[late], 1)
+    error = np.abs(wave - (slope * time + offset))
+    step = float(slope * start + offset - np.interp(start, time, wave))
+    if abs(step) < least_step:
+        raise MeasureError(f"the column moves only {abs(step) * 1e3:.2f} mV at the transition at {start:.4g} s")
+    outside = np.nonzero(inside & (error >= band))[0]
+    if len(outside) == 0:
+        return 0.0, step, float(slope)
+    k = int(outside[-1])
+    if k + 1 >= len(time) or time[k + 1] >= fit_start:
+        raise MeasureError(f"the transition at {start:.4g} s does not settle before its final value is fitted "
+                           f"({time[k]:.4g} s, fit from {fit_start:.4g} s)")
+    crossing = time[k] + (time[k + 1] - time[k]) * (error[k] - band) / max(error[k] - error[k + 1], 1e-30)
+    return float(crossing - start), step, float(slope)
+
+
+def transitions(time, controls):
+    """The column transitions of a readout sequence, from the control waveforms.
+
+    Each edge of pre starts one: a rising edge a precharge (the column falls), a falling edge a read
+    (the column rises). A read that follows a falling edge of rst_n is a reset read. Each runs to the
+    next edge of any control, less EDGE_GUARD so that the next edge's own start is left out, or to the
+    end of the run."""
+    pre, sel, rst = (controls[name] for name in CONTROLS)
+    boundaries = sorted(t for wave in (pre, sel, rst) for t, _ in edges(time, wave))
+    resets = [t for t, rising in edges(time, rst) if not rising]
+    found = []
+    last_read = -np.inf
+    for t, rising in edges(time, pre):
+        later = [b for b in boundaries if b > t + MERGE]
+        end = later[0] - EDGE_GUARD if later else float(time[-1])
+        if rising:
+            kind = "precharge"
+        else:
+            kind = "reset_read" if any(last_read < r < t for r in resets) else "signal_read"
+            last_read = t
+        found.append((kind, t, end))
+    if not any(kind.endswith("read") for kind, _, _ in found):
+        raise MeasureError("the run holds no read")
+    return found
+
+
+def settle_figures(table, columns):
+    """Worst settling time over every transition and column, in ns, with the worst of each kind."""
+    time = table["time"]
+    figures = {}
+    worst = None
+    for kind, start, end in transitions(time, table):
+        for c, name in enumerate(columns):
+            # A precharge may find its column already low, while every read must move it
+            least = LEAST_STEP if kind.endswith("read") else 0.0
+            seconds, step, slope = settle_transition(time, table[name], start, end, least)
+            key = f"settle_{kind}_col{c}"
+            figures[key] = max(figures.get(key, 0.0), seconds * 1e9)
+            if kind.endswith("read"):
+                figures[f"droop_{kind}_col{c}"] = slope * 1e-3
+            if worst is None or seconds > worst[0]:
+                worst = (seconds, kind, c, start)
+    figures["settle_time"] = worst[0] * 1e9
+    figures["settle_worst_col"] = worst[2]
+    figures["settle_worst_start_us"] = worst[3] * 1e6
+    figures["settle_worst_read"] = int(worst[1].endswith("read"))
+    return figures
+
+
+# Supply
+
+def mean_between(time, wave, start, stop):
+    """Mean of a wave from start to stop, by the trapezoid rule on the simulator's own points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def supply_figures(table, columns=4):
+    """Mean current from vdd and the bias input per column, in uA, over whole readout cycles.
+
+    A cycle starts at every other rising edge of pre. The first cycle, which starts from the
+    operating point, is left out, and the mean runs to the start of the last cycle."""
+    time = table["time"]
+    starts = [t for t, rising in edges(time, table["v(pre)"]) if rising][::2]
+    if len(starts) < 3:
+        raise MeasureError(f"the run holds {max(len(starts) - 1, 0)} whole readout cycles, and 2 or more are needed")
+    start, stop = starts[1], starts[-1]
+    vdd_current = -mean_between(time, table["i(vdd)"], start, stop)
+    bias_current = -mean_between(time, table["i(vbias)"], start, stop)
+    cycles = len(starts) - 2
+    return {
+        "column_current": (vdd_current + bias_current) / columns * 1e6,
+        "supply_vdd_current": vdd_current / columns * 1e6,
+        "supply_bias_current": bias_current / columns * 1e6,
+        "supply_cycles": cycles,
+        "supply_row_us": (stop - start) / cycles * 1e6,
+    }
+
+
+# Benches
+
+def transfer_bench(folder):
+    folder = Path(folder)
+    table = read_table(folder / "transfer.txt", ["v-sweep"] + TRANSFER_COLUMNS)
+    levels = read_values(folder / "reset_level.txt", [f"reset_level{c}" for c in range(4)])
+    return transfer_figures(table["v-sweep"], [table[name] for name in TRANSFER_COLUMNS], levels)
+
+
+def settle_bench(folder):
+    table = read_table(Path(folder) / "settle.txt", ["time"] + TRANSFER_COLUMNS + CONTROLS)
+    return settle_figures(table, TRANSFER_COLUMNS)
+
+
+def supply_bench(folder):
+    table = read_table(Path(folder) / "supply.txt", ["time", "i(vdd)", "i(vbias)"] + TRANSFER_COLUMNS + CONTROLS)
+    return supply_figures(table)
+
+
+BENCHES = {"transfer": transfer_bench, "settle": settle_bench, "supply": supply_bench}
+
+
+def bench_lines(bench, folder):
+    """The figures of one bench run as 'name = value' lines."""
+    if bench not in BENCHES:
+        raise MeasureError(f"no measure for bench {bench!r} (have {', '.join(BENCHES)})")
+    figures = BENCHES[bench](folder)
+    return [f"{name} = {value:.9g}" for name, value in figures.items()]
