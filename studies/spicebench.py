@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from sweep_sizer.measures import MeasureError as StudyError
+from sweep_sizer.measures import read_table, transfer_measure, widest_span  # noqa: F401
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "pixel_tile.toml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -28,10 +31,6 @@ CORNERS = {
 }
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-class StudyError(RuntimeError):
-    """A simulation that failed or a measure that could not be taken."""
 
 
 def fail(message):
@@ -153,33 +152,6 @@ def run_many(jobs):
         return [f.result() for f in futures]
 
 
-def read_table(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} was not written")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    body = [line for line in lines[1:] if line.strip()]
-    if not body:
-        raise StudyError(f"{path} is empty")
-    try:
-        data = np.loadtxt(body, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"{path}: unreadable data ({error})") from None
-    if data.shape[1] != len(names):
-        raise StudyError(f"{path}: {data.shape[1]} data columns under {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise StudyError(f"{path}: data that is not a finite number")
-    table = {}
-    for wanted in columns:
-        matches = [i for i, n in enumerate(names) if n.lower() == wanted.lower()]
-        if not matches:
-            raise StudyError(f"{path}: no column {wanted} (have {names})")
-        table[wanted] = data[:, matches[0]]
-    return table
-
-
 def values(stdout, names):
     """Pull 'name = value' lines printed by the deck's control block."""
     found = {}
@@ -192,59 +164,14 @@ def values(stdout, names):
         real, comma, imaginary = text.partition(",")
         try:
             found[name] = float(real)
-            if comma and float(imaginary) != 0:
-                raise StudyError(f"measure {name} is complex: {text!r}")
+            complex_part = float(imaginary) if comma else 0.0
         except ValueError:
             raise StudyError(f"measure {name} is not a number: {text!r}") from None
+        if complex_part != 0:
+            raise StudyError(f"measure {name} is complex: {text!r}")
         if not np.isfinite(found[name]):
             raise StudyError(f"measure {name} is not a finite number: {match.group(1)!r}")
     return found
-
-
-def widest_span(vcol, ok):
-    """Widest output span over a run of points where ok holds: (span, first, last)."""
-    best = None
-    i = 0
-    n = len(ok)
-    while i < n:
-        if ok[i]:
-            j = i
-            while j + 1 < n and ok[j + 1]:
-                j += 1
-            span = abs(vcol[j] - vcol[i])
-            if best is None or span > best[0]:
-                best = (span, i, j)
-            i = j + 1
-        else:
-            i += 1
-    if best is None:
-        raise StudyError("no point of the transfer reaches 95% of its peak gain")
-    return best
-
-
-def transfer_measure(vpd, vcol, frac=0.95, threshold=None):
-    """Spec measure: peak gain, widest span where gain >= frac*peak, least gain inside it.
-
-    With threshold, the span is where gain >= threshold instead."""
-    vpd = np.asarray(vpd, dtype=float)
-    vcol = np.asarray(vcol, dtype=float)
-    if vpd.shape != vcol.shape or vpd.ndim != 1 or len(vpd) < 3:
-        raise StudyError(f"transfer needs two equal curves of 3 or more points, got {vpd.shape} and {vcol.shape}")
-    if not (np.all(np.isfinite(vpd)) and np.all(np.isfinite(vcol))):
-        raise StudyError("transfer holds a value that is not a finite number")
-    if not np.all(np.diff(vpd) > 0):
-        raise StudyError("transfer sweep is not increasing")
-    gain = np.gradient(vcol, vpd)
-    peak = float(np.max(gain))
-    span, i, j = widest_span(vcol, gain >= (frac * peak if threshold is None else threshold))
-    return {
-        "peak": peak,
-        "swing": float(span),
-        "gain_min": float(np.min(gain[i:j + 1])),
-        "pd_lo": float(vpd[i]), "pd_hi": float(vpd[j]),
-        "col_lo": float(vcol[i]), "col_hi": float(vcol[j]),
-        "gain": gain,
-    }
 
 
 def table(headers, rows):
