@@ -263,8 +263,9 @@ def supply_figures(table, columns=4):
     operating point, is left out, and the mean runs to the start of the last cycle."""
     time = table["time"]
     starts = [t for t, rising in edges(time, table["v(pre)"]) if rising][::2]
-    if len(starts) < 3:
-        raise MeasureError(f"the run holds {max(len(starts) - 1, 0)} whole readout cycles, and 2 or more are needed")
+    if len(starts) < 4:
+        raise MeasureError(f"the run holds {max(len(starts) - 2, 0)} whole readout cycles after the first, "
+                           "and 2 or more are needed")
     start, stop = starts[1], starts[-1]
     vdd_current = -mean_between(time, table["i(vdd)"], start, stop)
     bias_current = -mean_between(time, table["i(vbias)"], start, stop)

@@ -1,0 +1,81 @@
+"""Bench deck tests"""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sweep_sizer import decks, render, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = sorted((ROOT / "benches").glob("*.sp"))
+
+
+def tile_ports(tmp_path):
+    render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", tmp_path)
+    text = (tmp_path / "cells" / "pixel_tile.spice").read_text().replace("\n+", " ")
+    return re.search(r"(?m)^\.subckt pixel_tile (.*)$", text).group(1).split()
+
+
+def instances(path):
+    text = path.read_text().replace("\n+", " ")
+    return [line.split()[1:-1] for line in text.split("\n") if re.match(r"(?i)^x\S*\s.*\spixel_tile\s*$", line)]
+
+
+def test_every_signoff_bench_has_a_deck_and_a_measure():
+    print("benches named in signoff/pixel_tile.toml", flush=True)
+    config = tomllib.loads((ROOT / "signoff" / "pixel_tile.toml").read_text())
+    named = {entry["name"]: entry for entry in config["bench"]}
+    assert sorted(named) == ["settle", "supply", "transfer"]
+    for bench, entry in named.items():
+        assert entry["deck"] == f"benches/{bench}.sp"
+        assert (ROOT / entry["deck"]).is_file()
+        assert entry["post"] == f'build/venv/bin/python -m sweep_sizer measure {bench} "$SIGNOFF_DIR"'
+
+
+@pytest.mark.parametrize("path", BENCHES, ids=[path.stem for path in BENCHES])
+def test_deck_shape(path, tmp_path):
+    print(f"{path.name}: title, operating point and tile ports", flush=True)
+    lines = path.read_text().split("\n")
+    assert lines[0].startswith(f"* {path.stem}: ")
+    assert ".include ../build/benches/operating.spice" in lines
+    assert not any(re.match(r"(?i)^\.param\s.*\bibias\s*=", line) for line in lines)
+    assert not any(re.match(r"(?i)^\.lib\b", line) for line in lines)
+    ports = tile_ports(tmp_path)
+    found = instances(path)
+    assert found
+    for nodes in found:
+        assert len(nodes) == len(ports)
+        assert nodes[:6] == ["vdd", "vss", nodes[2], nodes[3], nodes[4], nodes[5]]
+        assert nodes[-len([p for p in ports if p.startswith("trim")]):] == [p for p in ports if p.startswith("trim")]
+
+
+def test_trim_sources_cover_every_bit():
+    print("trim.spice against the sizes file", flush=True)
+    bits = sizes.load(ROOT / "sizes" / "pixel_tile.toml")["column"]["trim_bits"]
+    text = (ROOT / "benches" / "trim.spice").read_text()
+    nodes = re.findall(r"(?m)^Vt\S+ (trim\d+_\d+) 0 ", text)
+    assert sorted(nodes) == sorted(f"trim{c}_{b}" for c in range(4) for b in range(bits))
+
+
+@pytest.mark.parametrize("trim, code", [(0, 0), (0.5, 32), (1, 63), (0.25, 16)])
+def test_trim_fraction_sets_the_code(trim, code, tmp_path):
+    print(f"trim {trim} gives code {code}", flush=True)
+    deck = "\n".join([
+        "* trim code",
+        f".include {ROOT / 'benches' / 'trim.spice'}",
+        ".param vdd=1.8 trim=0",
+        f".param trim={trim}",
+        "R0 trim0_0 0 1k",
+        ".control",
+        "op",
+        "print " + " ".join(f"v(trim{c}_{b})" for c in range(4) for b in range(6)),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    output = decks.run(deck, tmp_path, "trim")
+    for c in range(4):
+        levels = [float(re.search(rf"(?m)^v\(trim{c}_{b}\) = (\S+)", output).group(1)) for b in range(6)]
+        assert all(level in (0.0, 1.8) for level in levels)
+        assert sum(2**b for b, level in enumerate(levels) if level > 0.9) == code
