@@ -167,6 +167,16 @@ def edges(time, wave):
     return found
 
 
+def final_line(time, wave, start, end, fit_fraction=FIT_FRACTION):
+    """The line fitted over the late part of a window: (slope, offset, start of the fit)."""
+    fit_start = end - fit_fraction * (end - start)
+    late = (time >= fit_start) & (time <= end)
+    if np.count_nonzero(late) < 3:
+        raise MeasureError(f"fewer than 3 points to fit the final value after {fit_start:.4g} s")
+    slope, offset = np.polyfit(time[late], wave[late], 1)
+    return float(slope), float(offset), fit_start
+
+
 def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, fit_fraction=FIT_FRACTION):
     """Settling of one transition from start: the last exit from the band around the line fitted over the late window.
 
@@ -175,11 +185,7 @@ def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, 
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"fewer than 10 points between {start:.4g} s and {end:.4g} s")
-    fit_start = end - fit_fraction * (end - start)
-    late = inside & (time >= fit_start)
-    if np.count_nonzero(late) < 3:
-        raise MeasureError(f"fewer than 3 points to fit the final value after {fit_start:.4g} s")
-    slope, offset = np.polyfit(time[late], wave[late], 1)
+    slope, offset, fit_start = final_line(time, wave, start, end, fit_fraction)
     error = np.abs(wave - (slope * time + offset))
     step = float(slope * start + offset - np.interp(start, time, wave))
     if abs(step) < least_step:
