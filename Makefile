@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl layout/lib.tcl layout/pixel.tcl layout/column.tcl layout/pixel_tile.tcl
 
-.PHONY: setup netlists layout tile signoff unit test clean
+.PHONY: setup netlists layout tile signoff unit test plots clean
 
 setup: $(VENV)/installed
 
@@ -20,6 +20,10 @@ $(VENV)/installed: pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+$(VENV)/plot-installed: $(VENV)/installed
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
 netlists: $(NETLISTS) $(BUILD)/benches/operating.spice
@@ -48,6 +52,14 @@ unit: setup
 test: unit tile
 	signoff run signoff/pixel_tile.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Datasheet plots from the last sign-off run
+SPEC_RUNS ?= $(BUILD)/signoff/pixel_tile/spec
+PLOT_TRANSFER ?= $(SPEC_RUNS)/transfer/ss_cold_trim_0.5
+PLOT_SETTLE ?= $(SPEC_RUNS)/settle/ff_hot_cload_2p_trim_0
+
+plots: $(VENV)/plot-installed
+	$(PYTHON) tools/bench_plots.py --transfer $(PLOT_TRANSFER) --settle $(PLOT_SETTLE) --label extracted --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries every finding of the plan's design review (DR-1 to DR-10) and every case of the second review. For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
+This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
 
 Findings of the plan's review
 -----------------------------
@@ -29,17 +29,17 @@ Findings of the plan's review
      - Every trim code changes the follower current, so settling, LSB and span move with the code, and a linear span estimate is too optimistic.
      - high
      - Settling is held at the least and greatest code, supply at the greatest and gain and swing at mid code, by the locked specification's conditions. The column draws a 6-bit binary-weighted DAC of unit devices, 2^k units behind the switch of bit k.
-     - The locked ``at`` conditions, run by ``signoff run`` once the benches exist (``pixel_tile:spec:settling*``). The netlist test ``tests/test_render.py`` counts 2^k units on each bit's tail.
+     - The settle bench at trim 0 and 1 and the supply bench at trim 1, at the seven corners on the extracted tile, in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Settling" and "Supply"). ``tests/test_benches.py`` turns the trim condition into the code's bits through ngspice, and ``tests/test_cross_benches.py`` prints the bits that reach the deck at trim 0, 0.5 and 1. The netlist test ``tests/test_render.py`` counts 2^k units on each bit's tail.
    * - DR-4
      - The supply budget left out the recharge of 2 pF at every read, about 1.5 uA a column at the shortest row time.
      - medium
      - The supply row is measured over back-to-back cycles at the shortest timing with 2 pF on every column.
-     - Later part: the supply bench (``pixel_tile:spec:supply_current*``).
+     - The supply bench at the seven corners on the extracted tile, in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Supply"). The row is not met at the first sizes (``pixel_tile:spec:supply_current*``).
    * - DR-5
      - Four columns rising together kick the shared bias gate line and slow settling.
      - medium
      - Each column carries a MOS capacitor (XDECAP) from the bias line to vss, so the tile's line has four in parallel. Every settling bench switches the four columns together.
-     - LVS of column and pixel_tile in ``signoff run`` (the capacitor is in the extracted netlist). The settling bench comes later (``pixel_tile:spec:settling*``).
+     - LVS of column and pixel_tile in ``signoff run`` (the capacitor is in the extracted netlist). The settle and supply benches switch the four columns together on one bias line, and the settle bench at the seven corners on the extracted tile in ``signoff run`` at commit 44859fe gives the four columns figures within 1.4 ns of each other at every corner and code (per-column lines of the settle measure).
    * - DR-6
      - Without ``.option seed``, every ``alterparam`` and ``reset`` draws new mismatch, so a trim search chases noise.
      - high
@@ -59,7 +59,7 @@ Findings of the plan's review
      - With the row select on the follower's source side no size meets the swing row at ss_cold.
      - medium
      - The row select sits on the follower's drain side. After the second review's case 1 it is a PMOS (see below).
-     - ``studies/select_compare.py`` at schematic level; the transfer bench at ss_cold later (``pixel_tile:spec:swing*``).
+     - ``studies/select_compare.py`` at schematic level. The transfer bench at ss_cold gives 0.7267 V at schematic level and 0.6905 V on the extracted tile (doc/datasheet.md, "Gain and swing", runs at commits 12930ea and 44859fe), so the row stays open for the isolated-body follower (``pixel_tile:spec:swing*``).
    * - DR-10
      - A calibration that trims to a level that moves with the unit current hides part of the doubled-LSB fault.
      - medium
@@ -84,14 +84,47 @@ The second review read the plan and the specification without simulating. Each c
      - With an NMOS select on the follower's drain side and its gate at vdd, the follower leaves saturation near the reset level, so the darkest signals are read at reduced gain. The swing row can still pass, because the lower peak gain lowers its 95% threshold. A 2/0.15 NMOS gave 90% (tt) and 82% (ss_cold) of the peak gain at pd = vdd.
      - high
      - Fixed. The row select is a PMOS in the reset's n-well, between vdd and the follower's drain, with sel_n active low. The gain at the reset level is then the peak gain at both corners. The transfer bench sweeps pd up to the pixel's own reset level, so the span it judges reaches the reset level.
-     - ``studies/select_compare.py``; LVS of pixel and pixel_tile in ``signoff run`` (XSEL is a pfet_01v8 on sel_n); ``tests/test_render.py`` (select connection). The rule for the transfer bench stands in the reason of ``pixel_tile:spec:swing*`` until the bench exists.
+     - ``studies/select_compare.py``; LVS of pixel and pixel_tile in ``signoff run`` (XSEL is a pfet_01v8 on sel_n); ``tests/test_render.py`` (select connection). The transfer bench (benches/transfer.sp) sweeps pd to 2 mV past each pixel's reset level, which a second tile in the same deck takes at the reset read's sample, and the measure cuts each column at its own level (``tests/test_measures.py``).
    * - 2
      - The order of the edges from reset to precharge was open. If sel_n and pre move before rst_n, pd is held at vdd while the column is pulled low, and the reset read then lifts pd by 279 mV (tt) and 245 mV (ss_cold) above its value in the other order.
      - medium
      - Fixed in the readout sequence of doc/tile.md. rst_n rises first, and sel_n and pre change at least 10 ns later. Gaps of 0 to 10 ns with rst_n first gave the same pd within 0.2 mV.
-     - ``studies/reset_order.py``. The benches that use the sequence come later, and the rule stands in the reasons of ``pixel_tile:spec:settling*`` and ``pixel_tile:spec:supply_current*`` until they exist.
+     - ``studies/reset_order.py``. The settle and supply benches and the reset-level tile of the transfer bench raise rst_n 10 ns before sel_n and pre change (benches/*.sp).
    * - 3
      - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
      - medium
      - Not built yet. The calibration routine's description (doc/tile.md, "Trim and calibration") states that calibration is repeated after a given temperature change, found by a temperature sweep with the codes held on the final sizes and printed in the datasheet. The figures above are from the earlier sizes (doc/studies.md), and the drift scales with the correction, which the 8/0.5 follower makes smaller.
      - ``studies/trim_drift.py`` at schematic level. The held-code sweep comes with the calibration routine, and the case stands in the reason of ``pixel_tile:spec:offset_col*`` until it is built.
+
+Findings of the review of the isolated-body follower
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - pd floats during both reads, and the follower's gate-to-col capacitance drags it with the column, so each millivolt of column error leaves only part of a millivolt of gate-source voltage. A bench that holds pd with a source reads settling 1.15 to 2.2 times too fast.
+     - high
+     - The settle bench runs the readout sequence with pd floating from the rise of rst_n. No source holds pd, and the photocurrent flows only during the integration.
+     - The settle bench at ff_hot, ss_hot and fs_hot (and the other four corners) at trim 0 and 1 in ``signoff run`` at commit 44859fe. ``tests/test_cross_benches.py`` compares the tt point at code 0 with a forced-pd twin (527 ns against 1110 ns, the floating figure must be the larger) and with C_load / (gm (1 - k)) and the slew, k being taken from the operating-point capacitances on pd (1132 ns).
+   * - DR-12
+     - With pd floating, its dark current droops the column. A measure that takes the final value at the end of a long read reports about the length of the read.
+     - high
+     - The final value is the line fitted over the last third of a read that is extended to 6 us, and the settling time is the last exit from the 1 mV band around that line. A read that has not settled before the fit starts fails.
+     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, and a waveform that never settles (fails). The extracted run at commit 44859fe shows 0.48 mV/us of droop at ff_hot.
+   * - DR-13
+     - Halving the follower's width also halves the coupling, so in the floating sequence the twin wins back most of what it loses, and the halved-width fault passes at every point of the first table.
+     - high
+     - The follower is never narrowed to catch the fault. Its size, its bias and the photodiode are chosen on their merits on the floating bench, and the twin is reported for every sized point.
+     - Later part: the halved-width fault entry with the isolated-body pixel and the sizer's twin report (``plan:fault:halved_follower_width`` on signoff/pending).
+   * - DR-14
+     - The supply budget took 1.5 uA of recharge, but the recharge of 2 pF twice a row at the read level is larger at the ff corners.
+     - medium
+     - The supply row is measured with the recharge at every corner, and the budget takes the read level at the ff corners.
+     - The supply bench at ff_cold and ff_hot (and the other five corners) with trim = 1 in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Supply"). ``tests/test_cross_benches.py`` compares the tt point with 2 C V a row plus the sink, DAC and reference currents (4.594 uA against 4.763 uA), V being the simulated read level.

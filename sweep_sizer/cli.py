@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import measures, render
+from . import datasheet, measures, render
 from .sizes import SizesError
 
 
@@ -17,7 +17,20 @@ def main(argv=None):
     measure_parser = commands.add_parser("measure", help="print the figures of one bench run from the files it wrote")
     measure_parser.add_argument("bench", choices=sorted(measures.BENCHES))
     measure_parser.add_argument("folder")
+    table_parser = commands.add_parser("datasheet", help="print corner tables of rows from sign-off values files")
+    table_parser.add_argument("--schematic", nargs="+", required=True, help="values.csv of the schematic runs")
+    table_parser.add_argument("--extracted", required=True, help="values.csv of the extracted run")
+    table_parser.add_argument("rows", nargs="+")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "datasheet":
+        try:
+            lines = datasheet.tables(arguments.rows, arguments.schematic, arguments.extracted)
+        except (datasheet.DatasheetError, OSError) as error:
+            print(f"sweep-sizer: error: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
 
     if arguments.command == "measure":
         try:

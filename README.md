@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, follower and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file and signs off their layout. The sizer itself, the benches and the characterisation come in later releases.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. The first sizes meet the gain row only, so the tile is not signed off yet (doc/datasheet.md). The sizer itself and the characterisation come in later releases.
 
 ## Commands
 
@@ -15,7 +15,16 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
-Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both) and `make unit` (unit tests only).
+Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
+
+The package's command line serves the benches and the datasheet:
+
+| command | what it does |
+|---|---|
+| `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
+| `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
+
+To see one bench at schematic level while you work, run `signoff sim signoff/pixel_tile.toml BENCH --schematic`.
 
 ## Layout of the repository
 
@@ -24,10 +33,12 @@ Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gd
 | sizes/pixel_tile.toml | every device size of the tile, the only source of sizes |
 | cells/ | SPICE templates of pixel, column and pixel_tile |
 | layout/ | Magic Tcl generators |
-| sweep_sizer/ | the Python package (sizes reader and renderer) |
+| benches/ | the specification's bench decks (transfer, settle, supply) and the trim code set-up |
+| sweep_sizer/ | the Python package (sizes reader, renderer, bench measures, deck runner and datasheet tables) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | studies/ | schematic studies behind the first sizes |
-| doc/ | the tile's design notes, sizing notes and design review table |
+| doc/ | the tile's design notes and datasheet, sizing notes and design review table |
+| tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ |
 
 ## Run time

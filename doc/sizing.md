@@ -64,4 +64,6 @@ The table gives the first point at every corner, from `python3 studies/first_poi
 | sf_cold | 1.758 | 0.746 | 0.768 | 0.820 | 487 | 405 | 4.02 | 4.47 |
 | fs_hot | 1.757 | 0.769 | 0.798 | 0.813 | 598 | 461 | 2.63 | 3.47 |
 
-At schematic level the first point meets the gain, swing and settling limits at every corner, and the supply estimate stays under 5 uA. The swing at ss_cold is the tightest figure, 0.727 V against the specification's 0.7 V, and only 0.704 V if pd stops at vdd. Extraction, the bench's own timing and the four columns' kick on the bias line will move these figures. None of them is signed off until the benches run on the extracted tile.
+At schematic level the first point meets the gain, swing and settling limits at every corner, and the supply estimate stays under 5 uA. The swing at ss_cold is the tightest figure, 0.727 V against the specification's 0.7 V, and only 0.704 V if pd stops at vdd. Extraction, the bench's own timing and the four columns' kick on the bias line move these figures, and none of them is signed off.
+
+The specification's benches (doc/datasheet.md) disagree with the study in two places. The settle bench leaves pd floating, so the follower's gate is dragged with the column, and the slowest settling at schematic level is 1529 ns at ff_hot and code 0, against the study's 706 ns with pd held at vdd. The supply bench counts the DAC at full scale for the whole selected time and the recharge at the simulated read levels, and gives 5.46 uA at sf_cold at schematic level, against the study's estimate of 4.47 uA. The swing and gain agree with the study at schematic level (0.727 V and 0.813 V/V at their worst corners). After extraction the swing at ss_cold falls to 0.690 V. The first point therefore misses the swing, settling and supply rows, and the isolated-body follower is the next design step.

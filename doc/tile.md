@@ -81,6 +81,22 @@ The two pictures are made from build/gds/ by `$PYTHON_EXE tools/layout_png.py bu
 
 The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports in the clean-clone CI run of commit 825f724 (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
 
+## Benches
+
+The benches in benches/ are plain ngspice decks. `signoff run` runs them on the extracted tile at every corner of the specification, and the cross-check tests run them on the schematic. Each bench writes its waveforms with wrdata, and `python -m sweep_sizer measure BENCH FOLDER` turns them into the figures that the specification's rows name. The conditions vdd, cload and trim are .param lines that the rows set. The trim condition is a fraction of full scale, which benches/trim.spice turns into the code floor(trim x 63 + 0.5) on all four columns, so 0.5 is code 32. The bias current comes from build/benches/operating.spice, which `make netlists` renders from the sizes file. The 2 pF loads, the photocurrent sources and the forcing source belong to the benches and are never part of a cell.
+
+| bench | what it runs | figures |
+|---|---|---|
+| transfer | pd of all four columns on one source, swept from 0 V in 2 mV steps to 2 mV past the highest reset level, with the row selected and no precharge. A second tile in the same deck runs reset, precharge and reset read with pd floating, and its pd at the reset read's sample (1 us into the read) is each column's reset level. | swing and sf_gain of the worst column, each column's curve cut at its own reset level |
+| settle | reset, 1 us of integration with 5 nA into every pd, precharge, signal read, reset, precharge and reset read at the shortest timing, each read held for 6 us, with pd floating from the rise of rst_n | settle_time over every transition and column, each read's droop |
+| supply | a reset, then four back-to-back dark rows of 2.7 us | column_current, with its vdd and bias shares |
+
+The photocurrent flows only during the integration, so each read sees only the diode's dark current and settles onto its droop line. At tt the 5 nA pulse lowers pd by about 0.36 V, which puts the signal read inside the swing.
+
+Each edge of pre starts a judged transition. A rising edge starts a precharge and a falling edge starts a read, which is a reset read when rst_n fell since the last read. A transition's window ends 2 ns before the next edge of any control, so that the next edge is not counted in it. A read must move its column by 10 mV or more, while a precharge may find its column already low. The column also rises during the reset phase, because the row stays selected while pd is held at vdd. That rise is not judged, because pd is held and nothing is sampled then.
+
+The supply bench runs in the dark, where the read levels, and with them the recharge of the loads, are highest. The first row starts from the operating point, so the mean leaves it out and runs over the three rows after it.
+
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the verdict is SIGNOFF OPEN. The open items are the specification's rows, which have no benches yet, and the other parts of the plan that are not built yet, all listed on signoff/pending.
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners on the extracted tile. sf_gain is met. Swing, settling and supply_current are not met at the first sizes, and they stay on signoff/pending with their worst figures, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction. The offset rows and the other parts of the plan that are not built yet are listed on signoff/pending too.
