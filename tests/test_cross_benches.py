@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import spicebench as sb
-from sweep_sizer import decks, measures
+from sweep_sizer import decks, measures, render
 from test_cross_pixel import MOS_CAPS, MOS_SMALL, NFET, PFET, DIODE, column_devices, load_conductance, op_print, op_read
 
 CORNER = decks.corners()["tt"]
@@ -24,12 +24,14 @@ BENCH_RUNS = {"transfer": ("transfer", 0.5), "settle": ("settle", 0), "supply": 
 
 # Deck helpers
 
-def schematic_cells():
-    cells = decks.schematic_cells()
-    missing = [str(cell) for cell in cells if not cell.is_file()]
-    if missing:
-        raise decks.RunError(f"no rendered cells {', '.join(missing)}; run make netlists")
-    return cells
+def render_build(folder):
+    """The committed sizes rendered into a build folder of the test's own."""
+    render.render_all(decks.ROOT / "sizes" / "pixel_tile.toml", decks.ROOT / "cells", folder)
+    return folder
+
+
+def deck_text(build, bench, trim):
+    return decks.deck_text(bench, CORNER, decks.schematic_cells(build), {"trim": trim}, build)
 
 
 def with_control(text, control):
@@ -40,9 +42,9 @@ def with_control(text, control):
     return replaced
 
 
-def tile_deck(trim, control, extra=""):
+def tile_deck(build, trim, control, extra=""):
     """The transfer bench's tile, pd of every column on the forced node pdf, row selected."""
-    text = decks.deck_text("transfer", CORNER, schematic_cells(), {"trim": trim})
+    text = deck_text(build, "transfer", trim)
     if extra:
         text = text.replace("\n.control", f"\n{extra.strip()}\n.control", 1)
     return with_control(text, control)
@@ -61,9 +63,9 @@ def run_text(folder, text, name, label):
     return output
 
 
-def run_bench(folder, bench, trim):
+def run_bench(build, folder, bench, trim):
     start = time.monotonic()
-    figures, _ = decks.run_bench(bench, CORNER, folder, conditions={"trim": trim})
+    figures, _ = decks.run_bench(bench, CORNER, folder, decks.schematic_cells(build), {"trim": trim}, build)
     print(f"  {bench} bench at trim {trim} done in {time.monotonic() - start:.1f} s", flush=True)
     return figures
 
@@ -95,22 +97,28 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def build(work):
+    print("rendering the committed sizes", flush=True)
+    return render_build(work / "build")
+
+
+@pytest.fixture(scope="module")
 def pool():
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_RUNS) as executor:
         yield executor
 
 
 @pytest.fixture(scope="module")
-def benches(work, pool):
+def benches(work, build, pool):
     # Start every bench at once so that the long transfer runs beside the others
     print("running the transfer bench at trim 0.5, the settle bench at trim 0 and the supply bench at "
           "trim 1 and 0 (tt, schematic)", flush=True)
-    return {key: pool.submit(run_bench, work / key, bench, trim) for key, (bench, trim) in BENCH_RUNS.items()}
+    return {key: pool.submit(run_bench, build, work / key, bench, trim) for key, (bench, trim) in BENCH_RUNS.items()}
 
 
 # Conditions
 
-def test_trim_condition_reaches_the_deck(work, pool, benches):
+def test_trim_condition_reaches_the_deck(work, build, pool, benches):
     names = {f"t{c}_{b}": f"v(trim{c}_{b})" for c in range(4) for b in range(TRIM_BITS)}
     control = ".control\nop\n" + print_lines(names) + ".endc"
 
@@ -119,7 +127,7 @@ def test_trim_condition_reaches_the_deck(work, pool, benches):
     print(f"running the supply deck's op at trim {', '.join(map(str, trims))}", flush=True)
     jobs = {}
     for trim in trims:
-        text = decks.deck_text("supply", CORNER, schematic_cells(), {"trim": trim})
+        text = deck_text(build, "supply", trim)
         jobs[trim] = pool.submit(run_text, work / f"trim_op_{trim}", with_control(text, control), "op",
                                  f"op at trim {trim}")
     for trim in trims:
@@ -141,7 +149,7 @@ def test_trim_condition_reaches_the_deck(work, pool, benches):
 
 # Gain
 
-def test_least_gain_against_small_signal(work, pool, benches):
+def test_least_gain_against_small_signal(work, build, pool, benches):
     benches["transfer"].result()
     folder = work / "transfer"
     table = measures.read_table(folder / "transfer.txt", ["v-sweep"] + measures.TRANSFER_COLUMNS)
@@ -162,7 +170,7 @@ def test_least_gain_against_small_signal(work, pool, benches):
     lines, names = op_print("g", tile_devices(c))
     control = f".control\nset numdgt=12\nalter Vpd dc = {point:.6f}\nop\n{lines}.endc"
     print(f"running the op at pd = {point:.4f} V (tt, trim 0.5)", flush=True)
-    op = op_read(pool.submit(run_text, work / "gain_op", tile_deck(0.5, control), "op", "gain op").result(),
+    op = op_read(pool.submit(run_text, work / "gain_op", tile_deck(build, 0.5, control), "op", "gain op").result(),
                  "g", names)
     sf = op["sf"]
     load = load_conductance(op)
@@ -192,7 +200,7 @@ def worst_transition(table):
     return worst
 
 
-def forced_pd_deck(table, trim):
+def forced_pd_deck(build, table, trim):
     """The settle bench with every pd held by a source at its floating level at the end of each read."""
     reads = [(kind, end) for kind, _, end in measures.transitions(table["time"], table) if kind.endswith("read")]
     kinds = [kind for kind, _ in reads]
@@ -211,11 +219,11 @@ def forced_pd_deck(table, trim):
         levels.append((signal, reset))
         sources.append(f"Vforce{c} pd{c} 0 PWL(0 {signal:.6f} {change[0]:.9g} {signal:.6f} "
                        f"{change[0] + 1e-9:.9g} {reset:.6f})")
-    text = decks.deck_text("settle", CORNER, schematic_cells(), {"trim": trim})
+    text = deck_text(build, "settle", trim)
     return text.replace("\n.control", "\n" + "\n".join(sources) + "\n.control", 1), levels
 
 
-def test_settling_against_slew_tail_and_forced_pd(work, pool, benches):
+def test_settling_against_slew_tail_and_forced_pd(work, build, pool, benches):
     floating = benches["settle"].result()
     trim = BENCH_RUNS["settle"][1]
     table = measures.read_table(work / "settle" / "settle.txt",
@@ -235,7 +243,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, pool, benches):
     pd_final = float(np.interp(done, time_axis, pd))
 
     # Run the forced-pd twin of the bench beside the op
-    forced_text, levels = forced_pd_deck(table, trim)
+    forced_text, levels = forced_pd_deck(build, table, trim)
     forced_job = pool.submit(run_text, work / "settle_forced", forced_text, "settle", "forced-pd settle")
 
     # Read the follower, the pd-side capacitances and the column's load at the settled read
@@ -243,7 +251,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, pool, benches):
     control = (f".control\nset numdgt=12\nalter Vpd dc = {pd_final:.6f}\nop\n{lines}"
                f"let s_col = v(col{c})\nprint s_col\n.endc")
     print(f"running the op at pd = {pd_final:.4f} V (tt, trim {trim})", flush=True)
-    out = pool.submit(run_text, work / "settle_op", tile_deck(trim, control), "op", "settle op").result()
+    out = pool.submit(run_text, work / "settle_op", tile_deck(build, trim, control), "op", "settle op").result()
     op = op_read(out, "s", names)
     vcol = sb.values(out, ["s_col"])["s_col"]
     assert vcol == pytest.approx(final, abs=2e-3)
@@ -260,7 +268,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, pool, benches):
     tau = C_LOAD / g_tail
 
     # Sweep the column by a source with pd dragged along it by k, for the large-signal part
-    sweep = tile_deck(trim, ".control\nset wr_singlescale\nset wr_vecnames\n"
+    sweep = tile_deck(build, trim, ".control\nset wr_singlescale\nset wr_vecnames\n"
                       f"dc Vcol 0 {final + 0.05:.4f} 0.002\nlet inet = i(vcol)\nwrdata sweep.txt inet\n.endc",
                       extra=f"Vcol col{c} 0 0")
     sweep = sweep.replace("\nVpd pdf 0 0\n", f"\nBpd pdf 0 V = {pd_final:.6f} - {k:.6f}*({final:.6f} - v(col{c}))\n")
@@ -303,7 +311,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, pool, benches):
 
 # Supply
 
-def test_supply_against_recharge_and_bias(work, pool, benches):
+def test_supply_against_recharge_and_bias(work, build, pool, benches):
     figures = benches["supply"].result()
     trim = BENCH_RUNS["supply"][1]
     table = measures.read_table(work / "supply" / "supply.txt",
@@ -330,7 +338,7 @@ def test_supply_against_recharge_and_bias(work, pool, benches):
     devices = column_devices("xtile.xc0")
     lines, names = op_print("i", devices)
     print(f"running the op with the columns held at their read levels (tt, trim {trim})", flush=True)
-    out = pool.submit(run_text, work / "supply_op", tile_deck(trim, f".control\nset numdgt=12\nop\n{lines}.endc",
+    out = pool.submit(run_text, work / "supply_op", tile_deck(build, trim, f".control\nset numdgt=12\nop\n{lines}.endc",
                                                                 extra=held), "op", "supply op").result()
     op = op_read(out, "i", names)
     sink = op["bias"]["id"] + sum(op[f"sw{b}"]["id"] for b in range(TRIM_BITS))
