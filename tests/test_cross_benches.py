@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import spicebench as sb
-from sweep_sizer import decks, measures, render
+from sweep_sizer import decks, measures
 from test_cross_pixel import MOS_CAPS, MOS_SMALL, NFET, PFET, DIODE, column_devices, load_conductance, op_print, op_read
 
 CORNER = decks.corners()["tt"]
@@ -23,12 +23,6 @@ BENCH_RUNS = {"transfer": ("transfer", 0.5), "settle": ("settle", 0), "supply": 
 
 
 # Deck helpers
-
-def render_build(folder):
-    """The committed sizes rendered into a build folder of the test's own."""
-    render.render_all(decks.ROOT / "sizes" / "pixel_tile.toml", decks.ROOT / "cells", folder)
-    return folder
-
 
 def deck_text(build, bench, trim):
     return decks.deck_text(bench, CORNER, decks.schematic_cells(build), {"trim": trim}, build)
@@ -99,7 +93,7 @@ def work(tmp_path_factory):
 @pytest.fixture(scope="module")
 def build(work):
     print("rendering the committed sizes", flush=True)
-    return render_build(work / "build")
+    return sb.render(None, {}, work / "build").parent
 
 
 @pytest.fixture(scope="module")
@@ -187,17 +181,17 @@ def test_least_gain_against_small_signal(work, build, pool, benches):
 
 # Settling
 
-def worst_transition(table):
-    """The bench's worst transition, found again with its column, window and step."""
-    worst = None
-    for kind, start, end in measures.transitions(table["time"], table):
-        for c, name in enumerate(measures.TRANSFER_COLUMNS):
-            least = measures.LEAST_STEP if kind.endswith("read") else 0.0
-            seconds, step, slope = measures.settle_transition(table["time"], table[name], start, end, least)
-            if worst is None or seconds > worst["seconds"]:
-                worst = {"seconds": seconds, "kind": kind, "col": c, "start": start, "end": end, "step": step,
-                         "slope": slope}
-    return worst
+def worst_transition(table, figures):
+    """The transition that the bench names as its worst, with its window and step."""
+    c = int(figures["settle_worst_col"])
+    start = figures["settle_worst_start_us"] * 1e-6
+    found = [item for item in measures.transitions(table["time"], table) if abs(item[1] - start) < 1e-9]
+    if len(found) != 1:
+        raise measures.MeasureError(f"{len(found)} transitions start at the bench's worst, {start:.6g} s")
+    kind, start, end = found[0]
+    least = measures.LEAST_STEP if kind.endswith("read") else 0.0
+    seconds, step, slope = measures.settle_transition(table["time"], table[f"v(col{c})"], start, end, least)
+    return {"seconds": seconds, "kind": kind, "col": c, "start": start, "end": end, "step": step, "slope": slope}
 
 
 def forced_pd_deck(build, table, trim):
@@ -229,7 +223,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, build, pool, benches):
     table = measures.read_table(work / "settle" / "settle.txt",
                                 ["time"] + measures.TRANSFER_COLUMNS + [f"v(pd{c})" for c in range(4)]
                                 + measures.CONTROLS)
-    worst = worst_transition(table)
+    worst = worst_transition(table, floating)
     assert worst["seconds"] * 1e9 == pytest.approx(floating["settle_time"], rel=1e-9)
     if not worst["kind"].endswith("read") or worst["step"] <= 0:
         raise measures.MeasureError(f"the worst transition is a {worst['kind']} of step {worst['step']:.4g} V; "
