@@ -3,24 +3,30 @@
 
 * quarter of the shared bias reference
 XREF ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={{ reference_w }} l={{ reference_l }}
++ {{ reference_junctions }}
 
 * bias gate decoupling
 XDECAP vss ibias vss vss sky130_fd_pr__nfet_01v8 w={{ decap_w }} l={{ decap_l }}
++ {{ decap_junctions }}
 
 * column bias sink
 XBIAS col ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias_w }} l={{ bias_l }}
++ {{ bias_junctions }}
 
 * precharge to vss
 XPRE col pre vss vss sky130_fd_pr__nfet_01v8 w={{ precharge_w }} l={{ precharge_l }}
++ {{ precharge_junctions }}
 
 * trim DAC switches
 {% for bit in range(trim_bits) -%}
 XSW{{ bit }} col trim{{ bit }} tail{{ bit }} vss sky130_fd_pr__nfet_01v8 w={{ trim_switch_w }} l={{ trim_switch_l }}
++ {{ trim_switch_junctions }}
 {% endfor %}
 * trim DAC units, binary weighted
 {% for bit in range(trim_bits) -%}
 {% for unit in range(2 ** bit) -%}
 XU{{ bit }}_{{ unit }} tail{{ bit }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ trim_unit_w }} l={{ trim_unit_l }}
++ {{ trim_unit_junctions[bit] }}
 {% endfor -%}
 {% endfor %}
 .ends column

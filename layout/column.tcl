@@ -152,6 +152,12 @@ proc draw_column {} {
     set bl $size(bias_l)
     set bx [expr {$COL_X - 0.145 - ($nf / 2) * (0.29 + $bl)}]
     set bx1 [expr {$bx + 0.29 * ($nf + 1) + $nf * $bl}]
+
+    # Keep the drain straps clear of the vss trunk, which they would otherwise cross on m2
+    set first_drain [expr {$bx + 0.145 + 0.29 + $bl}]
+    if {$first_drain - 0.16 < $VSS_X + 0.16 + 0.14 - 1e-6} {
+        error "bias sink of $size(bias_w)/$bl um in $nf fingers reaches the vss trunk at x = $VSS_X"
+    }
     set y0 [row_base $bx $bx1 $y]
     set bias [mos n $bx $y0 $w $bl $nf right $IB_X]
     sources_to_vss $bias $y

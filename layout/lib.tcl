@@ -113,6 +113,46 @@ proc mos {kind x y w l nf side {pcx ""}} {
     return [dict create sd $sd y0 $y y1 $y1 x0 $x x1 $x1 pc [list $pcx $pcy]]
 }
 
+# One-finger MOS with its diffusion along y from (x, y), width w across and length l: the
+# source row below the gate, the drain row above it. The gate runs out to the right to a
+# contact at pcx. Returns a dict: sd (y centres of the source and drain rows), y0 y1 x0 x1
+# (diffusion), and pc (centre of the gate contact).
+proc mos_across {kind x y w l {pcx ""}} {
+    global CONTACT_REGION
+    set c $CONTACT_REGION
+    if {$kind eq "n"} {
+        set diff ndiff
+        set contact ndc
+    } else {
+        set diff pdiff
+        set contact pdc
+    }
+    set x1 [grid [expr {$x + $w}]]
+    set y1 [grid [expr {$y + 2 * $c + $l}]]
+    rect $diff $x $y $x1 $y1
+
+    # Draw the source and drain rows
+    set sd {}
+    foreach row0 [list $y [grid [expr {$y + $c + $l}]]] {
+        set yc [grid [expr {$row0 + $c / 2.0}]]
+        rect $contact [expr {$x + 0.06}] [expr {$yc - 0.085}] [expr {$x1 - 0.06}] [expr {$yc + 0.085}]
+        rect li [expr {$x - 0.02}] [expr {$yc - 0.085}] [expr {$x1 + 0.02}] [expr {$yc + 0.085}]
+        lappend sd $yc
+    }
+
+    # Draw the gate, with a head around its contact when it is shorter than the head
+    set gy0 [grid [expr {$y + $c}]]
+    set gy1 [grid [expr {$gy0 + $l}]]
+    if {$pcx eq ""} { set pcx [grid [expr {$x1 + 0.365}]] }
+    if {$pcx < $x1 + 0.365 - 1e-6} { error "gate contact at $pcx overlaps the device ending at $x1" }
+    set pcy [grid [expr {($gy0 + $gy1) / 2.0}]]
+    rect poly [expr {$x - 0.13}] $gy0 [expr {$pcx + 0.185}] $gy1
+    rect poly [expr {$pcx - 0.185}] [expr {$pcy - 0.185}] [expr {$pcx + 0.185}] [expr {$pcy + 0.185}]
+    rect pc [expr {$pcx - 0.085}] [expr {$pcy - 0.085}] [expr {$pcx + 0.085}] [expr {$pcy + 0.085}]
+    rect li [expr {$pcx - 0.085}] [expr {$pcy - 0.165}] [expr {$pcx + 0.085}] [expr {$pcy + 0.165}]
+    return [dict create sd $sd y0 $y y1 $y1 x0 $x x1 $x1 pc [list $pcx $pcy]]
+}
+
 # Substrate tap strip on vss, lower left (x, y)
 proc ptap {x y x1 y1} {
     rect psd $x $y $x1 $y1
@@ -127,8 +167,10 @@ proc ntap {x y x1 y1} {
     rect li [expr {$x + 0.12}] [expr {$y + 0.04}] [expr {$x1 - 0.12}] [expr {$y1 - 0.04}]
 }
 
-# Run Magic's DRC on the edit cell and stop with a list of faults if any
+# Run Magic's full DRC on the edit cell and stop with a list of faults if any
 proc drc_or_die {cell} {
+    # Check in the full style, because the deep n-well ring, well tap and latch-up rules are not in the fast one
+    drc style drc(full)
     select top cell
     drc check
     drc catchup

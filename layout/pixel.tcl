@@ -5,100 +5,173 @@ set PITCH 10.0
 set PIXEL_HEIGHT 10.0
 set COL_X 4.745
 
+# Kit rules that place the wells and devices (dnwell.3, nwell.5a, diff/tap.3, 8, 9 and 11)
+set DNWELL_SPACE 6.3
+set NWELL_OUTSIDE 0.4
+set NWELL_INSIDE 1.03
+set NDIFF_TO_NWELL 0.34
+set PDIFF_IN_NWELL 0.18
+set PTAP_TO_NWELL 0.13
+set DIFF_SPACE 0.27
+set TAP_HEIGHT 0.41
+set IMPLANT_ENCLOSURE 0.125
+
+# Deep n-well and its n-well ring, at the left of the pixel
+# The n-well keeps half the n-diffusion spacing to the pixel's left edge, and the photodiode
+# the other half to its right edge, so that pixels abut at the pitch.
+set DNWELL_WIDTH [grid [expr {$PITCH - $DNWELL_SPACE}]]
+set NWELL_X0 [grid [expr {$NDIFF_TO_NWELL / 2.0}]]
+set NWELL_X1 [grid [expr {$NWELL_X0 + $DNWELL_WIDTH + 2 * $NWELL_OUTSIDE}]]
+set DNWELL_X0 [grid [expr {$NWELL_X0 + $NWELL_OUTSIDE}]]
+set DNWELL_X1 [grid [expr {$DNWELL_X0 + $DNWELL_WIDTH}]]
+set DNWELL_Y0 $NWELL_OUTSIDE
+set DNWELL_Y1 [grid [expr {$PIXEL_HEIGHT - $NWELL_OUTSIDE}]]
+
+# P-well hole in the deep n-well for the follower and its tap
+set HOLE_X0 [grid [expr {$DNWELL_X0 + $NWELL_INSIDE}]]
+set HOLE_X1 [grid [expr {$DNWELL_X1 - $NWELL_INSIDE}]]
+set HOLE_Y0 [grid [expr {$DNWELL_Y0 + $NWELL_INSIDE}]]
+set FOLLOWER_X [grid [expr {$HOLE_X0 + $NDIFF_TO_NWELL}]]
+set FOLLOWER_Y [grid [expr {$HOLE_Y0 + $PTAP_TO_NWELL + $TAP_HEIGHT + $DIFF_SPACE}]]
+
+# Rows of the p-type devices above the hole
+set SELECT_Y 6.5
+set RESET_Y 7.8
+
+# Substrate tap under the vss rail
+set VSS_TAP_Y0 0.295
+set VSS_TAP_Y1 [grid [expr {$VSS_TAP_Y0 + $TAP_HEIGHT}]]
+
+# Photodiode in the substrate between this pixel's n-well and the next one's, above the vss tap
+set PHOTODIODE_X [grid [expr {$NWELL_X1 + $NDIFF_TO_NWELL}]]
+set PHOTODIODE_Y [grid [expr {$VSS_TAP_Y1 + $DIFF_SPACE}]]
+
+# Largest sizes that the pixel holds
+# The photodiode stops short of the top edge by its n+ implant, so that the pixel keeps its height.
+set FOLLOWER_W_MAX [grid [expr {$HOLE_X1 - $HOLE_X0 - 2 * $NDIFF_TO_NWELL}]]
+set FOLLOWER_L_MAX [grid [expr {$SELECT_Y - $PDIFF_IN_NWELL - $NDIFF_TO_NWELL - 2 * $CONTACT_REGION - $FOLLOWER_Y}]]
+set PHOTODIODE_WIDTH_MAX [grid [expr {$PITCH + $NWELL_X0 - $NDIFF_TO_NWELL - $PHOTODIODE_X}]]
+set PHOTODIODE_HEIGHT_MAX [grid [expr {$PIXEL_HEIGHT - $IMPLANT_ENCLOSURE - $PHOTODIODE_Y}]]
+
+# Stop on a size that the pixel can't hold
+proc check_pixel_sizes {} {
+    global size FOLLOWER_W_MAX FOLLOWER_L_MAX PHOTODIODE_WIDTH_MAX PHOTODIODE_HEIGHT_MAX
+    if {$size(follower_w) > $FOLLOWER_W_MAX + 1e-6} {
+        error "follower width $size(follower_w) does not fit the hole in the deep n-well (at most $FOLLOWER_W_MAX um)"
+    }
+    if {$size(follower_l) > $FOLLOWER_L_MAX + 1e-6} {
+        error "follower length $size(follower_l) does not fit the hole below the row select (at most $FOLLOWER_L_MAX um)"
+    }
+    if {$size(photodiode_width) > $PHOTODIODE_WIDTH_MAX + 1e-6} {
+        error "photodiode width $size(photodiode_width) does not fit between the n-wells (at most $PHOTODIODE_WIDTH_MAX um)"
+    }
+    if {$size(photodiode_height) > $PHOTODIODE_HEIGHT_MAX + 1e-6} {
+        error "photodiode height $size(photodiode_height) does not fit the pixel height (at most $PHOTODIODE_HEIGHT_MAX um)"
+    }
+}
+
 proc draw_pixel {} {
-    global size PITCH PIXEL_HEIGHT COL_X
+    global size PITCH PIXEL_HEIGHT COL_X VSS_X CONTACT_REGION
+    global NDIFF_TO_NWELL PTAP_TO_NWELL TAP_HEIGHT
+    global NWELL_X0 NWELL_X1 DNWELL_X0 DNWELL_X1 DNWELL_Y0 DNWELL_Y1 HOLE_X0 HOLE_X1 HOLE_Y0
+    global FOLLOWER_X FOLLOWER_Y FOLLOWER_W_MAX SELECT_Y RESET_Y PHOTODIODE_X PHOTODIODE_Y
+    global VSS_TAP_Y0 VSS_TAP_Y1
+    check_pixel_sizes
     set top $PIXEL_HEIGHT
 
-    # Rails and row lines
+    # Draw the rails and row lines
     rect m1 0 0.3 $PITCH 0.7
     rect m1 0 8.3 $PITCH 8.6
     rect m1 0 8.8 $PITCH 9.1
     rect m1 0 9.35 $PITCH 9.85
-    rect nwell 0 6.5 $PITCH $top
 
-    # Follower, folded into two fingers when wide; sources on the column track
-    lassign [fold $size(follower_w) 4.0] fnf fw
-    if {$fnf > 2} { error "follower width $size(follower_w) needs $fnf fingers; the pixel draws at most 2" }
+    # Place the follower across the hole, gate contact on the pd trunk
+    set fw $size(follower_w)
     set fl $size(follower_l)
-    set fx [expr {$COL_X - 0.145}]
-    set fy 1.5
-    set follower [mos n $fx $fy $fw $fl $fnf left]
-    set fsource [lindex [dict get $follower sd] 0]
-    set fdrain [lindex [dict get $follower sd] 1]
-    set fmid [expr {$fy + $fw / 2.0}]
-    via_stack $fsource $fmid m2
-    rect m2 [expr {$COL_X - 0.16}] 0 [expr {$COL_X + 0.16}] [expr {$fmid + 0.16}]
-    if {$fnf == 2} {
-        set fsource2 [lindex [dict get $follower sd] 2]
-        via_stack $fsource2 $fmid m1
-        rect m1 [expr {$fsource - 0.145}] [expr {$fmid - 0.145}] [expr {$fsource2 + 0.145}] [expr {$fmid + 0.145}]
-    }
-    if {[dict get $follower y1] + 0.34 > 6.5} { error "follower width $fw does not fit under the n-well" }
+    set pdx [grid [expr {$FOLLOWER_X + $FOLLOWER_W_MAX + 0.365}]]
+    set follower [mos_across n $FOLLOWER_X $FOLLOWER_Y $fw $fl $pdx]
+    lassign [dict get $follower sd] fsource fdrain
+    set fx1 [dict get $follower x1]
+    set hole_y1 [grid [expr {[dict get $follower y1] + $NDIFF_TO_NWELL}]]
 
-    # Row select, drain above the follower's drain
+    # Draw the deep n-well, and the n-well over all of it but the hole
+    rect dnwell $DNWELL_X0 $DNWELL_Y0 $DNWELL_X1 $DNWELL_Y1
+    rect nwell $NWELL_X0 0 $NWELL_X1 $HOLE_Y0
+    rect nwell $NWELL_X0 $HOLE_Y0 $HOLE_X0 $hole_y1
+    rect nwell $HOLE_X1 $HOLE_Y0 $NWELL_X1 $hole_y1
+    rect nwell $NWELL_X0 $hole_y1 $NWELL_X1 $top
+
+    # Tap the hole below the follower and join the tap to the source
+    set tap_y0 [grid [expr {$HOLE_Y0 + $PTAP_TO_NWELL}]]
+    set tap_y1 [grid [expr {$tap_y0 + $TAP_HEIGHT}]]
+    ptap $FOLLOWER_X $tap_y0 $fx1 $tap_y1
+    set xs [grid [expr {$FOLLOWER_X + $fw / 2.0}]]
+    rect li [expr {$xs - 0.085}] [expr {$tap_y1 - 0.04}] [expr {$xs + 0.085}] $fsource
+
+    # Take the source to the column line on m2
+    via_stack $xs $fsource m2
+    rect m2 [expr {$xs - 0.16}] [expr {$fsource - 0.16}] [expr {$COL_X + 0.16}] [expr {$fsource + 0.16}]
+    rect m2 [expr {$COL_X - 0.16}] 0 [expr {$COL_X + 0.16}] [expr {$fsource + 0.16}]
+
+    # Place the row select, drain above the follower's drain
     set sw $size(select_w)
     set sl $size(select_l)
-    set sx [expr {$fdrain - 0.145 - $sl - 0.29}]
-    set sy 7.0
-    set select [mos p $sx $sy $sw $sl 1 right]
+    set drx [grid [expr {$FOLLOWER_X + 0.085}]]
+    set sx [grid [expr {$drx - 1.5 * $CONTACT_REGION - $sl}]]
+    set select [mos p $sx $SELECT_Y $sw $sl 1 left]
     set ssource [lindex [dict get $select sd] 0]
-    set sdrain [lindex [dict get $select sd] 1]
-    rect li [expr {$fdrain - 0.085}] $fy [expr {$fdrain + 0.085}] [expr {$sy + 0.1}]
+    rect li [expr {$drx - 0.085}] $fdrain [expr {$drx + 0.085}] [expr {$SELECT_Y + 0.1}]
 
-    # Reset, drain on the pd trunk
+    # Place the reset, drain on the pd trunk
     set rw $size(reset_w)
     set rl $size(reset_l)
-    set pdx [lindex [dict get $follower pc] 0]
-    set rx [expr {$pdx - 0.145 - $rl - 0.29}]
-    set reset [mos p $rx $sy $rw $rl 1 left]
+    set rx [grid [expr {$pdx - 1.5 * $CONTACT_REGION - $rl}]]
+    set reset [mos p $rx $RESET_Y $rw $rl 1 right]
     set rsource [lindex [dict get $reset sd] 0]
-    set pcy [lindex [dict get $follower pc] 1]
-    set dy1 [expr {1.3 + $size(photodiode_height)}]
-    set trunk0 [expr {min($pcy, $dy1 - 0.25)}]
-    rect li [expr {$pdx - 0.085}] $trunk0 [expr {$pdx + 0.085}] [expr {$sy + 0.1}]
 
-    # Sources up to vdd
-    foreach xs [list $ssource $rsource] {
-        rect li [expr {$xs - 0.085}] $sy [expr {$xs + 0.085}] 9.6
-        via_stack $xs 9.6 m1
+    # Run the sources up to vdd
+    foreach {xv yv} [list $ssource $SELECT_Y $rsource $RESET_Y] {
+        rect li [expr {$xv - 0.085}] $yv [expr {$xv + 0.085}] 9.6
+        via_stack $xv 9.6 m1
     }
 
-    # Gates up to the row lines
-    set rpc [dict get $reset pc]
-    rect li [expr {[lindex $rpc 0] - 0.085}] [lindex $rpc 1] [expr {[lindex $rpc 0] + 0.085}] 8.45
-    via_stack [lindex $rpc 0] 8.45 m1
-    set spc [dict get $select pc]
-    rect li [expr {[lindex $spc 0] - 0.085}] [lindex $spc 1] [expr {[lindex $spc 0] + 0.085}] 8.95
-    via_stack [lindex $spc 0] 8.95 m1
+    # Run the gates up to the row lines
+    lassign [dict get $reset pc] x y
+    rect li [expr {$x - 0.085}] [expr {min($y, 8.45)}] [expr {$x + 0.085}] [expr {max($y, 8.45)}]
+    via_stack $x 8.45 m1
+    lassign [dict get $select pc] x y
+    rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] 8.95
+    via_stack $x 8.95 m1
 
-    # Photodiode, contacted at its upper right corner only
-    set dw $size(photodiode_width)
-    set dh $size(photodiode_height)
-    set dx1 [expr {$pdx - 0.6}]
-    set dx0 [expr {$dx1 - $dw}]
-    set dy0 1.3
-    set dy1 [expr {$dy0 + $dh}]
+    # Tap the n-well to vdd, inside the deep n-well
+    set ntap_x0 [grid [expr {$DNWELL_X0 + 0.09}]]
+    ntap $ntap_x0 9.395 [expr {$ntap_x0 + $TAP_HEIGHT}] 9.805
+    via_stack [grid [expr {$ntap_x0 + $TAP_HEIGHT / 2.0}]] 9.6 m1
+
+    # Draw the photodiode, contacted at its lower left corner only
+    set dx0 $PHOTODIODE_X
+    set dy0 $PHOTODIODE_Y
+    set dx1 [grid [expr {$dx0 + $size(photodiode_width)}]]
+    set dy1 [grid [expr {$dy0 + $size(photodiode_height)}]]
     rect ndiode $dx0 $dy0 $dx1 $dy1
-    rect ndiodec [expr {$dx1 - 0.23}] [expr {$dy1 - 0.23}] [expr {$dx1 - 0.06}] [expr {$dy1 - 0.06}]
-    rect li [expr {$dx1 - 0.31}] [expr {$dy1 - 0.25}] [expr {$pdx + 0.085}] [expr {$dy1 - 0.04}]
+    rect ndiodec [expr {$dx0 + 0.06}] [expr {$dy0 + 0.06}] [expr {$dx0 + 0.23}] [expr {$dy0 + 0.23}]
+    rect li [expr {$pdx - 0.085}] [expr {$dy0 + 0.04}] [expr {$dx0 + 0.31}] [expr {$dy0 + 0.25}]
 
-    # Substrate and well ties
-    ptap 7.0 0.2 8.0 0.8
+    # Run the pd trunk from the photodiode past the follower's gate to the reset's drain
+    rect li [expr {$pdx - 0.085}] [expr {$dy0 + 0.04}] [expr {$pdx + 0.085}] [expr {$RESET_Y + 0.1}]
+
+    # Tap the substrate to vss and join the column's vss trunk
+    ptap 7.0 $VSS_TAP_Y0 8.0 $VSS_TAP_Y1
     via_stack 7.5 0.5 m1
-    ntap 7.0 9.25 8.0 9.8
-    via_stack 7.5 9.6 m1
-
-    # Joint to the column's vss trunk
-    global VSS_X
     via12 $VSS_X 0.5
     rect m2 [expr {$VSS_X - 0.16}] 0 [expr {$VSS_X + 0.16}] 0.66
 
-    # Ports
+    # Label the ports
     port_label vss m1 0 0.3 $PITCH 0.7
     port_label rst_n m1 0 8.3 $PITCH 8.6
     port_label sel_n m1 0 8.8 $PITCH 9.1
     port_label vdd m1 0 9.35 $PITCH 9.85
     port_label col m2 [expr {$COL_X - 0.16}] 0 [expr {$COL_X + 0.16}] 0.5
-    via_stack $pdx 5.5 m1
-    port_label pd m1 [expr {$pdx - 0.145}] 5.355 [expr {$pdx + 0.145}] 5.645
+    via_stack $pdx 5.0 m1
+    port_label pd m1 [expr {$pdx - 0.145}] 4.855 [expr {$pdx + 0.145}] 5.145
 }

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import geometry
 from . import sizes as sizes_module
 
 CELLS = ("pixel", "column", "pixel_tile")
@@ -29,9 +30,10 @@ def render_netlists(values, template_dir, out_dir):
         keep_trailing_newline=True,
     )
     written = []
+    netlist_values = dict(values, **geometry.device_junctions(values))
     for cell in CELLS:
         try:
-            text = environment.get_template(f"{cell}.spice").render(**values)
+            text = environment.get_template(f"{cell}.spice").render(**netlist_values)
         except jinja2.TemplateNotFound as error:
             raise sizes_module.SizesError(f"template {cell}.spice not found in {template_dir}") from error
         except jinja2.UndefinedError as error:

@@ -12,8 +12,18 @@ PIXEL_KEYS = {
     "reset_l": 0.5,
     "select_w": 0.42,
     "select_l": 0.15,
-    "follower_w": 0.84,
+    "follower_w": 0.42,
     "follower_l": 0.15,
+}
+
+# Greatest values that the pixel's layout holds at its 10 um pitch: the follower's width across
+# the p-well hole and its length under the row select, and the photodiode in the substrate
+# p-well between two columns' n-wells
+PIXEL_MOST = {
+    "follower_w": 0.96,
+    "follower_l": 3.16,
+    "photodiode_width": 4.82,
+    "photodiode_height": 8.9,
 }
 COLUMN_KEYS = {
     "bias_w": 0.42,
@@ -69,6 +79,9 @@ def check(sizes, source="sizes"):
                 raise SizesError(f"{source}: {section}.{key} must be a positive number, not {value}")
             if least is not None and value < least - 1e-9:
                 raise SizesError(f"{source}: {section}.{key} = {value} is below its least value {least}")
+            most = PIXEL_MOST.get(key) if section == "pixel" else None
+            if most is not None and value > most + 1e-9:
+                raise SizesError(f"{source}: {section}.{key} = {value} is beyond what the pixel's layout holds ({most})")
             if key == "trim_bits":
                 if not isinstance(value, int) or value > TRIM_BITS_MAX:
                     raise SizesError(f"{source}: column.trim_bits must be a whole number from 6 to {TRIM_BITS_MAX}")

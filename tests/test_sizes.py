@@ -17,12 +17,20 @@ def good():
 
 def test_good_file_loads():
     loaded = sizes.load(CASES / "good.toml")
-    assert loaded["pixel"]["follower_w"] == 1.0
+    assert loaded["pixel"]["follower_w"] == 0.84
     assert loaded["column"]["trim_bits"] == 6
 
 
 def test_project_sizes_file_loads():
     sizes.load(Path(__file__).parent.parent / "sizes" / "pixel_tile.toml")
+
+
+def test_project_follower_leaves_a_legal_halved_twin():
+    follower = sizes.load(Path(__file__).parent.parent / "sizes" / "pixel_tile.toml")["pixel"]["follower_w"]
+    half = follower / 2
+    print(f"committed follower width {follower} um, halved twin {half} um")
+    assert half >= sizes.PIXEL_KEYS["follower_w"] - 1e-9
+    assert abs(round(half / sizes.GRID_UM) * sizes.GRID_UM - half) < 1e-9
 
 
 def test_missing_file_fails():
@@ -38,7 +46,11 @@ def test_garbled_file_fails():
 @pytest.mark.parametrize(
     "section, key, value, message",
     [
-        ("pixel", "follower_w", 0.835, "below its least value 0.84"),
+        ("pixel", "follower_w", 0.415, "below its least value 0.42"),
+        ("pixel", "follower_w", sizes.PIXEL_MOST["follower_w"] + 0.005, "beyond what the pixel's layout holds"),
+        ("pixel", "follower_l", sizes.PIXEL_MOST["follower_l"] + 0.005, "beyond what the pixel's layout holds"),
+        ("pixel", "photodiode_width", sizes.PIXEL_MOST["photodiode_width"] + 0.005, "beyond what the pixel's layout"),
+        ("pixel", "photodiode_height", sizes.PIXEL_MOST["photodiode_height"] + 0.005, "beyond what the pixel's layout"),
         ("pixel", "reset_l", 0.495, "below its least value 0.5"),
         ("column", "trim_unit_w", 0.415, "below its least value 0.42"),
         ("column", "trim_bits", 5, "below its least value 6"),
@@ -63,7 +75,11 @@ def test_bad_value_fails(section, key, value, message):
 @pytest.mark.parametrize(
     "section, key, value",
     [
-        ("pixel", "follower_w", 0.84),
+        ("pixel", "follower_w", 0.42),
+        ("pixel", "follower_w", sizes.PIXEL_MOST["follower_w"]),
+        ("pixel", "follower_l", sizes.PIXEL_MOST["follower_l"]),
+        ("pixel", "photodiode_width", sizes.PIXEL_MOST["photodiode_width"]),
+        ("pixel", "photodiode_height", sizes.PIXEL_MOST["photodiode_height"]),
         ("pixel", "reset_l", 0.5),
         ("column", "trim_bits", 10),
         ("column", "bias_w", 100.0),

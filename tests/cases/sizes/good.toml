@@ -7,7 +7,7 @@ reset_w = 0.42
 reset_l = 0.5
 select_w = 0.84
 select_l = 0.15
-follower_w = 1.0
+follower_w = 0.84
 follower_l = 0.5
 
 [column]

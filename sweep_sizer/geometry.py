@@ -1,0 +1,83 @@
+"""Junction geometry of the drawn devices"""
+
+import math
+
+# Source and drain contact columns, and the layout grid, in um
+CONTACT_REGION = 0.29
+GRID_UM = 0.005
+
+# Room for trim unit fingers in one row of the column
+UNIT_ROOM = 9.5 - 0.365 - 1.0 - CONTACT_REGION
+
+# Widest finger of each folded device
+FOLD_MAX = {"bias": 2.0, "reference": 2.0, "decap": 2.0}
+
+# Single-finger devices: their width is drawn as one finger
+SINGLE = ("follower", "reset", "select", "precharge", "trim_switch")
+
+
+def fold(width, widest):
+    """Fingers and finger width, as the layout folds a device onto the grid."""
+    fingers = int(math.ceil(width / widest - 1e-9))
+    while abs(round(width / fingers / GRID_UM) * GRID_UM * fingers - width) > 1e-6:
+        fingers += 1
+    return fingers, width / fingers
+
+
+def columns(fingers):
+    """Source and drain contact columns of a row of fingers, sources first and last."""
+    total = fingers + 1
+    return (total + 1) // 2, total // 2
+
+
+def junctions(finger_width, fingers, units=1):
+    """Drain and source area (um2) and perimeter (um) a device, for a row shared by units."""
+    sources, drains = columns(fingers)
+    area = finger_width * CONTACT_REGION
+    perimeter = 2 * (finger_width + CONTACT_REGION)
+    return {
+        "ad": drains * area / units, "as": sources * area / units,
+        "pd": drains * perimeter / units, "ps": sources * perimeter / units,
+    }
+
+
+def unit_rows(bit, unit_length):
+    """Fingers in each row of the units behind one trim bit."""
+    per_row = int(math.floor(UNIT_ROOM / (CONTACT_REGION + unit_length) + 1e-9))
+    if per_row < 1:
+        raise ValueError(f"trim unit length {unit_length} does not fit the column pitch")
+    units, rows = 2**bit, []
+    while units > 0:
+        rows.append(min(units, per_row))
+        units -= rows[-1]
+    return rows
+
+
+def unit_junctions(bit, width, length):
+    """Mean junctions of one unit over the rows of its bit."""
+    rows = unit_rows(bit, length)
+    total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for fingers in rows:
+        for key, value in junctions(width, fingers).items():
+            total[key] += value
+    return {key: value / 2**bit for key, value in total.items()}
+
+
+def text(junction):
+    return " ".join(f"{key}={junction[key]:.6g}" for key in ("ad", "as", "pd", "ps"))
+
+
+def device_junctions(values):
+    """Template values: the junction parameters of every drawn transistor."""
+    out = {}
+    for device in SINGLE:
+        out[f"{device}_junctions"] = text(junctions(values[f"{device}_w"], 1))
+    for device, widest in FOLD_MAX.items():
+        fingers, width = fold(values[f"{device}_w"], widest)
+        if device == "bias" and fingers % 2 == 1:
+            fingers += 1
+            width = values["bias_w"] / fingers
+        out[f"{device}_junctions"] = text(junctions(width, fingers))
+    out["trim_unit_junctions"] = [text(unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"]))
+                                  for bit in range(values["trim_bits"])]
+    return out

@@ -1,0 +1,29 @@
+# Test case: the tile's first point, whose follower had its body on vss
+
+[pixel]
+photodiode_width = 3.0
+photodiode_height = 3.0
+reset_w = 0.42
+reset_l = 0.5
+select_w = 0.84
+select_l = 0.15
+follower_w = 8.0
+follower_l = 0.5
+
+[column]
+bias_w = 4.0
+bias_l = 1.0
+reference_w = 1.0
+reference_l = 1.0
+decap_w = 4.0
+decap_l = 2.0
+precharge_w = 1.0
+precharge_l = 0.15
+trim_bits = 6
+trim_unit_w = 0.42
+trim_unit_l = 2.25
+trim_switch_w = 0.42
+trim_switch_l = 0.15
+
+[operating]
+ibias = 0.45

@@ -1,0 +1,122 @@
+"""Junction geometry tests: hand values and Magic's extraction of the drawn cells"""
+
+import os
+import re
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from sweep_sizer import geometry, render
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "sizes"
+
+
+def test_single_finger_by_hand():
+    # 0.84 um wide: 0.84 x 0.29 um2 and 2 x (0.84 + 0.29) um on each side
+    junction = geometry.junctions(0.84, 1)
+    assert junction == pytest.approx({"ad": 0.2436, "as": 0.2436, "pd": 2.26, "ps": 2.26})
+
+
+def test_two_fingers_share_the_drain():
+    # Source columns at both ends, one drain column between the gates
+    junction = geometry.junctions(4.0, 2)
+    assert junction == pytest.approx({"ad": 1.16, "as": 2.32, "pd": 8.58, "ps": 17.16})
+
+
+def test_fold_matches_the_layout_grid():
+    assert geometry.fold(4.0, 2.0) == (2, 2.0)
+    assert geometry.fold(14.0, 2.0) == (7, 2.0)
+    fingers, width = geometry.fold(2.1, 2.0)
+    assert fingers == 2 and width == pytest.approx(1.05)
+
+
+def test_unit_rows_fill_the_column():
+    assert geometry.unit_rows(5, 2.25) == [3] * 10 + [2]
+    assert geometry.unit_rows(0, 3.6) == [1]
+    assert geometry.unit_rows(3, 3.6) == [2] * 4
+    with pytest.raises(ValueError, match="does not fit"):
+        geometry.unit_rows(0, 8.0)
+
+
+def test_unit_mean_keeps_the_row_total():
+    mean = geometry.unit_junctions(5, 0.42, 2.25)
+    columns = 10 * 4 + 3
+    assert (mean["ad"] + mean["as"]) * 32 == pytest.approx(columns * 0.42 * 0.29)
+
+
+def test_even_bias_fingers():
+    values = {"follower_w": 0.84, "reset_w": 0.42, "select_w": 0.84, "precharge_w": 1.0, "trim_switch_w": 0.42,
+              "bias_w": 14.0, "reference_w": 3.5, "decap_w": 4.0, "trim_unit_w": 0.42, "trim_unit_l": 3.6,
+              "trim_bits": 6}
+    text = geometry.device_junctions(values)["bias_junctions"]
+    # 8 fingers of 1.75 um: 5 source columns, 4 drain columns
+    assert text == f"ad={4 * 1.75 * 0.29:.6g} as={5 * 1.75 * 0.29:.6g} pd={4 * 2 * 2.04:.6g} ps={5 * 2 * 2.04:.6g}"
+
+
+# Magic's extraction of the drawn cells
+
+EXTRACT = """
+gds read {gds}
+load {cell}
+select top cell
+extract all
+ext2spice format ngspice
+ext2spice cthresh infinite
+ext2spice
+quit -noprompt
+"""
+
+
+# Nets whose diffusion holds a well or substrate tap
+TAPPED = {"pixel": {"vss", "vdd", "col"}, "column": {"vss"}}
+
+
+def net_sums(text):
+    """Junction area and perimeter on each net, summed over the transistors' drains and sources."""
+    sums = defaultdict(lambda: [0.0, 0.0])
+    text = text.replace("\n+", " ")
+    for line in text.splitlines():
+        if not line[:1].upper() == "X" or "fet_01v8" not in line:
+            continue
+        words = line.split()
+        drain, source = words[1], words[3]
+        params = dict(re.findall(r"(\w+)=(\S+)", line))
+        for net, side in ((drain, "d"), (source, "s")):
+            sums[net][0] += float(params[f"a{side}"])
+            sums[net][1] += float(params[f"p{side}"])
+    return sums
+
+
+@pytest.mark.parametrize("cell", ["pixel", "column"])
+def test_rendered_junctions_match_magic(cell, tmp_path):
+    render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", tmp_path)
+    gds = tmp_path / f"{cell}.gds"
+    environment = dict(os.environ, SIZES_TCL=str(tmp_path / "sizes.tcl"), CELL=cell, GDS_OUT=str(gds))
+    print(f"drawing and extracting {cell}", flush=True)
+    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(ROOT / "layout" / "build.tcl")], cwd=tmp_path,
+                   env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
+    script = tmp_path / "extract.tcl"
+    script.write_text(EXTRACT.format(gds=gds, cell=cell))
+    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(script)], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                   capture_output=True, text=True, timeout=300, check=True)
+    extracted = net_sums((tmp_path / f"{cell}.spice").read_text())
+    rendered = net_sums((tmp_path / "cells" / f"{cell}.spice").read_text())
+    assert extracted, f"no transistor in Magic's {cell}.spice"
+
+    # Magic gives each net's whole diffusion to one of its devices, and counts a tap's diffusion on
+    # its net as junction too, so the tapped nets are left out and the rest compared by net
+    tapped = TAPPED[cell]
+    named = [net for net in rendered if net in extracted and net not in tapped]
+    assert named, f"no untapped port net of {cell} in Magic's netlist"
+    rest = {}
+    for label, sums in (("ours", rendered), ("magic", extracted)):
+        rest[label] = [sum(value[k] for net, value in sums.items() if net not in tapped) for k in (0, 1)]
+    for net in named + ["untapped nets"]:
+        ours, magic = (rendered[net], extracted[net]) if net in named else (rest["ours"], rest["magic"])
+        print(f"{cell} {net}: area {ours[0]:.4f} against Magic's {magic[0]:.4f} um2, "
+              f"perimeter {ours[1]:.3f} against {magic[1]:.3f} um")
+        assert ours[0] == pytest.approx(magic[0], rel=0.01)
+        assert ours[1] == pytest.approx(magic[1], rel=0.01)
