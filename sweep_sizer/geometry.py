@@ -12,6 +12,10 @@ UNIT_ROOM = 9.5 - 0.365 - 1.0 - CONTACT_REGION
 # Widest finger of each folded device
 FOLD_MAX = {"bias": 2.0, "reference": 2.0, "decap": 2.0}
 
+# P-well hole in the pixel's deep n-well: its width, and its height less the follower's length
+HOLE_WIDTH = 1.64
+HOLE_HEIGHT_BESIDE_GATE = 1.73
+
 # Single-finger devices: their width is drawn as one finger
 SINGLE = ("follower", "reset", "select", "precharge", "trim_switch")
 
@@ -81,3 +85,9 @@ def device_junctions(values):
     out["trim_unit_junctions"] = [text(unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"]))
                                   for bit in range(values["trim_bits"])]
     return out
+
+
+def hole(follower_length):
+    """Area (um2) and perimeter (um) of the isolated p-well under the follower, which is the node col."""
+    height = HOLE_HEIGHT_BESIDE_GATE + follower_length
+    return HOLE_WIDTH * height, 2 * (HOLE_WIDTH + height)

@@ -285,6 +285,30 @@ def supply_figures(table, columns=4):
     }
 
 
+def supply_reads(table, columns=4, slack=5e-9):
+    """The read levels and the selected time over the whole cycles that supply_figures averages.
+
+    Returns each column's level at the end of every read, the selected time and the averaged
+    span, from which the recharge of a load C is C times the sum of a column's levels over the span."""
+    time = table["time"]
+    starts = [t for t, rising in edges(time, table["v(pre)"]) if rising][::2]
+    if len(starts) < 4:
+        raise MeasureError(f"the run holds {max(len(starts) - 2, 0)} whole readout cycles after the first, "
+                           "and 2 or more are needed")
+    start, stop = starts[1], starts[-1]
+    rows = len(starts) - 2
+
+    # Edges at a cycle's start belong to it, those at its end to the cycle before
+    select = edges(time, table["v(sel_n)"])
+    ends = [t for t, rising in select if rising and start + slack < t < stop + slack]
+    ons = [t for t, rising in select if not rising and start + slack < t < stop + slack]
+    if len(ends) != 2 * rows or len(ons) != len(ends) or not all(on < off for on, off in zip(ons, ends)):
+        raise MeasureError(f"{len(ends)} read ends and {len(ons)} selects in {rows} rows")
+    levels = [[float(np.interp(t - 2e-9, time, table[f"v(col{c})"])) for t in ends] for c in range(columns)]
+    selected = sum(off - on for on, off in zip(ons, ends))
+    return {"levels": levels, "selected": selected, "span": stop - start, "rows": rows}
+
+
 # Benches
 
 def transfer_bench(folder):

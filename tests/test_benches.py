@@ -12,15 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 
 
-def tile_ports(tmp_path):
+def cell_ports(tmp_path, cell="pixel_tile"):
     render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", tmp_path)
-    text = (tmp_path / "cells" / "pixel_tile.spice").read_text().replace("\n+", " ")
-    return re.search(r"(?m)^\.subckt pixel_tile (.*)$", text).group(1).split()
+    text = (tmp_path / "cells" / f"{cell}.spice").read_text().replace("\n+", " ")
+    return re.search(rf"(?m)^\.subckt {cell} (.*)$", text).group(1).split()
 
 
-def instances(path):
+def instances(path, cell="pixel_tile"):
     text = path.read_text().replace("\n+", " ")
-    return [line.split()[1:-1] for line in text.split("\n") if re.match(r"(?i)^x\S*\s.*\spixel_tile\s*$", line)]
+    return [line.split()[1:-1] for line in text.split("\n") if re.match(rf"(?i)^x\S*\s.*\s{cell}\s*$", line)]
 
 
 def test_every_signoff_bench_has_a_deck_and_a_measure():
@@ -42,9 +42,16 @@ def test_deck_shape(path, tmp_path):
     assert ".include ../build/benches/operating.spice" in lines
     assert not any(re.match(r"(?i)^\.param\s.*\bibias\s*=", line) for line in lines)
     assert not any(re.match(r"(?i)^\.lib\b", line) for line in lines)
-    ports = tile_ports(tmp_path)
+    # A deck of the pixel and column cells alone must give each its whole port list
     found = instances(path)
-    assert found
+    if not found:
+        lone = {cell: instances(path, cell) for cell in ("pixel", "column")}
+        assert any(lone.values()), f"{path.name} instantiates no cell of the tile"
+        for cell, nodes_list in lone.items():
+            for nodes in nodes_list:
+                assert len(nodes) == len(cell_ports(tmp_path / cell, cell))
+        return
+    ports = cell_ports(tmp_path)
     for nodes in found:
         assert len(nodes) == len(ports)
         assert nodes[:6] == ["vdd", "vss", nodes[2], nodes[3], nodes[4], nodes[5]]

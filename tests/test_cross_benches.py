@@ -17,7 +17,6 @@ T_ROW = 2.7e-6
 TRIM_BITS = 6
 MAX_RUNS = 4
 SWEEP_STEP = 0.002
-EDGE_SLACK = 5e-9
 BENCH_RUNS = {"transfer": ("transfer", 0.5), "settle": ("settle", 0), "supply": ("supply", 1),
               "supply_off": ("supply", 0)}
 
@@ -168,14 +167,15 @@ def test_least_gain_against_small_signal(work, build, pool, benches):
                  "g", names)
     sf = op["sf"]
     load = load_conductance(op)
-    hand = sf["gm"] / (sf["gm"] + sf["gmbs"] + sf["gds"] + load)
+    # The follower's body is its source, so gmbs carries no signal current
+    hand = sf["gm"] / (sf["gm"] + sf["gds"] + load)
     print(f"least gain: bench {figures['sf_gain']:.4f} (col{c}, pd {point:.3f} V, span pd "
-          f"{measure['pd_lo']:.3f}-{measure['pd_hi']:.3f} V), gm/(gm+gmbs+gds+gload) {hand:.4f} "
+          f"{measure['pd_lo']:.3f}-{measure['pd_hi']:.3f} V), gm/(gm+gds+gload) {hand:.4f} "
           f"(gm {sf['gm'] * 1e6:.3f} uS, gmbs {sf['gmbs'] * 1e6:.3f} uS, gds {sf['gds'] * 1e6:.4f} uS, "
           f"load {load * 1e6:.4f} uS)", flush=True)
     # One small-signal model on both sides. The bench's gradient is a central difference over two
     # 2 mV steps, and the hand formula leaves out the select's degeneration of the drain, so 2% is
-    # allowed; a lost gmbs moves the gain by more than 10%.
+    # allowed; counting gmbs as if the body were on vss moves the gain by more than 10%.
     assert figures["sf_gain"] == pytest.approx(hand, rel=0.02)
 
 
@@ -250,15 +250,16 @@ def test_settling_against_slew_tail_and_forced_pd(work, build, pool, benches):
     vcol = sb.values(out, ["s_col"])["s_col"]
     assert vcol == pytest.approx(final, abs=2e-3)
 
-    # k: the share of a column step that the follower's gate-source capacitance carries onto pd.
+    # k: the share of a column step that the follower's gate carries onto pd. Its gate-source and
+    # gate-body capacitances both sit on col, because the body is tied to the source.
     # ngspice's cgs, cgd and cgb are dQg/dV without the overlaps, so the overlaps are added.
     sf, rst = op["sf"], op["rst"]
-    gate_source = -sf["cgs"] + sf["cgso"]
-    c_pd = (op["d0"]["cd"] + gate_source + (-sf["cgd"] + sf["cgdo"]) + (-sf["cgb"] + sf["cgbo"])
+    gate_source = -sf["cgs"] + sf["cgso"] + (-sf["cgb"] + sf["cgbo"])
+    c_pd = (op["d0"]["cd"] + gate_source + (-sf["cgd"] + sf["cgdo"])
             + rst["cdd"] + rst["cgdo"] + rst["capbd"])
     k = gate_source / c_pd
     load = load_conductance(op)
-    g_tail = sf["gm"] * (1 - k) + sf["gmbs"] + sf["gds"] + load
+    g_tail = sf["gm"] * (1 - k) + sf["gds"] + load
     tau = C_LOAD / g_tail
 
     # Sweep the column by a source with pd dragged along it by k, for the large-signal part
@@ -310,20 +311,12 @@ def test_supply_against_recharge_and_bias(work, build, pool, benches):
     trim = BENCH_RUNS["supply"][1]
     table = measures.read_table(work / "supply" / "supply.txt",
                                 ["time", "i(vdd)", "i(vbias)"] + measures.TRANSFER_COLUMNS + measures.CONTROLS)
-    time_axis = table["time"]
 
     # Each row's column rises from its precharge twice: to the first read's last level and to the reset read's
-    starts = [t for t, rising in measures.edges(time_axis, table["v(pre)"]) if rising][::2]
-    start, stop = starts[1], starts[-1]
-    sel = measures.edges(time_axis, table["v(sel_n)"])
-    # Edges at a cycle's start belong to it, those at its end to the cycle before
-    ends = [t for t, rising in sel if rising and start + EDGE_SLACK < t < stop + EDGE_SLACK]
-    ons = [t for t, rising in sel if not rising and start + EDGE_SLACK < t < stop + EDGE_SLACK]
-    on_time = sum(off - on for on, off in zip(ons, ends))
-    rows = figures["supply_cycles"]
-    if len(ends) != 2 * rows or len(ons) != len(ends) or not all(on < off for on, off in zip(ons, ends)):
-        raise measures.MeasureError(f"{len(ends)} read ends and {len(ons)} selects in {rows} rows")
-    levels = [[float(np.interp(t - 2e-9, time_axis, table[name])) for t in ends] for name in measures.TRANSFER_COLUMNS]
+    reads = measures.supply_reads(table)
+    levels, on_time, rows = reads["levels"], reads["selected"], reads["rows"]
+    assert rows == figures["supply_cycles"]
+    start, stop = 0.0, reads["span"]
     row = (stop - start) / rows
     recharge = [C_LOAD * sum(column) / (stop - start) for column in levels]
 

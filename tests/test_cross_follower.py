@@ -86,15 +86,16 @@ def test_least_gain_against_small_signal(tmp_path):
     # The on switch cascodes the 32 units of bit 5 with its gm + gmbs
     g_trim = 1 / (r_switch + r_units + (q["sw_gm"] + q["sw_gmbs"]) * r_switch * r_units)
     g_load = q["sink_gds"] + g_trim
-    gain_hand = q["sf_gm"] / (q["sf_gm"] + q["sf_gmbs"] + q["sf_gds"] + g_load)
+    # The follower's body is its source, so gmbs carries no signal current
+    gain_hand = q["sf_gm"] / (q["sf_gm"] + q["sf_gds"] + g_load)
 
     print(f"gain at pd {GAIN_PD:.3f} V: transfer gradient {gain_study:.4f}, "
-          f"gm/(gm+gmbs+gds+gload) {gain_hand:.4f} (gm {q['sf_gm'] * 1e6:.2f} uS, gmbs "
+          f"gm/(gm+gds+gload) {gain_hand:.4f} (gm {q['sf_gm'] * 1e6:.2f} uS, gmbs "
           f"{q['sf_gmbs'] * 1e6:.2f} uS, gds {q['sf_gds'] * 1e6:.3f} uS, sink {q['sink_gds'] * 1e6:.3f} uS, "
           f"trim {g_trim * 1e6:.3f} uS)", flush=True)
     # Both sides use one small-signal model. The hand formula leaves out the select's
     # degeneration and the gradient is a central difference over 4 mV, so 2% is allowed;
-    # that still catches a lost gmbs, which moves the gain by more than 10%.
+    # that still catches gmbs counted as if the body were on vss, which moves the gain by more than 10%.
     assert gain_study == pytest.approx(gain_hand, rel=0.02)
 
 
@@ -192,7 +193,7 @@ def test_settling_against_slew_and_tail(tmp_path):
 
     # Take the tail time constant from the op
     q = sb.values(out, list(quantities))
-    g_total = q["sf_gm"] + q["sf_gmbs"] + q["sf_gds"] + q["sink_gds"]
+    g_total = q["sf_gm"] + q["sf_gds"] + q["sink_gds"]
     tau = C_LOAD / g_total
 
     # Find the read level on the forced sweep; i(vforce) is the net current into col0 and C_load
@@ -304,7 +305,7 @@ def test_gm_id_against_lone_follower(tmp_path):
     delta = 1e-3
     deck = sb.header(cells, CORNER, "lone follower")
     deck += f"Vd d 0 {q['vd']}\nVg g 0 {q['vg']}\nVs s 0 {q['vs']}\n"
-    deck += f"XM d g s 0 sky130_fd_pr__nfet_01v8 {size}\n"
+    deck += f"XM d g s s sky130_fd_pr__nfet_01v8 {size}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"dc Vg {q['vg'] - delta:.9f} {q['vg'] + delta * 1.5:.9f} {delta:.9f}\n"
     deck += "let idrain = -i(vd)\nwrdata lone.txt idrain\n.endc\n.end\n"

@@ -1,12 +1,14 @@
 # Cross-checks of the isolated-body pixel
+import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 import spicebench as sb
-from sweep_sizer import decks, render, sizes
+from sweep_sizer import decks, geometry, render, sizes
 from test_cross_pixel import DIODE, MOS_CAPS, NFET, PFET, Q, diode_card, junction_capacitance, op_print, op_read
 
 ROOT = Path(__file__).parent.parent
@@ -133,3 +135,94 @@ def test_reset_junction_formula_against_capbd(nodes):
     hand = reset_junction(node["reset_model"], node["op"]["rst"], CORNER.vdd - node["vpd"], CORNER.temp)
     print(f"reset drain junction: hand {hand * 1e18:.2f} aF, BSIM4's capbd {node['op']['rst']['capbd'] * 1e18:.2f} aF")
     assert hand == pytest.approx(node["op"]["rst"]["capbd"], rel=0.02)
+
+
+# Column line
+
+COL_NODE_BENCH = ROOT / "benches" / "col_node.sp"
+HOLE_KEYS = ["cj", "mj", "pb", "cjsw", "mjsw", "php", "tnom", "cta", "ctp", "tpb", "tphp"]
+EXTRACT = """
+gds read {gds}
+load pixel
+select top cell
+extract all
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", text.lower())
+    if not match:
+        raise sb.StudyError(f"not a SPICE number: {text!r}")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def magic_pixel(build):
+    """The committed pixel drawn and extracted by Magic with its wiring capacitance, as the subcircuit pixel."""
+    gds = build / "pixel.gds"
+    environment = dict(os.environ, SIZES_TCL=str(build / "sizes.tcl"), CELL="pixel", GDS_OUT=str(gds))
+    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(ROOT / "layout" / "build.tcl")], cwd=build,
+                   env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
+    raw = build / "pixel_magic.spice"
+    (build / "extract.tcl").write_text(EXTRACT.format(gds=gds, out=raw))
+    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(build / "extract.tcl")], cwd=build,
+                   stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
+    text = raw.read_text().replace("\n+", " ")
+    header = re.search(r"^\.subckt\s+pixel\s+(.*)$", text, re.M)
+    if not header:
+        raise sb.StudyError(f"{raw}: no .subckt pixel")
+    ports = header.group(1).split()
+    if sorted(ports) != sorted(["vdd", "vss", "rst_n", "sel_n", "pd", "col"]):
+        raise sb.StudyError(f"{raw}: ports {ports}")
+    text = text.replace(header.group(0), f".subckt pixel_magic {' '.join(ports)}")
+    text += f"\n.subckt pixel vdd vss rst_n sel_n pd col\nXmagic {' '.join(ports)} pixel_magic\n.ends pixel\n"
+    wrapped = build / "cells" / "pixel_extracted.spice"
+    wrapped.write_text(text)
+    couplings = sum(spice_number(line.split()[3]) for line in text.splitlines()
+                    if re.match(r"^C\S*\s", line) and "col" in line.split()[1:3])
+    return wrapped, couplings
+
+
+def col_node(build, cells, vpd):
+    text = decks.deck_text(COL_NODE_BENCH, CORNER, cells, {"vpd": vpd}, build)
+    out = decks.run(text, build / f"col_node_{Path(cells[0]).stem}_{vpd}", "col_node")
+    return out, sb.values(out, ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"])
+
+
+def test_col_capacitance_against_magic_couplings_and_hole_junction(tmp_path):
+    build = tmp_path / "build"
+    values = sizes.flatten(sizes.load(ROOT / "sizes" / "pixel_tile.toml"))
+    render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", build)
+    area, perimeter = geometry.hole(values["follower_l"])
+    print("drawing and extracting the pixel with Magic", flush=True)
+    extracted, couplings = magic_pixel(build)
+    schematic_cells = decks.schematic_cells(build)
+    extracted_cells = [extracted] + schematic_cells[1:]
+
+    # Run the bench on the schematic pixel and on Magic's, at a dark pd
+    print("running the col node bench on both pixels", flush=True)
+    out, schematic = col_node(build, schematic_cells, 1.8)
+    _, magic = col_node(build, extracted_cells, 1.8)
+    hand = schematic["col_capacitance_ff"] + couplings * 1e15
+    print(f"unselected pixel on col: Magic's pixel {magic['col_capacitance_ff']:.3f} fF, schematic pixel "
+          f"{schematic['col_capacitance_ff']:.3f} fF + Magic's couplings on col {couplings * 1e15:.3f} fF = "
+          f"{hand:.3f} fF", flush=True)
+    assert magic["col_capacitance_ff"] == pytest.approx(hand, rel=0.05)
+
+    # The hole's junction by the kit's diode model against the same model by hand
+    model = showmod_values(out, HOLE_KEYS)
+    reverse = CORNER.vdd - 1.0
+    dt = CORNER.temp - model["tnom"]
+    bottom = model["cj"] * (1 + model["cta"] * dt) * area * (1 + reverse / (model["pb"] - model["tpb"] * dt)) ** -model["mj"]
+    side = (model["cjsw"] * (1 + model["ctp"] * dt) * perimeter
+            * (1 + reverse / (model["php"] - model["tphp"] * dt)) ** -model["mjsw"])
+    junction = (bottom + side) * 1e15
+    print(f"hole {area:.3f} um2, {perimeter:.3f} um at {reverse:.2f} V reverse: kit model {schematic['hole_junction_ff']:.3f} "
+          f"fF, hand {junction:.3f} fF (bottom {bottom * 1e15:.3f}, side {side * 1e15:.3f})", flush=True)
+    assert schematic["hole_junction_ff"] == pytest.approx(junction, rel=0.02)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from sweep_sizer import geometry, render
+from sweep_sizer import geometry, render, sizes
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sizes"
@@ -90,8 +90,8 @@ def net_sums(text):
     return sums
 
 
-@pytest.mark.parametrize("cell", ["pixel", "column"])
-def test_rendered_junctions_match_magic(cell, tmp_path):
+def extract(cell, tmp_path):
+    """Draw a cell from the committed sizes and extract it with Magic; returns the netlist's text."""
     render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", tmp_path)
     gds = tmp_path / f"{cell}.gds"
     environment = dict(os.environ, SIZES_TCL=str(tmp_path / "sizes.tcl"), CELL=cell, GDS_OUT=str(gds))
@@ -102,7 +102,29 @@ def test_rendered_junctions_match_magic(cell, tmp_path):
     script.write_text(EXTRACT.format(gds=gds, cell=cell))
     subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(script)], cwd=tmp_path, stdin=subprocess.DEVNULL,
                    capture_output=True, text=True, timeout=300, check=True)
-    extracted = net_sums((tmp_path / f"{cell}.spice").read_text())
+    return (tmp_path / f"{cell}.spice").read_text()
+
+
+def test_hole_matches_magic(tmp_path):
+    extract("pixel", tmp_path)
+    text = (tmp_path / "pixel.ext").read_text()
+    scale = re.search(r"^scale\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    node = re.search(r'^node "col" (.*)$', text, re.M)
+    assert scale and node, "no scale line or no col node in Magic's pixel.ext"
+    # The first area and perimeter pair of a node is its p-well resistance class
+    words = node.group(1).split()
+    unit = float(scale.group(1)) / 1e8
+    area, perimeter = float(words[5]) * unit**2, float(words[6]) * unit
+    length = sizes.load(ROOT / "sizes" / "pixel_tile.toml")["pixel"]["follower_l"]
+    ours = geometry.hole(length)
+    print(f"hole: {ours[0]:.4f} um2 and {ours[1]:.3f} um against Magic's {area:.4f} um2 and {perimeter:.3f} um")
+    assert ours[0] == pytest.approx(area, rel=1e-3)
+    assert ours[1] == pytest.approx(perimeter, rel=1e-3)
+
+
+@pytest.mark.parametrize("cell", ["pixel", "column"])
+def test_rendered_junctions_match_magic(cell, tmp_path):
+    extracted = net_sums(extract(cell, tmp_path))
     rendered = net_sums((tmp_path / "cells" / f"{cell}.spice").read_text())
     assert extracted, f"no transistor in Magic's {cell}.spice"
 

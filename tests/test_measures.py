@@ -334,6 +334,41 @@ def test_supply_needs_two_whole_rows():
         measures.supply_figures(supply_table(lambda t: np.full_like(t, 1e-6), rows=2))
 
 
+def read_levels(table, first=1.0, second=1.3):
+    """Columns that rise to one level in the first read of a row and another in the second."""
+    start, row = 0.5e-6, 2.7e-6
+    phase = np.mod(table["time"] - start, row)
+    level = np.where(phase < 1.6e-6, first, second)
+    for c in range(4):
+        table[f"v(col{c})"] = np.where((table["time"] >= start) & (table["v(pre)"] < 1.0), level + 0.01 * c, 0.0)
+    return table
+
+
+def test_supply_reads_take_each_read_level_and_the_selected_time():
+    print("reads at 1.0 and 1.3 V, selected 2.5 us a row", flush=True)
+    reads = measures.supply_reads(read_levels(supply_table(lambda t: np.full_like(t, 1e-6))))
+    assert reads["rows"] == 3
+    assert reads["span"] == pytest.approx(3 * 2.7e-6, rel=1e-3)
+    assert reads["selected"] == pytest.approx(3 * 2.5e-6, rel=1e-3)
+    assert reads["levels"][0] == pytest.approx([1.0, 1.3] * 3, abs=1e-9)
+    assert reads["levels"][3] == pytest.approx([1.03, 1.33] * 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.3), (1.3, 1.0)])
+def test_supply_reads_keep_the_order_of_unequal_reads(first, second):
+    print(f"first read {first} V, second {second} V", flush=True)
+    reads = measures.supply_reads(read_levels(supply_table(lambda t: np.full_like(t, 1e-6)), first, second))
+    assert reads["levels"][0][:2] == pytest.approx([first, second], abs=1e-9)
+
+
+def test_supply_reads_fail_on_a_lost_select():
+    print("sel_n held high over the first read of the second row", flush=True)
+    table = read_levels(supply_table(lambda t: np.full_like(t, 1e-6)))
+    table["v(sel_n)"] = np.where((table["time"] > 3.25e-6) & (table["time"] < 4.85e-6), VDD, table["v(sel_n)"])
+    with pytest.raises(measures.MeasureError, match="read ends"):
+        measures.supply_reads(table)
+
+
 # Files and the command
 
 def test_bench_files_are_measured(tmp_path):

@@ -1,6 +1,6 @@
 # Pixel tile
 
-The tile holds four columns. Each column is one pixel drawn directly above its column circuit, and the four columns sit side by side at a pitch of 10 um. The pixel holds the photodiode, a PMOS hard reset, the source follower and a PMOS row select on the follower's drain side. The column circuit holds a quarter of the shared bias reference, a MOS capacitor on the bias gate line, the bias sink, the precharge switch and a 6-bit binary-weighted trim DAC.
+The tile holds four columns. Each column is one pixel drawn directly above its column circuit, and the four columns sit side by side at a pitch of 10 um. The pixel holds the photodiode, a PMOS hard reset, the source follower in an isolated p-well with its body on col, and a PMOS row select on the follower's drain side. The column circuit holds a quarter of the shared bias reference, a MOS capacitor on the bias gate line, the bias sink, the precharge switch and a 6-bit binary-weighted trim DAC.
 
 Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE templates in cells/ with those sizes into build/cells/, and `make layout` runs the Magic generators in layout/ on the same values (build/sizes.tcl) to write build/gds/. A patched size therefore changes the schematic and the layout together.
 
@@ -11,7 +11,7 @@ Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE t
 | pixel | XD0 photodiode | diode_pw2nd_05v5 | anode vss, cathode pd |
 | pixel | XRST reset | pfet_01v8 | pd rst_n vdd vdd |
 | pixel | XSEL row select | pfet_01v8 | dr sel_n vdd vdd |
-| pixel | XSF follower | nfet_01v8 | dr pd col vss |
+| pixel | XSF follower | nfet_01v8 | dr pd col col |
 | column | XREF reference quarter | nfet_01v8 | ibias ibias vss vss |
 | column | XDECAP bias line capacitor | nfet_01v8 | vss ibias vss vss |
 | column | XBIAS bias sink | nfet_01v8 | col ibias vss vss |
@@ -19,7 +19,9 @@ Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE t
 | column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss |
 | column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss |
 
-The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (at the first sizes, 4/1 against 4 x 1/1, so one times ibias). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn folded into two fingers of at most 4 um, and the column's wide devices into fingers of at most 2 um, which LVS merges back into one device each.
+The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (12/0.5 against 4 x 3/0.5, so one times ibias). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn as one finger with its width across the p-well hole, and the column's wide devices are folded into fingers of at most 2 um, which LVS merges back into one device each.
+
+Every transistor in the rendered netlists carries its drain and source junction areas and perimeters (ad, as, pd, ps), which sweep_sizer/geometry.py computes from the same finger geometry that the generators draw (contact columns 0.29 um long, the column's folds and the trim unit rows). Schematic-level figures therefore include the junction capacitance that extraction finds. tests/test_geometry.py draws the pixel and the column, extracts them with Magic and compares the junction area and perimeter on every net that holds no tap, where Magic's values agree exactly.
 
 ## Ports
 
@@ -65,7 +67,20 @@ The calibration routine is not built yet. It will hold to these rules:
 
 ## Layout
 
-The generators paint every device and wire directly with Magic's sky130 layers and run Magic's DRC before they write the GDS, so a size that does not fit stops the build with the rule that failed. Wells and substrate are tied inside each cell. The pixel has one n-well tap on vdd and one substrate tap on vss, and every row of the column circuit sits on a substrate tap strip on vss. The tile is drawn flat from the same procedures, with the ports renamed for each column.
+The generators paint every device and wire directly with Magic's sky130 layers and run Magic's DRC in its full style before they write the GDS, so a size that does not fit stops the build with the rule that failed. Wells and substrate are tied inside each cell. Every row of the column circuit sits on a substrate tap strip on vss. The tile is drawn flat from the same procedures, with the ports renamed for each column.
+
+The pixel's left part is one deep n-well 3.7 um wide, covered by n-well 0.4 um beyond its edge and 1.03 um inside it, which leaves a p-well hole 1.64 um wide above the vss rail. The follower sits across the hole with its source towards the bottom, and a p-tap under it is joined to the source and wired to col, so the hole is the column line. The row select and the reset sit in the n-well above the hole, tied to vdd by an n-tap on the rail. The photodiode is a plain n+ region in the substrate p-well to the right of the n-well, 0.34 um from this pixel's n-well and from the next pixel's, contacted at one corner. A substrate tap under the vss rail ties the p-well. Pixels abut at 10 um, which puts neighbouring deep n-wells exactly the 6.3 um apart that dnwell.3 asks.
+
+The generator stops with an error when a size does not fit, and the sizes reader (sweep_sizer/sizes.py) holds the same bounds, so a sizes file that the layout cannot draw fails before anything is built.
+
+| key | greatest value (um) | set by |
+|---|---|---|
+| follower_w | 0.96 | the 1.64 um hole less 0.34 um to the n-well on each side (diff/tap.9) |
+| follower_l | 3.16 | the row select's n-well above the hole (diff/tap.8) |
+| photodiode_width | 4.82 | the pitch less the 4.5 um n-well and 0.34 um to each n-well (diff/tap.9) |
+| photodiode_height | 8.9 | the pixel height less the n+ implant's enclosure |
+
+A photodiode taller than about 6.3 um runs under the metal1 row lines at the top of the pixel, which shade it.
 
 | cell | width (um) | height (um) |
 |---|---|---|
