@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spicebench as sb  # noqa: E402
 
-from sweep_sizer import decks, measures  # noqa: E402
+from sweep_sizer import decks, geometry, measures, sizes  # noqa: E402
 
 C_LOAD = 2e-12
 TRIM = 1
@@ -23,7 +23,8 @@ def column_op(build, corner, levels, bits):
     """Sink and trim switch currents of column 0 with every column held at its mean read level."""
     text = decks.deck_text("supply", corner, decks.schematic_cells(build), {"trim": TRIM}, build)
     held = "".join(f"Vhold{c} col{c} 0 {np.mean(levels[c]):.6f}\n" for c in range(4))
-    names = {"sink": f"@m.xtile.xc0.xbias.{NFET}[id]"}
+    fingers = geometry.folds(sizes.flatten(sizes.load(sb.SIZES)))["bias"][0]
+    names = {"sink": " + ".join(f"@m.xtile.xc0.xbias{f}.{NFET}[id]" for f in range(fingers))}
     names.update({f"switch{b}": f"@m.xtile.xc0.xsw{b}.{NFET}[id]" for b in range(bits)})
     control = ".control\nset numdgt=12\nop\n" + "".join(f"let {k} = {v}\n" for k, v in names.items())
     control += "print " + " ".join(names) + "\n.endc"

@@ -71,17 +71,29 @@ def text(junction):
     return " ".join(f"{key}={junction[key]:.6g}" for key in ("ad", "as", "pd", "ps"))
 
 
-def device_junctions(values):
-    """Template values: the junction parameters of every drawn transistor."""
-    out = {}
-    for device in SINGLE:
-        out[f"{device}_junctions"] = text(junctions(values[f"{device}_w"], 1))
+def folds(values):
+    """Fingers and finger width of each folded device, as the column generator draws it."""
+    found = {}
     for device, widest in FOLD_MAX.items():
         fingers, width = fold(values[f"{device}_w"], widest)
         if device == "bias" and fingers % 2 == 1:
             fingers += 1
             width = values["bias_w"] / fingers
-        out[f"{device}_junctions"] = text(junctions(width, fingers))
+        found[device] = (fingers, width)
+    return found
+
+
+def device_junctions(values):
+    """Template values: the junction parameters of every drawn transistor, and the folded
+    devices' fingers, which the netlists give as one instance each so that the kit's models
+    are binned on the drawn finger width as in the extracted netlist."""
+    out = {}
+    for device in SINGLE:
+        out[f"{device}_junctions"] = text(junctions(values[f"{device}_w"], 1))
+    for device, (fingers, width) in folds(values).items():
+        out[f"{device}_fingers"] = fingers
+        out[f"{device}_finger_w"] = f"{round(width, 4):g}"
+        out[f"{device}_junctions"] = text(junctions(width, fingers, units=fingers))
     out["trim_unit_junctions"] = [text(unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"]))
                                   for bit in range(values["trim_bits"])]
     return out

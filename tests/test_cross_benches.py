@@ -10,6 +10,7 @@ import pytest
 import spicebench as sb
 from sweep_sizer import decks, measures
 from test_cross_pixel import MOS_CAPS, MOS_SMALL, NFET, PFET, DIODE, column_devices, load_conductance, op_print, op_read
+from test_cross_pixel import sink as column_sink
 
 CORNER = decks.corners()["tt"]
 C_LOAD = 2e-12
@@ -328,7 +329,7 @@ def test_supply_against_recharge_and_bias(work, build, pool, benches):
     out = pool.submit(run_text, work / "supply_op", tile_deck(build, trim, f".control\nset numdgt=12\nop\n{lines}.endc",
                                                                 extra=held), "op", "supply op").result()
     op = op_read(out, "i", names)
-    sink = op["bias"]["id"] + sum(op[f"sw{b}"]["id"] for b in range(TRIM_BITS))
+    sink = column_sink(op, "id") + sum(op[f"sw{b}"]["id"] for b in range(TRIM_BITS))
     ibias = sb.sizes_value("ibias") * 1e-6
     hand = (recharge[0] + sink * on_time / (stop - start) + ibias / 4) * 1e6
     print(f"column current at trim {trim}: bench {figures['column_current']:.4f} uA; hand {hand:.4f} uA = "

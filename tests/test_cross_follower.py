@@ -10,6 +10,8 @@ import pytest
 import first_point as fp
 import follower_window as fw
 import spicebench as sb
+from sweep_sizer import geometry, sizes
+from test_cross_pixel import BIAS_FINGERS
 
 CORNER = sb.CORNERS["tt"]
 VDD = CORNER[1]
@@ -19,6 +21,11 @@ GAIN_PD = VDD - 0.3
 SMALL_CHUNK_EVERY = 12
 FORCED_STEP = 0.004
 SETTLE_BAND = 1e-3
+
+
+def sink_gds():
+    """The bias sink's output conductance, summed over its fingers."""
+    return " + ".join(f"@{column_device(f'xbias{f}')}[gds]" for f in range(BIAS_FINGERS))
 
 
 def column_device(instance, col=0):
@@ -62,7 +69,7 @@ def test_least_gain_against_small_signal(tmp_path):
     # Read the follower and the sinking devices of column 0 from an op at the same pd
     units = [column_device(f"xu5_{u}") for u in range(32)]
     quantities = follower_quantities()
-    quantities.update({"sink_gds": f"@{column_device('xbias')}[gds]",
+    quantities.update({"sink_gds": sink_gds(),
                        "sw_gm": f"@{column_device('xsw5')}[gm]",
                        "sw_gmbs": f"@{column_device('xsw5')}[gmbs]",
                        "sw_gds": f"@{column_device('xsw5')}[gds]",
@@ -174,7 +181,7 @@ def test_settling_against_slew_and_tail(tmp_path):
 
     # Run an op at the read level and a sweep of col0 forced by a source
     quantities = follower_quantities()
-    quantities.update({"sink_gds": f"@{column_device('xbias')}[gds]", "vcol": "v(col0)"})
+    quantities.update({"sink_gds": sink_gds(), "vcol": "v(col0)"})
     op = (tmp_path / "op", tile_bench(cells, ibias, 0, f"{VDD}", "read level op") + op_control(quantities))
     forced = tile_bench(cells, ibias, 0, f"{VDD}", "forced column") + "Vforce col0 0 0\n"
     forced += f".control\nset wr_singlescale\nset wr_vecnames\ndc Vforce 0 1.2 {FORCED_STEP}\n"
@@ -248,9 +255,15 @@ def test_read_current_against_lone_devices(tmp_path):
         "trim_switch_w", "trim_switch_l")}
     deck = sb.header(cells, CORNER, "lone mirror devices")
     deck += f"Iref vdd gate {ibias / 4}u\n"
-    deck += f"XREF gate gate 0 0 sky130_fd_pr__nfet_01v8 w={size['reference_w']} l={size['reference_l']}\n"
+    # Give the reference and the sink in fingers, as the layout draws them and the models bin them
+    folds = geometry.folds(sizes.flatten(sizes.load(sb.SIZES)))
+    fingers, width = folds["reference"]
+    deck += "".join(f"XREF{f} gate gate 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l={size['reference_l']}\n"
+                    for f in range(fingers))
     deck += f"Vsink dsink 0 {read['vread']}\n"
-    deck += f"XBIAS dsink gate 0 0 sky130_fd_pr__nfet_01v8 w={size['bias_w']} l={size['bias_l']}\n"
+    fingers, width = folds["bias"]
+    deck += "".join(f"XBIAS{f} dsink gate 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l={size['bias_l']}\n"
+                    for f in range(fingers))
     deck += f"Vunit dunit 0 {read['vread']}\n"
     deck += (f"XSW dunit vdd tail 0 sky130_fd_pr__nfet_01v8 "
              f"w={size['trim_switch_w']} l={size['trim_switch_l']}\n")

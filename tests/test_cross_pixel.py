@@ -10,6 +10,7 @@ import follower_window as fw
 import reset_order as ro
 import spicebench as sb
 import trim_drift as td
+from sweep_sizer import geometry, sizes
 
 Q = 1.602176634e-19
 K_OVER_Q = 1.380649e-23 / Q
@@ -200,17 +201,27 @@ def op_read(out, tag, names):
     return table
 
 
+# Fingers of the bias sink, each one instance in the rendered column
+BIAS_FINGERS = geometry.folds(sizes.flatten(sizes.load(sb.SIZES)))["bias"][0]
+
+
 def column_devices(prefix):
-    devices = {"bias": (f"m.{prefix}.xbias.{NFET}", MOS_SMALL), "pre": (f"m.{prefix}.xpre.{NFET}", MOS_SMALL)}
+    devices = {f"bias{f}": (f"m.{prefix}.xbias{f}.{NFET}", MOS_SMALL) for f in range(BIAS_FINGERS)}
+    devices["pre"] = (f"m.{prefix}.xpre.{NFET}", MOS_SMALL)
     for bit in range(sb.TRIM_BITS):
         devices[f"sw{bit}"] = (f"m.{prefix}.xsw{bit}.{NFET}", MOS_SMALL)
         devices[f"unit{bit}"] = (f"m.{prefix}.xu{bit}_0.{NFET}", MOS_SMALL)
     return devices
 
 
+def sink(op, quantity):
+    """A quantity of the bias sink, summed over its fingers."""
+    return sum(op[f"bias{f}"][quantity] for f in range(BIAS_FINGERS))
+
+
 def load_conductance(op):
     """Small-signal conductance of a column's sink, precharge and trim paths at col."""
-    total = op["bias"]["gds"] + op["pre"]["gds"]
+    total = sink(op, "gds") + op["pre"]["gds"]
     for bit in range(sb.TRIM_BITS):
         switch = op[f"sw{bit}"]
         r_switch = 1 / switch["gds"]

@@ -51,9 +51,13 @@ def test_even_bias_fingers():
     values = {"follower_w": 0.84, "reset_w": 0.42, "select_w": 0.84, "precharge_w": 1.0, "trim_switch_w": 0.42,
               "bias_w": 14.0, "reference_w": 3.5, "decap_w": 4.0, "trim_unit_w": 0.42, "trim_unit_l": 3.6,
               "trim_bits": 6}
-    text = geometry.device_junctions(values)["bias_junctions"]
-    # 8 fingers of 1.75 um: 5 source columns, 4 drain columns
-    assert text == f"ad={4 * 1.75 * 0.29:.6g} as={5 * 1.75 * 0.29:.6g} pd={4 * 2 * 2.04:.6g} ps={5 * 2 * 2.04:.6g}"
+    found = geometry.device_junctions(values)
+    # 8 fingers of 1.75 um: 5 source columns and 4 drain columns shared out over 8 instances
+    assert found["bias_fingers"] == 8 and found["bias_finger_w"] == "1.75"
+    area, perimeter = 1.75 * 0.29, 2 * 2.04
+    assert found["bias_junctions"] == (f"ad={4 * area / 8:.6g} as={5 * area / 8:.6g} "
+                                       f"pd={4 * perimeter / 8:.6g} ps={5 * perimeter / 8:.6g}")
+    assert found["reference_fingers"] == 2 and found["reference_finger_w"] == "1.75"
 
 
 # Magic's extraction of the drawn cells
