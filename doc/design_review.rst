@@ -18,8 +18,8 @@ Findings of the plan's review
    * - DR-1
      - A wide follower in weak inversion barely slows when its width is halved, so the halved-width fault escapes any guard band over about 5%.
      - high
-     - The follower's inversion level is chosen on its merits before any sizing (doc/sizing.md, "Follower"). The sizes reader refuses a follower under 0.84 um, so that the halved twin is still a legal device. The design is never narrowed to catch the fault.
-     - ``tests/test_sizes.py`` (0.835 um fails, 0.84 um passes); the halved twin's settling in ``studies/follower_window.py``. The sizer's twin report and the fault entry come with the sizer (``plan:fault:halved_follower_width`` on signoff/pending).
+     - The follower's inversion level, its length and the photodiode are chosen on their merits before any sizing (doc/sizing.md, "Isolated-body sweep"). The committed follower is 0.84 um wide, so that its halved twin is a legal 0.42 um device, and the sizes reader's own least value is the kit's 0.42 um so that the fault's patched copy can be built. The design is never narrowed to catch the fault.
+     - ``tests/test_sizes.py`` (the committed follower halves to a legal width on the grid; 0.415 um fails, 0.42 um passes). The halved twin's settling for every point of ``studies/isolated_body_sweep.py`` (doc/sizing.md). The fault entry ``halved_follower_width`` in ``signoff run`` (see DR-13). The sizer's twin report comes with the sizer (``plan:sizer:optimiser``).
    * - DR-2
      - Doubling the trim unit current multiplies the LSB by only 1.5 to 1.65, so with a small LSB the doubled-LSB fault still meets the offset rows.
      - high
@@ -29,17 +29,17 @@ Findings of the plan's review
      - Every trim code changes the follower current, so settling, LSB and span move with the code, and a linear span estimate is too optimistic.
      - high
      - Settling is held at the least and greatest code, supply at the greatest and gain and swing at mid code, by the locked specification's conditions. The column draws a 6-bit binary-weighted DAC of unit devices, 2^k units behind the switch of bit k.
-     - The settle bench at trim 0 and 1 and the supply bench at trim 1, at the seven corners on the extracted tile, in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Settling" and "Supply"). ``tests/test_benches.py`` turns the trim condition into the code's bits through ngspice, and ``tests/test_cross_benches.py`` prints the bits that reach the deck at trim 0, 0.5 and 1. The netlist test ``tests/test_render.py`` counts 2^k units on each bit's tail.
+     - The settle bench at trim 0 and 1 and the supply bench at trim 1, at the seven corners on the extracted tile, in the clean-clone CI run of commit 06f051d (doc/datasheet.md, "Settling" and "Supply"). ``tests/test_benches.py`` turns the trim condition into the code's bits through ngspice, and ``tests/test_cross_benches.py`` prints the bits that reach the deck at trim 0, 0.5 and 1. The netlist test ``tests/test_render.py`` counts 2^k units on each bit's tail.
    * - DR-4
      - The supply budget left out the recharge of 2 pF at every read, about 1.5 uA a column at the shortest row time.
      - medium
      - The supply row is measured over back-to-back cycles at the shortest timing with 2 pF on every column.
-     - The supply bench at the seven corners on the extracted tile, in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Supply"). The row is not met at the first sizes (``pixel_tile:spec:supply_current*``).
+     - The supply bench at the seven corners on the extracted tile, in the clean-clone CI run of commit 06f051d (doc/datasheet.md, "Supply"). The row is met, at worst 4.568 uA at ff_cold.
    * - DR-5
      - Four columns rising together kick the shared bias gate line and slow settling.
      - medium
      - Each column carries a MOS capacitor (XDECAP) from the bias line to vss, so the tile's line has four in parallel. Every settling bench switches the four columns together.
-     - LVS of column and pixel_tile in ``signoff run`` (the capacitor is in the extracted netlist). The settle and supply benches switch the four columns together on one bias line, and the settle bench at the seven corners on the extracted tile in ``signoff run`` at commit 44859fe gives the four columns figures within 1.4 ns of each other at every corner and code (per-column lines of the settle measure).
+     - LVS of column and pixel_tile in ``signoff run`` (the capacitor is in the extracted netlist). The settle and supply benches switch the four columns together on one bias line, and the settle bench at the seven corners on the extracted tile in the clean-clone CI run of commit 06f051d gives the four columns figures within 0.6 ns of each other at every corner and code (per-column lines of the settle measure).
    * - DR-6
      - Without ``.option seed``, every ``alterparam`` and ``reset`` draws new mismatch, so a trim search chases noise.
      - high
@@ -59,7 +59,7 @@ Findings of the plan's review
      - With the row select on the follower's source side no size meets the swing row at ss_cold.
      - medium
      - The row select sits on the follower's drain side. After the second review's case 1 it is a PMOS (see below).
-     - ``studies/select_compare.py`` at schematic level. The transfer bench at ss_cold gives 0.7267 V at schematic level and 0.6905 V on the extracted tile (doc/datasheet.md, "Gain and swing", runs at commits 12930ea and 44859fe), so the row stays open for the isolated-body follower (``pixel_tile:spec:swing*``).
+     - ``studies/select_compare.py`` at schematic level. With the isolated-body follower the transfer bench at ss_cold gives 0.8917 V at schematic level and 0.8996 V on the extracted tile (doc/datasheet.md, "Gain and swing", runs at commits 722b2a3 and 06f051d), where the first point gave 0.6905 V after extraction.
    * - DR-10
      - A calibration that trims to a level that moves with the unit current hides part of the doubled-LSB fault.
      - medium
@@ -94,7 +94,7 @@ The second review read the plan and the specification without simulating. Each c
      - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
      - medium
      - Not built yet. The calibration routine's description (doc/tile.md, "Trim and calibration") states that calibration is repeated after a given temperature change, found by a temperature sweep with the codes held on the final sizes and printed in the datasheet. The figures above are from the earlier sizes (doc/studies.md), and the drift scales with the correction, which the 8/0.5 follower makes smaller.
-     - ``studies/trim_drift.py`` at schematic level. The held-code sweep comes with the calibration routine, and the case stands in the reason of ``pixel_tile:spec:offset_col*`` until it is built.
+     - ``studies/trim_drift.py`` at schematic level. The held-code sweep comes with the calibration routine, and the case stands in the reason of ``pixel_tile:spec:offset_col*`` until it is built. At the isolated-body sizes an 18 mV correction grows by only 4.1% from 27 to 85 C against 19.3% for a pure current ratio in weak inversion, because the follower runs in moderate inversion and the trim units (L 3.6 um) no longer match the sink's length (0.5 um). ``tests/test_cross_pixel.py`` holds the drift to between half and twice the weak-inversion figure, and that case and its tighter companion are listed misses (xfail).
 
 Findings of the review of the isolated-body follower
 ----------------------------------------------------
@@ -112,19 +112,19 @@ Findings of the review of the isolated-body follower
      - pd floats during both reads, and the follower's gate-to-col capacitance drags it with the column, so each millivolt of column error leaves only part of a millivolt of gate-source voltage. A bench that holds pd with a source reads settling 1.15 to 2.2 times too fast.
      - high
      - The settle bench runs the readout sequence with pd floating from the rise of rst_n. No source holds pd, and the photocurrent flows only during the integration.
-     - The settle bench at ff_hot, ss_hot and fs_hot (and the other four corners) at trim 0 and 1 in ``signoff run`` at commit 44859fe. ``tests/test_cross_benches.py`` compares the tt point at code 0 with a forced-pd twin (527 ns against 1110 ns, the floating figure must be the larger) and with C_load / (gm (1 - k)) and the slew, k being taken from the operating-point capacitances on pd (1132 ns).
+     - The settle bench at the seven corners at trim 0 and 1 on the extracted tile, in the clean-clone CI run of commit 06f051d: 794.1 ns at worst (ff_hot, trim 0). The follower, the photodiode and the bias were chosen on that bench (``studies/isolated_body_sweep.py``, doc/sizing.md). ``tests/test_cross_benches.py`` compares the tt point at code 0 with a forced-pd twin (601 ns against 656 ns, the floating figure must be the larger) and with C_load / (gm (1 - k)) and the slew, k = 0.080 being taken from the follower's gate-source and gate-body capacitance on pd (656 ns).
    * - DR-12
      - With pd floating, its dark current droops the column. A measure that takes the final value at the end of a long read reports about the length of the read.
      - high
      - The final value is the line fitted over the last third of a read that is extended to 6 us, and the settling time is the last exit from the 1 mV band around that line. A read that has not settled before the fit starts fails.
-     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, and a waveform that never settles (fails). The extracted run at commit 44859fe shows 0.48 mV/us of droop at ff_hot.
+     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, and a waveform that never settles (fails). The extracted run of commit 06f051d shows 0.92 to 0.99 mV/us of droop at ff_hot.
    * - DR-13
      - Halving the follower's width also halves the coupling, so in the floating sequence the twin wins back most of what it loses, and the halved-width fault passes at every point of the first table.
      - high
      - The follower is never narrowed to catch the fault. Its size, its bias and the photodiode are chosen on their merits on the floating bench, and the twin is reported for every sized point.
-     - Later part: the halved-width fault entry with the isolated-body pixel and the sizer's twin report (``plan:fault:halved_follower_width`` on signoff/pending).
+     - The fault entry ``halved_follower_width`` (tests/faults/halved_follower_width.patch halves follower_w, ``make tile`` rebuilds the copy, and ``spec:settling`` must fail) runs in every ``signoff run``. In the clean-clone CI run of commit 06f051d the twin settled in 925.9 ns at ss_hot, trim 0, against the design's 794.1 ns, so the fault is not caught and stays on signoff/pending (``pixel_tile:faults:halved_follower_width*``) with that figure. The sweep reports the twin for every point at schematic level (ratio 1.13 at the chosen point).
    * - DR-14
      - The supply budget took 1.5 uA of recharge, but the recharge of 2 pF twice a row at the read level is larger at the ff corners.
      - medium
      - The supply row is measured with the recharge at every corner, and the budget takes the read level at the ff corners.
-     - The supply bench at ff_cold and ff_hot (and the other five corners) with trim = 1 in ``signoff run`` at commit 44859fe (doc/datasheet.md, "Supply"). ``tests/test_cross_benches.py`` compares the tt point with 2 C V a row plus the sink, DAC and reference currents (4.594 uA against 4.763 uA), V being the simulated read level.
+     - The supply bench at the seven corners with trim = 1 on the extracted tile, in the clean-clone CI run of commit 06f051d: 4.568 uA at worst (ff_cold). ``studies/supply_parts.py`` splits the worst corners into sink, DAC, reference and recharge (doc/sizing.md, "Column and supply"): 2.59 uA for the first three at ff_cold, under the 2.9 uA of the budget. ``tests/test_cross_benches.py`` compares the tt point with 2 C V a row plus the sink, DAC and reference currents (3.849 uA against 3.980 uA), V being the simulated read level.

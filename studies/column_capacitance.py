@@ -1,7 +1,7 @@
 # Column-line capacitance of the tile and of a full column
 # Run after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
 import os
-import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,19 +20,48 @@ VCOL = 1.0
 ROWS = [1, 480, 1000]
 
 
-def magic_hole_rule():
-    """Magic's capacitance per um2 of p-well over deep n-well, in fF."""
+EXTRACT = """
+gds read {gds}
+load pixel
+select top cell
+extract all
+quit -noprompt
+"""
+
+
+def tech_coefficients():
     if not TECH.is_file():
         raise sb.StudyError(f"no Magic tech file at {TECH}")
-    match = re.search(r"^\s*defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell\s+(\S+)", TECH.read_text(), re.M)
-    if not match:
-        raise sb.StudyError(f"{TECH}: no p-well over deep n-well overlap capacitance")
-    return float(match.group(1)) * 1e-3
+    return geometry.tech_wiring_coefficients(TECH.read_text())
 
 
-def run(cells, build, vpd, label):
+def col_layers(work):
+    """The p-well and wiring of col in Magic's extraction of the built pixel."""
+    gds = sb.ROOT / "build" / "gds" / "pixel.gds"
+    if not gds.is_file():
+        raise sb.StudyError(f"no {gds}; run make tile first")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "extract.tcl").write_text(EXTRACT.format(gds=gds))
+    result = subprocess.run([str(sb.ROOT / "layout" / "run_magic.sh"), "extract.tcl"], cwd=work,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not (work / "pixel.ext").is_file():
+        raise sb.StudyError(f"Magic did not extract {gds}: {result.stdout[-500:]}")
+    return geometry.magic_node_layers((work / "pixel.ext").read_text(), "col")
+
+
+def col_couplings(netlist):
+    """Sum of the wiring capacitors on col in an extracted pixel netlist, in fF."""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("c") and "col" in words[1:3]:
+            total += float(words[3]) * 1e15
+    return total
+
+
+def run(cells, build, work, vpd, label):
     text = decks.deck_text(BENCH, decks.corners()["tt"], cells, {"vpd": vpd, "vcol": VCOL}, build)
-    out = decks.run(text, build / f"col_node_{label}_{vpd}", "col_node")
+    out = decks.run(text, work / f"col_node_{label}_{vpd}", "col_node")
     return sb.values(out, ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"])
 
 
@@ -44,14 +73,26 @@ def main():
         raise sb.StudyError(f"no extracted netlist {missing[0]}; run make tile and signoff run first")
     length = sb.sizes_value("follower_l")
     area, perimeter = geometry.hole(length)
-    magic_hole = magic_hole_rule() * area
+
+    # Hand value of the extracted capacitance on col: the hole by Magic's rule and the wiring
+    coefficients = tech_coefficients()
+    work = sb.workdir("column_capacitance")
+    layers = col_layers(work)
+    magic_hole = coefficients["pwell"][0] * layers["pwell"][0] * 1e-3
+    wiring = geometry.wiring_capacitance(layers, coefficients)
+    extracted_col = col_couplings(EXTRACTED / "pixel.spice")
+    print(f"col in the extracted pixel: {extracted_col:.3f} fF of wiring capacitors; hand {magic_hole + wiring:.3f} fF = "
+          f"hole {magic_hole:.3f} fF ({layers['pwell'][0]:.3f} um2 x {coefficients['pwell'][0]:g} aF/um2) + li, m1 "
+          f"and m2 to the planes below {wiring:.3f} fF ("
+          + ", ".join(f"{name} {layers[name][0]:.3f} um2 {layers[name][1]:.2f} um" for name in geometry.WIRING_CLASSES)
+          + ")", flush=True)
 
     # Run the bench on the schematic and the extracted cells
     rows = []
     for vpd in PD_LEVELS:
         print(f"running the col node bench at pd = {vpd} V, col = {VCOL} V (tt)", flush=True)
-        schematic = run(decks.schematic_cells(build), build, vpd, "schematic")
-        magic = run(extracted, build, vpd, "extracted")
+        schematic = run(decks.schematic_cells(build), build, work, vpd, "schematic")
+        magic = run(extracted, build, work, vpd, "extracted")
         pixel = magic["col_capacitance_ff"] - magic_hole + schematic["hole_junction_ff"]
         line = [f"{vpd:g}", f"{schematic['col_capacitance_ff']:.2f}", f"{magic['col_capacitance_ff']:.2f}",
                 f"{magic_hole:.2f}", f"{schematic['hole_junction_ff']:.2f}", f"{pixel:.2f}",
@@ -59,9 +100,10 @@ def main():
         line += [f"{(magic['column_capacitance_ff'] + n * pixel) / 1000:.3f}" for n in ROWS]
         rows.append(line)
     print(f"hole {area:.3f} um2 and {perimeter:.3f} um (follower L {length:g} um), Magic's rule "
-          f"{magic_hole_rule() * 1e3:g} aF/um2")
+          f"{coefficients['pwell'][0]:g} aF/um2")
     print(sb.table(["pd V", "pixel, schematic fF", "pixel, extracted fF", "hole in Magic fF", "hole, kit model fF",
                     "pixel with kit hole fF", "column circuit, extracted fF"] + [f"{n} rows pF" for n in ROWS], rows))
+    sb.cleanup(work)
 
 
 if __name__ == "__main__":

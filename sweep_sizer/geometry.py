@@ -1,6 +1,7 @@
 """Junction geometry of the drawn devices"""
 
 import math
+import re
 
 # Source and drain contact columns, and the layout grid, in um
 CONTACT_REGION = 0.29
@@ -103,3 +104,51 @@ def hole(follower_length):
     """Area (um2) and perimeter (um) of the isolated p-well under the follower, which is the node col."""
     height = HOLE_HEIGHT_BESIDE_GATE + follower_length
     return HOLE_WIDTH * height, 2 * (HOLE_WIDTH + height)
+
+
+# Magic's resistance classes that carry wiring, in the order of the sky130A tech file's resist lines
+WIRING_CLASSES = {"allli": 17, "allm1": 18, "allm2": 19}
+
+
+def magic_node_layers(ext_text, node):
+    """Area (um2) and perimeter (um) of one node of a Magic .ext file on the p-well and wiring classes."""
+    scale = re.search(r"^scale\s+\S+\s+\S+\s+(\S+)\s*$", ext_text, re.M)
+    record = re.search(rf'^node "{re.escape(node)}" (.*)$', ext_text, re.M)
+    if not scale or not record:
+        raise ValueError(f"no scale line or no node {node!r} in the .ext text")
+    unit = float(scale.group(1)) / 1e8
+    words = record.group(1).split()
+    pairs = words[5:]
+    if len(pairs) < 2 * (max(WIRING_CLASSES.values()) + 1):
+        raise ValueError(f"node {node!r} holds {len(pairs) // 2} resistance classes, fewer than the wiring needs")
+    try:
+        numbers = [float(word) for word in pairs]
+    except ValueError:
+        raise ValueError(f"node {node!r} has a value that is not a number") from None
+    layers = {"pwell": (numbers[0] * unit**2, numbers[1] * unit)}
+    for name, index in WIRING_CLASSES.items():
+        layers[name] = (numbers[2 * index] * unit**2, numbers[2 * index + 1] * unit)
+    return layers
+
+
+def tech_wiring_coefficients(tech_text):
+    """Magic's area (aF/um2) and perimeter (aF/um) capacitance to substrate of li, m1 and m2,
+    from the first extraction style of a tech file, and its p-well over deep n-well overlap."""
+    found = {}
+    for name in WIRING_CLASSES:
+        area = re.search(rf"^\s*defaultareacap\s+{name}\s+\S+\s+(\S+)", tech_text, re.M)
+        perimeter = re.search(rf"^\s*defaultperimeter\s+{name}\s+\S+\s+(\S+)", tech_text, re.M)
+        if not area or not perimeter:
+            raise ValueError(f"no default area or perimeter capacitance for {name} in the tech file")
+        found[name] = (float(area.group(1)), float(perimeter.group(1)))
+    overlap = re.search(r"^\s*defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell\s+(\S+)", tech_text, re.M)
+    if not overlap:
+        raise ValueError("no p-well over deep n-well overlap capacitance in the tech file")
+    found["pwell"] = (float(overlap.group(1)), 0.0)
+    return found
+
+
+def wiring_capacitance(layers, coefficients):
+    """Capacitance to the planes below of a node's wiring, in fF, each layer by area and perimeter."""
+    return sum(layers[name][0] * coefficients[name][0] + layers[name][1] * coefficients[name][1]
+               for name in WIRING_CLASSES) * 1e-3

@@ -344,9 +344,8 @@ def pixel_op_deck(cells, corner, states):
     return text + ".endc\n.end\n"
 
 
-@pytest.mark.xfail(reason="tt, last run: pd(B) - pd(A) = 311.3 mV from the study against 934.6 mV from the charge "
-                          "coupling estimate (ratio 0.333); in order B pd peaks at 2.469 V during the read and still "
-                          "falls 34.8 mV/us over the last 100 ns of the run",
+@pytest.mark.xfail(reason="tt, last run with the isolated-body sizes: pd(B) - pd(A) = 162.0 mV from the study "
+                          "against 111.7 mV from the charge coupling estimate (ratio 1.450), outside the 25% allowed",
                    strict=False, raises=AssertionError)
 def test_reset_order_shift_matches_charge_coupling(work, cells):
     corner = sb.CORNERS["tt"]
@@ -458,9 +457,9 @@ def corrections(work, cells, trim_ops):
     return correction
 
 
-@pytest.mark.xfail(reason="tt, last run with the isolated-body sizes: the -17.8 mV correction (code 61) grows by "
-                          "+5.62 % from 27 to 85 C against +19.32 % for weak inversion, under the half of it that "
-                          "this check allows; the follower now runs at gm/Id 16.5 1/V and the trim units (L 3.6 um) "
+@pytest.mark.xfail(reason="tt, last run with the isolated-body sizes: the -17.96 mV correction (code 58) grows by "
+                          "+4.08 % from 27 to 85 C against +19.32 % for weak inversion, under the half of it that "
+                          "this check allows; the follower now runs at gm/Id 16.9 1/V and the trim units (L 3.6 um) "
                           "no longer match the sink's length (0.5 um)",
                    strict=False, raises=AssertionError)
 def test_trim_drift_has_the_sense_and_size_of_absolute_temperature(corrections):
@@ -473,9 +472,9 @@ def test_trim_drift_has_the_sense_and_size_of_absolute_temperature(corrections):
     assert 0.5 * ptat < drift < 2 * ptat
 
 
-@pytest.mark.xfail(reason="tt, last run: the -18 mV correction (code 58) goes from -17.839 mV at 27 C to -20.213 mV "
-                          "at 85 C, a drift of +13.31 % against +19.32 % for weak inversion, outside the 13.2 % "
-                          "allowed for the follower's (gm + gmbs)/Id of 26.1 1/V",
+@pytest.mark.xfail(reason="tt, last run with the isolated-body sizes: the -17.96 mV correction (code 58) goes to "
+                          "-18.70 mV at 85 C, a drift of +4.08 % against +19.32 % for weak inversion, outside the "
+                          "17.1 % allowed for the follower's (gm + gmbs)/Id of 20.6 1/V",
                    strict=False, raises=AssertionError)
 def test_trim_drift_scales_with_absolute_temperature(trim_ops, corrections):
     minus, ops = trim_ops

@@ -111,19 +111,58 @@ def extract(cell, tmp_path):
 
 def test_hole_matches_magic(tmp_path):
     extract("pixel", tmp_path)
-    text = (tmp_path / "pixel.ext").read_text()
-    scale = re.search(r"^scale\s+\S+\s+\S+\s+(\S+)", text, re.M)
-    node = re.search(r'^node "col" (.*)$', text, re.M)
-    assert scale and node, "no scale line or no col node in Magic's pixel.ext"
-    # The first area and perimeter pair of a node is its p-well resistance class
-    words = node.group(1).split()
-    unit = float(scale.group(1)) / 1e8
-    area, perimeter = float(words[5]) * unit**2, float(words[6]) * unit
+    layers = geometry.magic_node_layers((tmp_path / "pixel.ext").read_text(), "col")
+    area, perimeter = layers["pwell"]
     length = sizes.load(ROOT / "sizes" / "pixel_tile.toml")["pixel"]["follower_l"]
     ours = geometry.hole(length)
-    print(f"hole: {ours[0]:.4f} um2 and {ours[1]:.3f} um against Magic's {area:.4f} um2 and {perimeter:.3f} um")
+    print(f"hole: {ours[0]:.4f} um2 and {ours[1]:.3f} um against Magic's {area:.4f} um2 and {perimeter:.3f} um; "
+          f"col wiring {layers}")
     assert ours[0] == pytest.approx(area, rel=1e-3)
     assert ours[1] == pytest.approx(perimeter, rel=1e-3)
+    assert layers["allli"][0] > 0 and layers["allm2"][0] > 0
+
+
+EXT = """scale 1000 1 500000
+node "col" 10 20.5 0 0 m2 400 80 {pairs}
+"""
+
+
+def test_node_layers_by_hand():
+    # 0.005 um units: 400 units of area are 0.01 um2 and 80 of perimeter 0.4 um
+    pairs = ["0"] * 48
+    pairs[36:38] = ["40000", "800"]
+    layers = geometry.magic_node_layers(EXT.format(pairs=" ".join(pairs)), "col")
+    assert layers["pwell"] == pytest.approx((0.01, 0.4))
+    assert layers["allm2"] == pytest.approx((1.0, 4.0))
+    assert layers["allli"] == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXT.format(pairs=" ".join(["0"] * 48)).replace('"col"', '"pd"'), "no scale line or no node"),
+    (EXT.format(pairs=" ".join(["0"] * 10)), "fewer than the wiring needs"),
+    (EXT.format(pairs=" ".join(["0"] * 47 + ["x"])), "not a number"),
+])
+def test_node_layers_fail_on_a_bad_record(text, message):
+    with pytest.raises(ValueError, match=message):
+        geometry.magic_node_layers(text, "col")
+
+
+def test_wiring_capacitance_by_hand():
+    layers = {"allli": (0.0, 0.0), "allm1": (0.0, 0.0), "allm2": (1.0, 4.0)}
+    coefficients = {"allli": (36.99, 40.70), "allm1": (25.78, 40.57), "allm2": (17.5, 37.76)}
+    # 1 um2 x 17.5 aF/um2 + 4 um x 37.76 aF/um
+    assert geometry.wiring_capacitance(layers, coefficients) == pytest.approx(0.16854)
+
+
+def test_tech_coefficients_of_the_kit():
+    tech = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    assert tech.is_file(), f"no Magic tech file at {tech}"
+    found = geometry.tech_wiring_coefficients(tech.read_text())
+    print(f"tech coefficients {found}")
+    assert found["allm2"] == (17.5, 37.76)
+    assert found["pwell"] == (120.0, 0.0)
+    with pytest.raises(ValueError, match="allm1"):
+        geometry.tech_wiring_coefficients("defaultareacap allli locali 1\ndefaultperimeter allli locali 1\n")
 
 
 @pytest.mark.parametrize("cell", ["pixel", "column"])

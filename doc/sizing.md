@@ -1,6 +1,119 @@
-# First sizes of the pixel tile
+# Sizes of the pixel tile
 
-The sizes in sizes/pixel_tile.toml are the tile's first point. They come from hand analysis and the schematic studies in studies/, and the sizer will later replace them with a recorded study. This page explains how each group was chosen and what the first point gives at schematic level. Figures after extraction come with the benches of the specification's rows.
+The sizes in sizes/pixel_tile.toml are the tile's isolated-body point. The follower sits in an isolated p-well inside a deep n-well with its body tied to col, the photodiode is grown into the substrate p-well that the narrow follower frees, and the bias is raised for the settling with pd floating. The follower, the photodiode and the bias were chosen from a small schematic sweep on the specification's own benches, which this page records. The sizer will later replace these sizes with a recorded study. The first point, with the follower's body on vss, is kept at the end of the page for comparison.
+
+| group | key | value |
+|---|---|---|
+| photodiode | photodiode_width x photodiode_height | 4.82 x 6.3 um |
+| reset PMOS | reset_w / reset_l | 0.42 / 0.5 um |
+| row select PMOS | select_w / select_l | 0.84 / 0.15 um |
+| follower | follower_w / follower_l | 0.84 / 0.5 um, one finger across the p-well hole |
+| reference quarter | reference_w / reference_l | 3.0 / 0.5 um (two fingers) |
+| bias line capacitor | decap_w / decap_l | 4.0 / 2.0 um |
+| bias sink | bias_w / bias_l | 12.0 / 0.5 um (six fingers) |
+| precharge | precharge_w / precharge_l | 1.0 / 0.15 um |
+| trim DAC | trim_bits | 6 |
+| trim unit | trim_unit_w / trim_unit_l | 0.42 / 3.6 um |
+| trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
+| bias input | ibias | 0.8 uA |
+
+## Isolated-body sweep
+
+With the body on col the follower's gain no longer falls with the output voltage, so a narrow follower keeps a wide swing, and its small gate couples little of each column step onto the floating pd (DR-11). The remaining choices are the follower's length, the photodiode and the bias. The follower's width is held near its least value of 0.84 um, which leaves a legal halved twin (DR-1) and is close to the 0.96 um that the hole holds anyway.
+
+The sweep renders each point from the committed sizes file with the pixel keys and ibias replaced, and runs the specification's own benches on the schematic at the corners where each row was worst in earlier runs. The settle bench runs at ff_hot and ss_hot at trim 0, and the halved twin (follower_w halved in the sizes) runs the same two corners. The transfer bench runs at ss_cold at mid code, the supply bench at ff_hot and sf_cold at trim 1, and benches/pd_node.sp at tt. Every netlist carries the drawn junction areas and the column's fingers as separate instances.
+
+The table below was printed by `python3 studies/isolated_body_sweep.py` at commit 722b2a3 (184 bench runs, six at once). The settling column is the worse of ff_hot and ss_hot, which was ff_hot at every point, and the twin is taken at that corner. The supply column is the worse of ff_hot and sf_cold.
+
+| follower W/L (um) | photodiode (um) | ibias (uA) | swing ss_cold (V) | least gain (V/V) | worst corner | settling (ns) | settling x ibias (ns uA) | halved twin (ns) | twin ratio | supply (uA) | C_pd (fF) | uV/e at pd |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.84/0.35 | 3 x 3 | 0.7 | 0.950 | 0.932 | ff_hot | 879 | 615 | 887 | 1.009 | 4.05 | 8.4 | 19.10 |
+| 0.84/0.35 | 3 x 3 | 0.9 | 0.934 | 0.932 | ff_hot | 721 | 649 | 739 | 1.024 | 4.59 | 8.4 | 19.11 |
+| 0.84/0.35 | 3 x 3 | 1.2 | 0.914 | 0.933 | ff_hot | 579 | 695 | 605 | 1.044 | 5.46 | 8.4 | 19.11 |
+| 0.84/0.35 | 4.8 x 4.8 | 0.7 | 0.916 | 0.932 | ff_hot | 770 | 539 | 825 | 1.072 | 4.01 | 20.2 | 7.92 |
+| 0.84/0.35 | 4.8 x 4.8 | 0.9 | 0.900 | 0.932 | ff_hot | 634 | 571 | 690 | 1.089 | 4.55 | 20.2 | 7.92 |
+| 0.84/0.35 | 4.8 x 4.8 | 1.2 | 0.881 | 0.933 | ff_hot | 511 | 614 | 568 | 1.110 | 5.41 | 20.2 | 7.92 |
+| 0.84/0.5 | 3 x 3 | 0.7 | 0.939 | 0.938 | ff_hot | 1009 | 706 | 1032 | 1.023 | 4.01 | 8.4 | 19.09 |
+| 0.84/0.5 | 3 x 3 | 0.9 | 0.923 | 0.937 | ff_hot | 834 | 750 | 870 | 1.043 | 4.56 | 8.4 | 19.09 |
+| 0.84/0.5 | 3 x 3 | 1.2 | 0.901 | 0.938 | ff_hot | 676 | 811 | 721 | 1.068 | 5.42 | 8.4 | 19.09 |
+| 0.84/0.5 | 4.8 x 4.8 | 0.7 | 0.906 | 0.938 | ff_hot | 854 | 598 | 942 | 1.103 | 3.98 | 20.2 | 7.91 |
+| 0.84/0.5 | 4.8 x 4.8 | 0.9 | 0.890 | 0.937 | ff_hot | 708 | 638 | 797 | 1.125 | 4.52 | 20.2 | 7.92 |
+| 0.84/0.5 | 4.8 x 4.8 | 1.2 | 0.867 | 0.938 | ff_hot | 577 | 692 | 665 | 1.153 | 5.38 | 20.2 | 7.91 |
+| 0.84/1 | 3 x 3 | 0.7 | 0.930 | 0.937 | ff_hot | 1460 | 1022 | 1451 | 0.994 | 3.99 | 8.5 | 18.95 |
+| 0.84/1 | 3 x 3 | 0.9 | 0.909 | 0.936 | ff_hot | 1237 | 1113 | 1258 | 1.017 | 4.51 | 8.5 | 18.95 |
+| 0.84/1 | 3 x 3 | 1.2 | 0.883 | 0.936 | ff_hot | 1040 | 1247 | 1080 | 1.039 | 5.36 | 8.5 | 18.95 |
+| 0.84/1 | 4.8 x 4.8 | 0.7 | 0.894 | 0.937 | ff_hot | 1131 | 791 | 1241 | 1.097 | 3.96 | 20.3 | 7.89 |
+| 0.84/1 | 4.8 x 4.8 | 0.9 | 0.874 | 0.936 | ff_hot | 960 | 864 | 1076 | 1.120 | 4.48 | 20.3 | 7.89 |
+| 0.84/1 | 4.8 x 4.8 | 1.2 | 0.847 | 0.936 | ff_hot | 806 | 967 | 924 | 1.146 | 5.32 | 20.3 | 7.89 |
+| 0.96/0.5 | 4.8 x 4.8 | 0.9 | 0.898 | 0.938 | ff_hot | 701 | 631 | 777 | 1.108 | 4.53 | 20.3 | 7.90 |
+| 0.84/0.5 | 4.8 x 4.8 | 0.8 | 0.898 | 0.937 | ff_hot | 773 | 618 | 861 | 1.115 | 4.24 | 20.2 | 7.91 |
+| 0.84/0.5 | 4.82 x 6.3 | 0.7 | 0.900 | 0.938 | ff_hot | 828 | 580 | 926 | 1.119 | 3.97 | 26.4 | 6.07 |
+| 0.84/0.5 | 4.82 x 6.3 | 0.8 | 0.892 | 0.937 | ff_hot | 749 | 599 | 847 | 1.131 | 4.23 | 26.4 | 6.07 |
+| 0.84/0.5 | 4.82 x 6.3 | 0.9 | 0.884 | 0.937 | ff_hot | 687 | 618 | 784 | 1.142 | 4.51 | 26.4 | 6.07 |
+
+**Length.** A 0.35 um follower settles 10 to 14% faster at the same bias than 0.5 um, but its gate area is 30% smaller, so its threshold mismatch is about 20% larger and the trim DAC would need a wider span. A 1 um follower settles 35 to 48% slower at the same bias, because its larger gate raises k and it runs deeper in moderate inversion. 0.5 um is kept.
+
+**Photodiode.** Growing the photodiode from 3 x 3 um to 4.8 x 4.8 um cuts the settling by about 15% at every bias, because k falls with the larger node, and it raises the halved twin's ratio from between 1.02 and 1.07 to between 1.10 and 1.15. The conversion gain falls from 19.1 to 7.9 uV per electron. A 4.82 x 6.3 um photodiode, the widest that the n-wells allow and 1 um short of the row lines, settles 3% faster again, holds 30% more charge for the same swing and has a fill factor of 30%, at 6.1 uV per electron. The conversion gain is a printed stretch row, and settling and fill factor decide.
+
+**Width.** The widest follower that the hole holds (0.96 um) settles 1% faster than 0.84 um at 0.9 uA, with a smaller twin ratio. 0.84 um is kept.
+
+**Bias.** At 4.82 x 6.3 um the settling at ff_hot and trim 0 is 828, 749 and 687 ns at 0.7, 0.8 and 0.9 uA, and the supply at the sweep's corners is 3.97, 4.23 and 4.51 uA. The bias was chosen as 0.8 uA, which leaves 25% of margin on the settling row at schematic level and 21% after extraction (doc/datasheet.md), while the supply keeps 9% after extraction at its worst corner, ff_cold, which the sweep did not run.
+
+The first point (8/0.5, body on vss, 3 x 3 um, 0.45 uA) settled in 1529 ns at ff_hot on the same bench at schematic level, without junction areas (commit 12930ea).
+
+## Halved twin
+
+Halving the follower's width halves its gate and its transconductance together, so the twin wins back part of the loss through a smaller k (DR-13). At the chosen point the twin settles in 847 ns against 749 ns (ratio 1.13) at ff_hot in the sweep, and on the extracted tile the faults check of `signoff run` measured 925.9 ns at ss_hot against the design's worst of 794.1 ns at ff_hot. Both are under the 1000 ns limit, so the halved-width fault is not caught, and its row stays on signoff/pending with that figure. The twin's ratio grows with a larger photodiode and a shorter or more strongly inverted follower, and at schematic level no point of the sweep that settles within 900 ns has a twin over 1000 ns. The design was not narrowed to catch the fault.
+
+## Column and supply
+
+The column current at the supply row's conditions is the bias sink, the trim DAC at full scale, a quarter of the reference branch and the recharge of the 2 pF load at both reads of every row. The plan leaves about 2.9 uA of the 5 uA for the first three together (DR-14). The first point's DAC, mirrored from a 4/1 sink, drew 6.1 uA at full scale with 1.2 uA of bias (tt, schematic), so the column was resized for the budget. The sink is 12/0.5 um in six fingers, which is as wide as a row of the column holds before its drain straps reach the vss trunk, the reference quarter is a quarter of it (3/0.5 um), so the sink still carries ibias, and the trim units are 0.42/3.6 um, close to the 3.63 um that fits two to a row. The DAC's LSB and span are not yet set from the offset rows. At tt and code 32 the LSB is 0.68 mV (tests/test_cross_pixel.py), below the 0.9 to 1.1 mV that DR-2 asks at the worst offset corner, so the calibration issue will size the unit again against this budget.
+
+The table was printed by `python3 studies/supply_parts.py ff_cold ff_hot sf_cold` at commit 722b2a3, at schematic level with trim = 1. The sink and DAC currents come from an operating point with every column held at its mean read level, and count for the share of the row that the row is selected. The recharge is 2 pF times the sum of the read levels over the rows.
+
+| corner | bench (uA) | sink (uA) | DAC at full scale (uA) | reference quarter (uA) | sink, DAC and reference (uA) | recharge (uA) | sum of parts (uA) |
+|---|---|---|---|---|---|---|---|
+| ff_cold | 4.497 | 0.816 | 1.577 | 0.200 | 2.593 | 1.753 | 4.346 |
+| ff_hot | 4.234 | 0.836 | 1.217 | 0.200 | 2.253 | 1.841 | 4.094 |
+| sf_cold | 4.218 | 0.783 | 1.588 | 0.200 | 2.571 | 1.506 | 4.076 |
+
+The worst corner is ff_cold, where the sink, the DAC and the reference draw 2.59 uA, under the 2.9 uA of the budget. The DAC at full scale draws 1.2 to 1.6 uA, more than the 0.9 uA that the plan assumed, while the bias is lower than its 1.2 to 1.6 uA. The sum of the parts is about 3% under the bench, because it takes the sink at its settled level and leaves out the recharge of pd. After extraction the supply row reads 4.568 uA at ff_cold (doc/datasheet.md).
+
+## Conversion gain
+
+benches/pd_node.sp holds pd of the tile's first column at 1.5 V through a 1 GOhm resistor with the row selected and the DAC at mid code, drives it with a small-signal current and takes the node capacitance from the imaginary part of pd's admittance at 100 kHz. The conversion gain at pd is q over that capacitance, and at the column it is multiplied by the follower's small-signal gain. The hand value adds the diode's junction capacitance from the kit's card with its area and perimeter, the reset PMOS's drain junction by BSIM4's formula from its drawn area and perimeter and the model's parameters, the reset's gate-drain overlap, and the follower's gate, whose gate-source and gate-body parts move with col and count by (1 - gain). The figures were printed by `pytest -s tests/test_cross_isolated.py` at commit 722b2a3 (tt, 27 C), which holds the bench within 5% of the hand value. The first point is rendered from tests/cases/sizes/first_point.toml with its follower's body moved back to vss, and with its 8 um follower as one instance where the first layout drew two fingers of 4 um.
+
+| point | C_pd, bench (fF) | C_pd, hand (fF) | diode (fF) | follower gate (fF) | reset drain (fF) | uV/e at pd | uV/e at col |
+|---|---|---|---|---|---|---|---|
+| isolated body, 4.82 x 6.3 um, 0.84/0.5 | 26.40 | 26.38 | 25.85 | 0.25 | 0.28 | 6.07 | 5.95 |
+| first point, 3 x 3 um, 8/0.5 body on vss | 14.75 | 14.74 | 7.86 | 6.60 | 0.28 | 10.86 | 9.20 |
+
+The first point's wide follower added almost as much to the node as its diode, while the narrow follower with its body on col adds 1%, because its gate-source and gate-body capacitance move with col and the follower's gain is 0.98 at this level. The larger photodiode therefore sets the conversion gain alone, and its 6.1 uV per electron is 56% of the first point's. The specification's conversion gain row is a printed stretch row measured by a ktc bench, which is not built yet, so the row stays on signoff/pending.
+
+## Column line capacitance
+
+The p-well hole under the follower is the node col, so each pixel adds the hole's junction to the deep n-well (on vdd) to the column line, beside its wiring and the capacitance of its own devices. The figures below were printed by `python3 studies/column_capacitance.py` on the tree of commit 722b2a3, after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
+
+In the extracted pixel the wiring capacitors on col add up to 1.257 fF. A hand value from the layout gives 1.107 fF, 12% less. It takes the hole's 3.657 um2 at Magic's 120 aF/um2 for p-well over deep n-well (0.439 fF) and each of col's wiring layers at the tech file's area and perimeter capacitance to the planes below (0.669 fF for 0.41 um2 of local interconnect, 0.09 um2 of metal1 and 1.58 um2 of metal2). The hand sum leaves out the coupling between col's wires and the neighbouring nets, which Magic counts (0.266 fF to pd alone).
+
+Magic's rule takes the hole's area only, at a fixed capacitance. The kit's junction model for the p-well to deep n-well diode gives 3.38 fF for the same hole at 0.8 V of reverse bias (col at 1.0 V), of which 2.34 fF is the sidewall, 7.7 times Magic's figure. tests/test_cross_isolated.py checks that model's value against a hand calculation from its own parameters (3.379 fF against 3.384 fF). The extracted tile therefore carries about 2.9 fF less on each col than the kit's models imply, which is 0.15% of the 2 pF load.
+
+benches/col_node.sp measures the column-line capacitance of one unselected pixel and of the column circuit by small-signal analysis at tt, with col at 1.0 V. An unselected pixel with pd at 1.8 V (just after reset) has its follower's channel on, so its gate couples col to the floating pd, and it adds more than one whose pd has fallen to 0.9 V. A column of N rows is the column circuit plus N pixels, each counted with the kit's hole junction in place of Magic's.
+
+| pd (V) | pixel, schematic (fF) | pixel, extracted (fF) | hole in Magic's extraction (fF) | hole, kit model (fF) | pixel with the kit's hole (fF) | column circuit, extracted (fF) | 1 row (pF) | 480 rows (pF) | 1000 rows (pF) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.8 | 3.25 | 4.81 | 0.44 | 3.38 | 7.76 | 47.0 | 0.055 | 3.771 | 7.804 |
+| 0.9 | 1.38 | 2.63 | 0.44 | 3.38 | 5.57 | 47.0 | 0.053 | 2.722 | 5.619 |
+
+The specification judges the settling row with 2 pF on each column, which the tile meets. A column of 480 rows would present 2.7 to 3.8 pF and one of 1000 rows 5.6 to 7.8 pF, depending on the unselected pixels' levels, and the settling tail's time constant grows in proportion to the load. An array of that size needs more bias or a column buffer, which is outside this tile.
+
+## Schematic and extracted figures
+
+The renderer writes every folded column device (reference, bias line capacitor and sink) as one instance a finger, and every transistor with the junction areas and perimeters of its drawn fingers (sweep_sizer/geometry.py). The kit's models are binned on each instance's width, so a 12 um sink written as one device draws a different current from six fingers of 2 um. Before the fingers were split, the schematic settled in 686 ns and the supply reached 4.81 uA at ff_cold for the chosen point, against 749 ns and about 4.5 uA with the fingers split and 794 ns and 4.57 uA after extraction. The sweep table above is from the split netlists.
+
+## The first point
+
+The first sizes had the follower's body on vss. They are kept here because the datasheet and the design review compare with them.
 
 | group | key | value |
 |---|---|---|
@@ -17,21 +130,22 @@ The sizes in sizes/pixel_tile.toml are the tile's first point. They come from ha
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
 | bias input | ibias | 0.45 uA |
 
-## Follower
+
+### Follower
 
 The follower's inversion level was chosen before any sizing, on swing, conversion gain, pitch and mismatch. Its width also decides whether the halved-width fault can be seen in settling, and that outcome is reported rather than steered.
 
 **Swing.** The top of the column output is the reset level less the follower's gate-source voltage with body effect. The bottom of the linear span is set by the body effect itself. The follower's gain, gm/(gm + gmb + gds), rises with the source voltage because the body factor falls, so the peak gain sits at the top of the output and the gain drops under 95% of that peak about 0.7 V lower, near 0.2 V of output at ss_cold. A wider follower at the same current runs deeper in weak inversion, needs less gate-source voltage and moves the top up. In the follower window study (earlier sizes, trim units of 0.42/1.68 um, pd swept to vdd), the swing at ss_cold grew from 0.53 to 0.55 V at 0.84 um to 0.68 to 0.69 V at 8 um. No width reached 0.7 V there, which is why the trim units were made longer (below).
 
-**Conversion gain.** The follower's gate loads the photodiode node. In the same study the node capacitance grew from 8.7 fF at 0.84 um to 14.6 fF at 8 um, so the conversion gain fell from 15.4 to 9.3 uV per electron. These figures leave out the junction capacitance of the devices on pd, because the schematic carries no junction areas, so the extracted tile will read lower. Conversion gain is a printed stretch row, while swing is a binding row whose margin at ss_cold is small, so swing decides.
+**Conversion gain.** The follower's gate loads the photodiode node. In the same study the node capacitance grew from 8.7 fF at 0.84 um to 14.6 fF at 8 um, so the conversion gain fell from 15.4 to 9.3 uV per electron. These figures leave out the junction capacitance of the devices on pd, because the schematic carries no junction areas, so an extracted tile reads lower. Conversion gain is a printed stretch row, while swing is a binding row whose margin at ss_cold is small, so swing decides.
 
-**Pitch.** An 8 um follower fits the 10 um pixel as two fingers of 4 um, with its sources on the column line and the shared drain under the row select. A third finger does not fit under the n-well, and the generator stops with an error if a size asks for one.
+**Pitch.** The first layout drew the 8 um follower as two fingers of 4 um, with its sources on the column line and the shared drain under the row select.
 
 **Mismatch.** With about 4.5 mV um for the threshold, an 8/0.5 follower has a sigma near 2.2 mV against 6.4 mV for 1/0.5, so the trim DAC needs a third of the span.
 
-The follower therefore runs in weak to moderate inversion, at a gm/Id of about 22 per volt at the mid-code current. The cost is the one DR-1 describes. Halving its width added only 6% to settling in the study (557 ns against 590 ns at ss_hot and 0.5 uA), so the halved-width fault is unlikely to fail the settling row. The fault will be run and its result reported when its entry is added with the sizer.
+The follower therefore runs in weak to moderate inversion, at a gm/Id of about 22 per volt at the mid-code current. The cost is the one DR-1 describes. Halving its width added only 6% to settling in the study (557 ns against 590 ns at ss_hot and 0.5 uA), so the halved-width fault is unlikely to fail the settling row. The isolated-body point's twin is reported above.
 
-## Column
+### Column
 
 **Bias.** Each column holds a quarter of the reference (1/1) on the shared ibias line, and its sink is 4/1, so each sink carries about the ibias current. The long channels keep the sink's output conductance small against the follower's gm. The bias line carries a 4/2 MOS capacitor in every column, four in parallel on the tile.
 
@@ -50,7 +164,7 @@ Units of 2.52 um would add another 13 mV, but only two fingers fit in a row, and
 
 **Current.** ibias is 0.45 uA, set by the supply at the greatest code against the settling at the least. The first point's study run with ibias = 0.6 in the sizes file (`python3 studies/first_point.py`) gave a supply estimate of 5.32 uA at ff_cold and 5.42 uA at sf_cold, over the specification's 5 uA. At 0.45 uA the estimate stays under 4.5 uA at every corner, and the slowest settling, at code 0 and ff_hot, is 706 ns.
 
-## First point at schematic level
+### First point at schematic level
 
 The table gives the first point at every corner, from `python3 studies/first_point.py` on the sizes above (5 minutes on 8 cores). The transfer is at trim code 32 on all four columns, with pd forced from 0 up to vdd and, in a second sweep, up to the pixel's own reset level, which is pd 0.2 us after rst_n rises. The swing is the specification's measure at the worst column. Settling is the rising read edge after a 0.1 us precharge, all four columns switching together into 2 pF each, pd at vdd. The read current is the DC current from vdd during a read at code 63, less ibias, over four. The supply estimate adds that current for 2 us of every 2.7 us row, a quarter of ibias and the recharge of 2 pF to the read level twice a row. It is an estimate, not the specification's measure, which comes with the supply bench.
 
@@ -66,4 +180,4 @@ The table gives the first point at every corner, from `python3 studies/first_poi
 
 At schematic level the first point meets the gain, swing and settling limits at every corner, and the supply estimate stays under 5 uA. The swing at ss_cold is the tightest figure, 0.727 V against the specification's 0.7 V, and only 0.704 V if pd stops at vdd. Extraction, the bench's own timing and the four columns' kick on the bias line move these figures, and none of them is signed off.
 
-The specification's benches (doc/datasheet.md) disagree with the study in two places. The settle bench leaves pd floating, so the follower's gate is dragged with the column, and the slowest settling at schematic level is 1529 ns at ff_hot and code 0, against the study's 706 ns with pd held at vdd. The supply bench counts the DAC at full scale for the whole selected time and the recharge at the simulated read levels, and gives 5.46 uA at sf_cold at schematic level, against the study's estimate of 4.47 uA. The swing and gain agree with the study at schematic level (0.727 V and 0.813 V/V at their worst corners). After extraction the swing at ss_cold falls to 0.690 V. The first point therefore misses the swing, settling and supply rows, and the isolated-body follower is the next design step.
+The specification's benches (doc/datasheet.md) disagree with the study in two places. The settle bench leaves pd floating, so the follower's gate is dragged with the column, and the slowest settling at schematic level is 1529 ns at ff_hot and code 0, against the study's 706 ns with pd held at vdd. The supply bench counts the DAC at full scale for the whole selected time and the recharge at the simulated read levels, and gives 5.46 uA at sf_cold at schematic level, against the study's estimate of 4.47 uA. The swing and gain agree with the study at schematic level (0.727 V and 0.813 V/V at their worst corners). After extraction the swing at ss_cold falls to 0.690 V. The first point therefore missed the swing, settling and supply rows, which led to the isolated-body follower.

@@ -80,13 +80,13 @@ The generator stops with an error when a size does not fit, and the sizes reader
 | photodiode_width | 4.82 | the pitch less the 4.5 um n-well and 0.34 um to each n-well (diff/tap.9) |
 | photodiode_height | 8.9 | the pixel height less the n+ implant's enclosure |
 
-A photodiode taller than about 6.3 um runs under the metal1 row lines at the top of the pixel, which shade it.
+A photodiode taller than about 7.3 um runs under the metal1 row lines at the top of the pixel, which shade it.
 
 | cell | width (um) | height (um) |
 |---|---|---|
 | pixel | 10.0 | 10.0 |
-| column | 10.0 | 68.7 |
-| pixel_tile | 40.0 | 78.7 |
+| column | 10.0 | 84.16 |
+| pixel_tile | 40.0 | 94.16 |
 
 ![pixel layout](pixel.png)
 
@@ -94,7 +94,7 @@ A photodiode taller than about 6.3 um runs under the metal1 row lines at the top
 
 The two pictures are made from build/gds/ by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`, where `$PYTHON_EXE` is a Python with the klayout module.
 
-The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports in the clean-clone CI run of commit 825f724 (pixel.area_um2 = 100, column.area_um2 = 687, pixel_tile.area_um2 = 3148). The stretch rows pixel_width and pixel_height read 10 um in the same run.
+The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports in the clean-clone CI run of commit 06f051d (pixel.area_um2 = 100, column.area_um2 = 841.6, pixel_tile.area_um2 = 3766.4). The column grew from 68.7 um at the first sizes because the longer trim units fit two to a row instead of three. The stretch rows pixel_width and pixel_height read 10 um in the same run.
 
 ## Benches
 
@@ -114,4 +114,4 @@ The supply bench runs in the dark, where the read levels, and with them the rech
 
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners on the extracted tile. sf_gain is met. Swing, settling and supply_current are not met at the first sizes, and they stay on signoff/pending with their worst figures, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction. The offset rows and the other parts of the plan that are not built yet are listed on signoff/pending too.
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners on the extracted tile. sf_gain, swing, settling and supply_current are met at the isolated-body sizes. The faults check plants the halved follower width in a copy and expects the settling row to fail, which it does not, so that fault stays on signoff/pending with the twin's figure. The offset rows and the other parts of the plan that are not built yet are listed on signoff/pending too, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction.
