@@ -92,7 +92,7 @@ The first point's wide follower added almost as much to the node as its diode, w
 
 ## Column line capacitance
 
-The p-well hole under the follower is the node col, so each pixel adds the hole's junction to the deep n-well (on vdd) to the column line, beside its wiring and the capacitance of its own devices. The figures below were printed by `python3 studies/column_capacitance.py` on the tree of commit 722b2a3, after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
+The p-well hole under the follower is the node col, so each pixel adds the hole's junction to the deep n-well (on vdd) to the column line, beside its wiring and the capacitance of its own devices. The figures below were printed by `python3 studies/column_capacitance.py` at commit a4232f2, after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
 
 In the extracted pixel the wiring capacitors on col add up to 1.257 fF. A hand value from the layout gives 1.107 fF, 12% less. It takes the hole's 3.657 um2 at Magic's 120 aF/um2 for p-well over deep n-well (0.439 fF) and each of col's wiring layers at the tech file's area and perimeter capacitance to the planes below (0.669 fF for 0.41 um2 of local interconnect, 0.09 um2 of metal1 and 1.58 um2 of metal2). The hand sum leaves out the coupling between col's wires and the neighbouring nets, which Magic counts (0.266 fF to pd alone).
 
