@@ -48,7 +48,7 @@ Findings of the plan's review
    * - DR-7
      - A candidate with no model bin makes ngspice drop the circuit, and the next candidate prints the previous figures while ngspice exits 0.
      - medium
-     - The sizes reader holds every width and length against the kit's least values, the model bins' upper bound and the 5 nm grid before anything is rendered.
+     - The sizes reader holds every width and length against the kit's least values, the model bins' upper bound, the pixel layout's bounds and the 5 nm grid before anything is rendered.
      - ``tests/test_sizes.py`` (a value just past each bound fails). The batch runner's crash handling comes with the sizer (``plan:sizer:batch_runner``).
    * - DR-8
      - ngspice's default gmin reads as dark current, and a short reset PMOS leaks far more than the diode.

@@ -63,6 +63,14 @@ proc via12 {x y} {
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# Diffusion and contact layers of an n or p device
+proc diffusion_layers {kind} {
+    if {$kind eq "n"} {
+        return [list ndiff ndc]
+    }
+    return [list pdiff pdc]
+}
+
 # Multi-finger MOS with its diffusion along x from (x, y), width w and length l a finger.
 # The fingers are joined by a poly strap above the diffusion that runs out to a poly contact
 # on the left or right of the diffusion. Returns a dict: sd (x centres of the contact
@@ -70,13 +78,7 @@ proc via12 {x y} {
 proc mos {kind x y w l nf side {pcx ""}} {
     global CONTACT_REGION
     set c $CONTACT_REGION
-    if {$kind eq "n"} {
-        set diff ndiff
-        set contact ndc
-    } else {
-        set diff pdiff
-        set contact pdc
-    }
+    lassign [diffusion_layers $kind] diff contact
     set x1 [grid [expr {$x + ($nf + 1) * $c + $nf * $l}]]
     set y1 [grid [expr {$y + $w}]]
     rect $diff $x $y $x1 $y1
@@ -120,13 +122,7 @@ proc mos {kind x y w l nf side {pcx ""}} {
 proc mos_across {kind x y w l {pcx ""}} {
     global CONTACT_REGION
     set c $CONTACT_REGION
-    if {$kind eq "n"} {
-        set diff ndiff
-        set contact ndc
-    } else {
-        set diff pdiff
-        set contact pdc
-    }
+    lassign [diffusion_layers $kind] diff contact
     set x1 [grid [expr {$x + $w}]]
     set y1 [grid [expr {$y + 2 * $c + $l}]]
     rect $diff $x $y $x1 $y1

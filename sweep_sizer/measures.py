@@ -262,20 +262,25 @@ def mean_between(time, wave, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
-def supply_figures(table, columns=4):
-    """Mean current from vdd and the bias input per column, in uA, over whole readout cycles.
+def whole_cycles(table):
+    """Start and end of the readout cycles after the first, and their count.
 
     A cycle starts at every other rising edge of pre. The first cycle, which starts from the
-    operating point, is left out, and the mean runs to the start of the last cycle."""
-    time = table["time"]
-    starts = [t for t, rising in edges(time, table["v(pre)"]) if rising][::2]
+    operating point, is left out, and the span runs to the start of the last cycle."""
+    starts = [t for t, rising in edges(table["time"], table["v(pre)"]) if rising][::2]
     if len(starts) < 4:
         raise MeasureError(f"the run holds {max(len(starts) - 2, 0)} whole readout cycles after the first, "
                            "and 2 or more are needed")
-    start, stop = starts[1], starts[-1]
+    return starts[1], starts[-1], len(starts) - 2
+
+
+def supply_figures(table, columns=4):
+    """Mean current from vdd and the bias input per column, in uA, over the whole readout cycles
+    after the first."""
+    time = table["time"]
+    start, stop, cycles = whole_cycles(table)
     vdd_current = -mean_between(time, table["i(vdd)"], start, stop)
     bias_current = -mean_between(time, table["i(vbias)"], start, stop)
-    cycles = len(starts) - 2
     return {
         "column_current": (vdd_current + bias_current) / columns * 1e6,
         "supply_vdd_current": vdd_current / columns * 1e6,
@@ -291,12 +296,7 @@ def supply_reads(table, columns=4, slack=5e-9):
     Returns each column's level at the end of every read, the selected time and the averaged
     span, from which the recharge of a load C is C times the sum of a column's levels over the span."""
     time = table["time"]
-    starts = [t for t, rising in edges(time, table["v(pre)"]) if rising][::2]
-    if len(starts) < 4:
-        raise MeasureError(f"the run holds {max(len(starts) - 2, 0)} whole readout cycles after the first, "
-                           "and 2 or more are needed")
-    start, stop = starts[1], starts[-1]
-    rows = len(starts) - 2
+    start, stop, rows = whole_cycles(table)
 
     # Edges at a cycle's start belong to it, those at its end to the cycle before
     select = edges(time, table["v(sel_n)"])
