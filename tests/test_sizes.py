@@ -119,3 +119,11 @@ def test_flatten_derives_photodiode_area_and_perimeter():
     values = sizes.flatten(sizes.check(copy.deepcopy(table)))
     assert values["photodiode_area"] == pytest.approx(7.5)
     assert values["photodiode_perim"] == pytest.approx(11.0)
+
+
+def test_reader_bounds_match_the_drawn_bounds_case():
+    # tests/test_layout.py draws this case clean and one grid step past each of its values fails
+    drawn = sizes.load(CASES / "pixel_bounds.toml")["pixel"]
+    print(f"layout bounds case {[(key, drawn[key]) for key in sizes.PIXEL_MOST]}")
+    for key, most in sizes.PIXEL_MOST.items():
+        assert drawn[key] == pytest.approx(most, abs=1e-9)

@@ -43,4 +43,4 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit 5131938 with an empty HOME, `bash .ci/run` took 413 s on the build machine. The tests took 290 s of that, most of it in the cross-checks that run ngspice (tests/test_cross_*.py). The spec check of the sign-off run, which runs the transfer, settle and supply benches at the seven corners, took 106 s, and the rest went to apt, the Python environment, the tile build and the other sign-off checks. That run gave the same worst figures as the datasheet's run.
+On a clean clone of commit 7579815 with an empty HOME, `bash .ci/run` took 463 s on the build machine. The tests took 308 s of that, most of it in the cross-checks that run ngspice (tests/test_cross_*.py). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 94 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 40 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. That run gave the same worst figures as the datasheet's run.
