@@ -1,7 +1,6 @@
 # Column-line capacitance of the tile and of a full column
 # Run after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spicebench as sb  # noqa: E402
 
-from sweep_sizer import decks, geometry  # noqa: E402
+from sweep_sizer import decks, geometry, magic  # noqa: E402
 
 BENCH = sb.ROOT / "benches" / "col_node.sp"
 EXTRACTED = sb.ROOT / "build" / "signoff" / "pixel_tile" / "netlists"
@@ -18,15 +17,6 @@ TECH = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" 
 PD_LEVELS = [1.8, 0.9]
 VCOL = 1.0
 ROWS = [1, 480, 1000]
-
-
-EXTRACT = """
-gds read {gds}
-load pixel
-select top cell
-extract all
-quit -noprompt
-"""
 
 
 def tech_coefficients():
@@ -38,15 +28,12 @@ def tech_coefficients():
 def col_layers(work):
     """The p-well and wiring of col in Magic's extraction of the built pixel."""
     gds = sb.ROOT / "build" / "gds" / "pixel.gds"
-    if not gds.is_file():
-        raise sb.StudyError(f"no {gds}; run make tile first")
     work.mkdir(parents=True, exist_ok=True)
-    (work / "extract.tcl").write_text(EXTRACT.format(gds=gds))
-    result = subprocess.run([str(sb.ROOT / "layout" / "run_magic.sh"), "extract.tcl"], cwd=work,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0 or not (work / "pixel.ext").is_file():
-        raise sb.StudyError(f"Magic did not extract {gds}: {result.stdout[-500:]}")
-    return geometry.magic_node_layers((work / "pixel.ext").read_text(), "col")
+    try:
+        ext = magic.extract(gds, "pixel", work)
+    except magic.MagicError as error:
+        raise sb.StudyError(f"{error}; run make tile first") from None
+    return geometry.magic_node_layers(ext.read_text(), "col")
 
 
 def col_couplings(netlist):

@@ -1,14 +1,12 @@
 # Cross-checks of the isolated-body pixel
-import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 import spicebench as sb
-from sweep_sizer import decks, geometry, render, sizes
+from sweep_sizer import decks, geometry, magic, render, sizes
 from test_cross_pixel import DIODE, MOS_CAPS, NFET, PFET, Q, diode_card, junction_capacitance, op_print, op_read
 
 ROOT = Path(__file__).parent.parent
@@ -141,19 +139,6 @@ def test_reset_junction_formula_against_capbd(nodes):
 
 COL_NODE_BENCH = ROOT / "benches" / "col_node.sp"
 HOLE_KEYS = ["cj", "mj", "pb", "cjsw", "mjsw", "php", "tnom", "cta", "ctp", "tpb", "tphp"]
-EXTRACT = """
-gds read {gds}
-load pixel
-select top cell
-extract all
-ext2spice format ngspice
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o {out}
-quit -noprompt
-"""
-
-
 def spice_number(text):
     """A SPICE value with its scale suffix."""
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", text.lower())
@@ -165,14 +150,11 @@ def spice_number(text):
 
 def magic_pixel(build):
     """The committed pixel drawn and extracted by Magic with its wiring capacitance, as the subcircuit pixel."""
-    gds = build / "pixel.gds"
-    environment = dict(os.environ, SIZES_TCL=str(build / "sizes.tcl"), CELL="pixel", GDS_OUT=str(gds))
-    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(ROOT / "layout" / "build.tcl")], cwd=build,
-                   env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
+    result, gds = magic.draw(build / "sizes.tcl", "pixel", build)
+    if result.returncode != 0:
+        raise sb.StudyError(f"the pixel did not draw: {result.stdout[-500:]}")
     raw = build / "pixel_magic.spice"
-    (build / "extract.tcl").write_text(EXTRACT.format(gds=gds, out=raw))
-    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(build / "extract.tcl")], cwd=build,
-                   stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
+    magic.extract(gds, "pixel", build, netlist=raw, capacitance=True)
     text = raw.read_text().replace("\n+", " ")
     header = re.search(r"^\.subckt\s+pixel\s+(.*)$", text, re.M)
     if not header:

@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
-from sweep_sizer import geometry, render, sizes
+from sweep_sizer import geometry, magic, render, sizes
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sizes"
@@ -62,18 +61,6 @@ def test_even_bias_fingers():
 
 # Magic's extraction of the drawn cells
 
-EXTRACT = """
-gds read {gds}
-load {cell}
-select top cell
-extract all
-ext2spice format ngspice
-ext2spice cthresh infinite
-ext2spice
-quit -noprompt
-"""
-
-
 # Nets whose diffusion holds a well or substrate tap
 TAPPED = {"pixel": {"vss", "vdd", "col"}, "column": {"vss"}}
 
@@ -97,16 +84,16 @@ def net_sums(text):
 def extract(cell, tmp_path):
     """Draw a cell from the committed sizes and extract it with Magic; returns the netlist's text."""
     render.render_all(ROOT / "sizes" / "pixel_tile.toml", ROOT / "cells", tmp_path)
-    gds = tmp_path / f"{cell}.gds"
-    environment = dict(os.environ, SIZES_TCL=str(tmp_path / "sizes.tcl"), CELL=cell, GDS_OUT=str(gds))
     print(f"drawing and extracting {cell}", flush=True)
-    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(ROOT / "layout" / "build.tcl")], cwd=tmp_path,
-                   env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300, check=True)
-    script = tmp_path / "extract.tcl"
-    script.write_text(EXTRACT.format(gds=gds, cell=cell))
-    subprocess.run([str(ROOT / "layout" / "run_magic.sh"), str(script)], cwd=tmp_path, stdin=subprocess.DEVNULL,
-                   capture_output=True, text=True, timeout=300, check=True)
+    result, gds = magic.draw(tmp_path / "sizes.tcl", cell, tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    magic.extract(gds, cell, tmp_path, netlist=tmp_path / f"{cell}.spice")
     return (tmp_path / f"{cell}.spice").read_text()
+
+
+def test_extract_without_a_gds_fails(tmp_path):
+    with pytest.raises(magic.MagicError, match="no GDS"):
+        magic.extract(tmp_path / "absent.gds", "pixel", tmp_path)
 
 
 def test_hole_matches_magic(tmp_path):

@@ -1,14 +1,12 @@
 """Layout generator tests: a clean build and sizes that can't be drawn"""
 
-import os
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from sweep_sizer import render, sizes
+from sweep_sizer import magic, render, sizes
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sizes"
@@ -23,14 +21,8 @@ def draw(sizes_file, cell, tmp_path):
     values = sizes.flatten(tomllib.loads(sizes_file.read_text()))
     sizes_tcl = tmp_path / "sizes.tcl"
     render.write_atomic(sizes_tcl, render.tcl_text(values, sizes_file))
-    gds = tmp_path / f"{cell}.gds"
-    environment = dict(os.environ, SIZES_TCL=str(sizes_tcl), CELL=cell, GDS_OUT=str(gds))
     print(f"drawing {cell} from {sizes_file.name}")
-    result = subprocess.run(
-        [str(ROOT / "layout" / "run_magic.sh"), str(ROOT / "layout" / "build.tcl")],
-        cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
-        capture_output=True, text=True, timeout=300,
-    )
+    result, gds = magic.draw(sizes_tcl, cell, tmp_path)
     return result, gds
 
 
