@@ -4,15 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import spicebench as sb  # noqa: E402
+from sweep_sizer import decks, geometry, magic, measures, study  # noqa: E402
 
-from sweep_sizer import decks, geometry, magic  # noqa: E402
-
-BENCH = sb.ROOT / "benches" / "col_node.sp"
-EXTRACTED = sb.ROOT / "build" / "signoff" / "pixel_tile" / "netlists"
+BENCH = study.ROOT / "benches" / "col_node.sp"
+EXTRACTED = study.ROOT / "build" / "signoff" / "pixel_tile" / "netlists"
 TECH = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 PD_LEVELS = [1.8, 0.9]
 VCOL = 1.0
@@ -21,53 +18,43 @@ ROWS = [1, 480, 1000]
 
 def tech_coefficients():
     if not TECH.is_file():
-        raise sb.StudyError(f"no Magic tech file at {TECH}")
+        raise study.StudyError(f"no Magic tech file at {TECH}")
     return geometry.tech_wiring_coefficients(TECH.read_text())
 
 
 def col_layers(work):
     """The p-well and wiring of col in Magic's extraction of the built pixel."""
-    gds = sb.ROOT / "build" / "gds" / "pixel.gds"
+    gds = study.ROOT / "build" / "gds" / "pixel.gds"
     work.mkdir(parents=True, exist_ok=True)
     try:
         ext = magic.extract(gds, "pixel", work)
     except magic.MagicError as error:
-        raise sb.StudyError(f"{error}; run make tile first") from None
+        raise study.StudyError(f"{error}; run make tile first") from None
     return geometry.magic_node_layers(ext.read_text(), "col")
 
 
-def col_couplings(netlist):
-    """Sum of the wiring capacitors on col in an extracted pixel netlist, in fF."""
-    total = 0.0
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("c") and "col" in words[1:3]:
-            total += float(words[3]) * 1e15
-    return total
-
-
-def run(cells, build, work, vpd, label):
+def node_job(cells, build, work, vpd, label):
+    """The col node bench at tt as a (text, folder, name) job."""
     text = decks.deck_text(BENCH, decks.corners()["tt"], cells, {"vpd": vpd, "vcol": VCOL}, build)
-    out = decks.run(text, work / f"col_node_{label}_{vpd}", "col_node")
-    return sb.values(out, ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"])
+    return text, work / f"col_node_{label}_{vpd}", "col_node"
 
 
 def main():
-    build = sb.ROOT / "build"
+    build = study.ROOT / "build"
     extracted = [EXTRACTED / f"{cell}.spice" for cell in decks.CELLS]
     missing = [str(path) for path in extracted if not path.is_file()]
     if missing:
-        raise sb.StudyError(f"no extracted netlist {missing[0]}; run make tile and signoff run first")
-    length = sb.sizes_value("follower_l")
+        raise study.StudyError(f"no extracted netlist {missing[0]}; run make tile and signoff run first")
+    length = study.sizes_value("follower_l")
     area, perimeter = geometry.hole(length)
 
     # Hand value of the extracted capacitance on col: the hole by Magic's rule and the wiring
     coefficients = tech_coefficients()
-    work = sb.workdir("column_capacitance")
+    work = study.workdir("column_capacitance")
     layers = col_layers(work)
     magic_hole = coefficients["pwell"][0] * layers["pwell"][0] * 1e-3
     wiring = geometry.wiring_capacitance(layers, coefficients)
-    extracted_col = col_couplings(EXTRACTED / "pixel.spice")
+    extracted_col = measures.node_capacitors((EXTRACTED / "pixel.spice").read_text(), "col")
     print(f"col in the extracted pixel: {extracted_col:.3f} fF of wiring capacitors; hand {magic_hole + wiring:.3f} fF = "
           f"hole {magic_hole:.3f} fF ({layers['pwell'][0]:.3f} um2 x {coefficients['pwell'][0]:g} aF/um2) + li, m1 "
           f"and m2 to the planes below {wiring:.3f} fF ("
@@ -75,23 +62,31 @@ def main():
           + ")", flush=True)
 
     # Run the bench on the schematic and the extracted cells
-    rows = []
+    print(f"running the col node bench at pd = {', '.join(f'{vpd:g}' for vpd in PD_LEVELS)} V, col = {VCOL} V (tt)",
+          flush=True)
+    jobs = []
     for vpd in PD_LEVELS:
-        print(f"running the col node bench at pd = {vpd} V, col = {VCOL} V (tt)", flush=True)
-        schematic = run(decks.schematic_cells(build), build, work, vpd, "schematic")
-        magic = run(extracted, build, work, vpd, "extracted")
-        pixel = magic["col_capacitance_ff"] - magic_hole + schematic["hole_junction_ff"]
-        line = [f"{vpd:g}", f"{schematic['col_capacitance_ff']:.2f}", f"{magic['col_capacitance_ff']:.2f}",
+        jobs.append(node_job(decks.schematic_cells(build), build, work, vpd, "schematic"))
+        jobs.append(node_job(extracted, build, work, vpd, "extracted"))
+    outs = decks.run_many(jobs)
+    names = ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"]
+    found = [measures.printed_figures(out, names) for out in outs]
+
+    rows = []
+    for n, vpd in enumerate(PD_LEVELS):
+        schematic, layout = found[2 * n], found[2 * n + 1]
+        pixel = layout["col_capacitance_ff"] - magic_hole + schematic["hole_junction_ff"]
+        line = [f"{vpd:g}", f"{schematic['col_capacitance_ff']:.2f}", f"{layout['col_capacitance_ff']:.2f}",
                 f"{magic_hole:.2f}", f"{schematic['hole_junction_ff']:.2f}", f"{pixel:.2f}",
-                f"{magic['column_capacitance_ff']:.1f}"]
-        line += [f"{(magic['column_capacitance_ff'] + n * pixel) / 1000:.3f}" for n in ROWS]
+                f"{layout['column_capacitance_ff']:.1f}"]
+        line += [f"{(layout['column_capacitance_ff'] + count * pixel) / 1000:.3f}" for count in ROWS]
         rows.append(line)
     print(f"hole {area:.3f} um2 and {perimeter:.3f} um (follower L {length:g} um), Magic's rule "
           f"{coefficients['pwell'][0]:g} aF/um2")
-    print(sb.table(["pd V", "pixel, schematic fF", "pixel, extracted fF", "hole in Magic fF", "hole, kit model fF",
-                    "pixel with kit hole fF", "column circuit, extracted fF"] + [f"{n} rows pF" for n in ROWS], rows))
-    sb.cleanup(work)
+    print(study.table(["pd V", "pixel, schematic fF", "pixel, extracted fF", "hole in Magic fF", "hole, kit model fF",
+                       "pixel with kit hole fF", "column circuit, extracted fF"] + [f"{n} rows pF" for n in ROWS], rows))
+    study.cleanup(work)
 
 
 if __name__ == "__main__":
-    sb.run_study(main)
+    study.run_study(main)

@@ -2,11 +2,11 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import numpy as np  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import follower_window as fw  # noqa: E402
-import spicebench as sb  # noqa: E402
+
+from sweep_sizer import decks, measures, study  # noqa: E402
 
 T_RESET = 0.5e-6
 T_HOLD = 0.2e-6
@@ -17,12 +17,12 @@ READ_TIME = 2.0e-6
 
 def reset_deck(cells, corner, ibias):
     vdd = corner[1]
-    deck = sb.header(cells, corner, "reset level")
+    deck = study.header(cells, corner, "reset level")
     deck += f"Ib vdd ibias {ibias}u\nVsel sel_n 0 0\nVpre pre 0 0\n"
     deck += f"Vrst rst_n 0 PWL(0 0 {T_RESET} 0 {T_RESET + 1e-9} {vdd})\n"
-    deck += sb.trim_sources([32] * 4, vdd)
+    deck += study.trim_sources([32] * 4, vdd)
     deck += "".join(f"Cl{c} col{c} 0 2p\n" for c in range(4))
-    deck += sb.tile_instance()
+    deck += study.tile_instance()
     deck += ".control\n"
     deck += f"tran 1n {T_RESET + T_HOLD}\n"
     deck += f"meas tran reset_level find v(pd0) at={T_RESET + T_HOLD}\n"
@@ -42,9 +42,10 @@ def transfer_deck(cells, corner, ibias, top):
 
 
 def transfer_result(path):
-    data = sb.read_table(path, ["v-sweep"] + [f"v(col{c})" for c in range(4)])
-    measures = [sb.transfer_measure(data["v-sweep"], data[f"v(col{c})"]) for c in range(4)]
-    return {"swing": min(m["swing"] for m in measures), "gain_min": min(m["gain_min"] for m in measures)}
+    """Least swing and least gain over the four columns."""
+    data = measures.read_table(path, ["v-sweep"] + measures.TRANSFER_COLUMNS)
+    transfer = measures.column_transfer(data["v-sweep"], [data[name] for name in measures.TRANSFER_COLUMNS])
+    return {"swing": transfer["swing"], "gain_min": transfer["gain_min"]}
 
 
 def supply_deck(cells, corner, ibias):
@@ -56,42 +57,48 @@ def supply_deck(cells, corner, ibias):
 
 
 def main():
-    work = sb.workdir("first_point")
-    cells = sb.render(None, {}, work / "build")
-    ibias = sb.sizes_value("ibias")
-    corners = list(sb.CORNERS)
-    print(f"running the reset level at {len(corners)} corners", flush=True)
-    outs = sb.run_many([(work / f"reset_{n}", reset_deck(cells, sb.CORNERS[n], ibias)) for n in corners])
-    reset = {n: sb.values(o, ["reset_level"])["reset_level"] for n, o in zip(corners, outs)}
+    work = study.workdir("first_point")
+    cells = study.render({}, work / "build")
+    ibias = study.sizes_value("ibias")
+    corners = list(study.CORNERS)
 
+    # Run the reset level first, since each corner's second transfer stops at it
+    print(f"running the reset level at {len(corners)} corners", flush=True)
+    outs = decks.run_many([(reset_deck(cells, study.CORNERS[n], ibias), work / f"reset_{n}", "reset")
+                           for n in corners])
+    reset = {n: measures.printed_figures(out, ["reset_level"])["reset_level"] for n, out in zip(corners, outs)}
+
+    # Run the transfers, the settling and the read current
     print("running transfers, settling at codes 0 and 63, and the read current", flush=True)
     jobs, keys = [], []
     for n in corners:
-        corner = sb.CORNERS[n]
-        jobs.append((work / f"dc_vdd_{n}", transfer_deck(cells, corner, ibias, corner[1])))
+        corner = study.CORNERS[n]
+        jobs.append((transfer_deck(cells, corner, ibias, corner[1]), work / f"dc_vdd_{n}", "transfer"))
         keys.append(("vdd", n))
-        jobs.append((work / f"dc_reset_{n}", transfer_deck(cells, corner, ibias, reset[n])))
+        jobs.append((transfer_deck(cells, corner, ibias, reset[n]), work / f"dc_reset_{n}", "transfer"))
         keys.append(("reset", n))
         for code in (0, 63):
-            jobs.append((work / f"settle_{code}_{n}", fw.settle_deck(cells, corner, ibias, code)))
+            jobs.append((fw.settle_deck(cells, corner, ibias, code), work / f"settle_{code}_{n}", "settle"))
             keys.append((f"settle{code}", n))
-        jobs.append((work / f"supply_{n}", supply_deck(cells, corner, ibias)))
+        jobs.append((supply_deck(cells, corner, ibias), work / f"supply_{n}", "supply"))
         keys.append(("supply", n))
-    outs = sb.run_many(jobs)
+    outs = decks.run_many(jobs)
+
+    # Measure each run
     results = {}
-    for (kind, n), (folder, _), out in zip(keys, jobs, outs):
+    for (kind, n), (_, folder, _), out in zip(keys, jobs, outs):
         if kind in ("vdd", "reset"):
             results[kind, n] = transfer_result(folder / "transfer.txt")
         elif kind.startswith("settle"):
             results[kind, n] = fw.settle_time(folder / "settle.txt")
         else:
-            results[kind, n] = sb.values(out, ["itotal", "vread"])
+            results[kind, n] = measures.printed_figures(out, ["itotal", "vread"])
 
     rows = []
     for n in corners:
         read = results["supply", n]
-        column = (read["itotal"] - ibias * 1e-6) / 4
-        estimate = column * READ_TIME / ROW_TIME + ibias * 1e-6 / 4 + 2 * CLOAD * read["vread"] / ROW_TIME
+        column = measures.read_current(read["itotal"], ibias * 1e-6)
+        estimate = measures.supply_estimate(column, read["vread"], ibias * 1e-6, READ_TIME, ROW_TIME, CLOAD)
         rows.append([
             n, f"{reset[n]:.3f}",
             f"{results['vdd', n]['swing']:.3f}", f"{results['reset', n]['swing']:.3f}",
@@ -99,10 +106,10 @@ def main():
             f"{results['settle0', n]:.0f}", f"{results['settle63', n]:.0f}",
             f"{column * 1e6:.2f}", f"{estimate * 1e6:.2f}",
         ])
-    print(sb.table(["corner", "reset level V", "swing to vdd V", "swing to reset V", "least gain",
-                    "settle code 0 ns", "settle code 63 ns", "read current uA", "supply estimate uA"], rows))
-    sb.cleanup(work)
+    print(study.table(["corner", "reset level V", "swing to vdd V", "swing to reset V", "least gain",
+                       "settle code 0 ns", "settle code 63 ns", "read current uA", "supply estimate uA"], rows))
+    study.cleanup(work)
 
 
 if __name__ == "__main__":
-    sb.run_study(main)
+    study.run_study(main)

@@ -1,12 +1,10 @@
 # Follower window: swing, gain, settling, gm/Id and conversion gain over follower W and ibias
-import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import numpy as np  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import spicebench as sb  # noqa: E402
+from sweep_sizer import decks, measures, study  # noqa: E402
 
 WIDTHS = [0.84, 1.0, 2.0, 4.0, 8.0]
 LENGTH = 0.5
@@ -15,18 +13,18 @@ STEP = 0.002            # dc step on pd, V
 T_PRE = 10e-9           # precharge starts
 T_EDGE = T_PRE + 100e-9  # read starts: the rising edge of the column
 T_READ = 10e-6          # long read; final value taken at its end
-Q = 1.602176634e-19
 AVT = 4.5               # mV*um
 FOLLOWER = "m.x1.xp0.xsf.msky130_fd_pr__nfet_01v8"
+COLUMNS = measures.TRANSFER_COLUMNS
 
 
 def common(cells, corner, ibias, title, codes):
     vdd = corner[1]
-    deck = sb.header(cells, corner, title)
+    deck = study.header(cells, corner, title)
     deck += f"Ib vdd ibias {ibias}u\nVrst rst_n 0 {vdd}\n"
-    deck += sb.trim_sources(codes, vdd)
+    deck += study.trim_sources(codes, vdd)
     deck += "".join(f"Cl{c} col{c} 0 2p\n" for c in range(4))
-    deck += sb.tile_instance(pd=None)
+    deck += study.tile_instance(pd=None)
     return deck
 
 
@@ -59,80 +57,62 @@ def settle_deck(cells, corner, ibias, code=0):
 
 
 def settle_time(path):
-    data = sb.read_table(path, ["time"] + [f"v(col{c})" for c in range(4)])
-    t = data["time"]
-    worst = 0.0
-    for c in range(4):
-        v = data[f"v(col{c})"]
-        final = v[-1]
-        check = np.interp(T_EDGE + 0.8 * T_READ, t, v)
-        if abs(check - final) > 0.2e-3:
-            raise sb.StudyError(f"{path}: col{c} still moving at the end of the read")
-        outside = np.nonzero((np.abs(v - final) >= 1e-3) & (t >= T_EDGE))[0]
-        if len(outside) == 0:
-            raise sb.StudyError(f"{path}: col{c} never leaves the 1 mV band")
-        k = outside[-1]
-        if k + 1 >= len(t):
-            raise sb.StudyError(f"{path}: col{c} does not settle")
-        # interpolate the crossing of the 1 mV band
-        e0, e1 = abs(v[k] - final), abs(v[k + 1] - final)
-        tk = t[k] + (t[k + 1] - t[k]) * (e0 - 1e-3) / max(e0 - e1, 1e-15)
-        worst = max(worst, tk - T_EDGE)
-    return worst * 1e9
+    """Settling of the rising read edge at the slowest column, in ns."""
+    data = measures.read_table(path, ["time"] + COLUMNS)
+    waves = {name: data[name] for name in COLUMNS}
+    try:
+        _, settle = measures.edge_settle_time(data["time"], waves, T_EDGE, T_EDGE + 0.8 * T_READ)
+    except study.StudyError as error:
+        raise study.StudyError(f"{path}: {error}") from None
+    return settle
 
 
 def transfer_result(path, vdd):
-    data = sb.read_table(path, ["v-sweep"] + [f"v(col{c})" for c in range(4)] + ["gmf", "idf"])
+    """Worst column's swing and gain, and pixel 0's follower at mid swing and at the conversion gain level."""
+    data = measures.read_table(path, ["v-sweep"] + COLUMNS + ["gmf", "idf"])
     vpd = data["v-sweep"]
-    measures = [sb.transfer_measure(vpd, data[f"v(col{c})"]) for c in range(4)]
-    worst = min(measures, key=lambda m: (m["swing"], m["gain_min"]))
-    result = {"swing": worst["swing"], "col_lo": worst["col_lo"], "col_hi": worst["col_hi"],
-              "gain_min": min(m["gain_min"] for m in measures),
-              "peak": worst["peak"]}
-    m0 = measures[0]
-    vcol = data["v(col0)"]
-    mid = 0.5 * (m0["col_lo"] + m0["col_hi"])
-    k = int(np.argmin(np.abs(vcol - mid)))
-    result["pd_mid"] = float(vpd[k])
-    result["gm_id"] = float(data["gmf"][k] / data["idf"][k])
-    result["id_mid"] = float(data["idf"][k])
-    result["gain_at_cg"] = float(np.interp(vdd - 0.3, vpd, m0["gain"]))
+    transfer = measures.column_transfer(vpd, [data[name] for name in COLUMNS])
+    result = {key: transfer[key] for key in ("swing", "col_lo", "col_hi", "gain_min", "peak")}
+    first = transfer["columns"][0]
+    result.update(measures.mid_swing_figures(vpd, data["v(col0)"], data["gmf"], data["idf"], first))
+    result["gain_at_cg"] = measures.gain_at(vpd, first["gain"], vdd - 0.3)
     return result
 
 
 def main():
-    work = sb.workdir("follower_window")
+    work = study.workdir("follower_window")
     points = [(w, ib) for w in WIDTHS for ib in IBIAS]
     jobs, keys = [], []
     for w in WIDTHS:
-        cells = sb.render(None, {"follower_w": w, "follower_l": LENGTH}, work / f"w{w}" / "build")
-        twin = sb.render(None, {"follower_w": w, "follower_l": LENGTH}, work / f"w{w}" / "twin")
-        sb.patch_line(twin / "pixel.spice", "XSF ",
-                      f"XSF dr pd col vss sky130_fd_pr__nfet_01v8 w={w / 2:g} l={LENGTH:g}")
+        cells = study.render({"follower_w": w, "follower_l": LENGTH}, work / f"w{w}" / "build")
+        twin = study.render({"follower_w": w, "follower_l": LENGTH}, work / f"w{w}" / "twin")
+        study.patch_line(twin / "pixel.spice", "XSF ",
+                         f"XSF dr pd col vss sky130_fd_pr__nfet_01v8 w={w / 2:g} l={LENGTH:g}")
         for ib in IBIAS:
             base = work / f"w{w}_i{ib}"
-            jobs.append((base / "tt", transfer_deck(cells, sb.CORNERS["tt"], ib, True)))
+            jobs.append((transfer_deck(cells, study.CORNERS["tt"], ib, True), base / "tt", "transfer"))
             keys.append((w, ib, "tt"))
-            jobs.append((base / "ss_cold", transfer_deck(cells, sb.CORNERS["ss_cold"], ib, False)))
+            jobs.append((transfer_deck(cells, study.CORNERS["ss_cold"], ib, False), base / "ss_cold", "transfer"))
             keys.append((w, ib, "ss_cold"))
-            jobs.append((base / "ss_hot", settle_deck(cells, sb.CORNERS["ss_hot"], ib)))
+            jobs.append((settle_deck(cells, study.CORNERS["ss_hot"], ib), base / "ss_hot", "settle"))
             keys.append((w, ib, "ss_hot"))
-            jobs.append((base / "ss_hot_twin", settle_deck(twin, sb.CORNERS["ss_hot"], ib)))
+            jobs.append((settle_deck(twin, study.CORNERS["ss_hot"], ib), base / "ss_hot_twin", "settle"))
             keys.append((w, ib, "twin"))
-    outs = dict(zip(keys, sb.run_many(jobs)))
-    folders = dict(zip(keys, [j[0] for j in jobs]))
+    print(f"running {len(jobs)} decks, {decks.workers()} at once", flush=True)
+    outs = dict(zip(keys, decks.run_many(jobs)))
+    folders = dict(zip(keys, [folder for _, folder, _ in jobs]))
 
     rows = []
     for w, ib in points:
         tt = transfer_result(folders[(w, ib, "tt")] / "transfer.txt", 1.8)
         cold = transfer_result(folders[(w, ib, "ss_cold")] / "transfer.txt", 1.71)
-        cpd = sb.values(outs[(w, ib, "tt")], ["cpd"])["cpd"]
+        cpd = measures.printed_figures(outs[(w, ib, "tt")], ["cpd"])["cpd"]
         if not cpd > 0:
-            raise sb.StudyError(f"pd capacitance {cpd} at W={w} ibias={ib} is not positive")
+            raise study.StudyError(f"pd capacitance {cpd} at W={w} ibias={ib} is not positive")
         settle = settle_time(folders[(w, ib, "ss_hot")] / "settle.txt")
         settle_twin = settle_time(folders[(w, ib, "twin")] / "settle.txt")
-        cg = Q * tt["gain_at_cg"] / cpd * 1e6
-        sigma = AVT / math.sqrt(w * LENGTH)
+        cg = measures.conversion_gain(tt["gain_at_cg"], cpd)
+        sigma = measures.offset_sigma(AVT, w, LENGTH)
         rows.append([
             f"{w:g}", f"{ib:g}",
             f"{cold['swing']:.3f}", f"{cold['col_lo']:.2f}-{cold['col_hi']:.2f}", f"{cold['gain_min']:.3f}",
@@ -142,7 +122,7 @@ def main():
             f"{cpd * 1e15:.2f}", f"{cg:.2f}", f"{sigma:.1f}", f"{w * LENGTH:.2f}",
         ])
     print("Follower window: pixel_tile, L = 0.5 um, PMOS select, trim 32 (transfer) / 0 (settling)")
-    print(sb.table(
+    print(study.table(
         ["W um", "ibias uA", "swing ss_cold V", "col span ss_cold V", "gain ss_cold", "swing tt V", "gain tt",
          "settle ss_hot ns", "settle W/2 ns", "gm/Id tt 1/V", "Id tt uA", "pd mid tt V", "Cpd fF",
          "CG uV/e", "sigma mV", "W*L um2"], rows))
@@ -150,8 +130,8 @@ def main():
           "pd forced to vdd, worst column, 1 mV of the value at the end of a 10 us read; "
           "gm/Id and Id of pixel 0's follower at the dc step nearest mid swing (tt, trim 32); Cpd from a 1 kHz .ac "
           f"on the pd forcing source at vdd-0.3 V, sel_n=0, /4; CG = q*gain(vdd-0.3)/Cpd; sigma = {AVT} mV*um/sqrt(WL)")
-    sb.cleanup(work)
+    study.cleanup(work)
 
 
 if __name__ == "__main__":
-    sb.run_study(main)
+    study.run_study(main)

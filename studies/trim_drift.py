@@ -3,8 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicebench as sb  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sweep_sizer import decks, measures, study  # noqa: E402
 
 IBIAS = 0.7
 VDD = 1.8
@@ -15,14 +16,14 @@ PROCESSES = ["tt", "ss", "ff"]
 
 
 def deck(cells, process, temp, codes):
-    text = sb.header(cells, (process, VDD, temp), "trim drift")
+    text = study.header(cells, (process, VDD, temp), "trim drift")
     text += f"Ib vdd ibias {IBIAS}u\nVrst rst_n 0 {VDD}\nVsel sel_n 0 0\nVpre pre 0 0\n"
     text += f"Vpd pdf 0 {VDD - 0.3:.3f}\n"
-    text += sb.trim_sources([32] * 4, VDD)
-    text += sb.tile_instance(pd=None)
+    text += study.trim_sources([32] * 4, VDD)
+    text += study.tile_instance(pd=None)
     text += ".control\n"
     for code in codes:
-        for bit in range(sb.TRIM_BITS):
+        for bit in range(study.TRIM_BITS):
             text += f"alter Vt0_{bit} dc = {VDD if (code >> bit) & 1 else 0}\n"
         text += f"op\necho code {code}\nprint v(col0)\n"
     text += ".endc\n.end\n"
@@ -34,50 +35,43 @@ def parse(out, codes):
                  re.findall(r"^code (\d+)\s*\n\s*v\(col0\)\s*=\s*([-+0-9.eE]+)", out, re.M))
     missing = [c for c in codes if c not in found]
     if missing:
-        raise sb.StudyError(f"no v(col0) for codes {missing[:5]}")
+        raise study.StudyError(f"no v(col0) for codes {missing[:5]}")
     return found
 
 
 def crossing(temps, drift):
     """Least |dT| from 27 C at which |drift| reaches LIMIT, by linear interpolation."""
-    best = None
-    i0 = temps.index(27)
-    for direction in (-1, 1):
-        i = i0
-        while 0 <= i + direction < len(temps):
-            j = i + direction
-            a, b = abs(drift[i]), abs(drift[j])
-            if b >= LIMIT:
-                t = temps[i] + (temps[j] - temps[i]) * (LIMIT - a) / (b - a)
-                dt = abs(t - 27)
-                if best is None or dt < best[0]:
-                    best = (dt, t)
-                break
-            i = j
-    return best
+    return measures.drift_crossing(temps, drift, LIMIT, 27)
 
 
 def main():
-    work = sb.workdir("trim_drift")
-    cells = sb.render(None, {"ibias": IBIAS}, work / "build")
+    work = study.workdir("trim_drift")
+    cells = study.render({"ibias": IBIAS}, work / "build")
     codes = list(range(64))
-    outs = sb.run_many([(work / f"codes_{p}", deck(cells, p, 27, codes)) for p in PROCESSES])
+    print(f"running every code at 27 C, {decks.workers()} decks at once", flush=True)
+    outs = decks.run_many([(deck(cells, p, 27, codes), work / f"codes_{p}", "codes") for p in PROCESSES])
+
+    # Take the codes whose steps from mid code come nearest each side of the target
     code_rows, chosen = [], {}
     for p, out in zip(PROCESSES, outs):
         v = parse(out, codes)
         steps = {c: v[c] - v[32] for c in codes}
-        minus = min(codes, key=lambda c: abs(steps[c] + TARGET))
-        plus = min(codes, key=lambda c: abs(steps[c] - TARGET))
+        minus, _ = measures.worst_of({c: abs(steps[c] + TARGET) for c in codes}, "min")
+        plus, _ = measures.worst_of({c: abs(steps[c] - TARGET) for c in codes}, "min")
         chosen[p] = (minus, plus)
         lsb = (v[33] - v[31]) / 2
         code_rows.append([p, f"{v[32]:.4f}", f"{(v[0] - v[32]) * 1e3:+.1f}", f"{(v[63] - v[32]) * 1e3:+.1f}",
                           f"{lsb * 1e3:+.2f}", minus, f"{steps[minus] * 1e3:+.2f}", plus, f"{steps[plus] * 1e3:+.2f}"])
+
+    # Run the chosen codes over temperature
     jobs, keys = [], []
     for p in PROCESSES:
         for t in TEMPS:
-            jobs.append((work / f"{p}_{t}", deck(cells, p, t, [32, *chosen[p]])))
+            jobs.append((deck(cells, p, t, [32, *chosen[p]]), work / f"{p}_{t}", "drift"))
             keys.append((p, t))
-    outs = dict(zip(keys, sb.run_many(jobs)))
+    print(f"running the chosen codes at {len(TEMPS)} temperatures", flush=True)
+    outs = dict(zip(keys, decks.run_many(jobs)))
+
     rows, summary = [], []
     for p in PROCESSES:
         for side, code in zip(("-18 mV", "+18 mV"), chosen[p]):
@@ -90,20 +84,22 @@ def main():
             for t, c, d in zip(TEMPS, corr, drift):
                 rows.append([p, side, code, t, f"{c * 1e3:+.3f}", f"{d * 1e3:+.3f}"])
             hit = crossing(TEMPS, drift)
+            span = dict(zip(TEMPS, drift))
             summary.append([p, side, code,
                             f"{hit[0]:.1f} (at {hit[1]:.1f} C)" if hit else "not within -20..85 C",
-                            f"{min(drift) * 1e3:+.3f} / {max(drift) * 1e3:+.3f}"])
+                            f"{measures.worst_of(span, 'min')[1] * 1e3:+.3f} / "
+                            f"{measures.worst_of(span, 'max')[1] * 1e3:+.3f}"])
     print(f"Trim drift: pixel_tile, ibias {IBIAS} uA, vdd {VDD} V, pd at vdd-0.3 V, sel_n=0, "
           "column 0 trimmed, others at 32")
-    print(sb.table(["process", "Vcol(32) V 27C", "code0-32 mV", "code63-32 mV", "LSB near 32 mV",
-                    "code ~-18", "step mV", "code ~+18", "step mV"], code_rows))
+    print(study.table(["process", "Vcol(32) V 27C", "code0-32 mV", "code63-32 mV", "LSB near 32 mV",
+                       "code ~-18", "step mV", "code ~+18", "step mV"], code_rows))
     print()
-    print(sb.table(["process", "target", "code", "temp C", "correction mV", "drift from 27C mV"], rows))
+    print(study.table(["process", "target", "code", "temp C", "correction mV", "drift from 27C mV"], rows))
     print()
-    print(sb.table(["process", "target", "code", "dT to 0.25 mV drift", "drift range mV"], summary))
+    print(study.table(["process", "target", "code", "dT to 0.25 mV drift", "drift range mV"], summary))
     print("dT by linear interpolation between the simulated temperatures")
-    sb.cleanup(work)
+    study.cleanup(work)
 
 
 if __name__ == "__main__":
-    sb.run_study(main)
+    study.run_study(main)

@@ -2,10 +2,11 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import first_point as fp  # noqa: E402
-import spicebench as sb  # noqa: E402
+
+from sweep_sizer import decks, measures, study  # noqa: E402
 
 LENGTHS = [1.68, 2.25, 2.52]
 IBIAS = [0.45, 0.6]
@@ -13,27 +14,29 @@ CORNER = "ss_cold"
 
 
 def main():
-    work = sb.workdir("unit_length")
-    corner = sb.CORNERS[CORNER]
+    work = study.workdir("unit_length")
+    corner = study.CORNERS[CORNER]
     jobs, keys = [], []
     for length in LENGTHS:
-        cells = sb.render(None, {"trim_unit_l": length}, work / f"l{length}" / "build")
+        cells = study.render({"trim_unit_l": length}, work / f"l{length}" / "build")
         for ibias in IBIAS:
             deck = fp.transfer_deck(cells, corner, ibias, corner[1])
             deck = deck.replace("wrdata transfer.txt", "op\nlet itotal = -vdd#branch\nprint itotal\n"
                                 f"alter Vpd dc = 0\ndc Vpd 0 {corner[1]} {fp.fw.STEP}\nwrdata transfer.txt")
-            jobs.append((work / f"l{length}_i{ibias}", deck))
+            jobs.append((deck, work / f"l{length}_i{ibias}", "transfer"))
             keys.append((length, ibias))
-    print(f"running {len(jobs)} transfers at {CORNER}", flush=True)
-    outs = sb.run_many(jobs)
+    print(f"running {len(jobs)} transfers at {CORNER}, {decks.workers()} at once", flush=True)
+    outs = decks.run_many(jobs)
+
     rows = []
-    for (length, ibias), (folder, _), out in zip(keys, jobs, outs):
+    for (length, ibias), (_, folder, _), out in zip(keys, jobs, outs):
         result = fp.transfer_result(folder / "transfer.txt")
-        column = (sb.values(out, ["itotal"])["itotal"] - ibias * 1e-6) / 4
+        column = measures.read_current(measures.printed_figures(out, ["itotal"])["itotal"], ibias * 1e-6)
         rows.append([f"{length}", f"{ibias}", f"{column * 1e6:.2f}", f"{result['swing']:.3f}", f"{result['gain_min']:.3f}"])
-    print(sb.table(["unit L um", "ibias uA", "column current at code 32, pd at vdd (uA)", "swing to vdd V", "least gain"], rows))
-    sb.cleanup(work)
+    print(study.table(["unit L um", "ibias uA", "column current at code 32, pd at vdd (uA)", "swing to vdd V",
+                       "least gain"], rows))
+    study.cleanup(work)
 
 
 if __name__ == "__main__":
-    sb.run_study(main)
+    study.run_study(main)

@@ -1,10 +1,55 @@
 """sweep-sizer command"""
 
 import argparse
+import shutil
 import sys
+import tempfile
+import time
+from pathlib import Path
 
-from . import datasheet, measures, render
+from . import datasheet, decks, evaluate, measures, render, runner, sizes, spec
 from .sizes import SizesError
+
+
+def evaluate_command(arguments):
+    """Run the binding rows' benches at schematic level and print each row's worst figure."""
+    try:
+        table = sizes.load(arguments.sizes)
+        corners = spec.corners(arguments.limits)
+        rows, left = evaluate.binding_rows(spec.rows(arguments.limits))
+        if arguments.corners:
+            unknown = [name for name in arguments.corners if name not in corners]
+            if unknown:
+                raise spec.SpecError(f"unknown corner {unknown[0]} (have {', '.join(corners)})")
+            corners = {name: corners[name] for name in arguments.corners}
+            rows = [row for row in rows if not row.corners or set(row.corners) <= set(corners)]
+        if not rows:
+            raise spec.SpecError(f"{arguments.limits} holds no binding row with a bench")
+    except (SizesError, spec.SpecError) as error:
+        print(f"sweep-sizer: error: {error}", file=sys.stderr)
+        return 1
+    work = Path(arguments.work) if arguments.work else Path(tempfile.mkdtemp(prefix="sweep_sizer_evaluate_"))
+    start = time.monotonic()
+    print(f"evaluating {arguments.sizes} at schematic level at {len(corners)} corners, {decks.workers()} ngspice processes at once, "
+          f"in {work}", flush=True)
+
+    def progress(done, total, job, found):
+        failed = sum(1 for outcome in found.values() if not outcome.ok)
+        state = "failed" if failed else "done"
+        print(f"[{done}/{total}] {job.name} at {evaluate.point_label(job)}: {state} "
+              f"({time.monotonic() - start:.0f} s)", flush=True)
+
+    try:
+        results = evaluate.evaluate(table, rows, corners, work, progress=progress)
+    except (runner.RunnerError, decks.RunError, SizesError, spec.SpecError) as error:
+        print(f"sweep-sizer: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(evaluate.table_lines(results, left)))
+    if arguments.work is None and all(result.worst is not None for result in results):
+        shutil.rmtree(work, ignore_errors=True)
+    else:
+        print(f"run folders kept in {work}")
+    return 0 if all(result.worst is not None for result in results) else 1
 
 
 def main(argv=None):
@@ -21,7 +66,16 @@ def main(argv=None):
     table_parser.add_argument("--schematic", nargs="+", required=True, help="values.csv of the schematic runs")
     table_parser.add_argument("--extracted", required=True, help="values.csv of the extracted run")
     table_parser.add_argument("rows", nargs="+")
+    evaluate_parser = commands.add_parser("evaluate", help="print each binding row's worst figure, corner and "
+                                          "margin at schematic level")
+    evaluate_parser.add_argument("--sizes", default=str(render.ROOT / "sizes" / "pixel_tile.toml"))
+    evaluate_parser.add_argument("--limits", default=str(spec.LIMITS))
+    evaluate_parser.add_argument("--corners", nargs="+", help="a subset of the specification's corners")
+    evaluate_parser.add_argument("--work", help="folder for the run folders, kept after the run")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "evaluate":
+        return evaluate_command(arguments)
 
     if arguments.command == "datasheet":
         try:

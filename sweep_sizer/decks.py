@@ -1,13 +1,12 @@
 """Bench decks run by ngspice outside sign-off"""
 
-import dataclasses
+import concurrent.futures
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
-from . import measures
+from . import measures, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pixel_tile.limits.toml"
@@ -22,38 +21,55 @@ class RunError(RuntimeError):
     """An ngspice run that failed."""
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
+Corner = spec.Corner
 
 
 def corners(limits=LIMITS):
     """The specification's corners by name."""
-    table = tomllib.loads(Path(limits).read_text())
-    found = {}
-    for entry in table.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                      entry.get("res", "typ"), entry.get("cap", "typ"))
-    if not found:
-        raise RunError(f"{limits} names no corner")
-    return found
+    return spec.corners(limits)
 
 
-def model_lines(corner):
-    """The kit's models for a corner, with the passives' corner where it is not typical."""
+PASSIVE_FILES = {
+    "res": {"typ": "nom", "low": "low", "high": "high"},
+    "cap": {"typ": "nom", "low": "low", "high": "high"},
+}
+
+
+def model_lines(corner, mismatch=False):
+    """The kit's models for a corner: the library's section for its process with the passives'
+    parameters and discrete models of its own res and cap corners in place of the nominal ones.
+
+    With mismatch, the process's section that draws each device's mismatch is taken."""
     pdk = os.environ.get("PDK_ROOT", "")
     library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not pdk or not library.is_file():
         raise RunError(f"no model library at {library}; set PDK_ROOT")
-    lines = [f".lib {library} {corner.process}"]
-    for part, level in (("res", corner.res), ("cap", corner.cap)):
-        if level != "typ":
-            lines.append(f".include {library.parent}/continuous/parameters_{part}_{level}.spice")
+    section = f"{corner.process}{'_mm' if mismatch else ''}"
+    match = re.search(rf"(?ms)^\.lib {re.escape(section)}\s*$(.*?)^\.endl {re.escape(section)}\s*$", library.read_text())
+    if not match:
+        raise RunError(f"{library} has no section {section}")
+    levels = {}
+    for part, table in PASSIVE_FILES.items():
+        level = getattr(corner, part)
+        if level not in table:
+            raise RunError(f"corner {corner.name}: {part} corner {level!r} is not one of {', '.join(table)}")
+        levels[part] = table[level]
+    discrete = (f"rescap/res_{levels['res'].replace('nom', 'typical')}__cap_{levels['cap'].replace('nom', 'typical')}")
+    lines = []
+    for line in match.group(1).split("\n"):
+        include = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if not include:
+            if line.strip() and not line.startswith("*"):
+                lines.append(line)
+            continue
+        name = include.group(1)
+        name = name.replace("parameters_res_nom", f"parameters_res_{levels['res']}")
+        name = name.replace("parameters_cap_nom", f"parameters_cap_{levels['cap']}")
+        name = name.replace("rescap/res_typical__cap_typical", discrete)
+        target = library.parent / name
+        if not target.is_file():
+            raise RunError(f"corner {corner.name}: no model file {target}")
+        lines.append(f".include {target}")
     return lines
 
 
@@ -129,3 +145,18 @@ def run_bench(bench, corner, folder, cells=None, conditions=None, build=ROOT / "
     text = deck_text(bench, corner, cells or schematic_cells(build), conditions, build)
     output = run(text, folder, bench)
     return measures.BENCHES[bench](folder), output
+
+
+def workers():
+    """ngspice processes to run at once: the cores that this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_many(jobs, count=None):
+    """Run (text, folder, name) decks, one ngspice process a core; their outputs in order.
+
+    Every deck runs to its end before the first failure is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count or workers()) as pool:
+        futures = [pool.submit(run, text, folder, name) for text, folder, name in jobs]
+        concurrent.futures.wait(futures)
+        return [future.result() for future in futures]

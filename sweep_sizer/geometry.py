@@ -84,19 +84,33 @@ def folds(values):
     return found
 
 
+def device_geometry(values):
+    """Junctions of every drawn transistor, the folded devices' fingers and finger widths, and the
+    mean junctions of one trim unit for each bit."""
+    found = {device: {"fingers": 1, "width": values[f"{device}_w"],
+                      "junctions": junctions(values[f"{device}_w"], 1)} for device in SINGLE}
+    for device, (fingers, width) in folds(values).items():
+        width = round(width, 4)
+        found[device] = {"fingers": fingers, "width": width,
+                         "junctions": junctions(values[f"{device}_w"] / fingers, fingers, units=fingers)}
+    found["trim_unit"] = [unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"])
+                          for bit in range(values["trim_bits"])]
+    return found
+
+
 def device_junctions(values):
     """Template values: the junction parameters of every drawn transistor, and the folded
     devices' fingers, which the netlists give as one instance each so that the kit's models
     are binned on the drawn finger width as in the extracted netlist."""
     out = {}
-    for device in SINGLE:
-        out[f"{device}_junctions"] = text(junctions(values[f"{device}_w"], 1))
-    for device, (fingers, width) in folds(values).items():
-        out[f"{device}_fingers"] = fingers
-        out[f"{device}_finger_w"] = f"{round(width, 4):g}"
-        out[f"{device}_junctions"] = text(junctions(width, fingers, units=fingers))
-    out["trim_unit_junctions"] = [text(unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"]))
-                                  for bit in range(values["trim_bits"])]
+    for device, drawn in device_geometry(values).items():
+        if device == "trim_unit":
+            out["trim_unit_junctions"] = [text(junction) for junction in drawn]
+            continue
+        out[f"{device}_junctions"] = text(drawn["junctions"])
+        if device in FOLD_MAX:
+            out[f"{device}_fingers"] = drawn["fingers"]
+            out[f"{device}_finger_w"] = f"{drawn['width']:g}"
     return out
 
 

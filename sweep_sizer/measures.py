@@ -1,5 +1,6 @@
 """Bench measures"""
 
+import math
 import re
 from pathlib import Path
 
@@ -11,6 +12,8 @@ FIT_FRACTION = 1 / 3
 LEAST_STEP = 10e-3
 MERGE = 5e-9
 EDGE_GUARD = 2e-9
+EDGE_DRIFT = 0.2e-3
+ELECTRON = 1.602176634e-19
 TRANSFER_COLUMNS = [f"v(col{c})" for c in range(4)]
 CONTROLS = ["v(pre)", "v(sel_n)", "v(rst_n)"]
 
@@ -68,6 +71,76 @@ def read_values(path, names):
             raise MeasureError(f"{path}: {name} is not a finite number")
         values.append(value)
     return values
+
+
+# A measure may print its trigger and target times after its value
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)((?:\s+\w+\s*=\s*\S+)*)\s*$")
+
+
+def printed_figures(lines, names=None):
+    """Figures from 'name = value' lines that ngspice printed, by lower-case name.
+
+    A value from an ac analysis prints as "real,imaginary" and is taken only when its imaginary
+    part is zero. A named figure that is missing, a value that is not a finite number and a name
+    printed twice with different values each fail."""
+    if isinstance(lines, str):
+        lines = lines.split("\n")
+    found = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        real, comma, imaginary = text.partition(",")
+        try:
+            value = float(real)
+            rest = float(imaginary) if comma else 0.0
+        except ValueError:
+            raise MeasureError(f"figure {name} is not a number: {text!r}") from None
+        if rest != 0:
+            raise MeasureError(f"figure {name} is complex: {text!r}")
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {name} is not a finite number: {text!r}")
+        if name in found and found[name] != value:
+            raise MeasureError(f"figure {name} is printed twice, as {found[name]!r} and {value!r}")
+        found[name] = value
+    if names is not None:
+        missing = [name for name in names if name.lower() not in found]
+        if missing:
+            raise MeasureError(f"figure {missing[0]} is missing from ngspice's output")
+        return {name: found[name.lower()] for name in names}
+    return found
+
+
+# Worst of
+
+SENSES = ("min", "max")
+
+
+def finite_number(value):
+    """True for a real number that is finite, False for a flag, a text or anything else."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+        return False
+    return bool(np.isfinite(value))
+
+
+def worst_of(figures, sense):
+    """The worst entry of a mapping of figures as (key, value), the least for sense "min" and the greatest for "max".
+
+    Of entries that tie, the first in the mapping's order is taken. A value may be a tuple of figures,
+    compared in order, so that each breaks a tie of the one before. An empty mapping, a sense other
+    than min or max, and a value that is not a finite number each fail."""
+    if sense not in SENSES:
+        raise MeasureError(f"sense {sense!r} is neither min nor max")
+    if not figures:
+        raise MeasureError("no figure to take the worst of")
+    for key, value in figures.items():
+        parts = value if isinstance(value, tuple) else (value,)
+        if not parts or not all(finite_number(part) for part in parts):
+            raise MeasureError(f"figure {key} is not a finite number: {value!r}")
+    pick = min if sense == "min" else max
+    key = pick(figures, key=lambda name: figures[name])
+    return key, figures[key]
 
 
 # Transfer
@@ -148,6 +221,75 @@ def transfer_figures(vpd, curves, reset_levels):
     figures["sf_gain"] = measures[gain_col]["gain_min"]
     figures["sf_gain_worst_col"] = gain_col
     return figures
+
+
+def column_transfer(vpd, curves):
+    """The transfer of the worst of several columns, each measured over the whole sweep.
+
+    The worst column has the least swing, and of columns with equal swing the least gain. Its swing,
+    output span and peak gain are returned with the least gain over every column."""
+    if len(curves) == 0:
+        raise MeasureError("no transfer curve")
+    found = [transfer_measure(vpd, vcol) for vcol in curves]
+    swing_col, _ = worst_of({c: (m["swing"], m["gain_min"]) for c, m in enumerate(found)}, "min")
+    gain_col, gain = worst_of({c: m["gain_min"] for c, m in enumerate(found)}, "min")
+    worst = found[swing_col]
+    return {
+        "swing": worst["swing"],
+        "col_lo": worst["col_lo"], "col_hi": worst["col_hi"],
+        "peak": worst["peak"],
+        "gain_min": gain,
+        "swing_worst_col": swing_col,
+        "gain_worst_col": gain_col,
+        "columns": found,
+    }
+
+
+def mid_swing_figures(vpd, vcol, gm, current, measure):
+    """The pd level, gm/Id and drain current at the sweep point whose column is nearest the middle of the span.
+
+    The span is the one that transfer_measure found on vcol. Of two points equally near, the first is taken."""
+    vpd, vcol, gm, current = (np.asarray(wave, dtype=float) for wave in (vpd, vcol, gm, current))
+    if not vpd.shape == vcol.shape == gm.shape == current.shape or vpd.ndim != 1 or len(vpd) == 0:
+        raise MeasureError(f"mid swing needs four equal curves, got {vpd.shape}, {vcol.shape}, {gm.shape} "
+                           f"and {current.shape}")
+    mid = 0.5 * (measure["col_lo"] + measure["col_hi"])
+    k = int(np.argmin(np.abs(vcol - mid)))
+    if not (np.isfinite(gm[k]) and np.isfinite(current[k]) and current[k] != 0):
+        raise MeasureError(f"no gm/Id at pd = {vpd[k]:g} V: gm {gm[k]!r}, Id {current[k]!r}")
+    return {"pd_mid": float(vpd[k]), "gm_id": float(gm[k] / current[k]), "id_mid": float(current[k])}
+
+
+def gain_at(vpd, gain, level):
+    """The small-signal gain at one pd level, interpolated between sweep points."""
+    vpd = np.asarray(vpd, dtype=float)
+    if not vpd[0] <= level <= vpd[-1]:
+        raise MeasureError(f"pd = {level:g} V is outside the sweep from {vpd[0]:g} V to {vpd[-1]:g} V")
+    return float(np.interp(level, vpd, gain))
+
+
+def transfer_top(vpd, measure, fraction=GAIN_FRACTION):
+    """The gain at the top of the sweep over the peak, and the highest pd where the gain still reaches
+    fraction of the peak."""
+    gain = measure["gain"]
+    above = np.nonzero(gain >= fraction * measure["peak"])[0]
+    if len(above) == 0:
+        raise MeasureError(f"no point of the transfer reaches {fraction:.0%} of its peak gain")
+    return {"top_gain": float(gain[-1]) / measure["peak"], "pd_top": float(vpd[above[-1]])}
+
+
+def conversion_gain(gain, capacitance):
+    """Conversion gain in uV per electron of a node of the given capacitance, through the given gain."""
+    if not (finite_number(capacitance) and capacitance > 0):
+        raise MeasureError(f"node capacitance {capacitance!r} is not a positive number")
+    return ELECTRON * gain / capacitance * 1e6
+
+
+def offset_sigma(avt, width, length):
+    """Threshold mismatch of one device by Pelgrom's rule, in the unit of avt (mV*um gives mV)."""
+    if not (width > 0 and length > 0):
+        raise MeasureError(f"device {width:g}/{length:g} um has no area")
+    return avt / math.sqrt(width * length)
 
 
 # Settling
@@ -250,6 +392,54 @@ def settle_figures(table, columns):
     return figures
 
 
+def edge_crossing(time, wave, start, check, band=BAND, drift=EDGE_DRIFT):
+    """Seconds from start until a wave enters for good the band around its final value, its last sample.
+
+    The crossing is interpolated between the last sample outside the band and the next. A wave more
+    than drift from its final value at check is still moving and fails, and so does one that never
+    leaves the band after start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError(f"settling needs two equal curves of 2 or more points, got {time.shape} and {wave.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("settling wave holds a value that is not a finite number")
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError("settling wave's time goes backwards")
+    if not (band > 0 and time[0] <= start < check <= time[-1]):
+        raise MeasureError(f"settling from {start:.4g} s, checked at {check:.4g} s, does not fit a run from "
+                           f"{time[0]:.4g} s to {time[-1]:.4g} s in a band of {band:g} V")
+    final = wave[-1]
+    late = np.interp(check, time, wave)
+    if abs(late - final) > drift:
+        raise MeasureError(f"still moving at {check:.4g} s, {abs(late - final) * 1e3:.3f} mV from its final value")
+    outside = np.nonzero((np.abs(wave - final) >= band) & (time >= start))[0]
+    if len(outside) == 0:
+        raise MeasureError(f"never leaves the {band * 1e3:g} mV band around its final value after {start:.4g} s")
+
+    # Interpolate the last entry into the band
+    k = int(outside[-1])
+    before, after = abs(wave[k] - final), abs(wave[k + 1] - final)
+    crossing = time[k] + (time[k + 1] - time[k]) * (before - band) / max(before - after, 1e-15)
+    return float(crossing - start)
+
+
+def edge_settle_time(time, waves, start, check, band=BAND, drift=EDGE_DRIFT):
+    """Settling of one edge at its slowest wave, in ns: (name of that wave, ns).
+
+    waves maps a name to each wave, and each is measured by edge_crossing."""
+    if not waves:
+        raise MeasureError("no wave to settle")
+    found = {}
+    for name, wave in waves.items():
+        try:
+            found[name] = edge_crossing(time, wave, start, check, band, drift)
+        except MeasureError as error:
+            raise MeasureError(f"{name} {error}") from None
+    name, seconds = worst_of(found, "max")
+    return name, seconds * 1e9
+
+
 # Supply
 
 def mean_between(time, wave, start, stop):
@@ -307,6 +497,92 @@ def supply_reads(table, columns=4, slack=5e-9):
     levels = [[float(np.interp(t - 2e-9, time, table[f"v(col{c})"])) for t in ends] for c in range(columns)]
     selected = sum(off - on for on, off in zip(ons, ends))
     return {"levels": levels, "selected": selected, "span": stop - start, "rows": rows}
+
+
+def read_current(total, bias, columns=4):
+    """Current of one column from the supply's total less the bias input."""
+    return (total - bias) / columns
+
+
+def supply_estimate(current, level, bias, read_time, row_time, load, columns=4):
+    """Mean supply current of one column over a row from its read current, estimated by hand.
+
+    The read current flows for read_time of every row_time, each column takes its share of the bias,
+    and the load is recharged to the read level twice a row."""
+    if not (row_time > 0 and 0 <= read_time <= row_time):
+        raise MeasureError(f"a read of {read_time:g} s does not fit a row of {row_time:g} s")
+    return current * read_time / row_time + bias / columns + 2 * load * level / row_time
+
+
+def current_parts(reads, sink, switches, bias, load, columns=4):
+    """Parts of a column's mean current, from supply_reads over the averaged span and an operating point.
+
+    The sink and the DAC switches conduct while the row is selected, the reference takes the column's
+    share of the bias, and the load is recharged to every read level of column 0."""
+    if not reads["span"] > 0:
+        raise MeasureError(f"the averaged span of {reads['span']!r} s is not positive")
+    share = reads["selected"] / reads["span"]
+    parts = {
+        "share": share,
+        "recharge": load * sum(reads["levels"][0]) / reads["span"],
+        "sink": sink * share,
+        "dac": sum(switches) * share,
+        "reference": bias / columns,
+        "mean_level": float(np.mean(reads["levels"][0])),
+    }
+    parts["total"] = parts["recharge"] + parts["sink"] + parts["dac"] + parts["reference"]
+    return parts
+
+
+# Extracted capacitance
+
+def node_capacitors(text, node):
+    """Sum of the capacitors on one node of an extracted netlist, in fF."""
+    total = 0.0
+    count = 0
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("c") and node in words[1:3]:
+            try:
+                total += float(words[3]) * 1e15
+            except (IndexError, ValueError):
+                raise MeasureError(f"capacitor line {line.strip()!r} holds no plain value") from None
+            count += 1
+    if count == 0:
+        raise MeasureError(f"no capacitor on {node} in the netlist")
+    return total
+
+
+# Drift
+
+def drift_crossing(temps, drift, limit, reference):
+    """Least distance from the reference temperature at which |drift| reaches limit: (distance, temperature).
+
+    The crossing is interpolated linearly between simulated temperatures on each side of the reference,
+    and the nearer side is taken, the colder one on a tie. None when neither side reaches the limit."""
+    if len(temps) != len(drift) or reference not in temps:
+        raise MeasureError(f"{len(drift)} drifts at {len(temps)} temperatures, reference {reference}")
+    if not all(finite_number(value) for value in list(temps) + list(drift)):
+        raise MeasureError("a temperature or drift is not a finite number")
+    if not all(b > a for a, b in zip(temps, temps[1:])):
+        raise MeasureError(f"temperatures {temps} do not rise")
+    start = temps.index(reference)
+    if abs(drift[start]) >= limit:
+        raise MeasureError(f"the drift at the reference temperature is {drift[start]!r}, not below {limit:g}")
+    best = None
+    for direction in (-1, 1):
+        i = start
+        while 0 <= i + direction < len(temps):
+            j = i + direction
+            a, b = abs(drift[i]), abs(drift[j])
+            if b >= limit:
+                t = temps[i] + (temps[j] - temps[i]) * (limit - a) / (b - a)
+                distance = abs(t - reference)
+                if best is None or distance < best[0]:
+                    best = (distance, t)
+                break
+            i = j
+    return best
 
 
 # Benches

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import jinja2
 
-from . import geometry
+from . import bins, geometry
 from . import sizes as sizes_module
 
+ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("pixel", "column", "pixel_tile")
 
 
@@ -22,26 +23,103 @@ def write_atomic(path, text):
     os.replace(temporary, path)
 
 
-def render_netlists(values, template_dir, out_dir):
-    """Render each cell's SPICE template with the sizes."""
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+# Values that set the cells' structure rather than a device's size
+STRUCTURE_KEYS = ("trim_bits",)
+
+
+def cell_texts(template_dir, netlist_values):
+    """Each cell's SPICE template rendered with the given template values, by cell."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(template_dir)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    written = []
-    netlist_values = dict(values, **geometry.device_junctions(values))
+    texts = {}
     for cell in CELLS:
         try:
-            text = environment.get_template(f"{cell}.spice").render(**netlist_values)
+            texts[cell] = environment.get_template(f"{cell}.spice").render(**netlist_values)
         except jinja2.TemplateNotFound as error:
             raise sizes_module.SizesError(f"template {cell}.spice not found in {template_dir}") from error
         except jinja2.UndefinedError as error:
             raise sizes_module.SizesError(f"template {cell}.spice: {error}") from error
+    return texts
+
+
+def netlist_texts(values, template_dir):
+    """The cells with every size written as a number, by cell."""
+    return cell_texts(template_dir, dict(values, **geometry.device_junctions(values)))
+
+
+def render_netlists(values, template_dir, out_dir):
+    """Render each cell's SPICE template with the sizes."""
+    written = []
+    for cell, text in netlist_texts(values, template_dir).items():
         target = Path(out_dir) / f"{cell}.spice"
         write_atomic(target, text)
         written.append(target)
     return written
+
+
+def parameters(values):
+    """Every value that the parameterised cells and the operating point take as a .param, by name.
+
+    Each is the text that the numeric cells carry, so both renderings simulate the same numbers."""
+    found = {}
+    for key, value in values.items():
+        if key not in STRUCTURE_KEYS:
+            found[key] = f"{value:.12g}"
+    for device, drawn in geometry.device_geometry(values).items():
+        if device == "trim_unit":
+            for bit, junction in enumerate(drawn):
+                found.update({f"trim_unit_{name}_{bit}": f"{junction[name]:.6g}" for name in JUNCTIONS})
+            continue
+        found.update({f"{device}_{name}": f"{drawn['junctions'][name]:.6g}" for name in JUNCTIONS})
+        if device in geometry.FOLD_MAX:
+            found[f"{device}_finger_w"] = f"{drawn['width']:g}"
+    found.update(operating_parameters(values))
+    return found
+
+
+# ngspice bins a transistor whose width or length is given as an expression, when either sits
+# within 1 nm above a bin edge, into the bin below, and the same transistor given in numbers into the
+# bin above, as the numeric cells and the extracted netlists do. Such a transistor is written in numbers.
+EDGE_BAND_UM = 0.0015
+
+
+def at_bin_edge(width, length):
+    """Whether a transistor's width or length sits at one of the kit's model bin edges."""
+    lengths, widths = bins.edges()
+    return (any(abs(length - edge) < EDGE_BAND_UM for edge in lengths)
+            or any(abs(width - edge) < EDGE_BAND_UM for edge in widths))
+
+
+def parameterised_texts(values, template_dir):
+    """The cells with the sizes as .param expressions, by cell, for values of the same structure.
+
+    Two sizes tables whose parameterised cells are equal can share one deck and differ only by
+    alterparam. The folded devices' finger counts, the trim bits and the width and length of every
+    transistor at a model bin edge stay numbers."""
+    template_values = {key: f"{{{key}}}" if key not in STRUCTURE_KEYS else value for key, value in values.items()}
+    junction_text = lambda device: " ".join(f"{name}={{{device}_{name}}}" for name in JUNCTIONS)  # noqa: E731
+    for device, drawn in geometry.device_geometry(values).items():
+        if device == "trim_unit":
+            template_values["trim_unit_junctions"] = [
+                " ".join(f"{name}={{trim_unit_{name}_{bit}}}" for name in JUNCTIONS) for bit in range(len(drawn))]
+            if at_bin_edge(values["trim_unit_w"], values["trim_unit_l"]):
+                template_values["trim_unit_w"] = values["trim_unit_w"]
+                template_values["trim_unit_l"] = values["trim_unit_l"]
+            continue
+        template_values[f"{device}_junctions"] = junction_text(device)
+        edge = at_bin_edge(drawn["width"], values[f"{device}_l"])
+        if edge:
+            template_values[f"{device}_w"] = values[f"{device}_w"]
+            template_values[f"{device}_l"] = values[f"{device}_l"]
+        if device in geometry.FOLD_MAX:
+            template_values[f"{device}_fingers"] = drawn["fingers"]
+            template_values[f"{device}_finger_w"] = f"{drawn['width']:g}" if edge else f"{{{device}_finger_w}}"
+    return cell_texts(template_dir, template_values)
 
 
 def tcl_text(values, source):
@@ -52,23 +130,33 @@ def tcl_text(values, source):
     return "\n".join(lines) + "\n"
 
 
+def operating_parameters(values):
+    """The operating point's parameters, by name, as the benches take them."""
+    area, perimeter = geometry.hole(values["follower_l"])
+    return {"ibias": f"{values['ibias']:g}u", "hole_area": f"{area:.6g}", "hole_perim": f"{perimeter:.6g}"}
+
+
 def operating_text(values, source):
     """The operating point as SPICE parameters for the benches."""
+    found = operating_parameters(values)
     lines = [f"* Operating point, generated by sweep_sizer.render from {source}"]
-    lines.append(f".param ibias={values['ibias']:g}u")
-    area, perimeter = geometry.hole(values["follower_l"])
-    lines.append(f".param hole_area={area:.6g} hole_perim={perimeter:.6g}")
+    lines.append(f".param ibias={found['ibias']}")
+    lines.append(f".param hole_area={found['hole_area']} hole_perim={found['hole_perim']}")
     return "\n".join(lines) + "\n"
 
 
-def render_all(sizes_path, template_dir, build_dir):
+def render_values(values, template_dir, build_dir, source="a sizes table"):
     """Netlists into build/cells, the operating point into build/benches and sizes.tcl into build."""
-    values = sizes_module.flatten(sizes_module.load(sizes_path))
     written = render_netlists(values, template_dir, Path(build_dir) / "cells")
     target = Path(build_dir) / "benches" / "operating.spice"
-    write_atomic(target, operating_text(values, sizes_path))
+    write_atomic(target, operating_text(values, source))
     written.append(target)
     target = Path(build_dir) / "sizes.tcl"
-    write_atomic(target, tcl_text(values, sizes_path))
+    write_atomic(target, tcl_text(values, source))
     written.append(target)
     return written
+
+
+def render_all(sizes_path, template_dir, build_dir):
+    """Render a sizes file's netlists, operating point and layout sizes into build."""
+    return render_values(sizes_module.flatten(sizes_module.load(sizes_path)), template_dir, build_dir, sizes_path)

@@ -45,8 +45,9 @@ OPERATING_KEYS = {
 }
 SECTIONS = {"pixel": PIXEL_KEYS, "column": COLUMN_KEYS, "operating": OPERATING_KEYS}
 
-# Largest width and length that the kit's 1.8 V models bin
+# Largest width that the layout draws and largest length that the kit's 1.8 V models bin
 MOS_MAX_UM = 100.0
+MOS_MAX_L_UM = 20.2
 TRIM_BITS_MAX = 10
 GRID_UM = 0.005
 
@@ -86,8 +87,9 @@ def check(sizes, source="sizes"):
                 if not isinstance(value, int) or value > TRIM_BITS_MAX:
                     raise SizesError(f"{source}: column.trim_bits must be a whole number from 6 to {TRIM_BITS_MAX}")
             elif section != "operating":
-                if value > MOS_MAX_UM:
-                    raise SizesError(f"{source}: {section}.{key} = {value} is beyond the model bins ({MOS_MAX_UM} um)")
+                most = MOS_MAX_L_UM if key.endswith("_l") else MOS_MAX_UM
+                if value > most + 1e-9:
+                    raise SizesError(f"{source}: {section}.{key} = {value} is beyond the model bins ({most} um)")
                 if not _on_grid(value):
                     raise SizesError(f"{source}: {section}.{key} = {value} is off the {GRID_UM} um grid")
     return sizes

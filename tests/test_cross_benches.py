@@ -7,8 +7,7 @@ import time
 import numpy as np
 import pytest
 
-import spicebench as sb
-from sweep_sizer import decks, measures
+from sweep_sizer import decks, measures, study
 from test_cross_pixel import MOS_CAPS, MOS_SMALL, NFET, PFET, DIODE, column_devices, load_conductance, op_print, op_read
 from test_cross_pixel import sink as column_sink
 
@@ -93,7 +92,7 @@ def work(tmp_path_factory):
 @pytest.fixture(scope="module")
 def build(work):
     print("rendering the committed sizes", flush=True)
-    return sb.render(None, {}, work / "build").parent
+    return study.render({}, work / "build").parent
 
 
 @pytest.fixture(scope="module")
@@ -125,7 +124,7 @@ def test_trim_condition_reaches_the_deck(work, build, pool, benches):
         jobs[trim] = pool.submit(run_text, work / f"trim_op_{trim}", with_control(text, control), "op",
                                  f"op at trim {trim}")
     for trim in trims:
-        found = sb.values(jobs[trim].result(), list(names))
+        found = measures.printed_figures(jobs[trim].result(), list(names))
         code = math.floor(trim * 63 + 0.5)
         expected = [CORNER.vdd * ((code >> b) & 1) for b in range(TRIM_BITS)]
         for c in range(4):
@@ -248,7 +247,7 @@ def test_settling_against_slew_tail_and_forced_pd(work, build, pool, benches):
     print(f"running the op at pd = {pd_final:.4f} V (tt, trim {trim})", flush=True)
     out = pool.submit(run_text, work / "settle_op", tile_deck(build, trim, control), "op", "settle op").result()
     op = op_read(out, "s", names)
-    vcol = sb.values(out, ["s_col"])["s_col"]
+    vcol = measures.printed_figures(out, ["s_col"])["s_col"]
     assert vcol == pytest.approx(final, abs=2e-3)
 
     # k: the share of a column step that the follower's gate carries onto pd. Its gate-source and
@@ -330,7 +329,7 @@ def test_supply_against_recharge_and_bias(work, build, pool, benches):
                                                                 extra=held), "op", "supply op").result()
     op = op_read(out, "i", names)
     sink = column_sink(op, "id") + sum(op[f"sw{b}"]["id"] for b in range(TRIM_BITS))
-    ibias = sb.sizes_value("ibias") * 1e-6
+    ibias = study.sizes_value("ibias") * 1e-6
     hand = (recharge[0] + sink * on_time / (stop - start) + ibias / 4) * 1e6
     print(f"column current at trim {trim}: bench {figures['column_current']:.4f} uA; hand {hand:.4f} uA = "
           f"recharge {recharge[0] * 1e6:.4f} uA (2 x {C_LOAD * 1e12:.0f} pF x "

@@ -9,11 +9,10 @@ import pytest
 
 import first_point as fp
 import follower_window as fw
-import spicebench as sb
-from sweep_sizer import geometry, sizes
+from sweep_sizer import decks, geometry, measures, sizes, study
 from test_cross_pixel import BIAS_FINGERS
 
-CORNER = sb.CORNERS["tt"]
+CORNER = study.CORNERS["tt"]
 VDD = CORNER[1]
 C_LOAD = 2e-12
 NFET = "msky130_fd_pr__nfet_01v8"
@@ -59,12 +58,12 @@ def time_job(label, start):
 
 
 def test_least_gain_against_small_signal(tmp_path):
-    cells = sb.render(None, {}, tmp_path / "build")
-    ibias = sb.sizes_value("ibias")
+    cells = study.render({}, tmp_path / "build")
+    ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
     # Run the study's dc transfer at trim 32
-    study = (tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))
+    study_run = (tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))
 
     # Read the follower and the sinking devices of column 0 from an op at the same pd
     units = [column_device(f"xu5_{u}") for u in range(32)]
@@ -78,16 +77,16 @@ def test_least_gain_against_small_signal(tmp_path):
     second = (tmp_path / "op", tile_bench(cells, ibias, 32, f"{GAIN_PD:.4f}", "gain op")
               + op_control(quantities))
     print(f"running the transfer and the op at pd = {GAIN_PD:.3f} V", flush=True)
-    _, out = sb.run_many([study, second])
+    _, out = decks.run_many([(deck, folder, "deck") for folder, deck in [study_run, second]])
     time_job("transfer and op", start)
 
     # Take the study's gradient at the point
-    data = sb.read_table(study[0] / "transfer.txt", ["v-sweep", "v(col0)"])
-    measure = sb.transfer_measure(data["v-sweep"], data["v(col0)"])
+    data = measures.read_table(study_run[0] / "transfer.txt", ["v-sweep", "v(col0)"])
+    measure = measures.transfer_measure(data["v-sweep"], data["v(col0)"])
     gain_study = float(np.interp(GAIN_PD, data["v-sweep"], measure["gain"]))
 
     # Sum the conductances at col0
-    q = sb.values(out, list(quantities))
+    q = measures.printed_figures(out, list(quantities))
     r_units = 1 / sum(q[f"unit{u}_gds"] for u in range(32))
     r_switch = 1 / q["sw_gds"]
     # The on switch cascodes the 32 units of bit 5 with its gm + gmbs
@@ -119,8 +118,8 @@ def ac_gain_deck(cells, ibias, points):
 
 
 def test_swing_against_ac_gain(tmp_path):
-    cells = sb.render(None, {}, tmp_path / "build")
-    ibias = sb.sizes_value("ibias")
+    cells = study.render({}, tmp_path / "build")
+    ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
     # Split the ac points so that two large runs go beside the dc transfer and a small one follows it
@@ -132,13 +131,13 @@ def test_swing_against_ac_gain(tmp_path):
     jobs = [(tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))]
     jobs += [(tmp_path / f"ac{k}", ac_gain_deck(cells, ibias, chunk)) for k, chunk in enumerate(chunks)]
     print(f"running the dc transfer and {count} ac points in {len(chunks)} runs", flush=True)
-    outs = sb.run_many(jobs)
+    outs = decks.run_many([(deck, folder, "deck") for folder, deck in jobs])
     time_job("transfer and ac points", start)
 
     # Read the first point's swing, worst column, and column 0's edges
     swing_study = fp.transfer_result(jobs[0][0] / "transfer.txt")["swing"]
-    data = sb.read_table(jobs[0][0] / "transfer.txt", ["v-sweep", "v(col0)"])
-    edges_study = sb.transfer_measure(data["v-sweep"], data["v(col0)"])
+    data = measures.read_table(jobs[0][0] / "transfer.txt", ["v-sweep", "v(col0)"])
+    edges_study = measures.transfer_measure(data["v-sweep"], data["v(col0)"])
 
     # Parse the ac gain and the column level (vpd - vgs) of every point
     number = r"([-+0-9.eE]+)"
@@ -147,7 +146,7 @@ def test_swing_against_ac_gain(tmp_path):
         rows += [[float(x) for x in row]
                  for row in re.findall(rf"^point {number}" + rf" {number}" * 8 + r"\s*$", out, re.M)]
     if len(rows) != count:
-        raise sb.StudyError(f"{len(rows)} ac points parsed, {count} run")
+        raise study.StudyError(f"{len(rows)} ac points parsed, {count} run")
     rows = np.array(sorted(rows))
     vpd = rows[:, 0]
 
@@ -156,7 +155,7 @@ def test_swing_against_ac_gain(tmp_path):
     for c in range(4):
         gain = rows[:, 1 + c]
         vcol = vpd - rows[:, 5 + c]
-        spans.append(sb.widest_span(vcol, gain >= 0.95 * np.max(gain)))
+        spans.append(measures.widest_span(vcol, gain >= 0.95 * np.max(gain)))
     swing_ac = min(span for span, _, _ in spans)
     _, lo, hi = spans[0]
 
@@ -172,12 +171,12 @@ def test_swing_against_ac_gain(tmp_path):
 
 
 def test_settling_against_slew_and_tail(tmp_path):
-    cells = sb.render(None, {}, tmp_path / "build")
-    ibias = sb.sizes_value("ibias")
+    cells = study.render({}, tmp_path / "build")
+    ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
     # Run the study's rising read edge at trim code 0
-    study = (tmp_path / "settle", fw.settle_deck(cells, CORNER, ibias))
+    study_run = (tmp_path / "settle", fw.settle_deck(cells, CORNER, ibias))
 
     # Run an op at the read level and a sweep of col0 forced by a source
     quantities = follower_quantities()
@@ -188,26 +187,26 @@ def test_settling_against_slew_and_tail(tmp_path):
     forced += "let inet = i(vforce)\nwrdata forced.txt inet\n.endc\n.end\n"
     sweep = (tmp_path / "forced", forced)
     print("running the settling transient, the read level op and the forced column", flush=True)
-    _, out, _ = sb.run_many([study, op, sweep])
+    _, out, _ = decks.run_many([(deck, folder, "deck") for folder, deck in [study_run, op, sweep]])
     time_job("settling runs", start)
 
-    settle_study = fw.settle_time(study[0] / "settle.txt")
+    settle_study = fw.settle_time(study_run[0] / "settle.txt")
 
     # Check that the precharge leaves col0 at vss, where the slew starts
-    wave = sb.read_table(study[0] / "settle.txt", ["time", "v(col0)"])
+    wave = measures.read_table(study_run[0] / "settle.txt", ["time", "v(col0)"])
     v_edge = float(np.interp(fw.T_EDGE, wave["time"], wave["v(col0)"]))
     assert abs(v_edge) < 10e-3
 
     # Take the tail time constant from the op
-    q = sb.values(out, list(quantities))
+    q = measures.printed_figures(out, list(quantities))
     g_total = q["sf_gm"] + q["sf_gds"] + q["sink_gds"]
     tau = C_LOAD / g_total
 
     # Find the read level on the forced sweep; i(vforce) is the net current into col0 and C_load
-    data = sb.read_table(sweep[0] / "forced.txt", ["v-sweep", "inet"])
+    data = measures.read_table(sweep[0] / "forced.txt", ["v-sweep", "inet"])
     vcol, inet = data["v-sweep"], data["inet"]
     if not inet[0] > 0 or not inet[-1] < 0:
-        raise sb.StudyError(f"forced column current {inet[0]:.3g} .. {inet[-1]:.3g} A does not cross zero")
+        raise study.StudyError(f"forced column current {inet[0]:.3g} .. {inet[-1]:.3g} A does not cross zero")
     k = int(np.nonzero(inet <= 0)[0][0])
     final = vcol[k - 1] + (vcol[k] - vcol[k - 1]) * inet[k - 1] / (inet[k - 1] - inet[k])
     assert final == pytest.approx(q["vcol"], abs=2e-3)
@@ -215,7 +214,7 @@ def test_settling_against_slew_and_tail(tmp_path):
     # Take the tail to start where the net current has fallen to the follower's final current
     n = int(np.nonzero(inet <= q["sf_id"])[0][0])
     if n == 0:
-        raise sb.StudyError(f"forced column current at vss {inet[0]:.3g} A is below the final current")
+        raise study.StudyError(f"forced column current at vss {inet[0]:.3g} A is below the final current")
     v_start = vcol[n - 1] + (vcol[n] - vcol[n - 1]) * (inet[n - 1] - q["sf_id"]) / (inet[n - 1] - inet[n])
 
     # Integrate C dV / I up to the start on a grid finer than the sweep
@@ -238,25 +237,25 @@ def test_settling_against_slew_and_tail(tmp_path):
 
 
 def test_read_current_against_lone_devices(tmp_path):
-    cells = sb.render(None, {}, tmp_path / "build")
-    ibias = sb.sizes_value("ibias")
+    cells = study.render({}, tmp_path / "build")
+    ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
     # Run the study's read current at code 63 with pd at vdd
     print("running the read current", flush=True)
-    out = sb.run_deck(tmp_path / "supply", fp.supply_deck(cells, CORNER, ibias))
-    read = sb.values(out, ["itotal", "vread"])
+    out = decks.run(fp.supply_deck(cells, CORNER, ibias), tmp_path / "supply")
+    read = measures.printed_figures(out, ["itotal", "vread"])
     column_study = (read["itotal"] - ibias * 1e-6) / 4
     time_job("read current", start)
 
     # Mirror a lone reference quarter into one sink and one unit with its switch
-    size = {key: sb.sizes_value(key) for key in (
+    size = {key: study.sizes_value(key) for key in (
         "reference_w", "reference_l", "bias_w", "bias_l", "trim_unit_w", "trim_unit_l",
         "trim_switch_w", "trim_switch_l")}
-    deck = sb.header(cells, CORNER, "lone mirror devices")
+    deck = study.header(cells, CORNER, "lone mirror devices")
     deck += f"Iref vdd gate {ibias / 4}u\n"
     # Give the reference and the sink in fingers, as the layout draws them and the models bin them
-    folds = geometry.folds(sizes.flatten(sizes.load(sb.SIZES)))
+    folds = geometry.folds(sizes.flatten(sizes.load(study.SIZES)))
     fingers, width = folds["reference"]
     deck += "".join(f"XREF{f} gate gate 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l={size['reference_l']}\n"
                     for f in range(fingers))
@@ -271,7 +270,7 @@ def test_read_current_against_lone_devices(tmp_path):
     deck += op_control({"isink": "-i(vsink)", "iunit": "-i(vunit)"})
     start = time.monotonic()
     print(f"running the lone devices at drain {read['vread']:.4f} V", flush=True)
-    q = sb.values(sb.run_deck(tmp_path / "lone", deck), ["isink", "iunit"])
+    q = measures.printed_figures(decks.run(deck, tmp_path / "lone"), ["isink", "iunit"])
     time_job("lone devices", start)
     column_lone = q["isink"] + 63 * q["iunit"]
 
@@ -286,14 +285,14 @@ def test_read_current_against_lone_devices(tmp_path):
 
 
 def test_gm_id_against_lone_follower(tmp_path):
-    cells = sb.render(None, {}, tmp_path / "build")
-    ibias = sb.sizes_value("ibias")
+    cells = study.render({}, tmp_path / "build")
+    ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
     # Run the study's transfer for gm/Id of pixel 0's follower at mid swing
     study_deck = fw.transfer_deck(cells, CORNER, ibias, False)
     print("running the follower window transfer", flush=True)
-    sb.run_deck(tmp_path / "transfer", study_deck)
+    decks.run(study_deck, tmp_path / "transfer")
     result = fw.transfer_result(tmp_path / "transfer" / "transfer.txt", VDD)
     time_job("transfer", start)
 
@@ -306,17 +305,17 @@ def test_gm_id_against_lone_follower(tmp_path):
     op_deck += "print " + " ".join(quantities) + "\n.endc\n.end\n"
     start = time.monotonic()
     print(f"running the op at pd {result['pd_mid']:.3f} V", flush=True)
-    q = sb.values(sb.run_deck(tmp_path / "op", op_deck), list(quantities))
+    q = measures.printed_figures(decks.run(op_deck, tmp_path / "op"), list(quantities))
     time_job("op", start)
     assert q["sf_id"] == pytest.approx(result["id_mid"], rel=1e-3)
 
     # Step the gate of a lone follower by 1 mV either side
     lines = [x for x in (cells / "pixel.spice").read_text().splitlines() if x.startswith("XSF ")]
     if len(lines) != 1:
-        raise sb.StudyError(f"{len(lines)} XSF lines in the rendered pixel")
+        raise study.StudyError(f"{len(lines)} XSF lines in the rendered pixel")
     size = " ".join(lines[0].split()[6:])
     delta = 1e-3
-    deck = sb.header(cells, CORNER, "lone follower")
+    deck = study.header(cells, CORNER, "lone follower")
     deck += f"Vd d 0 {q['vd']}\nVg g 0 {q['vg']}\nVs s 0 {q['vs']}\n"
     deck += f"XM d g s s sky130_fd_pr__nfet_01v8 {size}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -325,13 +324,13 @@ def test_gm_id_against_lone_follower(tmp_path):
     start = time.monotonic()
     print(f"running the lone follower ({size}) at vg {q['vg']:.4f} vd {q['vd']:.4f} vs {q['vs']:.4f} V",
           flush=True)
-    sb.run_deck(tmp_path / "lone", deck)
+    decks.run(deck, tmp_path / "lone")
     time_job("lone follower", start)
 
     # Take gm/Id from the central difference
-    data = sb.read_table(tmp_path / "lone" / "lone.txt", ["v-sweep", "idrain"])
+    data = measures.read_table(tmp_path / "lone" / "lone.txt", ["v-sweep", "idrain"])
     if len(data["idrain"]) < 3:
-        raise sb.StudyError(f"lone follower sweep has {len(data['idrain'])} points")
+        raise study.StudyError(f"lone follower sweep has {len(data['idrain'])} points")
     i_minus, i_mid, i_plus = data["idrain"][:3]
     v_minus, _, v_plus = data["v-sweep"][:3]
     gm_id_lone = (i_plus - i_minus) / (v_plus - v_minus) / i_mid

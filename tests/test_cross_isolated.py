@@ -5,8 +5,7 @@ from pathlib import Path
 
 import pytest
 
-import spicebench as sb
-from sweep_sizer import decks, geometry, magic, render, sizes
+from sweep_sizer import decks, geometry, magic, measures, render, sizes, study
 from test_cross_pixel import DIODE, MOS_CAPS, NFET, PFET, Q, diode_card, junction_capacitance, op_print, op_read
 
 ROOT = Path(__file__).parent.parent
@@ -30,7 +29,7 @@ def render_point(sizes_file, body, build):
     pixel = build / "cells" / "pixel.spice"
     text, count = re.subn(r"^XSF dr pd col col ", f"XSF dr pd col {body} ", pixel.read_text(), flags=re.M)
     if count != 1:
-        raise sb.StudyError(f"{pixel}: {count} follower lines")
+        raise study.StudyError(f"{pixel}: {count} follower lines")
     pixel.write_text(text)
     return values
 
@@ -51,7 +50,7 @@ def showmod_values(out, keys):
     for key in keys:
         match = re.search(rf"^\s*{key}\s+(\S+)\s*$", out, re.M)
         if not match:
-            raise sb.StudyError(f"showmod printed no {key}")
+            raise study.StudyError(f"showmod printed no {key}")
         found[key] = float(match.group(1))
     return found
 
@@ -79,7 +78,7 @@ def nodes(tmp_path_factory):
         values = render_point(sizes_file, body, build)
         print(f"running the pd node bench and its op for the {name} point (body on {body})", flush=True)
         out = decks.run(node_deck(build), build / "node", "pd_node")
-        bench = sb.values(out, ["pd_capacitance_ff", "pd_follower_gain", "pd_conversion_gain", "col_conversion_gain"])
+        bench = measures.printed_figures(out, ["pd_capacitance_ff", "pd_follower_gain", "pd_conversion_gain", "col_conversion_gain"])
         follower = f"m.xtile.xp0.xsf.{NFET}"
         reset = f"m.xtile.xp0.xrst.{PFET}"
         lines, names = op_print("n", {"sf": (follower, MOS_CAPS), "rst": (reset, ["cgdo", "capbd", "w", "ad", "pd"]),
@@ -88,7 +87,7 @@ def nodes(tmp_path_factory):
         op_out = decks.run(node_deck(build, control), build / "op", "op")
         found[name] = {"body": body, "values": values, "bench": bench, "op": op_read(op_out, "n", names),
                        "reset_model": showmod_values(op_out, JUNCTION_KEYS),
-                       "vpd": sb.values(op_out, ["node_pd"])["node_pd"]}
+                       "vpd": measures.printed_figures(op_out, ["node_pd"])["node_pd"]}
     return found
 
 
@@ -143,7 +142,7 @@ def spice_number(text):
     """A SPICE value with its scale suffix."""
     match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", text.lower())
     if not match:
-        raise sb.StudyError(f"not a SPICE number: {text!r}")
+        raise study.StudyError(f"not a SPICE number: {text!r}")
     scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
@@ -152,16 +151,16 @@ def magic_pixel(build):
     """The committed pixel drawn and extracted by Magic with its wiring capacitance, as the subcircuit pixel."""
     result, gds = magic.draw(build / "sizes.tcl", "pixel", build)
     if result.returncode != 0:
-        raise sb.StudyError(f"the pixel did not draw: {result.stdout[-500:]}")
+        raise study.StudyError(f"the pixel did not draw: {result.stdout[-500:]}")
     raw = build / "pixel_magic.spice"
     magic.extract(gds, "pixel", build, netlist=raw, capacitance=True)
     text = raw.read_text().replace("\n+", " ")
     header = re.search(r"^\.subckt\s+pixel\s+(.*)$", text, re.M)
     if not header:
-        raise sb.StudyError(f"{raw}: no .subckt pixel")
+        raise study.StudyError(f"{raw}: no .subckt pixel")
     ports = header.group(1).split()
     if sorted(ports) != sorted(["vdd", "vss", "rst_n", "sel_n", "pd", "col"]):
-        raise sb.StudyError(f"{raw}: ports {ports}")
+        raise study.StudyError(f"{raw}: ports {ports}")
     text = text.replace(header.group(0), f".subckt pixel_magic {' '.join(ports)}")
     text += f"\n.subckt pixel vdd vss rst_n sel_n pd col\nXmagic {' '.join(ports)} pixel_magic\n.ends pixel\n"
     wrapped = build / "cells" / "pixel_extracted.spice"
@@ -174,7 +173,7 @@ def magic_pixel(build):
 def col_node(build, cells, vpd):
     text = decks.deck_text(COL_NODE_BENCH, CORNER, cells, {"vpd": vpd}, build)
     out = decks.run(text, build / f"col_node_{Path(cells[0]).stem}_{vpd}", "col_node")
-    return out, sb.values(out, ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"])
+    return out, measures.printed_figures(out, ["col_capacitance_ff", "column_capacitance_ff", "hole_junction_ff"])
 
 
 def test_col_capacitance_against_magic_couplings_and_hole_junction(tmp_path):

@@ -8,9 +8,8 @@ import pytest
 
 import follower_window as fw
 import reset_order as ro
-import spicebench as sb
 import trim_drift as td
-from sweep_sizer import geometry, sizes
+from sweep_sizer import decks, geometry, measures, sizes, study
 
 Q = 1.602176634e-19
 K_OVER_Q = 1.380649e-23 / Q
@@ -28,7 +27,7 @@ def spice_lines(path):
     """Lines of a SPICE file, comments dropped and continuation lines joined."""
     path = Path(path)
     if not path.is_file():
-        raise sb.StudyError(f"no kit file {path}")
+        raise study.StudyError(f"no kit file {path}")
     lines = []
     for raw in path.read_text().splitlines():
         line = re.split(r";|\s\$", raw)[0].rstrip()
@@ -37,7 +36,7 @@ def spice_lines(path):
             continue
         if stripped.startswith("+"):
             if not lines:
-                raise sb.StudyError(f"{path}: continuation line with nothing to continue")
+                raise study.StudyError(f"{path}: continuation line with nothing to continue")
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
@@ -70,9 +69,9 @@ class KitParams:
         if name in self.cache:
             return self.cache[name]
         if name in stack:
-            raise sb.StudyError(f"kit parameter {name} refers to itself")
+            raise study.StudyError(f"kit parameter {name} refers to itself")
         if name not in self.expressions:
-            raise sb.StudyError(f"kit parameter {name} is not defined at tt")
+            raise study.StudyError(f"kit parameter {name} is not defined at tt")
         self.cache[name] = self.evaluate(self.expressions[name], stack + (name,))
         return self.cache[name]
 
@@ -84,18 +83,18 @@ class KitParams:
         try:
             return float(eval(expression, {"__builtins__": {}}, scope))
         except Exception as error:
-            raise sb.StudyError(f"kit expression {text!r} does not evaluate ({error})") from None
+            raise study.StudyError(f"kit expression {text!r} does not evaluate ({error})") from None
 
 
 def diode_card(process="tt"):
     """The photodiode's junction parameters at a process corner, from the combined library the decks load."""
-    kit = sb.LIB.parent
-    lines = spice_lines(sb.LIB)
+    kit = study.LIB.parent
+    lines = spice_lines(study.LIB)
     try:
         start = lines.index(f".lib {process}")
         stop = lines.index(f".endl {process}", start)
     except ValueError:
-        raise sb.StudyError(f"{sb.LIB}: no .lib {process} section") from None
+        raise study.StudyError(f"{study.LIB}: no .lib {process} section") from None
     section = lines[start + 1:stop]
 
     # collect the corner's own parameters and those of its parameter files
@@ -103,7 +102,7 @@ def diode_card(process="tt"):
     includes = [line.split()[1].strip("\"'") for line in section if line.lower().startswith(".include")]
     wanted = [inc for inc in includes if re.search(r"(parameters_|models_global)", inc)]
     if not any("parameters_fet" in inc for inc in wanted) or not any("models_global" in inc for inc in wanted):
-        raise sb.StudyError(f"{sb.LIB}: .lib {process} includes no fet parameter or global file")
+        raise study.StudyError(f"{study.LIB}: .lib {process} includes no fet parameter or global file")
     sources = [section] + [spice_lines(kit / inc) for inc in wanted]
     for source in sources:
         depth = 0
@@ -120,12 +119,12 @@ def diode_card(process="tt"):
     # find the diode's subcircuit, its D line and its model card
     diodes = [inc for inc in includes if inc.endswith("models_diodes.spice")]
     if len(diodes) != 1:
-        raise sb.StudyError(f"{sb.LIB}: .lib {process} includes {len(diodes)} diode model files")
+        raise study.StudyError(f"{study.LIB}: .lib {process} includes {len(diodes)} diode model files")
     path = kit / diodes[0]
     lines = spice_lines(path)
     heads = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{DIODE}\s", line, re.I)]
     if len(heads) != 1:
-        raise sb.StudyError(f"{path}: {len(heads)} subcircuits named {DIODE}")
+        raise study.StudyError(f"{path}: {len(heads)} subcircuits named {DIODE}")
     body = []
     for line in lines[heads[0] + 1:]:
         if line.lower().startswith(".ends"):
@@ -133,20 +132,20 @@ def diode_card(process="tt"):
         body.append(line)
     devices = [line for line in body if line[0].lower() == "d"]
     if len(devices) != 1:
-        raise sb.StudyError(f"{path}: {DIODE} holds {len(devices)} diode lines")
+        raise study.StudyError(f"{path}: {DIODE} holds {len(devices)} diode lines")
     instance = devices[0]
     terms = assignments(instance)
     if terms.get("area", "").replace(" ", "") != "{area}" or terms.get("pj", "").replace(" ", "") != "{perim}":
-        raise sb.StudyError(f"{path}: {DIODE} does not pass area and perim straight to its diode: {instance}")
+        raise study.StudyError(f"{path}: {DIODE} does not pass area and perim straight to its diode: {instance}")
     model = instance.split()[3]
     cards = [line for line in body if re.match(rf"\.model\s+{re.escape(model)}\s+d\b", line, re.I)]
     if len(cards) != 1:
-        raise sb.StudyError(f"{path}: {len(cards)} model cards {model} in {DIODE}")
+        raise study.StudyError(f"{path}: {len(cards)} model cards {model} in {DIODE}")
     card = assignments(re.sub(rf"^\.model\s+{re.escape(model)}\s+d\b", "", cards[0], flags=re.I))
     keys = ["cj", "mj", "pb", "cjsw", "mjsw", "php", "cta", "ctp", "tpb", "tphp", "tref", "tlevc"]
     missing = [k for k in keys if k not in card]
     if missing:
-        raise sb.StudyError(f"{path}: card {model} has no {missing}")
+        raise study.StudyError(f"{path}: card {model} has no {missing}")
     values = {k: params.evaluate(card[k]) for k in keys}
     values["source"] = f"{path} ({model})"
     return values
@@ -155,7 +154,7 @@ def diode_card(process="tt"):
 def junction_capacitance(card, area, perimeter, reverse, temp):
     """Depletion capacitance of the photodiode at a reverse bias in V and a temperature in C."""
     if card["tlevc"] != 1:
-        raise sb.StudyError(f"card tlevc = {card['tlevc']:g}; only the linear (tlevc = 1) form is evaluated")
+        raise study.StudyError(f"card tlevc = {card['tlevc']:g}; only the linear (tlevc = 1) form is evaluated")
 
     # card's cj and cjsw carry 1e-12 and 1e-6, so area in um^2 and perimeter in um give farads
     dt = temp - card["tref"]
@@ -172,7 +171,7 @@ def photodiode_geometry(cells):
     text = (Path(cells) / "pixel.spice").read_text()
     match = re.search(rf"^XD0\s+\S+\s+\S+\s+{DIODE}\s+area=(\S+)\s+perim=(\S+)", text, re.M)
     if not match:
-        raise sb.StudyError(f"{cells}/pixel.spice: no XD0 line with area and perim")
+        raise study.StudyError(f"{cells}/pixel.spice: no XD0 line with area and perim")
     return float(match.group(1)), float(match.group(2))
 
 
@@ -193,7 +192,7 @@ def op_print(tag, devices):
 
 
 def op_read(out, tag, names):
-    found = sb.values(out, names)
+    found = measures.printed_figures(out, names)
     table = {}
     for name, value in found.items():
         label, quantity = name[len(tag) + 1:].rsplit("_", 1)
@@ -202,13 +201,13 @@ def op_read(out, tag, names):
 
 
 # Fingers of the bias sink, each one instance in the rendered column
-BIAS_FINGERS = geometry.folds(sizes.flatten(sizes.load(sb.SIZES)))["bias"][0]
+BIAS_FINGERS = geometry.folds(sizes.flatten(sizes.load(study.SIZES)))["bias"][0]
 
 
 def column_devices(prefix):
     devices = {f"bias{f}": (f"m.{prefix}.xbias{f}.{NFET}", MOS_SMALL) for f in range(BIAS_FINGERS)}
     devices["pre"] = (f"m.{prefix}.xpre.{NFET}", MOS_SMALL)
-    for bit in range(sb.TRIM_BITS):
+    for bit in range(study.TRIM_BITS):
         devices[f"sw{bit}"] = (f"m.{prefix}.xsw{bit}.{NFET}", MOS_SMALL)
         devices[f"unit{bit}"] = (f"m.{prefix}.xu{bit}_0.{NFET}", MOS_SMALL)
     return devices
@@ -222,7 +221,7 @@ def sink(op, quantity):
 def load_conductance(op):
     """Small-signal conductance of a column's sink, precharge and trim paths at col."""
     total = sink(op, "gds") + op["pre"]["gds"]
-    for bit in range(sb.TRIM_BITS):
+    for bit in range(study.TRIM_BITS):
         switch = op[f"sw{bit}"]
         r_switch = 1 / switch["gds"]
         r_units = 1 / (2 ** bit * op[f"unit{bit}"]["gds"])
@@ -237,7 +236,7 @@ def tile_op_deck(cells, corner, ibias, vpd, states):
     text += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vpd:.4f}\n"
     text += ".control\n"
     for code, lines in states:
-        for bit in range(sb.TRIM_BITS):
+        for bit in range(study.TRIM_BITS):
             text += f"alter Vt0_{bit} dc = {vdd if (code >> bit) & 1 else 0}\n"
         text += "op\n" + lines
     return text + ".endc\n.end\n"
@@ -251,24 +250,24 @@ def work(tmp_path_factory):
 @pytest.fixture(scope="module")
 def cells(work):
     print("rendering the committed sizes", flush=True)
-    return sb.render(None, {}, work / "build")
+    return study.render({}, work / "build")
 
 
 @pytest.fixture(scope="module")
 def codes27(work, cells):
     print("running the trim study's code sweep at tt, 27 C", flush=True)
     codes = list(range(64))
-    out = sb.run_deck(work / "trim_codes_27", td.deck(cells, "tt", 27, codes))
+    out = decks.run(td.deck(cells, "tt", 27, codes), work / "trim_codes_27")
     return td.parse(out, codes)
 
 
 # Photodiode node capacitance
 
 def test_cpd_matches_junction_and_gate_capacitance(work, cells):
-    corner = sb.CORNERS["tt"]
+    corner = study.CORNERS["tt"]
     vdd, temp = corner[1], corner[2]
     vpd = float(f"{vdd - 0.3:.4f}")
-    ibias = sb.sizes_value("ibias")
+    ibias = study.sizes_value("ibias")
     card = diode_card(corner[0])
     area, perimeter = photodiode_geometry(cells)
     print(f"diode card {card['source']}: cj {card['cj']:.4g} mj {card['mj']:g} pb {card['pb']:g} "
@@ -283,8 +282,8 @@ def test_cpd_matches_junction_and_gate_capacitance(work, cells):
     op_deck = tile_op_deck(cells, corner, ibias, vpd, [(32, lines)])
 
     print(f"running the follower study's transfer and .ac, and the op, at tt, pd = {vpd} V", flush=True)
-    study_out, op_out = sb.run_many([(work / "cpd_study", fw.transfer_deck(cells, corner, ibias, True)),
-                                     (work / "cpd_op", op_deck)])
+    study_out, op_out = decks.run_many([(fw.transfer_deck(cells, corner, ibias, True), work / "cpd_study", "deck"),
+                                        (op_deck, work / "cpd_op", "deck")])
     op = op_read(op_out, "ac", names)
 
     # take the follower gain from the same op
@@ -312,7 +311,7 @@ def test_cpd_matches_junction_and_gate_capacitance(work, cells):
     print(f"study prints: {printed.group(0).strip() if printed else '(no cpd line)'}", flush=True)
 
     # read the study's figures as the study does
-    cpd = sb.values(study_out, ["cpd"])["cpd"]
+    cpd = measures.printed_figures(study_out, ["cpd"])["cpd"]
     transfer = fw.transfer_result(work / "cpd_study" / "transfer.txt", vdd)
     gain_study = transfer["gain_at_cg"]
     cg_study = Q * gain_study / cpd * 1e6
@@ -331,12 +330,12 @@ def test_cpd_matches_junction_and_gate_capacitance(work, cells):
 def pixel_op_deck(cells, corner, states):
     """The reset-order bench with pd forced, one op per state (sel_n and pre level, pd level)."""
     vdd = corner[1]
-    text = sb.header(cells, corner, "reset order operating points")
+    text = study.header(cells, corner, "reset order operating points")
     text += f"Ib vdd ibias {ro.IBIAS / 4:g}u\nVrst rst_n 0 {vdd}\nVsel sel_n 0 0\nVpre pre 0 0\nVpd pd 0 {vdd}\n"
-    text += sb.trim_sources([ro.TRIM], vdd, prefix="trim", tile=False)
+    text += study.trim_sources([ro.TRIM], vdd, prefix="trim", tile=False)
     text += "Cl col 0 2p\n"
     text += "XP vdd vss rst_n sel_n pd col pixel\n"
-    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(sb.TRIM_BITS)) + " column\n"
+    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(study.TRIM_BITS)) + " column\n"
     text += ".control\n"
     for select, vpd, lines in states:
         text += f"alter Vsel dc = {select}\nalter Vpre dc = {select}\nalter Vpd dc = {vpd:.5f}\n"
@@ -348,7 +347,7 @@ def pixel_op_deck(cells, corner, states):
                           "against 111.7 mV from the charge coupling estimate (ratio 1.450), outside the 25% allowed",
                    strict=False, raises=AssertionError)
 def test_reset_order_shift_matches_charge_coupling(work, cells):
-    corner = sb.CORNERS["tt"]
+    corner = study.CORNERS["tt"]
     vdd = corner[1]
     card = diode_card(corner[0])
     area, perimeter = photodiode_geometry(cells)
@@ -359,12 +358,12 @@ def test_reset_order_shift_matches_charge_coupling(work, cells):
     for name, (first, gap) in orders.items():
         text, ends[name] = ro.deck(cells, corner, first, gap)
         jobs.append((work / f"reset_{name}", text))
-    sb.run_many(jobs)
+    decks.run_many([(deck, folder, "deck") for folder, deck in jobs])
     waves = {}
     for name, (folder, _) in zip(orders, jobs):
-        data = sb.read_table(folder / "wave.txt", ["time", "v(pd)", "v(col)"])
+        data = measures.read_table(folder / "wave.txt", ["time", "v(pd)", "v(col)"])
         if abs(data["time"][-1] - ends[name]) > 1e-12:
-            raise sb.StudyError(f"{folder}: run stopped at {data['time'][-1]}")
+            raise study.StudyError(f"{folder}: run stopped at {data['time'][-1]}")
         waves[name] = data
     pd_a = float(waves["A"]["v(pd)"][-1])
     pd_b = float(waves["B"]["v(pd)"][-1])
@@ -388,9 +387,9 @@ def test_reset_order_shift_matches_charge_coupling(work, cells):
     deck = pixel_op_deck(cells, corner, [(vdd, vdd, lines_pre), (0, pd_b, lines_read)])
     print(f"running the op at the precharge (pd = vdd) and at the end of order B's read (pd = {pd_b:.4f} V)",
           flush=True)
-    out = sb.run_deck(work / "reset_op", deck)
+    out = decks.run(deck, work / "reset_op")
     op = op_read(out, "rd", names_read)
-    nodes = sb.values(out, ["pr_dr", "rd_dr", "rd_col"])
+    nodes = measures.printed_figures(out, ["pr_dr", "rd_dr", "rd_col"])
     drain_rise = nodes["rd_dr"] - nodes["pr_dr"]
 
     # divide the gate charge moved by the column and drain rise by the whole pd node capacitance
@@ -436,7 +435,7 @@ def trim_ops(work, cells, codes27):
         jobs.append((work / f"trim_op_{temp}", deck))
         keys.append((temp, names))
     print(f"running the trim ops at 27 and 85 C (codes 31, 32, 33, {minus})", flush=True)
-    outs = sb.run_many(jobs)
+    outs = decks.run_many([(deck, folder, "deck") for folder, deck in jobs])
     ops = {}
     for (temp, names), out in zip(keys, outs):
         for code, row in names.items():
@@ -449,7 +448,7 @@ def corrections(work, cells, trim_ops):
     """The trim study's correction at the -18 mV code, 27 and 85 C."""
     minus = trim_ops[0]
     print(f"running the trim study at code {minus} and 32, 27 and 85 C", flush=True)
-    outs = sb.run_many([(work / f"trim_drift_{t}", td.deck(cells, "tt", t, [32, minus])) for t in (27, 85)])
+    outs = decks.run_many([(td.deck(cells, "tt", t, [32, minus]), work / f"trim_drift_{t}", "deck") for t in (27, 85)])
     correction = {}
     for t, out in zip((27, 85), outs):
         v = td.parse(out, [32, minus])

@@ -7,8 +7,9 @@ import pytest
 
 import first_point as fp
 import follower_window as fw
-import spicebench as sb
 import trim_drift as td
+
+from sweep_sizer import measures, study
 
 CASES = Path(__file__).parent / "cases" / "studies"
 STEP = 0.002
@@ -46,7 +47,7 @@ def write_transfer(path, curves, extra=None):
 
 def test_swing_of_a_knee_matches_the_integral():
     print("swing of a known knee", flush=True)
-    measure = sb.transfer_measure(VPD, curve(knee_slopes()))
+    measure = measures.transfer_measure(VPD, curve(knee_slopes()))
 
     # gain reaches 0.95 * 0.85 at pd = 0.8 - 0.085; integrate the gain from there to the top
     low = 0.8 - 0.05 * 0.85 / 0.5
@@ -64,7 +65,7 @@ def test_dip_just_either_side_of_95_percent(dip, whole):
     slopes = np.full(len(VPD) - 1, 0.85)
     k = 300
     slopes[k - 1] = slopes[k] = dip * 0.85
-    measure = sb.transfer_measure(VPD, curve(slopes))
+    measure = measures.transfer_measure(VPD, curve(slopes))
     if whole:
         assert measure["swing"] == pytest.approx(0.85 * 1.8 - 2 * STEP * 0.85 * (1 - dip), abs=1e-6)
         assert measure["gain_min"] == pytest.approx(dip * 0.85, abs=1e-9)
@@ -81,15 +82,15 @@ def test_dip_just_either_side_of_95_percent(dip, whole):
 def test_widest_span_takes_the_wider_run_in_either_order(ok, expected):
     print(f"runs {ok}", flush=True)
     vcol = np.arange(7) * 0.1
-    span, first, last = sb.widest_span(vcol, np.array(ok, dtype=bool))
+    span, first, last = measures.widest_span(vcol, np.array(ok, dtype=bool))
     assert span == pytest.approx(expected[0])
     assert (first, last) == expected[1:]
 
 
 def test_falling_transfer_has_no_span():
     print("inverted sense", flush=True)
-    with pytest.raises(sb.StudyError, match="95%"):
-        sb.transfer_measure(VPD, curve(np.full(len(VPD) - 1, -0.85)))
+    with pytest.raises(study.StudyError, match="95%"):
+        measures.transfer_measure(VPD, curve(np.full(len(VPD) - 1, -0.85)))
 
 
 @pytest.mark.parametrize("vpd, vcol, message", [
@@ -100,8 +101,8 @@ def test_falling_transfer_has_no_span():
 ])
 def test_bad_transfer_fails(vpd, vcol, message):
     print(f"bad transfer: {message}", flush=True)
-    with pytest.raises(sb.StudyError, match=message):
-        sb.transfer_measure(vpd, vcol)
+    with pytest.raises(study.StudyError, match=message):
+        measures.transfer_measure(vpd, vcol)
 
 
 @pytest.mark.parametrize("narrow", [0, 3])
@@ -109,8 +110,8 @@ def test_first_point_takes_the_worst_column(tmp_path, narrow):
     print(f"worst column is col{narrow}", flush=True)
     curves = [curve(knee_slopes(knee=1.0 if c == narrow else 0.8)) for c in range(4)]
     result = fp.transfer_result(write_transfer(tmp_path / "transfer.txt", curves))
-    alone = sb.transfer_measure(VPD, curves[narrow])
-    others = sb.transfer_measure(VPD, curves[3 - narrow])
+    alone = measures.transfer_measure(VPD, curves[narrow])
+    others = measures.transfer_measure(VPD, curves[3 - narrow])
     assert alone["swing"] < others["swing"] - 0.1
     assert result["swing"] == pytest.approx(alone["swing"])
 
@@ -131,7 +132,7 @@ def test_follower_window_takes_the_worst_column(tmp_path, narrow):
     current = np.full(len(VPD), 2e-6)
     path = write_transfer(tmp_path / "transfer.txt", curves, {"gmf": gm, "idf": current})
     result = fw.transfer_result(path, 1.8)
-    assert result["swing"] == pytest.approx(sb.transfer_measure(VPD, curves[narrow])["swing"])
+    assert result["swing"] == pytest.approx(measures.transfer_measure(VPD, curves[narrow])["swing"])
     assert result["gm_id"] == pytest.approx(22.0)
     assert result["id_mid"] == pytest.approx(2e-6)
 
@@ -199,7 +200,7 @@ def test_creep_just_either_side_of_the_end_check(tmp_path, creep, moving):
     columns[1] = columns[1] + creep * ramp
     path = write_settle(tmp_path / "settle.txt", time, columns)
     if moving:
-        with pytest.raises(sb.StudyError, match="still moving"):
+        with pytest.raises(study.StudyError, match="still moving"):
             fw.settle_time(path)
     else:
         assert fw.settle_time(path) > 0
@@ -209,13 +210,13 @@ def test_column_that_never_moves_fails(tmp_path):
     print("column that never moves", flush=True)
     time, columns = settle_wave([50e-9] * 4)
     columns[2] = np.full(len(time), 0.7)
-    with pytest.raises(sb.StudyError, match="never leaves"):
+    with pytest.raises(study.StudyError, match="never leaves"):
         fw.settle_time(write_settle(tmp_path / "settle.txt", time, columns))
 
 
 def test_short_settle_file_fails():
     print("settle file with missing values", flush=True)
-    with pytest.raises(sb.StudyError):
+    with pytest.raises(study.StudyError):
         fw.settle_time(CASES / "short_settle.txt")
 
 
@@ -229,26 +230,26 @@ def test_short_settle_file_fails():
 ])
 def test_bad_table_fails(name, message):
     print(f"table {name}", flush=True)
-    with pytest.raises(sb.StudyError, match=message):
+    with pytest.raises(study.StudyError, match=message):
         fp.transfer_result(CASES / name)
 
 
 def test_missing_column_fails(tmp_path):
     print("table without col3", flush=True)
     path = write_table(tmp_path / "t.txt", ["v-sweep", "v(col0)", "v(col1)", "v(col2)"], [VPD] * 4)
-    with pytest.raises(sb.StudyError, match="no column"):
+    with pytest.raises(study.StudyError, match="no column"):
         fp.transfer_result(path)
 
 
 def test_values_reads_printed_measures():
     print("printed values", flush=True)
     out = "Circuit: x\nitotal = 3.160000e-06\nvread              =  9.5e-01\n"
-    assert sb.values(out, ["itotal", "vread"]) == {"itotal": 3.16e-06, "vread": 0.95}
+    assert measures.printed_figures(out, ["itotal", "vread"]) == {"itotal": 3.16e-06, "vread": 0.95}
 
 
 def test_values_reads_a_real_value_from_an_ac_print():
     print("ac value with zero imaginary part", flush=True)
-    assert sb.values("cpd = 1.457337e-14,0.000000e+00\n", ["cpd"]) == {"cpd": 1.457337e-14}
+    assert measures.printed_figures("cpd = 1.457337e-14,0.000000e+00\n", ["cpd"]) == {"cpd": 1.457337e-14}
 
 
 @pytest.mark.parametrize("out, message", [
@@ -261,8 +262,8 @@ def test_values_reads_a_real_value_from_an_ac_print():
 ])
 def test_values_bad_output_fails(out, message):
     print(f"bad value: {out.strip()}", flush=True)
-    with pytest.raises(sb.StudyError, match=message):
-        sb.values(out, ["itotal"])
+    with pytest.raises(study.StudyError, match=message):
+        measures.printed_figures(out, ["itotal"])
 
 
 # Trim drift
@@ -301,14 +302,14 @@ def test_drift_parse_reads_codes():
 ])
 def test_drift_parse_missing_code_fails(out):
     print("trim code missing", flush=True)
-    with pytest.raises(sb.StudyError, match="no v\\(col0\\)"):
+    with pytest.raises(study.StudyError, match="no v\\(col0\\)"):
         td.parse(out, [31, 32])
 
 
 @pytest.mark.parametrize("code, level", [(0, "0"), (63, "1.8")])
 def test_settle_deck_sets_every_trim_bit(tmp_path, code, level):
     print(f"settling deck at code {code}", flush=True)
-    deck = fw.settle_deck(tmp_path, sb.CORNERS["tt"], 0.45, code)
+    deck = fw.settle_deck(tmp_path, study.CORNERS["tt"], 0.45, code)
     lines = [line for line in deck.splitlines() if line.startswith("Vt")]
-    assert len(lines) == 4 * sb.TRIM_BITS
+    assert len(lines) == 4 * study.TRIM_BITS
     assert all(line.split()[-1] == level for line in lines)

@@ -1,0 +1,289 @@
+"""Batch runner tests"""
+
+import os
+import re
+import signal
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from sweep_sizer import decks, measures, render, runner, sizes, spec
+
+ROOT = Path(__file__).parent.parent
+BENCH = Path(__file__).parent / "cases" / "benches" / "follower_op.sp"
+LIMITS_CASES = Path(__file__).parent / "cases" / "limits"
+BASE = sizes.load(ROOT / "sizes" / "pixel_tile.toml")
+TT = decks.corners()["tt"]
+
+# reset_l values that make the test bench misbehave for one candidate
+GARBLED, MISSING, ERROR, KILLED = 0.55, 0.6, 0.65, 0.7
+
+
+def follower(width=0.84, current=0.8, reset_length=0.5, length=0.6):
+    """A candidate whose follower length sits off the model bin edges, so its width is a parameter."""
+    return runner.candidate(BASE, {"follower_w": width, "follower_l": length, "ibias": current,
+                                   "reset_l": reset_length})
+
+
+def entries(*tables):
+    """(index, parameters) entries that skip the checks before rendering."""
+    return [(index, render.parameters(sizes.flatten(table))) for index, table in enumerate(tables)]
+
+
+def group(tmp_path, table=None):
+    return runner.group_files(runner.prepare(table or follower(), check_bins=False), tmp_path / "group")
+
+
+def level(outcome):
+    assert outcome.ok, outcome.reason
+    return outcome.figures["col_level"]
+
+
+def single_run(table, folder, bench=BENCH, conditions=None):
+    """One candidate alone: numeric cells and the bench deck run by decks.run."""
+    build = Path(folder) / "build"
+    render.render_values(sizes.flatten(table), ROOT / "cells", build)
+    text = decks.deck_text(bench, TT, decks.schematic_cells(build), conditions, build)
+    return decks.run(text, folder, "single")
+
+
+# Batches against single runs
+
+def test_batch_of_eight_against_a_single_run(tmp_path):
+    print("eight candidates in one process against candidate 5 alone", flush=True)
+    tables = [follower(width, current) for width in (0.42, 0.84) for current in (0.5, 0.7, 0.9, 1.2)]
+    outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path / "batch", per_process=8)
+    found = [level(outcome) for outcome in outcomes[runner.job(str(BENCH), TT)]]
+    assert len(set(found)) == 8
+    output = single_run(tables[5], tmp_path / "single")
+    alone = measures.printed_figures(output, ["col_level"])["col_level"]
+    print(f"batch {found[5]!r}, alone {alone!r}")
+    assert f"{found[5]:.6e}" == f"{alone:.6e}"
+
+
+def test_unbinnable_candidate_in_the_middle(tmp_path):
+    print("a 0.2 um follower between two legal ones, checks before rendering skipped", flush=True)
+    build = group(tmp_path)
+    listed = entries(follower(0.84), follower(0.2), follower(0.96))
+    outcomes = runner.run_chunk(runner.job(str(BENCH), TT), build, listed, listed[0][1], tmp_path / "run")
+    assert not outcomes[1].ok and "valid modelname" in outcomes[1].reason
+    assert (tmp_path / "run" / "process1").is_dir()
+    alone = runner.run_chunk(runner.job(str(BENCH), TT), build, [listed[2]], listed[0][1], tmp_path / "alone")
+    print(f"after the culprit {level(outcomes[2])!r}, alone {level(alone[2])!r}, before {level(outcomes[0])!r}")
+    assert level(outcomes[2]) == level(alone[2])
+    assert level(outcomes[2]) != level(outcomes[0])
+
+
+def test_unbinnable_candidate_is_rejected_before_rendering(tmp_path):
+    print("the sizes reader and the bins refuse a 0.2 um follower", flush=True)
+    tables = [follower(0.84), follower(0.2), follower(0.96)]
+    outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path, per_process=3)[
+        runner.job(str(BENCH), TT)]
+    assert "rejected before rendering" in outcomes[1].reason
+    assert outcomes[0].ok and outcomes[2].ok
+
+
+def test_one_candidate_at_two_positions_with_mismatch(tmp_path):
+    print("one candidate first and third with mismatch drawn from a fixed seed", flush=True)
+    tables = [follower(0.84), follower(0.42), follower(0.84)]
+    mismatch = runner.job(str(BENCH), TT, mismatch_seed=11)
+    nominal = runner.job(str(BENCH), TT)
+    outcomes = runner.run_batch(tables, [mismatch, nominal], tmp_path, per_process=3)
+    drawn = [level(outcome) for outcome in outcomes[mismatch]]
+    print(f"with mismatch {drawn}, without {level(outcomes[nominal][0])!r}")
+    assert drawn[0] == drawn[2]
+    assert drawn[0] != level(outcomes[nominal][0])
+
+
+# Failures of one candidate
+
+@pytest.mark.parametrize("flag, reason", [
+    (GARBLED, "is not a number"),
+    (MISSING, "no figure was printed"),
+    (ERROR, "no such plot"),
+])
+def test_a_bad_line_fails_that_candidate_only(tmp_path, flag, reason):
+    print(f"reset_l {flag}: {reason}", flush=True)
+    tables = [follower(0.84), follower(0.84, reset_length=flag), follower(0.96)]
+    outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path, per_process=3)[
+        runner.job(str(BENCH), TT)]
+    assert not outcomes[1].ok and reason in outcomes[1].reason
+    assert outcomes[0].ok and outcomes[2].ok
+    assert level(outcomes[2]) != level(outcomes[0])
+
+
+def kill_when_asked(folder, stop):
+    """Kill the ngspice process whose working folder holds a file named kill_me."""
+    while not stop.is_set():
+        for entry in Path("/proc").iterdir():
+            if not entry.name.isdigit():
+                continue
+            try:
+                where = Path(os.readlink(entry / "cwd"))
+                name = (entry / "comm").read_text().strip()
+            except OSError:
+                continue
+            if name == "ngspice" and where.is_relative_to(folder) and (where / "kill_me").exists():
+                os.kill(int(entry.name), signal.SIGKILL)
+                return
+        time.sleep(0.1)
+
+
+def test_killed_process_fails_its_candidate_and_the_batch_goes_on(tmp_path):
+    print("ngspice killed during the second of three candidates", flush=True)
+    tables = [follower(0.84), follower(0.84, reset_length=KILLED), follower(0.96)]
+    stop = threading.Event()
+    watcher = threading.Thread(target=kill_when_asked, args=(tmp_path.resolve(), stop))
+    watcher.start()
+    try:
+        outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path, per_process=3)[
+            runner.job(str(BENCH), TT)]
+    finally:
+        stop.set()
+        watcher.join()
+    assert not outcomes[1].ok and "killed by signal 9" in outcomes[1].reason
+    assert outcomes[0].ok and outcomes[2].ok
+
+
+def moved(text):
+    """The test bench's text for a copy outside its folder."""
+    return text.replace("../../../build/benches/operating.spice", str(ROOT / "build" / "benches" / "operating.spice"))
+
+
+def test_a_deck_that_fails_before_its_first_candidate_fails_them_all(tmp_path):
+    print("a bench that names a subcircuit the cells lack", flush=True)
+    bench = tmp_path / "broken.sp"
+    bench.write_text(moved(BENCH.read_text()).replace("Xp vdd vss rst_n sel_n pd col pixel",
+                                               "Xp vdd vss rst_n sel_n pd col nopixel"))
+    outcomes = runner.run_batch([follower(), follower(0.96)], [runner.job(str(bench), TT)], tmp_path / "run",
+                                per_process=2)[runner.job(str(bench), TT)]
+    assert all(not outcome.ok and "before its first candidate" in outcome.reason for outcome in outcomes)
+
+
+# Bench decks and limits
+
+def test_missing_bench_deck_fails(tmp_path):
+    with pytest.raises(runner.RunnerError, match="bench deck not found"):
+        runner.run_batch([follower()], [runner.job(str(tmp_path / "none.sp"), TT)], tmp_path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(".control\n", ""), "exactly one .control block"),
+    (lambda text: text.replace(".endc\n", ".endc\n.control\nop\n.endc\n"), "exactly one .control block"),
+    (lambda text: text.replace(".include /", ".include /nowhere/"), "included file"),
+])
+def test_garbled_bench_deck_fails(tmp_path, damage, message):
+    bench = tmp_path / "garbled.sp"
+    bench.write_text(damage(moved(BENCH.read_text())))
+    with pytest.raises((runner.RunnerError, decks.RunError), match=message):
+        runner.run_batch([follower()], [runner.job(str(bench), TT)], tmp_path / "run")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("none.toml", "limits file not found"),
+    ("garbled.toml", "not a readable TOML file"),
+    ("no_corner.toml", "names no corner"),
+    ("bad_vdd.toml", "vdd is not a number"),
+    ("bad_figure.toml", "is not BENCH.NAME"),
+])
+def test_missing_or_garbled_limits_fail(case, message):
+    with pytest.raises(spec.SpecError, match=message):
+        spec.rows(LIMITS_CASES / case)
+
+
+def test_the_locked_limits_give_seven_corners_and_the_rows():
+    corners = spec.corners()
+    assert list(corners) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot"]
+    names = [row.name for row in spec.rows()]
+    assert names[:3] == ["sf_gain", "swing", "settling"] and "supply_current" in names
+    settling = next(row for row in spec.rows() if row.name == "settling")
+    assert settling.conditions() == [{"cload": "2p", "trim": 0}, {"cload": "2p", "trim": 1}]
+
+
+# Worst of corners and columns
+
+def row(least=None, most=None):
+    return spec.Row("test", "bench", "figure", least, most, "", (), None, None, False)
+
+
+@pytest.mark.parametrize("figures, key", [
+    ({"tt": 0.80, "ss_cold": 0.76}, "ss_cold"),
+    ({"ss_cold": 0.76, "tt": 0.80}, "ss_cold"),
+])
+def test_worst_of_a_least_limit_in_either_order(figures, key):
+    assert spec.worst(row(least=0.75), figures)[:2] == (key, 0.76)
+
+
+@pytest.mark.parametrize("figures, key", [
+    ({"ff_hot": 794.1, "ss_hot": 701.0}, "ff_hot"),
+    ({"ss_hot": 701.0, "ff_hot": 794.1}, "ff_hot"),
+])
+def test_worst_of_a_greatest_limit_in_either_order(figures, key):
+    worst = spec.worst(row(most=1000), figures)
+    assert worst[:2] == (key, 794.1) and worst[2] == pytest.approx(205.9)
+
+
+@pytest.mark.parametrize("figures, key", [
+    ({"tt": -0.9, "ss_cold": 0.5}, "tt"),
+    ({"ss_cold": 0.5, "tt": -0.9}, "tt"),
+    ({"tt": 0.95, "ff_hot": -0.2}, "tt"),
+])
+def test_worst_of_a_two_sided_limit_in_either_order(figures, key):
+    assert spec.worst(row(least=-1, most=1), figures)[0] == key
+
+
+@pytest.mark.parametrize("value, met", [(0.7495, False), (0.7505, True)])
+def test_margin_just_either_side_of_a_least_limit(value, met):
+    assert (row(least=0.75).margin(value) >= 0) == met
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(spec.SpecError, match="no figure"):
+        spec.worst(row(least=0.75), {})
+
+
+# Parameterised cells
+
+def test_both_renderings_give_equal_figures_for_the_committed_sizes(tmp_path):
+    print("supply bench at ff_cold: parameterised cells by alterparam against numeric cells", flush=True)
+    corner = decks.corners()["ff_cold"]
+    conditions = {"cload": "2p", "trim": 1}
+    supply = runner.job("supply", corner, conditions)
+    second = runner.candidate(BASE, {"photodiode_width": 4.0})
+    batch = runner.run_batch([second, BASE], [supply], tmp_path / "batch", per_process=2)[supply][1]
+    assert batch.ok, batch.reason
+    build = tmp_path / "single" / "build"
+    render.render_values(sizes.flatten(BASE), ROOT / "cells", build)
+    alone, _ = decks.run_bench("supply", corner, tmp_path / "single", decks.schematic_cells(build), conditions, build)
+    print(f"batch {batch.figures['column_current']!r} uA, numeric {alone['column_current']!r} uA")
+    assert batch.figures["column_current"] == pytest.approx(alone["column_current"], rel=1e-6)
+
+
+def test_parameterised_cells_name_every_parameter():
+    values = sizes.flatten(runner.candidate(BASE, {"follower_l": 0.6}))
+    names = {name.lower() for name in render.parameters(values)}
+    known = {name.lower(): float(value) for name, value in render.parameters(values).items() if name != "ibias"}
+    for cell, text in render.parameterised_texts(values, ROOT / "cells").items():
+        used = {name.lower() for name in re.findall(r"\{(\w+)\}", text)}
+        assert used <= names, f"{cell}: {sorted(used - names)}"
+        for line in text.replace("\n+", " ").splitlines():
+            sizes_given = dict(re.findall(r"\b([wl])=(\S+)", line))
+            if not sizes_given:
+                continue
+            width, length = (float(known.get(sizes_given[key].strip("{}").lower(), sizes_given[key]))
+                             if sizes_given[key].startswith("{") else float(sizes_given[key]) for key in "wl")
+            braced = sizes_given["w"].startswith("{") or sizes_given["l"].startswith("{")
+            assert braced != render.at_bin_edge(width, length), line
+    assert "w={follower_w} l={follower_l}" in render.parameterised_texts(values, ROOT / "cells")["pixel"]
+
+
+def test_structure_change_gives_a_deck_of_its_own():
+    print("a sink of 16 um folds into more fingers than 12 um; a follower at a bin edge is written in numbers",
+          flush=True)
+    first = runner.prepare(runner.candidate(BASE, {"follower_l": 0.6}))
+    assert runner.prepare(runner.candidate(BASE, {"follower_l": 0.6, "bias_w": 16.0})).cells != first.cells
+    assert runner.prepare(runner.candidate(BASE, {"follower_l": 0.5})).cells != first.cells
+    assert runner.prepare(runner.candidate(BASE, {"follower_l": 0.65, "follower_w": 0.9,
+                                                  "photodiode_width": 4.0})).cells == first.cells
