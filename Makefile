@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl layout/lib.tcl layout/pixel.tcl layout/column.tcl layout/pixel_tile.tcl
 
-.PHONY: setup netlists layout tile signoff unit test plots clean
+.PHONY: setup netlists layout tile signoff unit test evaluate plots clean
 
 setup: $(VENV)/installed
 
@@ -51,7 +51,12 @@ unit: setup
 
 test: unit tile
 	signoff run signoff/pixel_tile.toml; status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; cat signoff/pending; \
+	$(PYTHON) -m sweep_sizer evaluate || status=1; exit $$status
+
+# Worst figure, corner and margin of each binding row at schematic level
+evaluate: setup
+	$(PYTHON) -m sweep_sizer evaluate
 
 # Datasheet plots from the last sign-off run
 SPEC_RUNS ?= $(BUILD)/signoff/pixel_tile/spec

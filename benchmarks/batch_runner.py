@@ -65,7 +65,7 @@ def timed(label, tables, jobs, work, per_process):
         if done % max(1, total // 20) == 0 or done == total:
             print(f"  [{done}/{total}] {job.label} ({time.monotonic() - start_wall:.0f} s)", flush=True)
 
-    outcomes = runner.run_batch(tables, jobs, work, per_process=per_process, progress=progress)
+    outcomes = runner.run_batch(tables, jobs, work, per_process=per_process, progress=progress, keep_files=False)
     return outcomes, time.monotonic() - start_wall, child_seconds() - start_cpu
 
 

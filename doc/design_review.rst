@@ -43,13 +43,13 @@ Findings of the plan's review
    * - DR-6
      - Without ``.option seed``, every ``alterparam`` and ``reset`` draws new mismatch, so a trim search chases noise.
      - high
-     - Every deck that draws mismatch fixes its sample with ``.option seed``. The sizer never calls ``setseed`` alone.
-     - Later part: the batch runner and the offset bench (``plan:sizer:batch_runner``, ``pixel_tile:spec:offset_col*``).
+     - Every deck that draws mismatch fixes its sample with ``.option seed``. The batch runner writes it into every deck that it runs with the kit's mismatch sections, and never calls ``setseed``.
+     - ``tests/test_runner.py`` (one candidate first and third in a batch with mismatch drawn from seed 11 gives equal figures, which differ from the figure without mismatch). The offset bench's repeated reading at one code comes with the offset rows (``pixel_tile:spec:offset_col*``).
    * - DR-7
      - A candidate with no model bin makes ngspice drop the circuit, and the next candidate prints the previous figures while ngspice exits 0.
      - medium
-     - The sizes reader holds every width and length against the kit's least values, the model bins' upper bound, the pixel layout's bounds and the 5 nm grid before anything is rendered.
-     - ``tests/test_sizes.py`` (a value just past each bound fails). The batch runner's crash handling comes with the sizer (``plan:sizer:batch_runner``).
+     - The sizes reader holds every width and length against the kit's least values, the greatest length that the models bin (20.2 um), the pixel layout's bounds and the 5 nm grid before anything is rendered. The batch runner then holds every transistor of a candidate's cells against the bins read from the kit's model file. A candidate after which ngspice prints an error line or stops is failed with the reason, and the candidates after it run again in a fresh process.
+     - ``tests/test_sizes.py`` (a value just past each bound fails). ``tests/test_bins.py`` (sizes at and just past each bin edge of both devices). ``tests/test_runner.py`` (a 0.2 um follower in the middle of a batch, put past the checks on purpose, fails with ngspice's "could not find a valid modelname", and the candidate after it gives the figure that it gives alone; the same candidate through the checks is rejected before rendering).
    * - DR-8
      - ngspice's default gmin reads as dark current, and a short reset PMOS leaks far more than the diode.
      - high
@@ -128,3 +128,58 @@ Findings of the review of the isolated-body follower
      - medium
      - The supply row is measured with the recharge at every corner, and the budget takes the read level at the ff corners.
      - The supply bench at the seven corners with trim = 1 on the extracted tile, in the clean-clone CI run of commit 06f051d: 4.568 uA at worst (ff_cold). ``studies/supply_parts.py`` splits the worst corners into sink, DAC, reference and recharge (doc/sizing.md, "Column and supply"): 2.59 uA for the first three at ff_cold, under the 2.9 uA of the budget. ``tests/test_cross_benches.py`` compares the tt point with 2 C V a row plus the sink, DAC and reference currents (3.849 uA against 3.980 uA), V being the simulated read level.
+
+Review of the batch runner
+--------------------------
+
+The batch runner (``sweep_sizer/runner.py`` with the parameterised cells, the model bin check, the specification reader and the evaluate command) was given with the requirements to one reviewer who had no part in it, at commit 615a443. The reviewer worked concrete cases with short ngspice runs on the pd_node bench and on small decks of its own, and read the rest. It found the runner sound in normal operation: every figure it checked matched the same candidate run alone, at every batch position, corner and seed, and ``reset`` applied the parameters, the seed, the temperature, the supply and the conditions again each time. One finding came from the building itself and was confirmed by the reviewer (DR-15). The review's thirteen findings merge into the rows below. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - ngspice in the HSPICE compatible mode that sign-off uses bins a transistor whose width or length is an expression into the bin below an edge when the size sits on it, and the same transistor given in numbers into the bin above. The committed lengths of 0.5 and 2 um and the 1 um precharge sit on edges, and the supply row at ff_cold read 4.446 uA from the parameterised cells against 4.497 uA from sign-off. Writing only the size on the edge in numbers is not enough (up to 6e-4 apart at the ff corners).
+     - high
+     - A transistor whose width or length sits at an edge between two bins is written wholly in numbers in the parameterised cells, and candidates whose cells differ in this way run in decks of their own. The least and greatest sizes of all bins are not edges, so the minimum devices stay parameters.
+     - ``tests/test_runner.py`` (the supply row at ff_cold from the parameterised cells, second in a batch, against the numeric cells, to 1e-6; every expression and number in the cells against the edge rule). ``tests/test_bins.py`` (the kit's edges). doc/performance.md, "Bin edges".
+   * - DR-16
+     - A candidate that the sizes reader passes but the column cannot draw (trim units 8 um long) made the geometry raise, which stopped the whole batch.
+     - medium
+     - The sizes reader refuses a trim unit longer than a row of the column holds, so only that candidate is rejected.
+     - ``tests/test_sizes.py`` (7.555 um passes, 7.56 um fails). ``tests/test_runner.py`` (a batch with one such candidate measures the other).
+   * - DR-17
+     - A time limit on the whole process failed the second of two slow candidates for its place in the deck, with no word of the limit.
+     - medium
+     - The limit is given in seconds a candidate and scaled by the candidates in the deck, and the reason names it. The evaluate command and the benchmark set no limit.
+     - ``tests/test_runner.py`` (a candidate that waits 30 s under 8 s a candidate fails with the limit in its reason, and its neighbours are measured).
+   * - DR-18
+     - A condition that names a size (``ibias``) held only for the first candidate of a deck, because alterparam rewrote it for the later ones.
+     - medium
+     - A job whose condition is a size that each candidate sets is refused.
+     - ``tests/test_runner.py``.
+   * - DR-19
+     - A bench whose control block holds ``quit`` failed every candidate, one fresh process each.
+     - low
+     - A control block that holds quit, exit, alterparam or source is refused before any run.
+     - ``tests/test_runner.py``.
+   * - DR-20
+     - A process killed while it loaded failed all its candidates at once, and a late exit code or error line after the last candidate failed candidates that had already been measured.
+     - low
+     - A process lost to a signal or the time limit before its first candidate runs once more, and the figures of candidates that reached their end marker stand.
+     - ``tests/test_runner.py`` (a process lost once before its first candidate, lost twice, and a late exit code).
+   * - DR-21
+     - The limits reader took a row whose min is above its max, a binding row with no limit and a condition given as a table, and a figure that is not a number was picked or passed over by its place in the worst-of.
+     - low
+     - The reader refuses each of these, and the worst-of refuses a figure that is not a finite number in either order.
+     - ``tests/test_runner.py`` (tests/cases/limits/, and the worst-of in both orders).
+   * - DR-22
+     - Smaller faults: a printed figure and the same figure from the bench's measure were compared for exact equality, two jobs with equal labels shared a run folder, ibias kept only 6 digits, a bench could print a marker line, and every candidate's files stayed on disk (about 1.3 GB for 64 candidates of the settle runs).
+     - low
+     - Printed and measured figures agree to 1e-8, job folders carry their order, ibias keeps 12 digits, each deck's markers carry a word taken from a hash of the bench's control block that the bench does not hold, and the runner can remove each candidate's folder once it is measured (the benchmark does).
+     - ``tests/test_runner.py``.

@@ -150,12 +150,16 @@ def bins(device):
 
 
 def edges():
-    """Every bin edge of the devices' lengths and widths in um: (lengths, widths)."""
+    """The edges between two bins of the devices' lengths and widths in um: (lengths, widths).
+
+    The least and greatest size that any bin takes are left out, as no bin lies beyond them."""
     lengths, widths = set(), set()
     for device in DEVICES:
-        for least_l, most_l, least_w, most_w in bins(device):
-            lengths.update((least_l, most_l))
-            widths.update((least_w, most_w))
+        ranges = bins(device)
+        lengths.update(value for least, most, _, _ in ranges for value in (least, most))
+        widths.update(value for _, _, least, most in ranges for value in (least, most))
+        lengths -= {min(least for least, _, _, _ in ranges), max(most for _, most, _, _ in ranges)}
+        widths -= {min(least for _, _, least, _ in ranges), max(most for _, _, _, most in ranges)}
     return sorted(lengths), sorted(widths)
 
 

@@ -95,30 +95,39 @@ def at_bin_edge(width, length):
             or any(abs(width - edge) < EDGE_BAND_UM for edge in widths))
 
 
-def parameterised_texts(values, template_dir):
-    """The cells with the sizes as .param expressions, by cell, for values of the same structure.
+def parameterised_texts(values, template_dir, variables=None):
+    """The cells with the design variables as .param expressions, by cell.
 
+    Every size that is not among the variables (all of them when variables is None), and the values
+    derived from it, stays a number, because ngspice evaluates each expression again at every reset.
     Two sizes tables whose parameterised cells are equal can share one deck and differ only by
     alterparam. The folded devices' finger counts, the trim bits and the width and length of every
-    transistor at a model bin edge stay numbers."""
-    template_values = {key: f"{{{key}}}" if key not in STRUCTURE_KEYS else value for key, value in values.items()}
+    transistor at a model bin edge stay numbers too."""
+    variables = set(values) - set(STRUCTURE_KEYS) if variables is None else set(variables)
+    numbers = dict(values, **geometry.device_junctions(values))
+    template_values = dict(numbers)
+    template_values.update({key: f"{{{key}}}" for key in variables if key in values and key not in STRUCTURE_KEYS})
+    if variables & {"photodiode_width", "photodiode_height"}:
+        template_values["photodiode_area"] = "{photodiode_area}"
+        template_values["photodiode_perim"] = "{photodiode_perim}"
     junction_text = lambda device: " ".join(f"{name}={{{device}_{name}}}" for name in JUNCTIONS)  # noqa: E731
     for device, drawn in geometry.device_geometry(values).items():
         if device == "trim_unit":
-            template_values["trim_unit_junctions"] = [
-                " ".join(f"{name}={{trim_unit_{name}_{bit}}}" for name in JUNCTIONS) for bit in range(len(drawn))]
+            if variables & {"trim_unit_w", "trim_unit_l"}:
+                template_values["trim_unit_junctions"] = [
+                    " ".join(f"{name}={{trim_unit_{name}_{bit}}}" for name in JUNCTIONS) for bit in range(len(drawn))]
             if at_bin_edge(values["trim_unit_w"], values["trim_unit_l"]):
                 template_values["trim_unit_w"] = values["trim_unit_w"]
                 template_values["trim_unit_l"] = values["trim_unit_l"]
             continue
-        template_values[f"{device}_junctions"] = junction_text(device)
+        if f"{device}_w" in variables:
+            template_values[f"{device}_junctions"] = junction_text(device)
         edge = at_bin_edge(drawn["width"], values[f"{device}_l"])
         if edge:
             template_values[f"{device}_w"] = values[f"{device}_w"]
             template_values[f"{device}_l"] = values[f"{device}_l"]
-        if device in geometry.FOLD_MAX:
-            template_values[f"{device}_fingers"] = drawn["fingers"]
-            template_values[f"{device}_finger_w"] = f"{drawn['width']:g}" if edge else f"{{{device}_finger_w}}"
+        if device in geometry.FOLD_MAX and f"{device}_w" in variables and not edge:
+            template_values[f"{device}_finger_w"] = f"{{{device}_finger_w}}"
     return cell_texts(template_dir, template_values)
 
 
@@ -133,7 +142,7 @@ def tcl_text(values, source):
 def operating_parameters(values):
     """The operating point's parameters, by name, as the benches take them."""
     area, perimeter = geometry.hole(values["follower_l"])
-    return {"ibias": f"{values['ibias']:g}u", "hole_area": f"{area:.6g}", "hole_perim": f"{perimeter:.6g}"}
+    return {"ibias": f"{values['ibias']:.12g}u", "hole_area": f"{area:.6g}", "hole_perim": f"{perimeter:.6g}"}
 
 
 def operating_text(values, source):

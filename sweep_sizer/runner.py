@@ -3,6 +3,7 @@
 import concurrent.futures
 import copy
 import dataclasses
+import hashlib
 import math
 import os
 import re
@@ -15,7 +16,10 @@ from . import bins, decks, measures, render, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "cells"
-MARKER = re.compile(r"^sweep-sizer candidate (\d+) (begins|ends)\s*$")
+MARKER = re.compile(r"^sweep-sizer candidate (\d+) (begins|ends) (\w+)\s*$")
+
+# Control commands that would end the process or change a candidate's parameters behind the runner
+FORBIDDEN = re.compile(r"(?i)^\s*(quit|exit|alterparam|source)\b")
 
 
 class RunnerError(RuntimeError):
@@ -83,15 +87,27 @@ class Prepared:
     cells: tuple
 
 
-def prepare(table, templates=TEMPLATES, check_bins=True):
-    """Check a candidate against the sizes reader and the kit's model bins, and render it as parameters."""
+def prepare(table, templates=TEMPLATES, check_bins=True, variables=None):
+    """Check a candidate against the sizes reader and the kit's model bins, and render its cells with
+    the variables as parameters."""
     sizes.check(table, "candidate")
     values = sizes.flatten(table)
     if check_bins:
         for cell, text in render.netlist_texts(values, templates).items():
             bins.check_netlist(text, f"candidate's {cell}")
-    cells = render.parameterised_texts(values, templates)
+    cells = render.parameterised_texts(values, templates, variables)
     return Prepared(values, render.parameters(values), tuple(cells.items()))
+
+
+def variables_of(tables):
+    """The sizes whose values differ between the candidates that the sizes reader passes."""
+    found = []
+    for table in tables:
+        try:
+            found.append(sizes.flatten(sizes.check(copy.deepcopy(table), "candidate")))
+        except sizes.SizesError:
+            continue
+    return {key for key in (found[0] if found else {}) if len({values[key] for values in found}) > 1}
 
 
 # Decks
@@ -102,7 +118,21 @@ def control_block(body, source):
     ends = [n for n, line in enumerate(body) if line.strip().lower() == ".endc"]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise RunnerError(f"{source}: a bench needs exactly one .control block")
-    return body[:starts[0]] + body[ends[0] + 1:], body[starts[0] + 1:ends[0]]
+    inner = body[starts[0] + 1:ends[0]]
+    for line in inner:
+        if FORBIDDEN.match(line):
+            raise RunnerError(f"{source}: the control block may not hold {line.split()[0]!r}, which the runner "
+                              "repeats for every candidate")
+    return body[:starts[0]] + body[ends[0] + 1:], inner
+
+
+def marker_token(inner):
+    """A word that the bench's own lines do not hold, so that a bench cannot print a marker."""
+    text = "\n".join(inner)
+    token = hashlib.sha256(text.encode()).hexdigest()[:12]
+    while token in text:
+        token = hashlib.sha256(token.encode()).hexdigest()[:12]
+    return token
 
 
 def batch_control(inner, entries, base):
@@ -112,9 +142,10 @@ def batch_control(inner, entries, base):
     reset then parses the circuit again, which draws the mismatch of a fixed seed afresh. The first
     candidate runs on the circuit as loaded when it is the one that the deck's parameters give."""
     lines = [".control"]
+    token = marker_token(inner)
     state = dict(base)
     for position, (index, parameters) in enumerate(entries):
-        lines.append(f"echo sweep-sizer candidate {index} begins")
+        lines.append(f"echo sweep-sizer candidate {index} begins {token}")
         changes = [f"alterparam {name} = {value}" for name, value in parameters.items() if state.get(name) != value]
         lines += changes
         state.update(parameters)
@@ -124,7 +155,7 @@ def batch_control(inner, entries, base):
         lines += inner
         lines.append("cd ..")
         lines.append("destroy all")
-        lines.append(f"echo sweep-sizer candidate {index} ends")
+        lines.append(f"echo sweep-sizer candidate {index} ends {token}")
     lines.append(".endc")
     return lines
 
@@ -159,19 +190,19 @@ def batch_deck(job, build, entries, base):
     lines += [f".param {name}={value}" for name, value in job.conditions]
     lines += batch_control(inner, entries, base)
     lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", marker_token(inner)
 
 
 # Logs
 
-def read_log(text):
+def read_log(text, token):
     """Split an ngspice log into the lines before the first candidate, each candidate's lines by
     index with whether its end marker was reached, and the lines after the last marker."""
     before, after, blocks = [], [], {}
     current = None
     for line in text.split("\n"):
         match = MARKER.match(line.strip())
-        if match:
+        if match and match.group(3) == token:
             index, edge = int(match.group(1)), match.group(2)
             if edge == "begins":
                 current = index
@@ -208,10 +239,13 @@ def measure(job, lines, folder):
     figures = measures.printed_figures(lines)
     if job.name in measures.BENCHES:
         for name, value in measures.BENCHES[job.name](folder).items():
-            if name.lower() in figures and figures[name.lower()] != value:
-                raise measures.MeasureError(f"figure {name} is printed as {figures[name.lower()]!r} "
+            key = name.lower()
+            if not math.isfinite(value):
+                raise measures.MeasureError(f"figure {name} is not a finite number: {value!r}")
+            if key in figures and not math.isclose(figures[key], value, rel_tol=1e-8, abs_tol=1e-30):
+                raise measures.MeasureError(f"figure {name} is printed as {figures[key]!r} "
                                             f"and measured as {value!r}")
-            figures[name] = value
+            figures[key] = value
     if not figures:
         raise measures.MeasureError("no figure was printed or measured")
     return figures
@@ -239,25 +273,34 @@ def run_process(text, folder, timeout=None):
     return (log.read_text(errors="replace") if log.is_file() else ""), code
 
 
-def run_chunk(job, build, entries, base, folder, timeout=None):
+def run_chunk(job, build, entries, base, folder, timeout=None, keep_files=True):
     """Run entries of (index, parameters) in as few processes as their failures allow.
 
     A candidate after which ngspice stopped or printed an error is failed, and the candidates
     after it run again in a fresh process, because a dropped circuit leaves the process printing
-    stale figures."""
+    stale figures. A process lost to a signal or the time limit before its first candidate runs
+    once more. The time limit, when given, is in seconds a candidate."""
     outcomes = {}
     remaining = list(entries)
     process = 0
+    retried = False
     while remaining:
         where = Path(folder) / f"process{process}"
         shutil.rmtree(where, ignore_errors=True)
         for index, _ in remaining:
             (where / f"c{index:03d}").mkdir(parents=True)
-        log, code = run_process(batch_deck(job, build, remaining, base), where, timeout)
-        before, blocks, after = read_log(log)
+        text, token = batch_deck(job, build, remaining, base)
+        limit = timeout * len(remaining) if timeout else None
+        log, code = run_process(text, where, limit)
+        stopped = exit_text(code) if code is not None else f"ngspice did not finish within {timeout} s a candidate"
+        before, blocks, after = read_log(log, token)
         problem = error_line(before)
+        if not problem and not blocks and (code is None or code < 0) and not retried:
+            retried = True
+            process += 1
+            continue
         if problem or not blocks:
-            reason = f"the deck failed before its first candidate: {problem or exit_text(code)}"
+            reason = f"the deck failed before its first candidate: {problem or stopped}"
             outcomes.update({index: Outcome(reason=reason) for index, _ in remaining})
             break
         crashed = None
@@ -265,7 +308,7 @@ def run_chunk(job, build, entries, base, folder, timeout=None):
             lines, ended = blocks.get(index, ([], False))
             problem = error_line(lines)
             if problem or not ended:
-                reason = problem if problem else f"{exit_text(code)} during this candidate"
+                reason = problem if problem else f"{stopped} during this candidate"
                 outcomes[index] = Outcome(reason=f"ngspice: {reason}")
                 crashed = position
                 break
@@ -273,11 +316,9 @@ def run_chunk(job, build, entries, base, folder, timeout=None):
                 outcomes[index] = Outcome(figures=measure(job, lines, where / f"c{index:03d}"))
             except measures.MeasureError as error:
                 outcomes[index] = Outcome(reason=f"measure: {error}")
+            if not keep_files:
+                shutil.rmtree(where / f"c{index:03d}", ignore_errors=True)
         if crashed is None:
-            problem = error_line(after)
-            if problem or code != 0:
-                reason = f"ngspice: {problem or exit_text(code)} after the last candidate"
-                outcomes.update({index: Outcome(reason=reason) for index, _ in remaining})
             break
         remaining = remaining[crashed + 1:]
         process += 1
@@ -285,47 +326,57 @@ def run_chunk(job, build, entries, base, folder, timeout=None):
 
 
 def run_batch(candidates, jobs, work, templates=TEMPLATES, workers=None, per_process=None, check_bins=True,
-              progress=None, timeout=None):
+              progress=None, timeout=None, keep_files=True):
     """Figures of every candidate (a sizes table) for every job: {job: [Outcome, ...]} in candidate order.
 
     Candidates whose parameterised cells differ in structure run in separate decks. Each deck runs
     in a run folder of its own, as many at once as workers (the cores this process may use)."""
     work = Path(work)
-    jobs = list(jobs)
+    jobs = list(dict.fromkeys(jobs))
     for entry in jobs:
         entry.deck_path()
     count = len(candidates)
     outcomes = {entry: [None] * count for entry in jobs}
     groups = {}
+    variables = variables_of(candidates)
     for index, table in enumerate(candidates):
         try:
-            prepared = prepare(table, templates, check_bins)
+            prepared = prepare(table, templates, check_bins, variables)
         except (sizes.SizesError, bins.BinError) as error:
             for entry in jobs:
                 outcomes[entry][index] = Outcome(reason=f"rejected before rendering: {error}")
             continue
         groups.setdefault(prepared.cells, []).append((index, prepared))
 
+    # Refuse conditions that a candidate's alterparam would overwrite
+    for members in groups.values():
+        shared = {name.lower() for name in members[0][1].parameters}
+        for entry in jobs:
+            clash = [name for name, _ in entry.conditions if name.lower() in shared]
+            if clash:
+                raise RunnerError(f"{entry.label}: condition {clash[0]} is a size that each candidate sets")
+
     # Write each structure's cells once
     builds = []
     for number, members in enumerate(groups.values()):
         builds.append((group_files(members[0][1], work / f"group{number}"), members))
 
-    # Split the candidates so that every core has a deck
+    # Split each group's candidates so that every core has a deck
     tasks = []
-    chunks = per_process or max(1, math.ceil(count * len(jobs) / max(1, (workers or decks.workers()))))
-    for entry in jobs:
+    parts = max(1, math.ceil((workers or decks.workers()) / max(1, len(jobs))))
+    for order, entry in enumerate(jobs):
         for number, (build, members) in enumerate(builds):
             base = members[0][1].parameters
+            chunks = per_process or max(1, math.ceil(len(members) / parts))
             for start in range(0, len(members), chunks):
                 part = [(index, prepared.parameters) for index, prepared in members[start:start + chunks]]
-                folder = work / entry.label / f"group{number}_from{part[0][0]:03d}"
+                folder = work / f"{order:02d}_{entry.label}" / f"group{number}_from{part[0][0]:03d}"
                 tasks.append((entry, build, part, base, folder))
     lock = threading.Lock()
     finished = [0]
 
     def task(entry, build, part, base, folder):
-        found = run_chunk(entry, build, part, base, folder, timeout)
+        found = run_chunk(entry, build, part, base, folder, timeout, keep_files)
         with lock:
             for index, outcome in found.items():
                 outcomes[entry][index] = outcome

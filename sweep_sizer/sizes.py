@@ -4,6 +4,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import geometry
+
 # Each key with its least value; None means any positive number
 PIXEL_KEYS = {
     "photodiode_width": 1.0,
@@ -92,6 +94,10 @@ def check(sizes, source="sizes"):
                     raise SizesError(f"{source}: {section}.{key} = {value} is beyond the model bins ({most} um)")
                 if not _on_grid(value):
                     raise SizesError(f"{source}: {section}.{key} = {value} is off the {GRID_UM} um grid")
+    length = sizes["column"]["trim_unit_l"]
+    if geometry.CONTACT_REGION + length > geometry.UNIT_ROOM + 1e-9:
+        raise SizesError(f"{source}: column.trim_unit_l = {length} is longer than a row of the column holds "
+                         f"({geometry.UNIT_ROOM - geometry.CONTACT_REGION:g} um)")
     return sizes
 
 

@@ -46,6 +46,8 @@ class Row:
 
     def margins(self, value):
         """(margin, limit) against each limit of the row, negative past it."""
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(f"row {self.name}: {value!r} is not a finite number")
         found = []
         if self.least is not None:
             found.append((value - self.least, self.least))
@@ -127,15 +129,26 @@ def rows(path=LIMITS):
         at = entry.get("at", {})
         if not isinstance(at, dict):
             raise SpecError(f"{where}: 'at' is not a table")
+        for name, value in at.items():
+            choices = value if isinstance(value, list) else [value]
+            if not choices or not all(isinstance(choice, (int, float, str)) and not isinstance(choice, bool)
+                                      for choice in choices):
+                raise SpecError(f"{where}: condition {name} is not a number, a text or a list of them")
         row_corners = entry.get("corners")
         if row_corners is not None:
             unknown = [name for name in row_corners if name not in known]
             if unknown:
                 raise SpecError(f"{where}: unknown corner {unknown[0]}")
             row_corners = tuple(row_corners)
-        found.append(Row(str(entry["name"]), bench, figure, _number(entry, "min", where), _number(entry, "max", where),
-                         str(entry.get("unit", "")), tuple(sorted(at.items())), row_corners,
-                         entry.get("samples"), bool(entry.get("stretch", False))))
+        least, most = _number(entry, "min", where), _number(entry, "max", where)
+        stretch = bool(entry.get("stretch", False))
+        if least is not None and most is not None and least > most:
+            raise SpecError(f"{where}: min {least:g} is above max {most:g}")
+        if least is None and most is None and not stretch:
+            raise SpecError(f"{where}: a binding row needs a min or a max")
+        at = tuple(sorted((name, tuple(value) if isinstance(value, list) else value) for name, value in at.items()))
+        found.append(Row(str(entry["name"]), bench, figure, least, most, str(entry.get("unit", "")), at,
+                         row_corners, entry.get("samples"), stretch))
     if not found:
         raise SpecError(f"{path} holds no spec row")
     return found

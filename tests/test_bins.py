@@ -322,3 +322,10 @@ def test_netlist_names_first_bad_instance():
     text += instance(PFET, 0.84, 0.1).replace("XM1", "XSECOND")
     with pytest.raises(bins.BinError, match=r"^tile: XFIRST: "):
         bins.check_netlist(text, "tile")
+
+
+def test_edges_between_bins_of_the_kit():
+    print("edges between two bins of the kit's nfet and pfet", flush=True)
+    lengths, widths = bins.edges()
+    assert lengths == [0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0]
+    assert widths == [0.55, 1.0, 3.0, 5.0, 7.0]

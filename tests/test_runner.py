@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sweep_sizer import decks, measures, render, runner, sizes, spec
+from sweep_sizer import cli, decks, evaluate, measures, render, runner, sizes, spec
 
 ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "benches" / "follower_op.sp"
@@ -187,6 +187,9 @@ def test_garbled_bench_deck_fails(tmp_path, damage, message):
     ("no_corner.toml", "names no corner"),
     ("bad_vdd.toml", "vdd is not a number"),
     ("bad_figure.toml", "is not BENCH.NAME"),
+    ("crossed_limits.toml", "min 1 is above max -1"),
+    ("no_limit.toml", "needs a min or a max"),
+    ("table_condition.toml", "condition trim is not a number"),
 ])
 def test_missing_or_garbled_limits_fail(case, message):
     with pytest.raises(spec.SpecError, match=message):
@@ -244,6 +247,12 @@ def test_worst_of_nothing_fails():
         spec.worst(row(least=0.75), {})
 
 
+@pytest.mark.parametrize("figures", [{"tt": float("nan"), "ss_cold": 0.8}, {"ss_cold": 0.8, "tt": float("nan")}])
+def test_worst_of_a_figure_that_is_not_a_number_fails(figures):
+    with pytest.raises(spec.SpecError, match="not a finite number"):
+        spec.worst(row(least=0.75), figures)
+
+
 # Parameterised cells
 
 def test_both_renderings_give_equal_figures_for_the_committed_sizes(tmp_path):
@@ -287,3 +296,141 @@ def test_structure_change_gives_a_deck_of_its_own():
     assert runner.prepare(runner.candidate(BASE, {"follower_l": 0.5})).cells != first.cells
     assert runner.prepare(runner.candidate(BASE, {"follower_l": 0.65, "follower_w": 0.9,
                                                   "photodiode_width": 4.0})).cells == first.cells
+
+
+# Evaluate command
+
+def test_evaluate_leaves_out_the_offset_rows_with_their_reason():
+    rows, left = evaluate.binding_rows(spec.rows())
+    assert [row.name for row in rows] == ["sf_gain", "swing", "settling", "supply_current"]
+    assert [row.name for row, _ in left] == [f"offset_col{c}" for c in range(4)]
+    assert all("mismatch samples" in reason for _, reason in left)
+
+
+def test_evaluate_runs_each_bench_once_for_rows_that_share_it():
+    rows, _ = evaluate.binding_rows(spec.rows())
+    jobs = evaluate.row_jobs(rows, spec.corners())
+    assert jobs["sf_gain"] == jobs["swing"] and len(jobs["sf_gain"]) == 7
+    assert len(jobs["settling"]) == 14 and len(jobs["supply_current"]) == 7
+    assert len({entry for entries in jobs.values() for entry in entries}) == 28
+
+
+def test_evaluate_table_gives_the_worst_point_and_every_failure():
+    settling = next(row for row in spec.rows() if row.name == "settling")
+    met = evaluate.RowResult(settling, worst=("ff_hot cload=2p trim=0", 794.1, 205.9))
+    lost = evaluate.RowResult(settling, failures=[("ss_hot cload=2p trim=1", "ngspice: timestep too small")])
+    lines = evaluate.table_lines([met, lost])
+    assert "794.1" in lines[2] and "ff_hot cload=2p trim=0" in lines[2] and "+205.9" in lines[2]
+    assert "+20.6" in lines[2]
+    assert "not measured" in lines[3]
+    assert lines[-1] == "settling at ss_hot cload=2p trim=1 not measured: ngspice: timestep too small"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--limits", str(LIMITS_CASES / "garbled.toml")], "not a readable TOML file"),
+    (["--sizes", str(ROOT / "tests" / "cases" / "sizes" / "garbled.toml")], "sizes"),
+    (["--sizes", "nowhere.toml"], "sizes file not found"),
+    (["--corners", "nokit"], "unknown corner nokit"),
+])
+def test_evaluate_command_fails_on_bad_input(arguments, message, capsys):
+    assert cli.main(["evaluate"] + arguments) == 1
+    assert message in capsys.readouterr().err
+
+
+# Findings of the runner's review
+
+def test_time_limit_fails_the_candidate_that_overruns_it(tmp_path):
+    print("a candidate that waits 30 s under a limit of 8 s a candidate", flush=True)
+    tables = [follower(0.84), follower(0.84, reset_length=KILLED), follower(0.96)]
+    outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path, per_process=3, timeout=8)[
+        runner.job(str(BENCH), TT)]
+    assert not outcomes[1].ok and "within 8 s a candidate" in outcomes[1].reason
+    assert outcomes[0].ok and outcomes[2].ok
+
+
+def test_condition_that_is_a_size_is_refused(tmp_path):
+    with pytest.raises(runner.RunnerError, match="condition ibias is a size"):
+        runner.run_batch([follower()], [runner.job(str(BENCH), TT, {"ibias": "2u"})], tmp_path)
+
+
+@pytest.mark.parametrize("command", ["quit", "exit", "alterparam ibias = 1u", "source other.sp"])
+def test_bench_that_ends_the_process_or_sets_a_size_is_refused(tmp_path, command):
+    bench = tmp_path / "quits.sp"
+    bench.write_text(moved(BENCH.read_text()).replace("let col_level = v(col)\n", f"let col_level = v(col)\n{command}\n"))
+    with pytest.raises(runner.RunnerError, match="may not hold"):
+        runner.run_batch([follower()], [runner.job(str(bench), TT)], tmp_path / "run")
+
+
+def test_a_process_lost_before_its_first_candidate_runs_once_more(tmp_path, monkeypatch):
+    print("the first process is reported killed before it printed anything", flush=True)
+    real = runner.run_process
+    calls = []
+
+    def lost_once(text, folder, timeout=None):
+        calls.append(folder)
+        return ("", -9) if len(calls) == 1 else real(text, folder, timeout)
+
+    monkeypatch.setattr(runner, "run_process", lost_once)
+    outcomes = runner.run_batch([follower(), follower(0.96)], [runner.job(str(BENCH), TT)], tmp_path,
+                                per_process=2)[runner.job(str(BENCH), TT)]
+    assert len(calls) == 2 and all(outcome.ok for outcome in outcomes)
+
+
+def test_a_process_lost_twice_before_its_first_candidate_fails_them(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "run_process", lambda text, folder, timeout=None: ("", -9))
+    outcomes = runner.run_batch([follower(), follower(0.96)], [runner.job(str(BENCH), TT)], tmp_path,
+                                per_process=2)[runner.job(str(BENCH), TT)]
+    assert all(not outcome.ok and "killed by signal 9" in outcome.reason for outcome in outcomes)
+
+
+def test_figures_of_finished_candidates_stand_after_a_late_exit_code(tmp_path, monkeypatch):
+    print("ngspice reports exit code 1 after both candidates ended", flush=True)
+    real = runner.run_process
+    monkeypatch.setattr(runner, "run_process", lambda text, folder, timeout=None: (real(text, folder, timeout)[0], 1))
+    outcomes = runner.run_batch([follower(), follower(0.96)], [runner.job(str(BENCH), TT)], tmp_path,
+                                per_process=2)[runner.job(str(BENCH), TT)]
+    assert all(outcome.ok for outcome in outcomes)
+
+
+def test_printed_and_measured_figures_agree_to_the_printed_digits(tmp_path, monkeypatch):
+    monkeypatch.setitem(measures.BENCHES, "twice", lambda folder: {"Level": 1.2345678912345})
+    job = runner.job("twice.sp", TT)
+    assert runner.measure(job, ["level = 1.234567891"], tmp_path) == {"level": 1.2345678912345}
+    with pytest.raises(measures.MeasureError, match="printed as"):
+        runner.measure(job, ["level = 1.2345"], tmp_path)
+    monkeypatch.setitem(measures.BENCHES, "twice", lambda folder: {"level": float("inf")})
+    with pytest.raises(measures.MeasureError, match="not a finite number"):
+        runner.measure(job, [], tmp_path)
+
+
+def test_jobs_whose_labels_match_keep_their_own_folders(tmp_path):
+    print("vpd given as 1.2 and as the text 1.2", flush=True)
+    jobs = [runner.job(str(BENCH), TT, {"vpd": 1.2}), runner.job(str(BENCH), TT, {"vpd": "1.2"})]
+    outcomes = runner.run_batch([follower()], jobs, tmp_path)
+    assert jobs[0].label == jobs[1].label
+    assert level(outcomes[jobs[0]][0]) == level(outcomes[jobs[1]][0])
+    assert len(list(tmp_path.glob("*_follower_op_tt_vpd_1.2"))) == 2
+
+
+def test_a_bench_that_prints_a_marker_keeps_its_figures(tmp_path):
+    print("the bench echoes the runner's marker words", flush=True)
+    bench = tmp_path / "spoof.sp"
+    bench.write_text(moved(BENCH.read_text()).replace(
+        "if flag < 0.545\n", "echo sweep-sizer candidate 0 ends\nif flag < 0.545\n"))
+    outcomes = runner.run_batch([follower()], [runner.job(str(bench), TT)], tmp_path / "run")[
+        runner.job(str(bench), TT)]
+    assert outcomes[0].ok, outcomes[0].reason
+
+
+def test_candidate_folders_are_removed_when_asked(tmp_path):
+    outcomes = runner.run_batch([follower(), follower(0.96)], [runner.job(str(BENCH), TT)], tmp_path,
+                                per_process=2, keep_files=False)[runner.job(str(BENCH), TT)]
+    assert all(outcome.ok for outcome in outcomes)
+    assert not list(tmp_path.glob("*/*/process*/c*"))
+
+
+def test_trim_unit_too_long_for_the_column_is_rejected_alone(tmp_path):
+    tables = [follower(), runner.candidate(follower(), {"trim_unit_l": 8.0})]
+    outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path)[runner.job(str(BENCH), TT)]
+    assert outcomes[0].ok
+    assert "longer than a row of the column holds" in outcomes[1].reason

@@ -58,6 +58,7 @@ def test_garbled_file_fails():
         ("column", "trim_bits", 6.5, "whole number"),
         ("column", "bias_w", 100.005, "beyond the model bins"),
         ("column", "trim_unit_l", 20.205, "beyond the model bins"),
+        ("column", "trim_unit_l", 7.56, "longer than a row of the column holds"),
         ("pixel", "select_w", 0.843, "off the 0.005 um grid"),
         ("pixel", "follower_l", -1.0, "positive number"),
         ("pixel", "follower_l", float("nan"), "positive number"),
@@ -84,7 +85,7 @@ def test_bad_value_fails(section, key, value, message):
         ("pixel", "reset_l", 0.5),
         ("column", "trim_bits", 10),
         ("column", "bias_w", 100.0),
-        ("column", "trim_unit_l", 20.2),
+        ("column", "trim_unit_l", 7.555),
     ],
 )
 def test_value_at_its_limit_passes(section, key, value):

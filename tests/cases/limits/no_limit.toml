@@ -1,0 +1,12 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "sf_gain"
+figure = "transfer.sf_gain"
+unit = "V/V"

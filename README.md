@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The offset rows wait for the calibration routine, and the planted halved-follower fault is not caught by the settling row, so the tile is not signed off yet. The sizer itself and the characterisation come in later releases.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The offset rows wait for the calibration routine, and the planted halved-follower fault is not caught by the settling row, so the tile is not signed off yet. The sizer itself and the characterisation come in later releases.
 
 ## Commands
 
@@ -11,16 +11,17 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: sets up a Python environment in build/venv, renders the netlists, draws the layouts and runs `signoff run signoff/pixel_tile.toml` |
-| `make test` | the tests: unit tests, then the tile build and the whole sign-off run; it fails when sign-off fails and prints signoff/pending |
+| `make test` | the tests: unit tests, then the tile build and the whole sign-off run, which prints signoff/pending, then `make evaluate`'s table; it fails when sign-off fails or a figure can't be measured |
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
-Other targets are `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
+Other targets are `make evaluate` (below), `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
 
 The package's command line serves the benches and the datasheet:
 
 | command | what it does |
 |---|---|
+| `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
 
@@ -34,7 +35,8 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 | cells/ | SPICE templates of pixel, column and pixel_tile |
 | layout/ | Magic Tcl generators |
 | benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, and the pd and col node benches of the sizing notes |
-| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry, bench measures, deck runner and datasheet tables) |
+| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the evaluate command, study helpers and datasheet tables) |
+| benchmarks/ | the batch runner's benchmark (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | studies/ | schematic studies behind the sizes, the column capacitance and the supply parts |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |

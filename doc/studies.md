@@ -1,6 +1,6 @@
 # Schematic studies of the pixel follower and three review cases
 
-Each study is a script in `studies/` that renders its own copy of `sizes/pixel_tile.toml` with the keys it sweeps changed, writes its decks into a temporary folder, runs `ngspice -b` (three at once, one thread each) on the kit's `libs.tech/combined/sky130.lib.spice`, and prints its table. You run each one from the repository root. It exits non-zero with a message if ngspice fails or a measure is missing. Set `STUDY_KEEP=1` to keep the run folders.
+Each study is a script in `studies/` that renders its own copy of `sizes/pixel_tile.toml` with the keys it sweeps changed, writes its decks into a temporary folder, runs `ngspice -b` (one process a core, one thread each) on the kit's `libs.tech/combined/sky130.lib.spice`, and prints its table. You run each one from the repository root. It exits non-zero with a message if ngspice fails or a measure is missing. Set `STUDY_KEEP=1` to keep the run folders.
 
 The four studies below ran on the sizes file of commit 0cec870 (follower 1/0.5, select PMOS 0.84/0.15, trim units 0.42/1.68, ibias 0.7 uA), with only the keys named in each section changed. The sizes file has since moved to the first point of doc/sizing.md, so a new run of these scripts reads the new sizes and gives other figures. To repeat the tables below, check out that commit's sizes file first (`git show 0cec870:sizes/pixel_tile.toml > sizes/pixel_tile.toml`). The first point itself and the trim unit length study are in doc/sizing.md (`studies/first_point.py` and `studies/unit_length.py`).
 
