@@ -166,16 +166,23 @@ def widest_span(vcol, ok):
     return best
 
 
+def equal_curves(first, second, least, what):
+    """Two curves as arrays, which must have equal lengths of least points or more and finite values."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1 or len(first) < least:
+        raise MeasureError(f"{what} needs two equal curves of {least} or more points, got {first.shape} and "
+                           f"{second.shape}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} holds a value that is not a finite number")
+    return first, second
+
+
 def transfer_measure(vpd, vcol, frac=GAIN_FRACTION, threshold=None):
     """Peak gain, widest span where gain >= frac * peak, least gain inside it.
 
     With threshold, the span is where gain >= threshold instead."""
-    vpd = np.asarray(vpd, dtype=float)
-    vcol = np.asarray(vcol, dtype=float)
-    if vpd.shape != vcol.shape or vpd.ndim != 1 or len(vpd) < 3:
-        raise MeasureError(f"transfer needs two equal curves of 3 or more points, got {vpd.shape} and {vcol.shape}")
-    if not (np.all(np.isfinite(vpd)) and np.all(np.isfinite(vcol))):
-        raise MeasureError("transfer holds a value that is not a finite number")
+    vpd, vcol = equal_curves(vpd, vcol, 3, "transfer")
     if not np.all(np.diff(vpd) > 0):
         raise MeasureError("transfer sweep is not increasing")
     gain = np.gradient(vcol, vpd)
@@ -398,12 +405,7 @@ def edge_crossing(time, wave, start, check, band=BAND, drift=EDGE_DRIFT):
     The crossing is interpolated between the last sample outside the band and the next. A wave more
     than drift from its final value at check is still moving and fails, and so does one that never
     leaves the band after start."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError(f"settling needs two equal curves of 2 or more points, got {time.shape} and {wave.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasureError("settling wave holds a value that is not a finite number")
+    time, wave = equal_curves(time, wave, 2, "settling")
     if not np.all(np.diff(time) >= 0):
         raise MeasureError("settling wave's time goes backwards")
     if not (band > 0 and time[0] <= start < check <= time[-1]):
