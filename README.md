@@ -45,4 +45,4 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit 7579815 with an empty HOME, `bash .ci/run` took 463 s on the build machine. The tests took 308 s of that, most of it in the cross-checks that run ngspice (tests/test_cross_*.py). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 94 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 40 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. That run gave the same worst figures as the datasheet's run.
+On a clean clone of commit ee21bd7 with an empty HOME, `bash .ci/run` took 601 s on the build machine (8 cores). The unit tests took 303 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py and tests/test_runner.py). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 138 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 50 s. `make evaluate` took 91 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. Sign-off gave the same worst figures as the datasheet's run, and evaluate gave the schematic column of doc/datasheet.md (0.9352 V/V, 0.8917 V, 749.2 ns and 4.497 uA).
