@@ -507,7 +507,7 @@ def read_current(total, bias, columns=4):
 
 
 def supply_estimate(current, level, bias, read_time, row_time, load, columns=4):
-    """Mean supply current of one column over a row from its read current, estimated by hand.
+    """Mean supply current of one column over a row, estimated from its read current.
 
     The read current flows for read_time of every row_time, each column takes its share of the bias,
     and the load is recharged to the read level twice a row."""

@@ -5,6 +5,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import measures
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pixel_tile.limits.toml"
 
@@ -158,5 +160,5 @@ def worst(row, figures):
     """The entry of a mapping with the least margin to the row's limits: (key, value, margin)."""
     if not figures:
         raise SpecError(f"row {row.name} has no figure to pick the worst of")
-    key = min(figures, key=lambda known: row.margin(figures[known]))
-    return key, figures[key], row.margin(figures[key])
+    key, margin = measures.worst_of({known: row.margin(value) for known, value in figures.items()}, "min")
+    return key, figures[key], margin
