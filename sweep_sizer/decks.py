@@ -35,14 +35,18 @@ PASSIVE_FILES = {
 }
 
 
+def library_path():
+    """The kit's combined model library under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
 def model_lines(corner, mismatch=False):
     """The kit's models for a corner: the library's section for its process with the passives'
     parameters and discrete models of its own res and cap corners in place of the nominal ones.
 
     With mismatch, the process's section that draws each device's mismatch is taken."""
-    pdk = os.environ.get("PDK_ROOT", "")
-    library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not pdk or not library.is_file():
+    library = library_path()
+    if not os.environ.get("PDK_ROOT") or not library.is_file():
         raise RunError(f"no model library at {library}; set PDK_ROOT")
     section = f"{corner.process}{'_mm' if mismatch else ''}"
     match = re.search(rf"(?ms)^\.lib {re.escape(section)}\s*$(.*?)^\.endl {re.escape(section)}\s*$", library.read_text())

@@ -16,20 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "pixel_tile.toml"
 TEMPLATES = ROOT / "cells"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
-LIB = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+LIB = decks.library_path()
 OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-15"
 TRIM_BITS = 6
 
-# Process, vdd and temperature with typical passives, unlike the specification's corners
-CORNERS = {
-    "tt": ("tt", 1.8, 27),
-    "ss_cold": ("ss", 1.71, -20),
-    "ss_hot": ("ss", 1.71, 85),
-    "ff_cold": ("ff", 1.89, -20),
-    "ff_hot": ("ff", 1.89, 85),
-    "sf_cold": ("sf", 1.71, -20),
-    "fs_hot": ("fs", 1.71, 85),
-}
+# Process, vdd and temperature of the specification's corners; the study decks keep typical passives
+CORNERS = {name: (corner.process, corner.vdd, corner.temp) for name, corner in decks.corners().items()}
 
 
 def fail(message):
