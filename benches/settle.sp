@@ -1,13 +1,13 @@
 * settle: column settling over the readout sequence with pd floating
 .include ../build/benches/operating.spice
 .include trim.spice
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-15
+.option reltol=1e-3 vntol=1e-8 abstol=1e-14 gmin=1e-15
 
 * conditions; the specification's rows set them
 .param vdd=1.8 cload=2p trim=0
 
 * sequence timing: shortest row with each read extended past its sample
-.param tedge=1n treset=0.5u tgap=10n tpre=0.1u tint=1u tread=6u
+.param tedge=1n treset=0.5u tgap=10n tpre=0.1u tint=1u tread=3u
 .param iphoto=5n
 .param t1={treset}
 .param t2={t1+tint}
@@ -42,7 +42,7 @@ Xtile vdd vss ibias rst_n sel_n pre pd0 pd1 pd2 pd3 col0 col1 col2 col3
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 pixel_tile
 
 
-.tran 0.5n {tstop} 0 2n
+.tran 0.5n {tstop} 0 10n
 
 .control
 set wr_singlescale

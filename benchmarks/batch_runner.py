@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import decks, evaluate, runner, sizes, spec  # noqa: E402
+from sweep_sizer import decks, evaluate, runner, sizes, spec, tolerance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,6 +84,63 @@ def compare(batched, single, digits):
     return differ, failed
 
 
+def reference_jobs(jobs, work):
+    """Each job with its bench's tight reference deck in place of the bench."""
+    work.mkdir(parents=True, exist_ok=True)
+    decks_written = {}
+    for entry in jobs:
+        if entry.name not in decks_written:
+            path, settings = tolerance.REFERENCE[entry.name]
+            target = work / entry.name / f"{entry.name}.sp"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(tolerance.with_settings(path.read_text(), settings, path.parent))
+            decks_written[entry.name] = target
+    return {entry: runner.Job(str(decks_written[entry.name]), entry.corner, entry.conditions) for entry in jobs}
+
+
+def compare_benches(reference, short, references):
+    """Each bench figure's greatest change from the reference over every candidate and point, and the
+    candidates that failed in either run."""
+    greatest, failed = {}, []
+    for entry, outcomes in short.items():
+        for index, (after, before) in enumerate(zip(outcomes, reference[references[entry]])):
+            if not (before.ok and after.ok):
+                failed.append((entry.label, index, f"reference: {before.reason}" if not before.ok
+                               else f"short: {after.reason}"))
+                continue
+            label = f"{entry.label} candidate {index}"
+            for change in tolerance.compare(entry.name, {label: before.figures}, {label: after.figures}):
+                key = (entry.name, change.tolerance.figure)
+                if key not in greatest or abs(change.change) > abs(greatest[key].change):
+                    greatest[key] = change
+    return greatest, failed
+
+
+def short_benches(arguments, tables, jobs, work):
+    """CPU seconds a candidate of the tight reference decks and of the short benches, in one run."""
+    references = reference_jobs(jobs, work / "reference_decks")
+    count = len(tables)
+    before, before_wall, before_cpu = timed("reference decks", tables, list(references.values()), work / "reference",
+                                            count)
+    after, after_wall, after_cpu = timed("short benches", tables, jobs, work / "short", count)
+    greatest, failed = compare_benches(before, after, references)
+
+    print()
+    print(f"{'run':<18} {'wall s':>8} {'CPU s':>9} {'CPU s a candidate':>18}")
+    print(f"{'reference decks':<18} {before_wall:>8.0f} {before_cpu:>9.0f} {before_cpu / count:>18.1f}")
+    print(f"{'short benches':<18} {after_wall:>8.0f} {after_cpu:>9.0f} {after_cpu / count:>18.1f}")
+    print(f"ratio {after_cpu / before_cpu:.3f} (goal 0.25 or less)")
+    print("greatest change of each figure from its reference over every candidate and point:")
+    for (bench, figure), change in greatest.items():
+        state = "within" if change.held else "outside"
+        print(f"  {bench}.{figure}: {change.text()} at {change.point}, {state} {change.tolerance.text()}")
+    print(f"failed candidate runs: {len(failed)}")
+    for line in failed[:20]:
+        print("  failed:", *line)
+    outside = [change for change in greatest.values() if not change.held]
+    return 1 if outside or failed or after_cpu > 0.25 * before_cpu else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="candidates per CPU-second, batched and one ngspice process each")
     parser.add_argument("--candidates", type=int, default=64)
@@ -91,6 +148,8 @@ def main():
     parser.add_argument("--benches", nargs="+", help="bench names in benches/ (default: the binding rows' benches)")
     parser.add_argument("--digits", type=int, default=6, help="significant digits that the figures must share")
     parser.add_argument("--work", help="folder for the run folders (default: a new temporary folder)")
+    parser.add_argument("--short-benches", action="store_true", help="the binding bench runs against their tight "
+                        "reference decks, in place of batched against one process each")
     arguments = parser.parse_args()
 
     corners = spec.corners()
@@ -101,6 +160,9 @@ def main():
     work = Path(arguments.work or tempfile.mkdtemp(prefix="sweep_sizer_benchmark_"))
     print(f"benches {', '.join(names)} at {len(corners)} corners, {decks.workers()} processes at once, in {work}",
           flush=True)
+
+    if arguments.short_benches:
+        return short_benches(arguments, tables, jobs, work)
 
     batched, batched_wall, batched_cpu = timed("batched", tables, jobs, work / "batched", len(tables))
     single, single_wall, single_cpu = timed("one process each", tables, jobs, work / "single", 1)

@@ -4,6 +4,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from . import measures, spec
@@ -120,26 +121,45 @@ def deck_text(bench, corner, cells, conditions=None, build=ROOT / "build"):
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name="deck", timeout=1800):
-    """Run a deck with ngspice -b in its own folder, one thread; returns its output."""
+def run_timed(text, folder, name="deck", timeout=1800, spiceinit=SPICEINIT):
+    """Run a deck with ngspice -b in its own folder, one thread; returns its output and its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice had not finished {path} after {timeout} s") from None
-    output = result.stdout + "\n" + result.stderr
+    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err, env=environment)
+
+    # Reap the process with wait4, which gives its own CPU time
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise RunError(f"ngspice had not finished {path} after {timeout} s")
+        time.sleep(0.02)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    output = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
     (folder / f"{name}.out").write_text(output)
     bad = ERROR.search(output)
-    if result.returncode != 0 or bad:
-        where = bad.group(0).strip() if bad else f"exit {result.returncode}"
+    if process.returncode != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit {process.returncode}"
         raise RunError(f"ngspice failed in {path}: {where}")
-    return output
+    return output, seconds
+
+
+def run(text, folder, name="deck", timeout=1800):
+    """Run a deck with ngspice -b in its own folder, one thread; returns its output."""
+    return run_timed(text, folder, name, timeout)[0]
 
 
 def run_bench(bench, corner, folder, cells=None, conditions=None, build=ROOT / "build"):

@@ -10,11 +10,14 @@ GAIN_FRACTION = 0.95
 BAND = 1e-3
 FIT_FRACTION = 1 / 3
 LEAST_STEP = 10e-3
+TAIL = 0.25
 MERGE = 5e-9
 EDGE_GUARD = 2e-9
 EDGE_DRIFT = 0.2e-3
 ELECTRON = 1.602176634e-19
 TRANSFER_COLUMNS = [f"v(col{c})" for c in range(4)]
+PD_COLUMNS = [f"v(pd{c})" for c in range(4)]
+SWEEP_STEP = 2e-3
 CONTROLS = ["v(pre)", "v(sel_n)", "v(rst_n)"]
 
 
@@ -47,6 +50,14 @@ def read_table(path, columns):
             raise MeasureError(f"{path}: no column {wanted} (have {names})")
         table[wanted] = data[:, matches[0]]
     return table
+
+
+def table_names(path):
+    """The column names of a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    return path.read_text().split("\n", 1)[0].split()
 
 
 def read_values(path, names):
@@ -230,6 +241,37 @@ def transfer_figures(vpd, curves, reset_levels):
     return figures
 
 
+def rising_run(wave):
+    """Index of the first point of the strictly rising run that ends a wave."""
+    wave = np.asarray(wave, dtype=float)
+    falls = np.nonzero(np.diff(wave) <= 0)[0]
+    return int(falls[-1]) + 1 if len(falls) else 0
+
+
+def ramp_curves(pds, curves, step=SWEEP_STEP):
+    """Transfer curves on a grid of pd from ground, from a transient that ends with every pd ramped up.
+
+    Each column's curve is the strictly rising run of its own pd at the end of the run, interpolated
+    onto a grid of step from 0 V to the highest level that every column's ramp reaches. A ramp that
+    starts above half a step from ground, or a column whose pd does not rise at the end, fails."""
+    if len(pds) != len(curves) or not curves:
+        raise MeasureError(f"{len(pds)} pd waves against {len(curves)} column waves")
+    runs = []
+    for c, (pd, col) in enumerate(zip(pds, curves)):
+        pd, col = equal_curves(pd, col, 3, f"col{c}'s ramp")
+        first = rising_run(pd)
+        if len(pd) - first < 3:
+            raise MeasureError(f"pd{c} does not rise at the end of the run")
+        if pd[first] > step / 2:
+            raise MeasureError(f"pd{c}'s ramp starts at {pd[first]:g} V, not at ground")
+        runs.append((pd[first:], col[first:]))
+    top = min(pd[-1] for pd, _ in runs)
+    grid = step * np.arange(0, int(np.floor(top / step + 1e-9)) + 1)
+    if len(grid) < 3:
+        raise MeasureError(f"the ramps reach only {top:g} V")
+    return grid, [np.interp(grid, pd, col) for pd, col in runs]
+
+
 def column_transfer(vpd, curves):
     """The transfer of the worst of several columns, each measured over the whole sweep.
 
@@ -326,11 +368,15 @@ def final_line(time, wave, start, end, fit_fraction=FIT_FRACTION):
     return float(slope), float(offset), fit_start
 
 
-def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, fit_fraction=FIT_FRACTION):
+def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, fit_fraction=FIT_FRACTION,
+                      tail=None):
     """Settling of one transition from start: the last exit from the band around the line fitted over the late window.
 
     Returns (seconds, step, slope), step being the line's value at start less the wave's. A transition
-    that moves the column less than least_step fails, and one that stays inside the band takes no time."""
+    that moves the column less than least_step fails, and one that stays inside the band takes no time.
+    With tail, for a read, a line that rises by more than tail bands across the fit fails. A read rises
+    from its precharge, and the droop that the line stands for is small, so such a column is still
+    settling however small its step."""
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"fewer than 10 points between {start:.4g} s and {end:.4g} s")
@@ -339,6 +385,10 @@ def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, 
     step = float(slope * start + offset - np.interp(start, time, wave))
     if abs(step) < least_step:
         raise MeasureError(f"the column moves only {abs(step) * 1e3:.2f} mV at the transition at {start:.4g} s")
+    rise = slope * (end - fit_start)
+    if tail is not None and rise > tail * band:
+        raise MeasureError(f"the transition at {start:.4g} s does not settle: its final line still rises "
+                           f"{rise * 1e3:.3f} mV across the fit, after a step of {step * 1e3:.2f} mV")
     outside = np.nonzero(inside & (error >= band))[0]
     if len(outside) == 0:
         return 0.0, step, float(slope)
@@ -376,6 +426,16 @@ def transitions(time, controls):
     return found
 
 
+def least_step(kind):
+    """The least column step that a transition of this kind must make.
+
+    A reset read lifts the column from the precharge to its reset level, so a reset read that does not
+    move it means a stuck column. A signal read after a bright integration may leave the column within
+    millivolts of the precharge, and a precharge may find it already low, so both are measured at any
+    step. A small step still fails when it leaves the band after its final value starts to be fitted."""
+    return LEAST_STEP if kind == "reset_read" else 0.0
+
+
 def settle_figures(table, columns):
     """Worst settling time over every transition and column, in ns, with the worst of each kind."""
     time = table["time"]
@@ -383,9 +443,8 @@ def settle_figures(table, columns):
     worst = None
     for kind, start, end in transitions(time, table):
         for c, name in enumerate(columns):
-            # A precharge may find its column already low, while every read must move it
-            least = LEAST_STEP if kind.endswith("read") else 0.0
-            seconds, step, slope = settle_transition(time, table[name], start, end, least)
+            tail = TAIL if kind.endswith("read") else None
+            seconds, step, slope = settle_transition(time, table[name], start, end, least_step(kind), tail=tail)
             key = f"settle_{kind}_col{c}"
             figures[key] = max(figures.get(key, 0.0), seconds * 1e9)
             if kind.endswith("read"):
@@ -589,11 +648,24 @@ def drift_crossing(temps, drift, limit, reference):
 
 # Benches
 
-def transfer_bench(folder):
+def transfer_curves(folder):
+    """The pd grid, each column's curve and each column's reset level of a transfer run.
+
+    The run is a transient whose pd ramps end it (the transfer bench), or a dc sweep of pd (its tight
+    reference)."""
     folder = Path(folder)
-    table = read_table(folder / "transfer.txt", ["v-sweep"] + TRANSFER_COLUMNS)
+    path = folder / "transfer.txt"
     levels = read_values(folder / "reset_level.txt", [f"reset_level{c}" for c in range(4)])
-    return transfer_figures(table["v-sweep"], [table[name] for name in TRANSFER_COLUMNS], levels)
+    if "v-sweep" in table_names(path):
+        table = read_table(path, ["v-sweep"] + TRANSFER_COLUMNS)
+        return table["v-sweep"], [table[name] for name in TRANSFER_COLUMNS], levels
+    table = read_table(path, ["time"] + PD_COLUMNS + TRANSFER_COLUMNS)
+    grid, curves = ramp_curves([table[name] for name in PD_COLUMNS], [table[name] for name in TRANSFER_COLUMNS])
+    return grid, curves, levels
+
+
+def transfer_bench(folder):
+    return transfer_figures(*transfer_curves(folder))
 
 
 def settle_bench(folder):

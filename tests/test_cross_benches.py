@@ -7,7 +7,7 @@ import time
 import numpy as np
 import pytest
 
-from sweep_sizer import decks, measures, study
+from sweep_sizer import decks, measures, study, tolerance
 from test_cross_pixel import MOS_CAPS, MOS_SMALL, NFET, PFET, DIODE, column_devices, load_conductance, op_print, op_read
 from test_cross_pixel import sink as column_sink
 
@@ -36,8 +36,8 @@ def with_control(text, control):
 
 
 def tile_deck(build, trim, control, extra=""):
-    """The transfer bench's tile, pd of every column on the forced node pdf, row selected."""
-    text = deck_text(build, "transfer", trim)
+    """The tight reference transfer deck's tile, pd of every column on the forced node pdf, row selected."""
+    text = deck_text(build, tolerance.REFERENCE["transfer"][0], trim)
     if extra:
         text = text.replace("\n.control", f"\n{extra.strip()}\n.control", 1)
     return with_control(text, control)
@@ -145,15 +145,14 @@ def test_trim_condition_reaches_the_deck(work, build, pool, benches):
 def test_least_gain_against_small_signal(work, build, pool, benches):
     benches["transfer"].result()
     folder = work / "transfer"
-    table = measures.read_table(folder / "transfer.txt", ["v-sweep"] + measures.TRANSFER_COLUMNS)
-    levels = measures.read_values(folder / "reset_level.txt", [f"reset_level{c}" for c in range(4)])
-    figures = measures.transfer_figures(table["v-sweep"], [table[n] for n in measures.TRANSFER_COLUMNS], levels)
+    sweep, curves, levels = measures.transfer_curves(folder)
+    figures = measures.transfer_figures(sweep, curves, levels)
 
     # Find where the worst column's least gain lies inside its span
     c = int(figures["sf_gain_worst_col"])
-    keep = table["v-sweep"] <= levels[c] + SWEEP_STEP / 2
-    vpd = table["v-sweep"][keep]
-    measure = measures.transfer_measure(vpd, table[f"v(col{c})"][keep])
+    keep = sweep <= levels[c] + SWEEP_STEP / 2
+    vpd = sweep[keep]
+    measure = measures.transfer_measure(vpd, curves[c][keep])
     inside = np.nonzero((vpd >= measure["pd_lo"] - 1e-9) & (vpd <= measure["pd_hi"] + 1e-9))[0]
     k = int(inside[np.argmin(measure["gain"][inside])])
     assert measure["gain"][k] == pytest.approx(figures["sf_gain"], abs=1e-12)
@@ -189,8 +188,8 @@ def worst_transition(table, figures):
     if len(found) != 1:
         raise measures.MeasureError(f"{len(found)} transitions start at the bench's worst, {start:.6g} s")
     kind, start, end = found[0]
-    least = measures.LEAST_STEP if kind.endswith("read") else 0.0
-    seconds, step, slope = measures.settle_transition(table["time"], table[f"v(col{c})"], start, end, least)
+    seconds, step, slope = measures.settle_transition(table["time"], table[f"v(col{c})"], start, end,
+                                                      measures.least_step(kind))
     return {"seconds": seconds, "kind": kind, "col": c, "start": start, "end": end, "step": step, "slope": slope}
 
 

@@ -200,6 +200,59 @@ def test_a_read_that_does_not_move_fails():
         settle(table)
 
 
+@pytest.mark.parametrize("step, expected", [(3e-3, math.log(3)), (1.5e-3, math.log(1.5)), (0.6e-3, 0.0)])
+def test_a_small_signal_read_is_measured(step, expected):
+    print(f"signal read of {step * 1e3:.1f} mV, tau 150 ns", flush=True)
+    figures = settle(readout_table({c: {"signal": step} for c in range(4)}))
+    print(f"signal read {figures['settle_signal_read_col0']:.2f} ns", flush=True)
+    assert figures["settle_signal_read_col0"] == pytest.approx(150 * expected, abs=1.0)
+    assert figures["settle_reset_read_col0"] == pytest.approx(150 * math.log(1.1 / 1e-3), abs=1.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the droop line fitted over the last third of a 6 us read "
+                   "takes up part of a slow 3 mV tail, so a small read set to 999 or 1001 ns reads about 932 ns")
+@pytest.mark.parametrize("target", [999e-9, 1001e-9])
+def test_a_small_signal_read_just_either_side_of_the_limit(target):
+    print(f"3 mV signal read set to settle in {target * 1e9:.0f} ns", flush=True)
+    columns = {c: {"signal": 3e-3, "signal_tau": tau_for(target, 3e-3), "reset_tau": 100e-9} for c in range(4)}
+    figures = settle(readout_table(columns))
+    print(f"measured {figures['settle_time']:.1f} ns", flush=True)
+    assert (figures["settle_time"] > 1000) == (target > 1e-6)
+    assert figures["settle_time"] == pytest.approx(target * 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("step, tau, wobble", [(8e-3, 4e-6, 0.0), (3e-3, 4e-6, 0.0), (8e-3, 10e-6, 0.0),
+                                                (3e-3, 150e-9, 2e-3)])
+def test_a_small_signal_read_that_never_settles_fails(step, tau, wobble):
+    print(f"{step * 1e3:.0f} mV signal read, tau {tau * 1e9:.0f} ns, {wobble * 1e3:.0f} mV of ringing", flush=True)
+
+    def ringing(time):
+        inside = (time >= T_READ[0]) & (time < T_RESET)
+        return np.where(inside, wobble * np.sin(time / 200e-9), 0.0)
+
+    with pytest.raises(measures.MeasureError, match="does not settle"):
+        settle(readout_table({1: {"signal": step, "signal_tau": tau, "droop": 0.0, "extra": ringing}}))
+
+
+@pytest.mark.parametrize("rate, settles", [(0.124e3, True), (0.126e3, False)])
+def test_a_read_line_just_either_side_of_a_quarter_band_with_the_step(rate, settles):
+    print(f"reset read whose line rises {rate * 2e-3:.3f} mV across its 2 us fit", flush=True)
+    table = readout_table({0: {"droop": rate}})
+    if settles:
+        figures = settle(table)
+        assert figures["droop_reset_read_col0"] == pytest.approx(rate * 1e-3, rel=1e-3)
+    else:
+        with pytest.raises(measures.MeasureError, match="still rises 0.25"):
+            settle(table)
+
+
+def test_only_a_reset_read_must_move():
+    print("least step of each kind of transition", flush=True)
+    assert measures.least_step("reset_read") == measures.LEAST_STEP
+    assert measures.least_step("signal_read") == 0.0
+    assert measures.least_step("precharge") == 0.0
+
+
 def test_a_run_without_reads_fails():
     print("pre never falls", flush=True)
     table = readout_table()
@@ -279,6 +332,79 @@ def test_bad_sweep_fails(vpd, levels, message):
     print(f"bad sweep: {message}", flush=True)
     with pytest.raises(measures.MeasureError, match=message):
         measures.transfer_figures(vpd, [knee()] * 4, levels)
+
+
+# Transfer from a ramp
+
+def ramp_table(curve=None, levels=(1.83, 1.83, 1.83, 1.83), top=2.0, ramp=4e-3, start=2e-6, points=1001,
+               switch=1.61e-6):
+    """A transfer run: pd floats at its reset level, falls to ground when forced and is ramped to top."""
+    curve = curve or (lambda vpd: np.maximum(0.0, 0.94 * (vpd - 0.7)))
+    early = np.linspace(0.0, start, 201)
+    late = np.linspace(start, start + ramp, points)[1:]
+    time = np.concatenate([early, late])
+    table = {"time": time}
+    for c in range(4):
+        pd = np.where(time < switch, levels[c], 0.0)
+        pd = np.where(time > start, top * (time - start) / ramp, pd)
+        table[f"v(pd{c})"] = pd
+        table[f"v(col{c})"] = curve(pd)
+    return table
+
+
+def test_ramp_gives_the_curves_of_a_dc_sweep():
+    print("a ramp of 1000 points against the same curves on the sweep's grid", flush=True)
+    table = ramp_table(lambda vpd: np.interp(vpd, VPD, knee()))
+    grid, curves = measures.ramp_curves([table[f"v(pd{c})"] for c in range(4)],
+                                        [table[f"v(col{c})"] for c in range(4)])
+    assert grid[0] == 0.0
+    assert np.diff(grid) == pytest.approx(np.full(len(grid) - 1, measures.SWEEP_STEP))
+    assert grid[-1] == pytest.approx(2.0)
+    ramped = measures.transfer_figures(grid, curves, [1.85] * 4)
+    swept = transfer([knee()] * 4)
+    print(f"ramp: swing {ramped['swing']:.5f} V, gain {ramped['sf_gain']:.5f}; sweep: swing "
+          f"{swept['swing']:.5f} V, gain {swept['sf_gain']:.5f}", flush=True)
+    assert ramped["swing"] == pytest.approx(swept["swing"], abs=2e-3)
+    assert ramped["sf_gain"] == pytest.approx(swept["sf_gain"], rel=5e-3)
+
+
+def test_ramp_bench_files_are_measured(tmp_path):
+    print("transfer.txt of a ramp, with unequal reset levels", flush=True)
+    table = ramp_table(levels=(1.83, 1.84, 1.5, 1.83))
+    write_table(tmp_path / "transfer.txt", table, ["time"] + measures.PD_COLUMNS + measures.TRANSFER_COLUMNS)
+    (tmp_path / "reset_level.txt").write_text("".join(f"reset_level{c} = {level:.6e}\n"
+                                                      for c, level in enumerate((1.83, 1.84, 1.5, 1.83))))
+    figures = measures.transfer_bench(tmp_path)
+    print(f"swing {figures['swing']:.4f} V at col{figures['swing_worst_col']}, gain {figures['sf_gain']:.4f}",
+          flush=True)
+    assert figures["swing_worst_col"] == 2
+    assert figures["swing"] == pytest.approx(0.94 * (1.5 - 0.7), abs=3e-3)
+    assert figures["sf_gain"] == pytest.approx(0.94, rel=1e-6)
+    assert figures["reset_level_col1"] == pytest.approx(1.84)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("late start", "not at ground"),
+    ("falls at the end", "does not rise at the end"),
+    ("short", "reach only"),
+    ("unequal", "equal curves"),
+])
+def test_bad_ramp_fails(damage, message):
+    print(f"ramp: {damage}", flush=True)
+    table = ramp_table()
+    pds = [table[f"v(pd{c})"] for c in range(4)]
+    cols = [table[f"v(col{c})"] for c in range(4)]
+    if damage == "late start":
+        pds[3] = np.where(table["time"] > 1.61e-6, 0.1 + pds[3], pds[3])
+    elif damage == "falls at the end":
+        pds[1] = pds[1].copy()
+        pds[1][-1] = pds[1][-3]
+    elif damage == "short":
+        pds = [pd * 0.0005 for pd in pds]
+    elif damage == "unequal":
+        cols[0] = cols[0][:-1]
+    with pytest.raises(measures.MeasureError, match=message):
+        measures.ramp_curves(pds, cols)
 
 
 # Supply

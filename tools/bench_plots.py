@@ -14,13 +14,12 @@ from sweep_sizer import measures  # noqa: E402
 
 def transfer_plot(folder, png, title):
     folder = Path(folder)
-    table = measures.read_table(folder / "transfer.txt", ["v-sweep"] + measures.TRANSFER_COLUMNS)
-    levels = measures.read_values(folder / "reset_level.txt", [f"reset_level{c}" for c in range(4)])
+    sweep, curves, levels = measures.transfer_curves(folder)
     figures = measures.transfer_bench(folder)
     column = int(figures["swing_worst_col"])
-    keep = table["v-sweep"] <= levels[column] + 1e-3
-    vpd = table["v-sweep"][keep]
-    vcol = table[f"v(col{column})"][keep]
+    keep = sweep <= levels[column] + 1e-3
+    vpd = sweep[keep]
+    vcol = curves[column][keep]
     gain = np.gradient(vcol, vpd)
 
     # Draw the curve, its gain and the span
