@@ -6,7 +6,7 @@
 * conditions; the specification's rows set them
 .param vdd=1.8 cload=2p trim=0.5
 
-* reset read, then a slow ramp of pd that the follower and its 2 pF load follow within microvolts
+* reset read, then a ramp of pd slow enough that the column lags it by tens of microvolts
 .param tswitch=1.61u tsweep=2u tramp=4m overdrive=0.2
 .param tstop={tsweep+tramp}
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
+This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the finding on bench cost (DR-25). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
 
 Findings of the plan's review
 -----------------------------
@@ -84,12 +84,12 @@ The second review read the plan and the specification without simulating. Each c
      - With an NMOS select on the follower's drain side and its gate at vdd, the follower leaves saturation near the reset level, so the darkest signals are read at reduced gain. The swing row can still pass, because the lower peak gain lowers its 95% threshold. A 2/0.15 NMOS gave 90% (tt) and 82% (ss_cold) of the peak gain at pd = vdd.
      - high
      - Fixed. The row select is a PMOS in the reset's n-well, between vdd and the follower's drain, with sel_n active low. The gain at the reset level is then the peak gain at both corners. The transfer bench sweeps pd up to the pixel's own reset level, so the span it judges reaches the reset level.
-     - ``studies/select_compare.py``; LVS of pixel and pixel_tile in ``signoff run`` (XSEL is a pfet_01v8 on sel_n); ``tests/test_render.py`` (select connection). The transfer bench (benches/transfer.sp) sweeps pd to 2 mV past each pixel's reset level, which a second tile in the same deck takes at the reset read's sample, and the measure cuts each column at its own level (``tests/test_measures.py``).
+     - ``studies/select_compare.py``; LVS of pixel and pixel_tile in ``signoff run`` (XSEL is a pfet_01v8 on sel_n); ``tests/test_render.py`` (select connection). The transfer bench (benches/transfer.sp) takes each pixel's reset level at the reset read's sample and then ramps pd to 0.2 V above vdd, and the measure cuts each column at its own level (``tests/test_measures.py``).
    * - 2
      - The order of the edges from reset to precharge was open. If sel_n and pre move before rst_n, pd is held at vdd while the column is pulled low, and the reset read then lifts pd by 279 mV (tt) and 245 mV (ss_cold) above its value in the other order.
      - medium
      - Fixed in the readout sequence of doc/tile.md. rst_n rises first, and sel_n and pre change at least 10 ns later. Gaps of 0 to 10 ns with rst_n first gave the same pd within 0.2 mV.
-     - ``studies/reset_order.py``. The settle and supply benches and the reset-level tile of the transfer bench raise rst_n 10 ns before sel_n and pre change (benches/*.sp).
+     - ``studies/reset_order.py``. The settle and supply benches raise rst_n 10 ns before sel_n and pre change, and the transfer bench 10 ns before (benches/*.sp).
    * - 3
      - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
      - medium
@@ -116,8 +116,8 @@ Findings of the review of the isolated-body follower
    * - DR-12
      - With pd floating, its dark current droops the column. A measure that takes the final value at the end of a long read reports about the length of the read.
      - high
-     - The final value is the line fitted over the last third of a read that is extended to 6 us, and the settling time is the last exit from the 1 mV band around that line. A read that has not settled before the fit starts fails.
-     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, and a waveform that never settles (fails). The extracted run of commit 06f051d shows 0.92 to 0.99 mV/us of droop at ff_hot.
+     - The final value is the line fitted over the last third of a read that is extended past its sample (6 us until the short-form benches, 3 us since, DR-25), and the settling time is the last exit from the 1 mV band around that line. A read that has not settled before the fit starts fails, and so does a read whose line rises by more than a quarter of the band across the fit.
+     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, a waveform that never settles (fails), small signal reads of 0.6 to 8 mV that settle or never settle, and a line that rises just under and just over a quarter of the band. The extracted run of commit 06f051d shows 0.92 to 0.99 mV/us of droop at ff_hot.
    * - DR-13
      - Halving the follower's width also halves the coupling, so in the floating sequence the twin wins back most of what it loses, and the halved-width fault passes at every point of the first table.
      - high
@@ -183,3 +183,24 @@ The batch runner (``sweep_sizer/runner.py`` with the parameterised cells, the mo
      - low
      - Printed and measured figures agree to 1e-8, job folders carry their order, ibias keeps 12 digits, each deck's markers carry a word taken from a hash of the bench's control block that the bench does not hold, and the runner can remove each candidate's folder once it is measured (the benchmark does).
      - ``tests/test_runner.py``.
+
+Review of the trim, calibration and sizing changes
+--------------------------------------------------
+
+Of this review's findings (DR-23 to DR-33), the table carries those whose part is built. The others come with the calibration routine, the offset bench and the sizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - One bench run cost 13 to 40 CPU s against 2.2 CPU s of model load and one operating point. Settle and supply were bound by their 2 ns maximum step, and transfer by a dc sweep of about 16 iterations a point with a reorder at nearly every point, so a sizer study at seven corners would cost CPU-days.
+     - medium
+     - The dc sweep's cost comes from ngspice's HSPICE compatible mode, which sign-off uses and which solves a whole operating point from the junctions' initial values at every point of a dc sweep. The transfer bench became one tile that takes its reset level from a reset read and then has every pd switched onto a source ramped in 4 ms, about 3 iterations a point and no reorder. The settle bench runs at reltol 1e-3 with a 10 ns maximum step and 3 us reads, and the supply bench at reltol 1e-3, abstol 1e-12 and vntol 1e-6 with a 50 ns maximum step. Each is the cheapest setting of a recorded study that holds the figures to their tolerances of the tight reference at every corner, at schematic level and after extraction. The settle measure also gives a figure for a signal read of a few millivolts.
+     - ``studies/bench_tolerances.py`` (doc/performance.md, "Short-form benches"). ``tests/test_short_benches.py`` holds each bench to its reference at ff_hot. ``tests/test_tolerance.py`` (a change just past each tolerance, the worst point in either order, missing and garbled figures). ``benchmarks/batch_runner.py --short-benches``.
+

@@ -100,6 +100,13 @@ def diagnose(cells, build, work):
                      f"{counts['iterations'] / points:.1f}", f"{counts['reorder_seconds']:.2f}"])
     print(study.table(["deck", "CPU s", "points written", "iterations", "a point", "reorder s"], rows))
 
+    # Compare the ramp's curves with the dc sweep's over the span
+    sweep, curves, levels = measures.transfer_curves(work / "diagnose" / "reference" / "run")
+    grid, ramped, _ = measures.transfer_curves(work / "diagnose" / "as_written" / "run")
+    offsets = [measures.curve_offset(sweep, curves[c], grid, ramped[c], 0.8, levels[c] - 0.01) for c in range(4)]
+    print(f"ramp's column less the dc sweep's at tt, pd from 0.8 V to 10 mV under the reset level: "
+          f"{min(o[0] for o in offsets) * 1e6:.1f} to {max(o[1] for o in offsets) * 1e6:.1f} uV")
+
     models = "\n".join(line for line in decks.model_lines(corner))
     rows = []
     for mode, init in MODES.items():

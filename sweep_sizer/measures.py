@@ -272,6 +272,19 @@ def ramp_curves(pds, curves, step=SWEEP_STEP):
     return grid, [np.interp(grid, pd, col) for pd, col in runs]
 
 
+def curve_offset(vpd, vcol, other_pd, other_col, low, high):
+    """The least and greatest of the other curve less the first, over the first curve's points from low to high."""
+    vpd, vcol = equal_curves(vpd, vcol, 3, "curve offset")
+    other_pd, other_col = equal_curves(other_pd, other_col, 3, "curve offset")
+    if not (np.all(np.diff(vpd) > 0) and np.all(np.diff(other_pd) > 0)):
+        raise MeasureError("curve offset needs rising pd on both curves")
+    inside = (vpd >= low) & (vpd <= high)
+    if np.count_nonzero(inside) < 3 or low < other_pd[0] or high > other_pd[-1]:
+        raise MeasureError(f"the curves do not both cover pd from {low:g} V to {high:g} V")
+    difference = np.interp(vpd[inside], other_pd, other_col) - vcol[inside]
+    return float(np.min(difference)), float(np.max(difference))
+
+
 def column_transfer(vpd, curves):
     """The transfer of the worst of several columns, each measured over the whole sweep.
 

@@ -383,6 +383,27 @@ def test_ramp_bench_files_are_measured(tmp_path):
     assert figures["reset_level_col1"] == pytest.approx(1.84)
 
 
+@pytest.mark.parametrize("order", ["lag", "lead"])
+def test_curve_offset_against_a_shifted_copy(order):
+    print(f"a copy that {order}s by 0.05 mV at 0.8 V and by 0.04 mV at 1.8 V", flush=True)
+    vpd = np.arange(0.0, 1.9, 0.002)
+    vcol = 0.94 * np.maximum(vpd - 0.7, 0.0)
+    shift = (-1 if order == "lag" else 1) * np.interp(vpd, [0.8, 1.8], [0.05e-3, 0.04e-3])
+    pd_fine = np.linspace(0.0, 1.9, 3001)
+    copy = np.interp(pd_fine, vpd, vcol + shift)
+    least, greatest = measures.curve_offset(vpd, vcol, pd_fine, copy, 0.8, 1.8)
+    expected = sorted([shift[np.argmin(abs(vpd - 0.8))], shift[np.argmin(abs(vpd - 1.8))]])
+    assert (least, greatest) == pytest.approx(expected, abs=2e-6)
+
+
+def test_curve_offset_outside_the_curves_fails():
+    vpd = np.arange(0.0, 1.0, 0.002)
+    with pytest.raises(measures.MeasureError, match="do not both cover"):
+        measures.curve_offset(vpd, vpd, vpd, vpd, 0.8, 1.8)
+    with pytest.raises(measures.MeasureError, match="rising pd"):
+        measures.curve_offset(vpd, vpd, vpd[::-1], vpd, 0.1, 0.5)
+
+
 @pytest.mark.parametrize("damage, message", [
     ("late start", "not at ground"),
     ("falls at the end", "does not rise at the end"),

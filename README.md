@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The offset rows wait for the calibration routine, and the planted halved-follower fault is not caught by the settling row, so the tile is not signed off yet. The sizer itself and the characterisation come in later releases.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The offset rows wait for the calibration routine, and the planted halved-follower fault is not caught by the settling row, so the tile is not signed off yet. The sizer itself and the characterisation come in later releases.
 
 ## Commands
 
@@ -34,11 +34,11 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 | sizes/pixel_tile.toml | every device size of the tile, the only source of sizes |
 | cells/ | SPICE templates of pixel, column and pixel_tile |
 | layout/ | Magic Tcl generators |
-| benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, and the pd and col node benches of the sizing notes |
-| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the evaluate command, study helpers and datasheet tables) |
-| benchmarks/ | the batch runner's benchmark (doc/performance.md) |
+| benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, the pd and col node benches of the sizing notes, and in benches/reference/ the tight reference of the transfer bench |
+| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, study helpers and datasheet tables) |
+| benchmarks/ | the batch runner's benchmark, batched against one process each or the short benches against their reference (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts |
+| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, and the benches' tolerance study |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |
 | tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ and the planted faults in tests/faults/ |

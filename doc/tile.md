@@ -102,13 +102,27 @@ The benches in benches/ are plain ngspice decks. `signoff run` runs them on the 
 
 | bench | what it runs | figures |
 |---|---|---|
-| transfer | pd of all four columns on one source, swept from 0 V in 2 mV steps to 2 mV past the highest reset level, with the row selected and no precharge. A second tile in the same deck runs reset, precharge and reset read with pd floating, and its pd at the reset read's sample (1 us into the read) is each column's reset level. | swing and sf_gain of the worst column, each column's curve cut at its own reset level |
-| settle | reset, 1 us of integration with 5 nA into every pd, precharge, signal read, reset, precharge and reset read at the shortest timing, each read held for 6 us, with pd floating from the rise of rst_n | settle_time over every transition and column, each read's droop |
+| transfer | reset, precharge and reset read with pd floating, whose pd at the read's sample (1 us into the read) is each column's reset level. A bench switch then joins every pd to one source, which ramps from 0 V to 0.2 V above vdd in 4 ms with the row selected, no precharge and 2 pF on every column. | swing and sf_gain of the worst column, each column's curve taken on a 2 mV grid of its own pd and cut at its own reset level |
+| settle | reset, 1 us of integration with 5 nA into every pd, precharge, signal read, reset, precharge and reset read at the shortest timing, each read held for 3 us, with pd floating from the rise of rst_n | settle_time over every transition and column, each read's droop |
 | supply | a reset, then four back-to-back dark rows of 2.7 us | column_current, with its vdd and bias shares |
 
 The photocurrent flows only during the integration, so each read sees only the diode's dark current and settles onto its droop line. At tt the 5 nA pulse lowers pd by about 0.36 V, which puts the signal read inside the swing.
 
-Each edge of pre starts a judged transition. A rising edge starts a precharge and a falling edge starts a read, which is a reset read when rst_n fell since the last read. A transition's window ends 2 ns before the next edge of any control, so that the next edge is not counted in it. A read must move its column by 10 mV or more, while a precharge may find its column already low. The column also rises during the reset phase, because the row stays selected while pd is held at vdd. That rise is not judged, because pd is held and nothing is sampled then.
+The transfer is a slow transient rather than a dc sweep. ngspice, in the HSPICE compatible mode that sign-off uses, solves a whole operating point from the junctions' initial values at every point of a dc sweep, with a matrix reorder each time, so a sweep of the tile took about 10 iterations a point, and about 18 with the second tile that the reset level needed. The ramp takes about 3 iterations a point and no reorder, and one tile gives both the reset level and the curve. At 0.5 mV/us the column lags pd by tens of microvolts, nearly the same at every point of the span (doc/performance.md), so the curve's slope is the dc gain to within the tolerances below. The switch is a bench element like the loads and the photocurrent sources.
+
+Each bench's tolerances were chosen by `studies/bench_tolerances.py` against a tight reference at every corner, at schematic level and after extraction (doc/performance.md, "Short-form benches"). The reference is the earlier form of each bench: benches/reference/transfer.sp, a dc sweep in 2 mV steps with a second tile for the reset level, and the settle and supply benches at reltol 1e-5 with a 2 ns maximum step and 6 us reads. The benches hold the figures to these tolerances of the reference:
+
+| figure | tolerance |
+|---|---|
+| sf_gain | 0.5% |
+| swing | 2 mV |
+| each column's reset level | 1 mV |
+| settle_time | 1% |
+| column_current | 0.5% |
+
+The swing moves in whole sweep steps, about 1.9 mV of column voltage, whenever a change moves a reset level across a point of the 2 mV grid, so its tolerance admits one step and the reset level is held as well.
+
+Each edge of pre starts a judged transition. A rising edge starts a precharge and a falling edge starts a read, which is a reset read when rst_n fell since the last read. A transition's window ends 2 ns before the next edge of any control, so that the next edge is not counted in it. A reset read must move its column by 10 mV or more, because a reset always lifts the column from the precharge to its reset level, so a reset read that does not move means a stuck column. A signal read after a bright integration may leave the column within millivolts of the precharge, and a precharge may find its column already low, so both are measured at any step, and a step that never leaves the band takes no time. A read still fails when it leaves the band after its final line starts to be fitted, or when that line rises by more than a quarter of the band across the fit, because a read rises from its precharge while the droop that the line stands for is small, so such a column is still settling. The column also rises during the reset phase, because the row stays selected while pd is held at vdd. That rise is not judged, because pd is held and nothing is sampled then.
 
 The supply bench runs in the dark, where the read levels, and with them the recharge of the loads, are highest. The first row starts from the operating point, so the mean leaves it out and runs over the three rows after it.
 
