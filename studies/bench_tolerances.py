@@ -164,26 +164,26 @@ def main():
     held = True
     for bench in arguments.benches:
         names = [name for level, b, name in runs if b == bench and level == arguments.levels[0] and name != "reference"]
-        results = {name: [0.0, []] for name in names}
+        results = {name: [0, []] for name in names}
         for level in arguments.levels:
             reference = runs[level, bench, "reference"]
             rows = []
             for name in names:
                 run = runs[level, bench, name]
                 changes = tolerance.compare(bench, reference.figures, run.figures)
-                results[name][0] += run.seconds
+                results[name][0] += run.iterations
                 results[name][1] += changes
-                rows.append([name, f"{run.seconds:.0f}", f"{run.seconds / reference.seconds:.3f}"]
+                rows.append([name, run.iterations, f"{run.seconds:.0f}", f"{run.seconds / reference.seconds:.3f}"]
                             + [f"{change.text()} ({change.point})" for change in changes]
                             + ["yes" if tolerance.held(changes) else "no"])
             figures = [f"{t.figure} (within {t.text()})" for t in tolerance.TOLERANCES[bench]]
-            print(f"\n{bench}, {level}: reference {reference.seconds:.0f} CPU s, greatest change over "
-                  f"{len(reference.figures)} points")
-            print(study.table(["setting", "CPU s", "of reference"] + figures + ["holds"], rows))
+            print(f"\n{bench}, {level}: reference {reference.iterations} iterations, {reference.seconds:.0f} CPU s, "
+                  f"greatest change over {len(reference.figures)} points")
+            print(study.table(["setting", "iterations", "CPU s", "of reference"] + figures + ["holds"], rows))
         candidates = {name: tuple(result) for name, result in results.items() if name != "as written"}
         chosen = tolerance.cheapest(candidates)
         if chosen:
-            print(f"cheapest that holds at {' and '.join(arguments.levels)}: {chosen} "
+            print(f"fewest iterations that hold at {' and '.join(arguments.levels)}: {chosen} "
                   f"({tolerance.setting_text(CANDIDATES[bench][chosen])})")
         else:
             print(f"no candidate holds every tolerance at {' and '.join(arguments.levels)}")

@@ -121,9 +121,10 @@ def point_label(point):
 
 @dataclasses.dataclass
 class Run:
-    """One deck at its points: each point's figures, and ngspice's CPU seconds in all."""
+    """One deck at its points: each point's figures, and ngspice's CPU seconds and Newton iterations in all."""
     figures: dict
     seconds: float
+    iterations: int
 
 
 def run_points(bench, text, points, cells, work, pool, build=ROOT / "build"):
@@ -138,16 +139,17 @@ def run_points(bench, text, points, cells, work, pool, build=ROOT / "build"):
     def one(point):
         corner, conditions = point
         folder = work / point_label(point).replace(" ", "_").replace("=", "_")
-        output, seconds = decks.run_timed(decks.deck_text(deck, corner, cells, dict(conditions), build), folder,
-                                          bench)
+        text = with_rusage(decks.deck_text(deck, corner, cells, dict(conditions), build))
+        output, seconds = decks.run_timed(text, folder, bench)
         figures = measures.BENCHES[bench](folder)
-        return point_label(point), figures, seconds
+        return point_label(point), figures, seconds, solver_counts(output)["iterations"]
 
     futures = [pool.submit(one, point) for point in points]
 
     def result():
         found = [future.result() for future in futures]
-        return Run({label: figures for label, figures, _ in found}, sum(seconds for _, _, seconds in found))
+        return Run({label: figures for label, figures, _, _ in found}, sum(item[2] for item in found),
+                   int(sum(item[3] for item in found)))
     return result
 
 
@@ -209,11 +211,14 @@ def held(changes):
 
 
 def cheapest(results):
-    """The name of the cheapest setting whose figures all hold, from {name: (seconds, changes)}, or None."""
-    passing = {name: seconds for name, (seconds, changes) in results.items() if held(changes)}
-    for name, seconds in passing.items():
-        if not (isinstance(seconds, (int, float)) and math.isfinite(seconds) and seconds > 0):
-            raise ToleranceError(f"setting {name}: {seconds!r} CPU seconds")
+    """The name of the cheapest setting whose figures all hold, from {name: (cost, changes)}, or None.
+
+    The cost is a positive count, such as ngspice's Newton iterations, which unlike CPU seconds is
+    the same in every run."""
+    passing = {name: cost for name, (cost, changes) in results.items() if held(changes)}
+    for name, cost in passing.items():
+        if not (measures.finite_number(cost) and cost > 0):
+            raise ToleranceError(f"setting {name}: a cost of {cost!r}")
     if not passing:
         return None
     return measures.worst_of(passing, "min")[0]

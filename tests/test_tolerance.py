@@ -160,10 +160,11 @@ def test_cheapest_setting_that_holds_in_either_order(first):
     assert tolerance.cheapest({"fastest": (10.0, missed)}) is None
 
 
-def test_cheapest_refuses_a_garbled_time():
+def test_cheapest_refuses_a_garbled_cost():
     held = tolerance.compare("supply", {"tt": {"column_current": 4.0}}, {"tt": {"column_current": 4.0}})
-    with pytest.raises(ToleranceError, match="CPU seconds"):
-        tolerance.cheapest({"a": (float("nan"), held)})
+    for cost in (float("nan"), 0, "many"):
+        with pytest.raises(ToleranceError, match="a cost of"):
+            tolerance.cheapest({"a": (cost, held)})
 
 
 # Points and solver counts

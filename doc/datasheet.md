@@ -10,7 +10,7 @@ Two runs made every figure on this page, and the first point's figures come from
 | schematic | `signoff sim signoff/pixel_tile.toml BENCH --schematic`, once for each of transfer, settle and supply | 722b2a3 |
 | first point, after extraction | `make tile`, then `signoff run signoff/pixel_tile.toml` | 44859fe |
 
-The layout, the benches and the measures are the same at 06f051d and 722b2a3. The later commit renders the column's folded devices as one instance a finger, which changes only the schematic netlists (doc/sizing.md, "Schematic and extracted figures"). The extracted tile carries the capacitance that Magic extracts from the layout, with no wire resistance. The corner tables below were printed by `python -m sweep_sizer datasheet` from the values.csv files of these runs, and the two plots were drawn by tools/bench_plots.py from the extracted run's waveforms (`make plots SPEC_RUNS=` that run's build/signoff/pixel_tile/spec).
+These runs used the earlier forms of the benches, which are now their tight reference: the transfer bench's dc sweep (benches/reference/transfer.sp) and the settle and supply benches at reltol 1e-5, a 2 ns maximum step and 6 us reads. The short-form benches that replaced them hold every figure to its tolerance of that reference at every corner (doc/performance.md, "Short-form benches"), where the worst figures of a sign-off run with the short benches stand beside those of this page. The layout, the benches and the measures are the same at 06f051d and 722b2a3. The later commit renders the column's folded devices as one instance a finger, which changes only the schematic netlists (doc/sizing.md, "Schematic and extracted figures"). The extracted tile carries the capacitance that Magic extracts from the layout, with no wire resistance. The corner tables below were printed by `python -m sweep_sizer datasheet` from the values.csv files of these runs, and the two plots were drawn by tools/bench_plots.py from the extracted run's waveforms (`make plots SPEC_RUNS=` that run's build/signoff/pixel_tile/spec).
 
 ## Summary
 
@@ -38,7 +38,7 @@ The transfer bench forces pd of all four columns from ground to 2 mV past the pi
 | sf_cold trim=0.5 | 0.9377 | 0.9377 |
 | fs_hot trim=0.5 | 0.9362 | 0.9362 |
 
-The gain is the same at both levels to all printed digits, because the transfer is a DC sweep and the extracted netlist adds only capacitance. With the body tied to col the follower's gain is set by gm against its own gds and the column's load, and it stays at 0.935 to 0.938 V/V at every corner.
+The gain is the same at both levels to all printed digits, because the transfer of these runs is a DC sweep and the extracted netlist adds only capacitance. With the body tied to col the follower's gain is set by gm against its own gds and the column's load, and it stays at 0.935 to 0.938 V/V at every corner.
 
 | swing at | schematic (V) | extracted (V) |
 |---|---|---|
