@@ -12,7 +12,7 @@ from sweep_sizer import decks, measures, study, tolerance  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "pixel_tile.spice"
 
-# Candidate settings of each bench, every one given in full
+# Candidate settings of each bench, with the tight abstol and vntol unless named
 CANDIDATES = {
     "transfer": {
         "ramp 4 ms, 4 us steps": {"reltol": "1e-5", "tstep": "1n", "tmax": "4u", "tramp": "4m"},
@@ -69,6 +69,11 @@ rusage all
 MODES = {"hsa": decks.SPICEINIT, "spice3": decks.SPICEINIT.replace("set ngbehavior=hsa\n", "")}
 
 
+def in_full(settings):
+    """A candidate's settings with the tight abstol and vntol where it names none."""
+    return {"abstol": "1e-14", "vntol": "1e-8", **settings}
+
+
 def texts(bench):
     """The reference deck and each candidate, as texts with whole include paths."""
     path, settings = tolerance.REFERENCE[bench]
@@ -77,7 +82,7 @@ def texts(bench):
     base = bench_path.read_text()
     found["as written"] = (tolerance.with_settings(base, {}, bench_path.parent), {})
     for name, settings in CANDIDATES[bench].items():
-        found[name] = (tolerance.with_settings(base, settings, bench_path.parent), settings)
+        found[name] = (tolerance.with_settings(base, in_full(settings), bench_path.parent), in_full(settings))
     return found
 
 
@@ -184,7 +189,7 @@ def main():
         chosen = tolerance.cheapest(candidates)
         if chosen:
             print(f"fewest iterations that hold at {' and '.join(arguments.levels)}: {chosen} "
-                  f"({tolerance.setting_text(CANDIDATES[bench][chosen])})")
+                  f"({tolerance.setting_text(in_full(CANDIDATES[bench][chosen]))})")
         else:
             print(f"no candidate holds every tolerance at {' and '.join(arguments.levels)}")
         if not tolerance.held(results["as written"][1]):
