@@ -1,7 +1,7 @@
 * settle: column settling over the readout sequence with pd floating
 .include ../build/benches/operating.spice
 .include trim.spice
-.option reltol=1e-3 vntol=1e-8 abstol=1e-14 gmin=1e-15
+.option reltol=1e-3 vntol=1e-6 abstol=1e-12 gmin=1e-15
 
 * conditions; the specification's rows set them
 .param vdd=1.8 cload=2p trim=0

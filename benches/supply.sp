@@ -1,7 +1,7 @@
 * supply: mean current from vdd and the bias input over back-to-back readout cycles
 .include ../build/benches/operating.spice
 .include trim.spice
-.option reltol=1e-3 vntol=1e-6 abstol=1e-12 gmin=1e-15
+.option reltol=1e-3 vntol=1e-8 abstol=1e-14 gmin=1e-15
 
 * conditions; the specification's rows set them
 .param vdd=1.8 cload=2p trim=1
@@ -38,7 +38,7 @@ Xtile vdd vss ibias rst_n sel_n pre pd0 pd1 pd2 pd3 col0 col1 col2 col3
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 pixel_tile
 
-.tran 0.5n {tstop} 0 50n
+.tran 0.5n {tstop} 0 100n
 
 .control
 set wr_singlescale
