@@ -6,8 +6,8 @@
 * conditions; the specification's rows set them
 .param vdd=1.8 cload=2p trim=0.5
 
-* reset read, then a ramp of pd slow enough that the column lags it by under a millivolt
-.param tswitch=1.61u tsweep=2u tramp=0.25m overdrive=0.2
+* reset read, then a ramp of pd slow enough that the column lags it by tens of microvolts
+.param tswitch=1.61u tsweep=2u tramp=4m overdrive=0.2
 .param tstop={tsweep+tramp}
 
 Vdd vdd 0 {vdd}
@@ -35,7 +35,7 @@ Sf2 pd2 pdf force 0 forcing
 Sf3 pd3 pdf force 0 forcing
 .model forcing sw vt=0.5 vh=0 ron=1 roff=1e15
 
-.tran 1n {tstop} 0 0.25u
+.tran 1n {tstop} 0 4u
 
 .control
 set wr_singlescale

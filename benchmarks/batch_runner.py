@@ -7,36 +7,11 @@ import tempfile
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import decks, evaluate, runner, sizes, spec, tolerance  # noqa: E402
+from sweep_sizer import candidates, decks, evaluate, runner, spec, tolerance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-
-# Design variables of the sizer's first study, with their ranges and grid
-VARIABLES = {
-    "follower_w": (0.42, 0.96, 0.005),
-    "follower_l": (0.4, 1.0, 0.005),
-    "photodiode_width": (3.0, 4.82, 0.005),
-    "photodiode_height": (4.0, 8.9, 0.005),
-    "ibias": (0.5, 1.2, 0.01),
-}
-
-
-def draw(count, seed):
-    """Candidates spread over the variables on their grids, from a fixed seed."""
-    generator = np.random.default_rng(seed)
-    base = sizes.load(ROOT / "sizes" / "pixel_tile.toml")
-    tables = []
-    for _ in range(count):
-        overrides = {}
-        for name, (least, most, step) in VARIABLES.items():
-            steps = int(round((most - least) / step))
-            overrides[name] = round(least + step * int(generator.integers(0, steps + 1)), 6)
-        tables.append(runner.candidate(base, overrides))
-    return tables
 
 
 def bench_jobs(names, corners):
@@ -156,7 +131,7 @@ def main():
     rows, _ = evaluate.binding_rows(spec.rows())
     names = arguments.benches or list(dict.fromkeys(row.bench for row in rows))
     jobs = bench_jobs(names, corners)
-    tables = draw(arguments.candidates, arguments.seed)
+    tables = candidates.draw(arguments.candidates, arguments.seed)
     work = Path(arguments.work or tempfile.mkdtemp(prefix="sweep_sizer_benchmark_"))
     print(f"benches {', '.join(names)} at {len(corners)} corners, {decks.workers()} processes at once, in {work}",
           flush=True)

@@ -201,6 +201,6 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
    * - DR-25
      - One bench run cost 13 to 40 CPU s against 2.2 CPU s of model load and one operating point. Settle and supply were bound by their 2 ns maximum step, and transfer by a dc sweep of about 16 iterations a point with a reorder at nearly every point, so a sizer study at seven corners would cost CPU-days.
      - medium
-     - The dc sweep's cost comes from ngspice's HSPICE compatible mode, which sign-off uses and which solves a whole operating point from the junctions' initial values at every point of a dc sweep. The transfer bench became one tile that takes its reset level from a reset read and then has every pd switched onto a source ramped in 0.25 ms, about 3 iterations a point and no reorder. The settle bench runs at reltol 1e-3, abstol 1e-12 and vntol 1e-6 with a 10 ns maximum step and 3 us reads, and the supply bench at reltol 1e-3 with a 100 ns maximum step. Each is the setting of a recorded study that holds the figures to their tolerances of the tight reference at every corner, at schematic level and after extraction, with the fewest Newton iterations. The settle measure also gives a figure for a signal read of a few millivolts.
+     - The dc sweep's cost comes from ngspice's HSPICE compatible mode, which sign-off uses and which solves a whole operating point from the junctions' initial values at every point of a dc sweep. The transfer bench became one tile that takes its reset level from a reset read and then has every pd switched onto a source ramped in 4 ms, about 3 iterations a point and no reorder. The settle bench runs at reltol 1e-3, abstol 1e-12 and vntol 1e-6 with a 10 ns maximum step and 3 us reads, and the supply bench at reltol 1e-3 with a 100 ns maximum step. Each is the setting of a recorded study that holds the figures to their tolerances of the tight reference at every corner, at schematic level and after extraction, with the fewest Newton iterations, and that also holds them on eight sizes drawn over the sizer's first study. The settle measure also gives a figure for a signal read of a few millivolts.
      - ``studies/bench_tolerances.py`` (doc/performance.md, "Short-form benches"). ``tests/test_short_benches.py`` holds each bench to its reference at ff_hot. ``tests/test_tolerance.py`` (a change just past each tolerance, the worst point in either order, missing and garbled figures). ``benchmarks/batch_runner.py --short-benches``.
 

@@ -1,13 +1,15 @@
 # Bench tolerances against the tight reference at every corner
-# Usage: python3 studies/bench_tolerances.py [--benches NAME...] [--levels schematic extracted] [--workers N]
+# Usage: python3 studies/bench_tolerances.py [--benches NAME...] [--levels schematic extracted] [--drawn 8]
+#        [--seed 7] [--workers N]
 import argparse
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import decks, measures, study, tolerance  # noqa: E402
+from sweep_sizer import candidates, decks, measures, study, tolerance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "pixel_tile.spice"
@@ -67,6 +69,12 @@ rusage all
 .end
 """
 MODES = {"hsa": decks.SPICEINIT, "spice3": decks.SPICEINIT.replace("set ngbehavior=hsa\n", "")}
+
+
+def study_seconds():
+    """CPU seconds of the processes that this study started and reaped."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def in_full(settings):
@@ -139,6 +147,8 @@ def main():
     parser.add_argument("--benches", nargs="+", default=list(CANDIDATES), choices=list(CANDIDATES))
     parser.add_argument("--levels", nargs="+", default=["schematic", "extracted"], choices=["schematic", "extracted"],
                         help="the schematic, and the extracted tile of the built layout (make tile)")
+    parser.add_argument("--drawn", type=int, default=8, help="sizes drawn for the second stage (0: none)")
+    parser.add_argument("--seed", type=int, default=7, help="seed of the drawn sizes")
     parser.add_argument("--workers", type=int, default=decks.workers())
     arguments = parser.parse_args()
 
@@ -165,8 +175,9 @@ def main():
             runs[key] = wait()
             print(f"  {', '.join(key)}: {runs[key].seconds:.0f} CPU s", flush=True)
 
-    # Compare each candidate with its reference at each level
+    # Compare each setting with its reference at each level
     held = True
+    order = {}
     for bench in arguments.benches:
         names = [name for level, b, name in runs if b == bench and level == arguments.levels[0] and name != "reference"]
         results = {name: [0, []] for name in names}
@@ -185,16 +196,56 @@ def main():
             print(f"\n{bench}, {level}: reference {reference.iterations} iterations, {reference.seconds:.0f} CPU s, "
                   f"greatest change over {len(reference.figures)} points")
             print(study.table(["setting", "iterations", "CPU s", "of reference"] + figures + ["holds"], rows))
-        candidates = {name: tuple(result) for name, result in results.items() if name != "as written"}
-        chosen = tolerance.cheapest(candidates)
-        if chosen:
-            print(f"fewest iterations that hold at {' and '.join(arguments.levels)}: {chosen} "
-                  f"({tolerance.setting_text(in_full(CANDIDATES[bench][chosen]))})")
-        else:
-            print(f"no candidate holds every tolerance at {' and '.join(arguments.levels)}")
+        settings = {name: tuple(result) for name, result in results.items() if name != "as written"}
+        order[bench] = tolerance.ranked(settings)
+        print(f"holding at {' and '.join(arguments.levels)}, fewest iterations first: "
+              f"{'; '.join(order[bench]) or 'none'}")
         if not tolerance.held(results["as written"][1]):
             print(f"the {bench} bench as written does not hold its tolerances")
             held = False
+
+    # Try the holding settings on drawn sizes, fewest iterations first, until one holds there too
+    if arguments.drawn:
+        tables = candidates.draw(arguments.drawn, arguments.seed)
+        print(f"\n{arguments.drawn} sets of sizes drawn from seed {arguments.seed}, schematic level", flush=True)
+        for bench in arguments.benches:
+            found = texts(bench)
+            points = tolerance.bench_points(bench)
+            folder = work / "drawn" / bench
+            reference = tolerance.drawn_figures(bench, found["reference"][0], tables, points, folder / "reference",
+                                                arguments.workers)
+            rows, chosen = [], None
+
+            def attempt(name):
+                start = study_seconds()
+                run = tolerance.drawn_figures(bench, found[name][0], tables, points,
+                                              folder / name.replace(" ", "_").replace(",", ""), arguments.workers)
+                seconds = study_seconds() - start
+                changes, apart = tolerance.judge_drawn(bench, reference, run)
+                holds = tolerance.held(changes) and not apart
+                rows.append([name, f"{seconds:.0f}"] + [f"{change.text()} ({change.point})" for change in changes]
+                            + [len(apart), "yes" if holds else "no"])
+                print(f"  {bench}, {name}: {'holds' if holds else 'does not hold'}", flush=True)
+                return holds
+
+            for name in order[bench]:
+                if attempt(name):
+                    chosen = name
+                    break
+            if chosen is None or found[chosen][0] != found["as written"][0]:
+                held = attempt("as written") and held
+            figures = [f"{t.figure} (within {t.text()})" for t in tolerance.TOLERANCES[bench]]
+            print(f"\n{bench}, drawn sizes: reference failed at {len(reference[1])} of "
+                  f"{len(reference[0]) + len(reference[1])} points, greatest change where both measured")
+            print(study.table(["setting", "CPU s"] + figures + ["measured by one", "holds"], rows))
+            if chosen:
+                print(f"chosen: {chosen} ({tolerance.setting_text(in_full(CANDIDATES[bench][chosen]))})")
+                if found[chosen][0] != found["as written"][0]:
+                    print(f"the {bench} bench as written is not the chosen setting")
+                    held = False
+            else:
+                print("no setting holds on the drawn sizes")
+                held = False
 
     # Sum the binding bench runs, a candidate at every point
     for level in arguments.levels:

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from . import decks, measures, spec
+from . import decks, measures, runner, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -210,18 +210,58 @@ def held(changes):
     return all(change.held for change in changes)
 
 
-def cheapest(results):
-    """The name of the cheapest setting whose figures all hold, from {name: (cost, changes)}, or None.
+def ranked(results):
+    """The names of the settings whose figures all hold, from {name: (cost, changes)}, cheapest first.
 
     The cost is a positive count, such as ngspice's Newton iterations, which unlike CPU seconds is
-    the same in every run."""
+    the same in every run. Settings of equal cost keep their order."""
     passing = {name: cost for name, (cost, changes) in results.items() if held(changes)}
     for name, cost in passing.items():
         if not (measures.finite_number(cost) and cost > 0):
             raise ToleranceError(f"setting {name}: a cost of {cost!r}")
-    if not passing:
-        return None
-    return measures.worst_of(passing, "min")[0]
+    return sorted(passing, key=lambda name: passing[name])
+
+
+def cheapest(results):
+    """The name of the cheapest setting whose figures all hold, or None."""
+    found = ranked(results)
+    return found[0] if found else None
+
+
+# Drawn candidates
+
+def drawn_figures(bench, text, tables, points, work, workers=None):
+    """A deck text run by the batch runner for several sizes tables at the points.
+
+    Returns each point and candidate's figures and the reasons of those that failed, by label."""
+    work = Path(work)
+    deck = work / "deck" / f"{bench}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(text)
+    jobs = {runner.job(str(deck), corner, dict(conditions)): (corner, conditions) for corner, conditions in points}
+    outcomes = runner.run_batch(tables, list(jobs), work / "runs", workers=workers, keep_files=False)
+    figures, failed = {}, {}
+    for job, point in jobs.items():
+        for index, outcome in enumerate(outcomes[job]):
+            label = f"{point_label(point)} candidate {index}"
+            if outcome.ok:
+                figures[label] = outcome.figures
+            else:
+                failed[label] = outcome.reason
+    return figures, failed
+
+
+def judge_drawn(bench, reference, candidate):
+    """Changes over the drawn candidates' points that both runs measured, and the points that only one
+    of them could measure. Points that neither measured are left out."""
+    (reference_figures, reference_failed), (figures, failed) = reference, candidate
+    apart = sorted(set(reference_failed) ^ set(failed))
+    both = [label for label in reference_figures if label in figures]
+    if not both:
+        raise ToleranceError(f"no drawn candidate of the {bench} bench was measured by both runs")
+    changes = compare(bench, {label: reference_figures[label] for label in both},
+                      {label: figures[label] for label in both})
+    return changes, apart
 
 
 # Solver counts

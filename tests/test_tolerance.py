@@ -189,3 +189,26 @@ def test_solver_counts_read_and_refuse():
         tolerance.solver_counts(text.replace("4140", "many"))
     with pytest.raises(ToleranceError, match="not one"):
         tolerance.with_rusage("* deck\n.end\n")
+
+
+@pytest.mark.parametrize("first", ["dear", "cheap"])
+def test_ranked_in_either_order(first):
+    held = tolerance.compare("supply", {"tt": {"column_current": 4.0}}, {"tt": {"column_current": 4.0}})
+    missed = tolerance.compare("supply", {"tt": {"column_current": 4.0}}, {"tt": {"column_current": 4.1}})
+    settings = {"dear": (30, held), "cheap": (10, held), "missed": (5, missed)}
+    ordered = {name: settings[name] for name in ([first] + [n for n in settings if n != first])}
+    assert tolerance.ranked(ordered) == ["cheap", "dear"]
+
+
+def test_drawn_candidates_judged_where_both_runs_measured():
+    print("a point measured by both, one failed by both, one failed by the candidate only", flush=True)
+    reference = ({"tt candidate 0": {"column_current": 4.0}, "tt candidate 2": {"column_current": 4.2}},
+                 {"tt candidate 1": "measure: no read"})
+    candidate = ({"tt candidate 0": {"column_current": 4.01}},
+                 {"tt candidate 1": "measure: no read", "tt candidate 2": "measure: does not settle"})
+    changes, apart = tolerance.judge_drawn("supply", reference, candidate)
+    assert changes[0].point == "tt candidate 0"
+    assert changes[0].change == pytest.approx(0.0025)
+    assert apart == ["tt candidate 2"]
+    with pytest.raises(ToleranceError, match="measured by both"):
+        tolerance.judge_drawn("supply", ({}, {"tt candidate 0": "x"}), ({}, {"tt candidate 0": "x"}))
