@@ -39,77 +39,107 @@ A candidate's cost is set by the benches' own simulation time, so each bench was
 
 ### Why the dc sweep was slow
 
-ngspice, in the HSPICE compatible mode (`ngbehavior=hsa`) that sign-off uses, solves a whole operating point at every point of a dc sweep, starting from the junctions' initial values and reordering the matrix, where its own mode starts each point from the last solution. The mode stays, because sign-off runs every bench in it and the sizer must see sign-off's figures. The transfer bench therefore became a transient: one tile runs its reset read, a bench switch then joins every pd to one source, and the source ramps from ground to 0.2 V above vdd. This removes the second tile as well.
+ngspice, in the HSPICE compatible mode (`ngbehavior=hsa`) that sign-off uses, solves a whole operating point at every point of a dc sweep, starting from the junctions' initial values and reordering the matrix, where its own mode starts each point from the last solution. The mode stays, because sign-off runs every bench in it and the sizer must see sign-off's figures. The transfer bench therefore became a transient. One tile runs its reset read, a bench switch then joins every pd to one source, and the source ramps from ground to 0.2 V above vdd in 4 ms. This removes the second tile as well.
 
-`studies/bench_tolerances.py` counts ngspice's Newton iterations with `rusage all` on the transfer decks at tt, trim 0.5, schematic level, and on a lone 0.84/0.5 follower whose gate is swept over 901 points in both modes (run at commit 3b1c58c on the build machine, 8 cores):
+`studies/bench_tolerances.py` counts ngspice's Newton iterations with `rusage all` on the transfer decks at tt, trim 0.5, schematic level, and on a lone 0.84/0.5 follower whose gate is swept over 901 points in both modes (run at commit 17b0dab on the build machine, 8 cores):
 
 | deck | CPU s | points written | iterations | iterations a point | reorder s |
 |---|---|---|---|---|---|
-| reference (dc sweep, two tiles) | 44.6 | 916 | 16932 | 18.5 | 8.16 |
-| transfer bench (ramp, one tile) | 4.2 | 1274 | 4108 | 3.2 | 0.03 |
+| reference (dc sweep, two tiles) | 34.6 | 916 | 16932 | 18.5 | 7.65 |
+| transfer bench (ramp, one tile) | 4.0 | 1286 | 4140 | 3.2 | 0.03 |
 
 | lone follower, dc sweep | iterations | iterations a point |
 |---|---|---|
 | HSPICE compatible mode | 8559 | 9.5 |
 | ngspice's own mode | 1866 | 2.1 |
 
-The reference's count includes the reset-level transient of its second tile, which doubles the matrix of every sweep point too. In the same run the ramp's column sat 0.63 to 0.78 mV below the dc sweep's at tt for pd from 0.8 V to 10 mV under the reset level, so its slope differs from the dc gain by about 0.02%.
+The reference's count includes the reset-level transient of its second tile, which also doubles the matrix at every sweep point. In the same run the ramp's column sat 39 to 49 uV below the dc sweep's at tt for pd from 0.8 V to 10 mV under the reset level, so its slope differs from the dc gain by about 0.001%.
 
 ### Tolerance study
 
-`studies/bench_tolerances.py` runs each bench at every point of the specification's rows (transfer at trim 0.5, settle at trim 0 and 1, supply at trim 1, seven corners) once as the tight reference and once for each candidate setting, at schematic level and on the tile that signoff extracts from the built layout. Every run starts in one pool of 8 ngspice processes, so the reference and the candidates share one load. A candidate holds when every figure at every point and both levels is within its tolerance. Of those that hold, the one with the fewest Newton iterations over both levels becomes the bench. Iterations repeat exactly from run to run, while CPU seconds scatter by 10 to 30% on this machine from one run to the next. The tables below come from the run at commit 3b1c58c on the build machine, where the benches as written equal the chosen settings. Each cell gives the schematic figure first and the extracted one second, and a change names the corner of the greatest change.
+The study runs in two stages.
 
-    build/venv/bin/python studies/bench_tolerances.py [--benches NAME...] [--levels schematic extracted]
+1. Each bench runs at every point of the specification's rows (transfer at trim 0.5, settle at trim 0 and 1, supply at trim 1, seven corners) once as the tight reference and once for each candidate setting, at schematic level and on the tile that signoff extracts from the built layout. Every run starts in one pool of 8 ngspice processes, so the reference and the candidates share one load. A setting holds when every figure at every point and both levels is within its tolerance.
+2. The settings that hold are ranked by their Newton iterations over both levels, which repeat exactly from run to run, where CPU seconds scatter by 10 to 30% between runs on this machine. In that order each runs on eight sets of sizes drawn from seed 7 over the variables of the sizer's first study (follower W and L, photodiode width and height, ibias), at schematic level through the batch runner, against the reference on the same sets. The first that holds there too becomes the bench.
 
-The study exits with 1 when a bench as written does not hold its tolerances.
+    build/venv/bin/python studies/bench_tolerances.py [--benches NAME...] [--levels schematic extracted] [--drawn 8] [--seed 7]
 
-transfer: the reference took 113058 iterations and 305 CPU s at schematic level, 130190 and 393 CPU s after extraction.
+It exits with 1 when a bench as written does not hold, or is not the chosen setting. The tables come from the run at commit 17b0dab on the build machine. In each cell the schematic figure comes first and the extracted one second, and a change names the corner of the greatest change.
+
+transfer: the reference took 113058 iterations and 369 CPU s at schematic level, 130190 and 377 CPU s after extraction.
 
 | setting | iterations | CPU s of reference | sf_gain | swing | reset_level_col0 | holds |
 |---|---|---|---|---|---|---|
-| ramp 4 ms, 4 us steps | 28954 / 29840 | 0.098 / 0.106 | +0.006% (sf_cold) / -0.002% (sf_cold) | +0.012 mV (ff_hot) / -1.959 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
-| ramp 4 ms, 2 us steps | 45471 / 46409 | 0.171 / 0.182 | +0.005% (ss_hot) / +0.005% (ff_hot) | +0.012 mV (ff_hot) / -1.958 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
-| ramp 4 ms, 8 us steps | 18726 / 19563 | 0.083 / 0.086 | +0.277% (ff_cold) / +0.277% (ff_cold) | -1.865 mV (ff_cold) / -3.834 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | no |
-| ramp 1 ms, 1 us steps | 29135 / 29968 | 0.111 / 0.101 | +0.018% (ff_cold) / +0.017% (ss_cold) | +0.050 mV (ff_hot) / -1.923 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
-| ramp 0.25 ms, 0.25 us steps | 28975 / 29798 | 0.120 / 0.090 | +0.059% (ff_cold) / +0.049% (ss_cold) | +0.203 mV (ff_hot) / -1.780 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
-| ramp 4 ms, 4 us steps, reltol 1e-4 | 23260 / 23635 | 0.091 / 0.088 | +0.006% (fs_hot) / +0.303% (ff_cold) | -1.957 mV (ff_cold) / -3.831 mV (ff_cold) | -0.707 mV (ff_cold) / -0.763 mV (sf_cold) | no |
-| ramp 4 ms, 4 us steps, reltol 1e-3 | 19742 / 19808 | 0.084 / 0.060 | +0.266% (tt) / +1.151% (sf_cold) | -3.831 mV (tt) / -11.382 mV (sf_cold) | -1.447 mV (ff_cold) / -1.478 mV (ff_cold) | no |
-| ramp 4 ms, 8 us steps, reltol 1e-4 | 15082 / 15406 | 0.069 / 0.055 | +0.243% (ff_hot) / +0.285% (ff_cold) | -1.961 mV (ff_cold) / -3.835 mV (ff_cold) | -0.707 mV (ff_cold) / -0.763 mV (sf_cold) | no |
+| ramp 4 ms, 4 us steps | 28954 / 29840 | 0.081 / 0.101 | +0.006% (sf_cold) / -0.002% (sf_cold) | +0.012 mV (ff_hot) / -1.959 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
+| ramp 4 ms, 2 us steps | 45471 / 46409 | 0.121 / 0.133 | +0.005% (ss_hot) / +0.005% (ff_hot) | +0.012 mV (ff_hot) / -1.958 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
+| ramp 4 ms, 8 us steps | 18726 / 19563 | 0.063 / 0.084 | +0.277% (ff_cold) / +0.277% (ff_cold) | -1.865 mV (ff_cold) / -3.834 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | no |
+| ramp 1 ms, 1 us steps | 29135 / 29968 | 0.082 / 0.104 | +0.018% (ff_cold) / +0.017% (ss_cold) | +0.050 mV (ff_hot) / -1.923 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
+| ramp 0.25 ms, 0.25 us steps | 28975 / 29798 | 0.080 / 0.096 | +0.059% (ff_cold) / +0.049% (ss_cold) | +0.203 mV (ff_hot) / -1.780 mV (ff_cold) | -0.242 mV (ff_hot) / -0.259 mV (ff_hot) | yes |
+| ramp 4 ms, 4 us steps, reltol 1e-4 | 23260 / 23635 | 0.076 / 0.078 | +0.006% (fs_hot) / +0.303% (ff_cold) | -1.957 mV (ff_cold) / -3.831 mV (ff_cold) | -0.707 mV (ff_cold) / -0.763 mV (sf_cold) | no |
+| ramp 4 ms, 4 us steps, reltol 1e-3 | 19742 / 19808 | 0.058 / 0.075 | +0.266% (tt) / +1.151% (sf_cold) | -3.831 mV (tt) / -11.382 mV (sf_cold) | -1.447 mV (ff_cold) / -1.478 mV (ff_cold) | no |
+| ramp 4 ms, 8 us steps, reltol 1e-4 | 15082 / 15406 | 0.054 / 0.068 | +0.243% (ff_hot) / +0.285% (ff_cold) | -1.961 mV (ff_cold) / -3.835 mV (ff_cold) | -0.707 mV (ff_cold) / -0.763 mV (sf_cold) | no |
 
-settle: the reference took 226541 iterations and 248 CPU s at schematic level, 229431 and 258 CPU s after extraction.
+settle: the reference took 226541 iterations and 218 CPU s at schematic level, 229431 and 251 CPU s after extraction.
 
 | setting | iterations | CPU s of reference | settle_time | holds |
 |---|---|---|---|---|
-| reltol 1e-5, 10 ns, 6 us reads | 61613 / 63242 | 0.320 / 0.310 | -0.126% (ff_cold) / -0.112% (ss_cold) | yes |
-| reltol 1e-3, 2 ns, 6 us reads | 208697 / 209106 | 0.893 / 1.073 | +0.071% (fs_hot) / +0.033% (ss_hot) | yes |
-| reltol 1e-5, 2 ns, 3 us reads | 142520 / 145431 | 0.568 / 0.732 | +0.028% (ff_hot) / -0.030% (ss_hot) | yes |
-| reltol 1e-3, 10 ns, 6 us reads | 48090 / 48102 | 0.278 / 0.285 | -0.302% (ff_cold) / -0.276% (ff_cold) | yes |
-| reltol 1e-3, 10 ns, 3 us reads | 31144 / 31300 | 0.247 / 0.202 | -0.303% (ff_cold) / -0.280% (ff_cold) | yes |
-| reltol 1e-4, 10 ns, 3 us reads | 35298 / 36601 | 0.268 / 0.200 | -0.200% (ss_cold) / -0.184% (ff_cold) | yes |
-| reltol 1e-3, 5 ns, 3 us reads | 54699 / 54766 | 0.309 / 0.284 | +0.083% (fs_hot) / -0.075% (ff_cold) | yes |
-| reltol 1e-3, 10 ns, 2 us reads | 25481 / 25699 | 0.179 / 0.164 | -0.975% (ff_hot) / -1.697% (ff_hot) | no |
-| reltol 1e-3, 10 ns, 3 us reads, 2 ns print | 31088 / 31244 | 0.230 / 0.213 | -0.303% (ff_cold) / -0.280% (ff_cold) | yes |
-| reltol 1e-3, 10 ns, 3 us reads, loose abstol and vntol | 30202 / 30322 | 0.183 / 0.203 | -0.284% (ff_cold) / -0.262% (ff_cold) | yes |
+| reltol 1e-5, 10 ns, 6 us reads | 61613 / 63242 | 0.289 / 0.270 | -0.126% (ff_cold) / -0.112% (ss_cold) | yes |
+| reltol 1e-3, 2 ns, 6 us reads | 208697 / 209106 | 0.854 / 0.864 | +0.071% (fs_hot) / +0.033% (ss_hot) | yes |
+| reltol 1e-5, 2 ns, 3 us reads | 142520 / 145431 | 0.614 / 0.575 | +0.028% (ff_hot) / -0.030% (ss_hot) | yes |
+| reltol 1e-3, 10 ns, 6 us reads | 48090 / 48102 | 0.263 / 0.216 | -0.302% (ff_cold) / -0.276% (ff_cold) | yes |
+| reltol 1e-3, 10 ns, 3 us reads | 31144 / 31300 | 0.192 / 0.164 | -0.303% (ff_cold) / -0.280% (ff_cold) | yes |
+| reltol 1e-4, 10 ns, 3 us reads | 35298 / 36601 | 0.204 / 0.185 | -0.200% (ss_cold) / -0.184% (ff_cold) | yes |
+| reltol 1e-3, 5 ns, 3 us reads | 54699 / 54766 | 0.319 / 0.266 | +0.083% (fs_hot) / -0.075% (ff_cold) | yes |
+| reltol 1e-3, 10 ns, 2 us reads | 25481 / 25699 | 0.178 / 0.152 | -0.975% (ff_hot) / -1.697% (ff_hot) | no |
+| reltol 1e-3, 10 ns, 3 us reads, 2 ns print | 31088 / 31244 | 0.202 / 0.158 | -0.303% (ff_cold) / -0.280% (ff_cold) | yes |
+| reltol 1e-3, 10 ns, 3 us reads, loose abstol and vntol | 30202 / 30322 | 0.227 / 0.158 | -0.284% (ff_cold) / -0.262% (ff_cold) | yes |
 
-supply: the reference took 125762 iterations and 125 CPU s at schematic level, 129766 and 181 CPU s after extraction.
+supply: the reference took 125762 iterations and 126 CPU s at schematic level, 129766 and 125 CPU s after extraction.
 
 | setting | iterations | CPU s of reference | column_current | holds |
 |---|---|---|---|---|
-| reltol 1e-5, 10 ns | 55180 / 58974 | 0.462 / 0.476 | -0.003% (ff_cold) / -0.002% (sf_cold) | yes |
-| reltol 1e-3, 2 ns | 94832 / 95947 | 0.777 / 0.743 | -0.034% (ff_cold) / -0.034% (ff_cold) | yes |
-| reltol 1e-3, 10 ns | 29224 / 29611 | 0.276 / 0.262 | -0.031% (ff_cold) / -0.034% (ff_cold) | yes |
-| reltol 1e-3, 20 ns | 21481 / 21664 | 0.183 / 0.189 | -0.031% (ff_cold) / -0.034% (ff_cold) | yes |
-| reltol 1e-3, 50 ns | 17417 / 17396 | 0.150 / 0.153 | -0.031% (ff_cold) / -0.032% (ff_cold) | yes |
-| reltol 1e-3, 100 ns | 15552 / 16090 | 0.157 / 0.139 | +0.028% (fs_hot) / -0.035% (ff_cold) | yes |
-| reltol 1e-4, 50 ns | 25515 / 27233 | 0.218 / 0.259 | -0.018% (ff_cold) / -0.021% (ff_cold) | yes |
-| reltol 1e-3, 50 ns, 5 ns print | 17361 / 17340 | 0.181 / 0.179 | -0.031% (ff_cold) / -0.032% (ff_cold) | yes |
-| reltol 1e-3, 50 ns, loose abstol and vntol | 16824 / 16728 | 0.156 / 0.168 | +0.030% (fs_hot) / +0.019% (ff_hot) | yes |
+| reltol 1e-5, 10 ns | 55180 / 58974 | 0.399 / 0.446 | -0.003% (ff_cold) / -0.002% (sf_cold) | yes |
+| reltol 1e-3, 2 ns | 94832 / 95947 | 0.716 / 0.820 | -0.034% (ff_cold) / -0.034% (ff_cold) | yes |
+| reltol 1e-3, 10 ns | 29224 / 29611 | 0.262 / 0.269 | -0.031% (ff_cold) / -0.034% (ff_cold) | yes |
+| reltol 1e-3, 20 ns | 21481 / 21664 | 0.189 / 0.210 | -0.031% (ff_cold) / -0.034% (ff_cold) | yes |
+| reltol 1e-3, 50 ns | 17417 / 17396 | 0.172 / 0.187 | -0.031% (ff_cold) / -0.032% (ff_cold) | yes |
+| reltol 1e-3, 100 ns | 15552 / 16090 | 0.185 / 0.164 | +0.028% (fs_hot) / -0.035% (ff_cold) | yes |
+| reltol 1e-4, 50 ns | 25515 / 27233 | 0.262 / 0.261 | -0.018% (ff_cold) / -0.021% (ff_cold) | yes |
+| reltol 1e-3, 50 ns, 5 ns print | 17361 / 17340 | 0.190 / 0.180 | -0.031% (ff_cold) / -0.032% (ff_cold) | yes |
+| reltol 1e-3, 50 ns, loose abstol and vntol | 16824 / 16728 | 0.202 / 0.166 | +0.030% (fs_hot) / +0.019% (ff_hot) | yes |
 
-The chosen settings are the 0.25 ms ramp with 0.25 us steps at reltol 1e-5 for transfer, reltol 1e-3 with abstol 1e-12, vntol 1e-6, a 10 ns maximum step and 3 us reads for settle, and reltol 1e-3 with a 100 ns maximum step for supply. The 0.25 ms ramp took 21 iterations more than the 4 ms ramp at schematic level and 42 fewer after extraction, so the two cost the same, and the rule took the faster ramp, whose lag is 16 times larger but within its tolerances. The transfer's reltol must stay at 1e-5, because at 1e-4 the reset level moves by 0.7 to 0.8 mV and the swing by one or two whole sweep steps. The 8 us steps and the 2 us settle reads hold at schematic level and fail after extraction. In the same run the three benches as written took 97 CPU s against the reference's 679 CPU s at schematic level (0.142) and 108 against 832 CPU s after extraction (0.130).
+On the drawn sizes the reference measured every point. The 0.25 ms ramp, first by iterations (21 fewer than the 4 ms ramp over both levels), moved the swing of one set by +2.059 mV at sf_cold, so the 4 ms ramp, second, became the bench. Its greatest changes over the drawn sets were -0.256% of sf_gain and -1.963 mV of swing. The first settle and supply settings held on the drawn sets, with -0.542% of settle_time and -0.082% of column_current at worst.
+
+| bench | chosen setting |
+|---|---|
+| transfer | ramp in 4 ms with a 4 us maximum step, reltol 1e-5 |
+| settle | reltol 1e-3, abstol 1e-12, vntol 1e-6, a 10 ns maximum step and 3 us reads |
+| supply | reltol 1e-3 with a 100 ns maximum step |
+
+The transfer's reltol stays at 1e-5, because at 1e-4 the reset level moves by 0.7 to 0.8 mV and the swing by one or two whole sweep steps. The 8 us ramp steps and the 2 us settle reads hold at schematic level and fail after extraction. The swing's tolerance admits one whole sweep step (1.9 to 1.96 mV of column voltage) and little more, so a setting stays within it only while its curve lies within a few tens of microvolts of the dc sweep. In the same run the three benches as written took 92 CPU s against the reference's 714 CPU s at schematic level (0.129), and 100 against 754 CPU s after extraction (0.133).
 
 ### Benchmark
 
-TABLE_BENCH
+`benchmarks/batch_runner.py --short-benches` runs the four binding bench runs (transfer at trim 0.5, settle at trim 0 and 1, supply at trim 1) at the seven corners for a fixed set of drawn sizes, first with the tight reference decks and then with the benches, in one run, each run batched through the batch runner. It prints the CPU seconds of ngspice a set of sizes in each run and their ratio, and each figure's greatest change from its reference. It exits with 1 when a figure leaves its tolerance, a run fails, or the ratio is over 0.25.
+
+    build/venv/bin/python benchmarks/batch_runner.py --short-benches [--candidates 8] [--seed 8]
+
+The run below, at commit 17b0dab on the build machine (8 cores), drew eight sets from seed 8, which the tolerance study never ran. No run failed.
+
+| run | wall s | CPU s | CPU s a set of sizes |
+|---|---|---|---|
+| reference decks | 600 | 4279 | 534.9 |
+| short benches | 84 | 587 | 73.4 |
+
+The ratio is 0.137, under the goal of 0.25.
+
+| figure | greatest change | where | tolerance |
+|---|---|---|---|
+| sf_gain | -0.250% | fs_hot, set 4 | 0.5% |
+| swing | -1.962 mV | ff_cold, set 7 | 2 mV |
+| reset level, each column | -0.394 mV | ff_hot, set 6 | 1 mV |
+| settle_time | -0.377% | ff_hot, trim 0, set 4 | 1% |
+| column_current | -0.064% | ff_cold, set 6 | 0.5% |
 
 ### Sign-off
 
