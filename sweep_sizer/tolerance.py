@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from . import decks, measures, runner, spec
+from . import decks, evaluate, measures, runner, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -48,8 +48,8 @@ TOLERANCES = {
     "supply": [Tolerance("column_current", 0.005, True)],
 }
 
-# Today's decks: the transfer bench's dc sweep with a second tile, and the settle and supply benches
-# with their tight options, 2 ns steps and 6 us reads
+# Tight references: the earlier transfer bench's dc sweep with a second tile, and the settle and
+# supply benches at their earlier options, 2 ns steps and 6 us reads
 REFERENCE = {
     "transfer": (BENCHES / "reference" / "transfer.sp", {}),
     "settle": (BENCHES / "settle.sp", {"reltol": "1e-5", "abstol": "1e-14", "vntol": "1e-8", "tstep": "0.5n",
@@ -99,16 +99,9 @@ def setting_text(settings):
 
 def bench_points(bench, limits=decks.LIMITS):
     """Each (corner, conditions) at which the specification's binding rows hold a bench, in order."""
-    corners = spec.corners(limits)
-    found = []
-    for row in spec.rows(limits):
-        if row.stretch or row.samples is not None or row.bench != bench:
-            continue
-        for name in row.corners or tuple(corners):
-            for conditions in row.conditions():
-                point = (corners[name], tuple(sorted(conditions.items())))
-                if point not in found:
-                    found.append(point)
+    rows, _ = evaluate.binding_rows(spec.rows(limits))
+    jobs = evaluate.row_jobs([row for row in rows if row.bench == bench], spec.corners(limits))
+    found = list(dict.fromkeys((job.corner, job.conditions) for entries in jobs.values() for job in entries))
     if not found:
         raise ToleranceError(f"no binding row holds the {bench} bench")
     return found

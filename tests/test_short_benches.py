@@ -37,6 +37,7 @@ def test_short_bench_holds_its_reference(runs, bench):
     for change in changes:
         print(f"{bench} {change.tolerance.figure} at {change.point}: reference {change.reference:.6g}, "
               f"short {change.value:.6g}, change {change.text()} (within {change.tolerance.text()})", flush=True)
-    print(f"{bench}: {short.seconds:.1f} CPU s against {reference.seconds:.1f} CPU s", flush=True)
+    print(f"{bench}: {short.iterations} iterations and {short.seconds:.1f} CPU s against {reference.iterations} and "
+          f"{reference.seconds:.1f} CPU s", flush=True)
     assert tolerance.held(changes)
-    assert short.seconds < reference.seconds
+    assert short.iterations < reference.iterations / 2

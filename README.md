@@ -45,4 +45,6 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit ee21bd7 with an empty HOME, `bash .ci/run` took 601 s on the build machine (8 cores). The unit tests took 303 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py and tests/test_runner.py). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 138 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 50 s. `make evaluate` took 91 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. Sign-off gave the same worst figures as the datasheet's run, and evaluate gave the schematic column of doc/datasheet.md (0.9352 V/V, 0.8917 V, 749.2 ns and 4.497 uA).
+On a clean clone of commit 885278d with an empty HOME, `bash .ci/run` took 396 s on the build machine (8 cores). The unit tests took 318 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py, tests/test_runner.py and tests/test_short_benches.py, which runs each bench beside its tight reference at ff_hot). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 18 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 17 s. `make evaluate` took 17 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. The previous clean-clone run, of commit ee21bd7 before the short-form benches, took 601 s, with 138 s for the spec check, 50 s for the faults check and 91 s for `make evaluate`. Sign-off's worst figures are within the benches' tolerances of the earlier ones (doc/performance.md, "Short-form benches"), and evaluate gave 0.9352 V/V, 0.8917 V, 747.8 ns and 4.496 uA.
+
+On a second clean clone of the same commit, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 535 s: 362 s of unit tests, 69 s for the spec check, 33 s for the faults check and 49 s for `make evaluate`, with the same verdict and figures.

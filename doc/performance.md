@@ -143,4 +143,13 @@ The ratio is 0.137, under the goal of 0.25.
 
 ### Sign-off
 
-TABLE_SIGNOFF
+The clean-clone CI run of commit 885278d (8 cores, empty HOME) ran `signoff run signoff/pixel_tile.toml` with the short-form benches and gave SIGNOFF OPEN, the verdict of the run before them, with the same items open (the offset rows and the halved-width fault). Its worst figures against those of `signoff run` at commit c691425 on the build machine, whose benches are the tight reference and whose worst figures equal the datasheet's extracted column:
+
+| row | worst, reference benches | worst, short benches | change | tolerance |
+|---|---|---|---|---|
+| sf_gain | 0.935168 V/V at ff_hot | 0.935150 V/V at ff_hot | -0.002% | 0.5% |
+| swing | 0.899561 V at ss_cold | 0.899572 V at ss_cold | +0.011 mV | 2 mV |
+| settling | 794.08 ns at ff_hot, trim 0 | 792.52 ns at ff_hot, trim 0 | -0.196% | 1% |
+| supply_current | 4.56755 uA at ff_cold | 4.56597 uA at ff_cold | -0.035% | 0.5% |
+
+The greatest change at any single point of these rows was -1.96 mV of swing at ff_cold, one whole sweep step. The halved-width fault's twin settled in 924.4 ns at ss_hot, trim 0, against 925.9 ns before, so it is still not caught. The spec check took 18 s and the faults check 17 s of wall time in that run, against 88 s and 35 s at commit c691425 on the same machine.
