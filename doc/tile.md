@@ -108,7 +108,7 @@ The benches in benches/ are plain ngspice decks. `signoff run` runs them on the 
 
 The photocurrent flows only during the integration, so each read sees only the diode's dark current and settles onto its droop line. At tt the 5 nA pulse lowers pd by about 0.36 V, which puts the signal read inside the swing.
 
-The transfer is a slow transient rather than a dc sweep. ngspice, in the HSPICE compatible mode that sign-off uses, solves a whole operating point from the junctions' initial values at every point of a dc sweep, with a matrix reorder each time, so a sweep of the tile took about 10 iterations a point, and about 18 with the second tile that the reset level needed. The ramp takes about 3 iterations a point and no reorder, and one tile gives both the reset level and the curve. At 0.5 mV/us the column lags pd by tens of microvolts, nearly the same at every point of the span (doc/performance.md), so the curve's slope is the dc gain to within the tolerances below. The switch is a bench element like the loads and the photocurrent sources.
+The transfer is a slow transient rather than a dc sweep. ngspice, in the HSPICE compatible mode that sign-off uses, solves a whole operating point from the junctions' initial values at every point of a dc sweep, with a matrix reorder each time, so the dc sweep with the second tile that the reset level needed took about 18 iterations a point (doc/performance.md). The ramp takes about 3 iterations a point and no reorder, and one tile gives both the reset level and the curve. At 0.5 mV/us the column lags pd by tens of microvolts, nearly the same at every point of the span (doc/performance.md), so the curve's slope is the dc gain to within the tolerances below. The switch is a bench element like the loads and the photocurrent sources.
 
 Each bench's tolerances were chosen by `studies/bench_tolerances.py` against a tight reference at every corner, at schematic level and after extraction (doc/performance.md, "Short-form benches"). The reference is the earlier form of each bench: benches/reference/transfer.sp, a dc sweep in 2 mV steps with a second tile for the reset level, and the settle and supply benches at reltol 1e-5 with a 2 ns maximum step and 6 us reads. The benches hold the figures to these tolerances of the reference:
 
