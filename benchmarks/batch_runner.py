@@ -1,7 +1,6 @@
 """Batch runner benchmark"""
 
 import argparse
-import resource
 import sys
 import tempfile
 import time
@@ -25,23 +24,18 @@ def bench_jobs(names, corners):
     return jobs
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def timed(label, tables, jobs, work, per_process):
     """Run the candidates and return their outcomes, the wall and the ngspice CPU seconds."""
     print(f"{label}: {len(tables)} candidates, {len(jobs)} bench runs, {per_process} candidates a process",
           flush=True)
-    start_wall, start_cpu = time.monotonic(), child_seconds()
+    start_wall, start_cpu = time.monotonic(), decks.child_seconds()
 
     def progress(done, total, job, found):
         if done % max(1, total // 20) == 0 or done == total:
             print(f"  [{done}/{total}] {job.label} ({time.monotonic() - start_wall:.0f} s)", flush=True)
 
     outcomes = runner.run_batch(tables, jobs, work, per_process=per_process, progress=progress, keep_files=False)
-    return outcomes, time.monotonic() - start_wall, child_seconds() - start_cpu
+    return outcomes, time.monotonic() - start_wall, decks.child_seconds() - start_cpu
 
 
 def compare(batched, single, digits):

@@ -1,7 +1,6 @@
 """Cost of a model load against a reset"""
 
 import argparse
-import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -11,11 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sweep_sizer import decks, runner, sizes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -35,10 +29,10 @@ def main():
     found = {}
     for count in (1, arguments.candidates):
         print(f"{arguments.bench} at {arguments.corner}, {count} candidates in one process", flush=True)
-        start = child_seconds()
+        start = decks.child_seconds()
         outcomes = runner.run_batch(tables[:count], [job], work / f"batch{count}", per_process=count,
                                     keep_files=False)[job]
-        found[count] = child_seconds() - start
+        found[count] = decks.child_seconds() - start
         failed = [outcome.reason for outcome in outcomes if not outcome.ok]
         if failed:
             print(f"error: {len(failed)} candidates failed, the first: {failed[0]}", file=sys.stderr)

@@ -89,7 +89,7 @@ The second review read the plan and the specification without simulating. Each c
      - The order of the edges from reset to precharge was open. If sel_n and pre move before rst_n, pd is held at vdd while the column is pulled low, and the reset read then lifts pd by 279 mV (tt) and 245 mV (ss_cold) above its value in the other order.
      - medium
      - Fixed in the readout sequence of doc/tile.md. rst_n rises first, and sel_n and pre change at least 10 ns later. Gaps of 0 to 10 ns with rst_n first gave the same pd within 0.2 mV.
-     - ``studies/reset_order.py``. The settle and supply benches raise rst_n 10 ns before sel_n and pre change, and the transfer bench 10 ns before (benches/*.sp).
+     - ``studies/reset_order.py``. The settle, supply and transfer benches raise rst_n 10 ns before sel_n and pre change (benches/*.sp).
    * - 3
      - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
      - medium

@@ -2,7 +2,6 @@
 # Usage: python3 studies/bench_tolerances.py [--benches NAME...] [--levels schematic extracted] [--drawn 8]
 #        [--seed 7] [--workers N]
 import argparse
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -71,15 +70,9 @@ rusage all
 MODES = {"hsa": decks.SPICEINIT, "spice3": decks.SPICEINIT.replace("set ngbehavior=hsa\n", "")}
 
 
-def study_seconds():
-    """CPU seconds of the processes that this study started and reaped."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def in_full(settings):
     """A candidate's settings with the tight abstol and vntol where it names none."""
-    return {"abstol": "1e-14", "vntol": "1e-8", **settings}
+    return {**tolerance.TIGHT, **settings}
 
 
 def texts(bench):
@@ -217,10 +210,10 @@ def main():
             rows, chosen = [], None
 
             def attempt(name):
-                start = study_seconds()
+                start = decks.child_seconds()
                 run = tolerance.drawn_figures(bench, found[name][0], tables, points,
                                               folder / name.replace(" ", "_").replace(",", ""), arguments.workers)
-                seconds = study_seconds() - start
+                seconds = decks.child_seconds() - start
                 changes, apart = tolerance.judge_drawn(bench, reference, run)
                 holds = tolerance.held(changes) and not apart
                 rows.append([name, f"{seconds:.0f}"] + [f"{change.text()} ({change.point})" for change in changes]

@@ -3,6 +3,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -155,6 +156,12 @@ def run_timed(text, folder, name="deck", timeout=1800, spiceinit=SPICEINIT):
         where = bad.group(0).strip() if bad else f"exit {process.returncode}"
         raise RunError(f"ngspice failed in {path}: {where}")
     return output, seconds
+
+
+def child_seconds():
+    """CPU seconds of the processes that this process started and reaped, ngspice's among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(text, folder, name="deck", timeout=1800):

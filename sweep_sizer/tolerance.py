@@ -48,14 +48,15 @@ TOLERANCES = {
     "supply": [Tolerance("column_current", 0.005, True)],
 }
 
+# The tight absolute tolerances of every reference
+TIGHT = {"abstol": "1e-14", "vntol": "1e-8"}
+
 # Tight references: the earlier transfer bench's dc sweep with a second tile, and the settle and
 # supply benches at their earlier options, 2 ns steps and 6 us reads
 REFERENCE = {
     "transfer": (BENCHES / "reference" / "transfer.sp", {}),
-    "settle": (BENCHES / "settle.sp", {"reltol": "1e-5", "abstol": "1e-14", "vntol": "1e-8", "tstep": "0.5n",
-                                       "tmax": "2n", "tread": "6u"}),
-    "supply": (BENCHES / "supply.sp", {"reltol": "1e-5", "abstol": "1e-14", "vntol": "1e-8", "tstep": "0.5n",
-                                       "tmax": "2n"}),
+    "settle": (BENCHES / "settle.sp", {"reltol": "1e-5", **TIGHT, "tstep": "0.5n", "tmax": "2n", "tread": "6u"}),
+    "supply": (BENCHES / "supply.sp", {"reltol": "1e-5", **TIGHT, "tstep": "0.5n", "tmax": "2n"}),
 }
 
 
@@ -132,8 +133,8 @@ def run_points(bench, text, points, cells, work, pool, build=ROOT / "build"):
     def one(point):
         corner, conditions = point
         folder = work / point_label(point).replace(" ", "_").replace("=", "_")
-        text = with_rusage(decks.deck_text(deck, corner, cells, dict(conditions), build))
-        output, seconds = decks.run_timed(text, folder, bench)
+        point_text = with_rusage(decks.deck_text(deck, corner, cells, dict(conditions), build))
+        output, seconds = decks.run_timed(point_text, folder, bench)
         figures = measures.BENCHES[bench](folder)
         return point_label(point), figures, seconds, solver_counts(output)["iterations"]
 

@@ -1,5 +1,8 @@
 """Tolerance comparison tests"""
 
+import subprocess
+import sys
+
 import pytest
 
 from sweep_sizer import decks, tolerance
@@ -212,3 +215,12 @@ def test_drawn_candidates_judged_where_both_runs_measured():
     assert apart == ["tt candidate 2"]
     with pytest.raises(ToleranceError, match="measured by both"):
         tolerance.judge_drawn("supply", ({}, {"tt candidate 0": "x"}), ({}, {"tt candidate 0": "x"}))
+
+
+def test_child_seconds_counts_a_reaped_child():
+    print("a child that spends 0.3 CPU s before it exits, timed from its parent", flush=True)
+    start = decks.child_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nwhile time.process_time() < 0.3: pass"], check=True)
+    spent = decks.child_seconds() - start
+    print(f"child CPU s: {spent:.3f}", flush=True)
+    assert 0.3 <= spent < 0.55
