@@ -389,7 +389,8 @@ def settle_transition(time, wave, start, end, least_step=LEAST_STEP, band=BAND, 
     that moves the column less than least_step fails, and one that stays inside the band takes no time.
     With tail, for a read, a line that rises by more than tail bands across the fit fails. A read rises
     from its precharge, and the droop that the line stands for is small, so such a column is still
-    settling however small its step."""
+    settling however small its step. A slow small tail on a column that droops faster than the tail
+    rises only flattens the line, and is not caught (listed in tests/test_measures.py)."""
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"fewer than 10 points between {start:.4g} s and {end:.4g} s")

@@ -234,6 +234,56 @@ def test_a_small_signal_read_that_never_settles_fails(step, tau, wobble):
         settle(readout_table({1: {"signal": step, "signal_tau": tau, "droop": 0.0, "extra": ringing}}))
 
 
+# Sequence of benches/settle.sp as it runs, with reads of 3 us (tread=3u); the constants above are
+# those of its tight reference, with reads of 6 us
+BENCH_READS = {"T_PRECHARGE": (1.5e-6, 5.1e-6), "T_READ": (1.6e-6, 5.2e-6), "T_RESET": 4.6e-6,
+               "T_RESET_END": 5.09e-6, "T_STOP": 8.2e-6}
+
+
+@pytest.fixture
+def bench_reads(monkeypatch):
+    for name, value in BENCH_READS.items():
+        monkeypatch.setattr(sys.modules[__name__], name, value)
+
+
+def test_droop_gives_the_settling_time_with_the_bench_reads(bench_reads):
+    print("1.4 mV/us droop, tau 150 ns, 0.6 V and 1.1 V steps, 3 us reads", flush=True)
+    figures = settle(readout_table())
+    print(f"signal read {figures['settle_signal_read_col0']:.2f} ns, reset read "
+          f"{figures['settle_reset_read_col0']:.2f} ns", flush=True)
+    assert figures["settle_signal_read_col0"] == pytest.approx(150 * math.log(0.6 / 1e-3), abs=1.0)
+    assert figures["settle_reset_read_col0"] == pytest.approx(150 * math.log(1.1 / 1e-3), abs=1.0)
+    assert figures["droop_reset_read_col0"] == pytest.approx(-1.4, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with 3 us reads the droop line fitted over the last "
+                   "microsecond takes up more of a slow 3 mV tail, so a small read set to 999 or 1001 ns reads "
+                   "about 557 ns")
+@pytest.mark.parametrize("target", [999e-9, 1001e-9])
+def test_a_small_signal_read_just_either_side_of_the_limit_with_the_bench_reads(bench_reads, target):
+    print(f"3 mV signal read set to settle in {target * 1e9:.0f} ns, 3 us reads", flush=True)
+    columns = {c: {"signal": 3e-3, "signal_tau": tau_for(target, 3e-3), "reset_tau": 100e-9} for c in range(4)}
+    figures = settle(readout_table(columns))
+    print(f"measured {figures['settle_signal_read_col0']:.1f} ns", flush=True)
+    assert (figures["settle_time"] > 1000) == (target > 1e-6)
+    assert figures["settle_signal_read_col0"] == pytest.approx(target * 1e9, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the tail rule fails a read whose fitted line rises, but "
+                   "on a column that droops by 1.4 mV/us a slow tail of a few millivolts only flattens the "
+                   "falling line, so the read gets a figure (0 to 1715 ns) instead of failing")
+@pytest.mark.parametrize("reads", ["6 us", "3 us"])
+@pytest.mark.parametrize("step", [3e-3, 8e-3])
+def test_a_small_signal_read_that_never_settles_on_a_drooping_column_fails(monkeypatch, reads, step):
+    print(f"{step * 1e3:.0f} mV signal read, tau 4 us, 1.4 mV/us droop, {reads} reads", flush=True)
+    if reads == "3 us":
+        for name, value in BENCH_READS.items():
+            monkeypatch.setattr(sys.modules[__name__], name, value)
+    with pytest.raises(measures.MeasureError, match="does not settle"):
+        figures = settle(readout_table({1: {"signal": step, "signal_tau": 4e-6}}))
+        print(f"measured {figures['settle_signal_read_col1']:.1f} ns", flush=True)
+
+
 @pytest.mark.parametrize("rate, settles", [(0.124e3, True), (0.126e3, False)])
 def test_a_read_line_just_either_side_of_a_quarter_band_with_the_step(rate, settles):
     print(f"reset read whose line rises {rate * 2e-3:.3f} mV across its 2 us fit", flush=True)

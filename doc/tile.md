@@ -122,7 +122,7 @@ Each bench's tolerances were chosen by `studies/bench_tolerances.py` against a t
 
 The swing moves in whole sweep steps, about 1.9 mV of column voltage, whenever a change moves a reset level across a point of the 2 mV grid, so its tolerance admits one step and the reset level is held as well.
 
-Each edge of pre starts a judged transition. A rising edge starts a precharge and a falling edge starts a read, which is a reset read when rst_n fell since the last read. A transition's window ends 2 ns before the next edge of any control, so that the next edge is not counted in it. A reset read must move its column by 10 mV or more, because a reset always lifts the column from the precharge to its reset level, so a reset read that does not move means a stuck column. A signal read after a bright integration may leave the column within millivolts of the precharge, and a precharge may find its column already low, so both are measured at any step, and a step that never leaves the band takes no time. A read still fails when it leaves the band after its final line starts to be fitted, or when that line rises by more than a quarter of the band across the fit, because a read rises from its precharge while the droop that the line stands for is small, so such a column is still settling. The column also rises during the reset phase, because the row stays selected while pd is held at vdd. That rise is not judged, because pd is held and nothing is sampled then.
+Each edge of pre starts a judged transition. A rising edge starts a precharge and a falling edge starts a read, which is a reset read when rst_n fell since the last read. A transition's window ends 2 ns before the next edge of any control, so that the next edge is not counted in it. A reset read must move its column by 10 mV or more, because a reset always lifts the column from the precharge to its reset level, so a reset read that does not move means a stuck column. A signal read after a bright integration may leave the column within millivolts of the precharge, and a precharge may find its column already low, so both are measured at any step, and a step that never leaves the band takes no time. A read still fails when it leaves the band after its final line starts to be fitted, or when that line rises by more than a quarter of the band across the fit, because a read rises from its precharge while the droop that the line stands for is small, so such a column is still settling. The rule has two known gaps, listed as misses in tests/test_measures.py. On a column that droops by about 1 mV/us, a slow tail of a few millivolts only flattens the falling line, so a small read that never settles gets a figure instead of failing. And the line fitted over the last microsecond of a 3 us read takes up part of a slow small tail, so a 3 mV read that settles at 1000 ns reads about 557 ns (about 932 ns with 6 us reads). At the specification's rows the reads move the column by hundreds of millivolts, and their figures held to 1% of the 6 us reads in the tolerance study (doc/performance.md). The column also rises during the reset phase, because the row stays selected while pd is held at vdd. That rise is not judged, because pd is held and nothing is sampled then.
 
 The supply bench runs in the dark, where the read levels, and with them the recharge of the loads, are highest. The first row starts from the operating point, so the mean leaves it out and runs over the three rows after it.
 
