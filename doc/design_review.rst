@@ -117,7 +117,7 @@ Findings of the review of the isolated-body follower
      - With pd floating, its dark current droops the column. A measure that takes the final value at the end of a long read reports about the length of the read.
      - high
      - The final value is the line fitted over the last third of a read that is extended past its sample (6 us until the short-form benches, 3 us since, DR-25), and the settling time is the last exit from the 1 mV band around that line. A read that has not settled before the fit starts fails, and so does a read whose line rises by more than a quarter of the band across the fit.
-     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, a waveform that never settles (fails), small signal reads of 0.6 to 8 mV that settle or never settle, and a line that rises just under and just over a quarter of the band. The extracted run of commit 06f051d shows 0.92 to 0.99 mV/us of droop at ff_hot.
+     - ``tests/test_measures.py``: a settled waveform with a droop of 1.4 mV/us (gives the settling time, not the read's length), the band just inside and just past 1 mV, a waveform that never settles (fails), small signal reads of 0.6 to 8 mV that settle or never settle, and a line that rises just under and just over a quarter of the band. Listed misses there: a 3 mV read near the limit reads about 932 ns with 6 us reads and 557 ns with 3 us reads, and a small read that never settles on a column drooping by 1.4 mV/us gets a figure instead of failing. The extracted run of commit 06f051d shows 0.92 to 0.99 mV/us of droop at ff_hot.
    * - DR-13
      - Halving the follower's width also halves the coupling, so in the floating sequence the twin wins back most of what it loses, and the halved-width fault passes at every point of the first table.
      - high
