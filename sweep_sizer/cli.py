@@ -11,6 +11,38 @@ from . import datasheet, decks, evaluate, measures, render, runner, sizes, spec
 from .sizes import SizesError
 
 
+def size_command(arguments):
+    """Run or resume a sizing study and write its best feasible point to the sizes file."""
+    from . import drivers, sizer, sizing
+
+    try:
+        plan = sizing.load(arguments.sizing)
+        study = plan.study
+        sampler = arguments.sampler or study.sampler
+        seed = study.seed if arguments.seed is None else arguments.seed
+        trials = arguments.trials or study.trials
+        batch = arguments.batch or study.batch
+        if trials < 1 or batch < 1:
+            raise sizing.SizingError("trials and batch must be at least 1")
+        name = arguments.study or f"{study.name}-{sampler}-seed{seed}"
+        storage = arguments.storage or str(render.ROOT / "build" / "sizing" / f"{name}.db")
+        output = None if arguments.no_write else Path(arguments.output or plan.sizes_path)
+    except sizing.SizingError as error:
+        print(f"sweep-sizer: error: {error}", file=sys.stderr)
+        return 1
+    work = Path(arguments.work) if arguments.work else Path(tempfile.mkdtemp(prefix="sweep_sizer_size_"))
+    try:
+        code = sizer.run(plan, sampler, seed, trials, batch, storage, name, work, output,
+                         keep=arguments.work is not None)
+    except (sizing.SizingError, drivers.StudyError, runner.RunnerError, decks.RunError, SizesError,
+            spec.SpecError) as error:
+        print(f"sweep-sizer: error: {error}", file=sys.stderr)
+        return 1
+    if arguments.work is None:
+        shutil.rmtree(work, ignore_errors=True)
+    return code
+
+
 def evaluate_command(arguments):
     """Run the binding rows' benches at schematic level and print each row's worst figure."""
     try:
@@ -72,7 +104,23 @@ def main(argv=None):
     evaluate_parser.add_argument("--limits", default=str(spec.LIMITS))
     evaluate_parser.add_argument("--corners", nargs="+", help="a subset of the specification's corners")
     evaluate_parser.add_argument("--work", help="folder for the run folders, kept after the run")
+    size_parser = commands.add_parser("size", help="run or resume a sizing study and write its best feasible "
+                                      "point to the sizes file")
+    size_parser.add_argument("--sizing", default=str(render.ROOT / "sizing" / "pixel_tile.toml"))
+    size_parser.add_argument("--sampler", choices=["tpe", "random", "de"], help="the sizing file's unless given")
+    size_parser.add_argument("--seed", type=int)
+    size_parser.add_argument("--trials", type=int, help="the study's count of trials")
+    size_parser.add_argument("--batch", type=int, help="candidates a batch (for de, a generation)")
+    size_parser.add_argument("--study", help="study name (NAME-SAMPLER-seedSEED of the sizing file by default)")
+    size_parser.add_argument("--storage", help="an SQLite file or any storage URL that Optuna takes "
+                             "(build/sizing/STUDY.db by default)")
+    size_parser.add_argument("--output", help="sizes file to write (the one that the sizing file names by default)")
+    size_parser.add_argument("--no-write", action="store_true", help="write no sizes file")
+    size_parser.add_argument("--work", help="folder for the run folders, kept after the run")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "size":
+        return size_command(arguments)
 
     if arguments.command == "evaluate":
         return evaluate_command(arguments)
