@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl layout/lib.tcl layout/pixel.tcl layout/column.tcl layout/pixel_tile.tcl
 
-.PHONY: setup netlists layout tile signoff unit test evaluate plots clean
+.PHONY: setup netlists layout tile signoff unit test evaluate size convergence plots clean
 
 setup: $(VENV)/installed
 
@@ -57,6 +57,14 @@ test: unit tile
 # Worst figure, corner and margin of each binding row at schematic level
 evaluate: setup
 	$(PYTHON) -m sweep_sizer evaluate
+
+# Recorded sizing study, written to the sizes file
+size: setup
+	$(PYTHON) -m sweep_sizer size
+
+# Convergence plot of the three samplers' stored studies
+convergence: $(VENV)/plot-installed
+	$(PYTHON) studies/sizer_convergence.py
 
 # Datasheet plots from the last sign-off run
 SPEC_RUNS ?= $(BUILD)/signoff/pixel_tile/spec

@@ -267,3 +267,21 @@ def best(study):
 def history(study):
     """Evaluated trials in the order of their places: (place, trial)."""
     return sorted(evaluated(study).items())
+
+
+def convergence(study):
+    """The least feasible objective after each evaluation in place order, None until one is feasible."""
+    curve, least = [], None
+    for _, trial in history(study):
+        if trial.state == TrialState.COMPLETE and trial.user_attrs.get("feasible"):
+            least = trial.value if least is None else min(least, trial.value)
+        curve.append(least)
+    return curve
+
+
+def first_feasible(study):
+    """The count of evaluations up to and with the first feasible one, or None."""
+    for count, least in enumerate(convergence(study), 1):
+        if least is not None:
+            return count
+    return None

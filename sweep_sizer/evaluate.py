@@ -20,7 +20,7 @@ def binding_rows(rows):
         if row.stretch:
             continue
         if row.samples is not None:
-            left.append((row, f"a statistic over {row.samples} mismatch samples, which evaluate does not run"))
+            left.append((row, f"a statistic over {row.samples} mismatch samples, which the schematic benches do not run"))
         elif not (decks.BENCHES / f"{row.bench}.sp").is_file():
             left.append((row, f"no bench deck benches/{row.bench}.sp"))
         else:

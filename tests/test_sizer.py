@@ -11,13 +11,15 @@ import optuna
 import pytest
 
 from sweep_sizer import cli, drivers, runner, sizer, sizes, sizing
-from sweep_sizer.sizing import Score
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 STAND_IN = CASES / "stand_in_study.py"
 SIZING = ROOT / "sizing" / "pixel_tile.toml"
 PLAN = sizing.load(SIZING)
+
+sys.path.insert(0, str(CASES))
+import stand_in_study  # noqa: E402
 
 
 def sizing_case(tmp_path, replace=(), name="sizing.toml"):
@@ -258,8 +260,8 @@ def test_a_killed_study_resumes_as_an_unbroken_one(tmp_path, sampler, where):
     assert found == expected
     assert len(found) == 18
     first = optuna.load_study(study_name="stand_in", storage=drivers.storage_url(str(unbroken)))
-    assert drivers.point_of(drivers_variables(), drivers.best(study).params) == \
-        drivers.point_of(drivers_variables(), drivers.best(first).params)
+    assert drivers.point_of(stand_in_study.VARIABLES, drivers.best(study).params) == \
+        drivers.point_of(stand_in_study.VARIABLES, drivers.best(first).params)
     left = [trial for trial in study.get_trials() if drivers.killed(trial)]
     if where == "in":
         assert len(left) == 6
@@ -267,12 +269,6 @@ def test_a_killed_study_resumes_as_an_unbroken_one(tmp_path, sampler, where):
         assert output.count("marked failed and asked again") == 6
     else:
         assert not left
-
-
-def drivers_variables():
-    sys.path.insert(0, str(CASES))
-    import stand_in_study
-    return stand_in_study.VARIABLES
 
 
 def test_a_study_with_other_settings_is_refused(tmp_path):
@@ -394,3 +390,15 @@ def test_a_feasible_study_writes_its_best_point(tmp_path, capsys):
     assert PLAN.point_of({key: sizes.flatten(written)[key] for key in best.params}) == \
         drivers.point_of(PLAN.variables, best.params)
     assert best.user_attrs["twin"] > 0
+
+
+def test_convergence_counts_evaluations_to_the_first_feasible_point(tmp_path):
+    print("best so far and evaluations to feasibility, each order", flush=True)
+    study = stored_trials(tmp_path / "a", [(0, 0, 3.0, False), (0, 1, 4.4, True), (1, 0, 4.6, True),
+                                           (1, 1, 4.2, True)])
+    assert drivers.convergence(study) == [None, 4.4, 4.4, 4.2]
+    assert drivers.first_feasible(study) == 2
+    study = stored_trials(tmp_path / "b", [(0, 0, 4.2, True), (0, 1, 4.4, True)])
+    assert drivers.convergence(study) == [4.2, 4.2]
+    assert drivers.first_feasible(study) == 1
+    assert drivers.first_feasible(stored_trials(tmp_path / "c", [(0, 0, 3.0, False)])) is None

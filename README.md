@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The offset rows wait for the calibration routine, and the planted halved-follower fault is not caught by the settling row, so the tile is not signed off yet. The sizer itself and the characterisation come in later releases.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The offset rows wait for the calibration routine, so the tile is not signed off yet. The characterisation comes in a later release.
 
 ## Commands
 
@@ -15,13 +15,14 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
-Other targets are `make evaluate` (below), `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
+Other targets are `make evaluate` and `make size` (below), `make convergence`, which installs matplotlib and redraws doc/sizing_convergence.png from the stored studies of the three samplers, `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
 
 The package's command line serves the benches and the datasheet:
 
 | command | what it does |
 |---|---|
 | `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
+| `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names, shows its progress, prints every feasible candidate with its halved twin's settling and the best feasible point with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
 
@@ -32,13 +33,14 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 | path | contents |
 |---|---|
 | sizes/pixel_tile.toml | every device size of the tile, the only source of sizes |
+| sizing/pixel_tile.toml | the sizer's design variables, search corners, guard bands, objective, twin and study settings |
 | cells/ | SPICE templates of pixel, column and pixel_tile |
 | layout/ | Magic Tcl generators |
 | benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, the pd and col node benches of the sizing notes, and in benches/reference/ the tight reference of the transfer bench |
-| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, study helpers and datasheet tables) |
+| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the Optuna and SciPy drivers and the size command, study helpers and datasheet tables) |
 | benchmarks/ | the batch runner's benchmark, batched against one process each or the short benches against their reference (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, and the benches' tolerance study |
+| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance study and the samplers' convergence plot |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |
 | tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ and the planted faults in tests/faults/ |
