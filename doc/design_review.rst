@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the finding on bench cost (DR-25). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
+This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the findings on the halved twin's window, bench cost and the settling bands (DR-24, DR-25 and DR-30). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
 
 Findings of the plan's review
 -----------------------------
@@ -19,7 +19,7 @@ Findings of the plan's review
      - A wide follower in weak inversion barely slows when its width is halved, so the halved-width fault escapes any guard band over about 5%.
      - high
      - The follower's inversion level, its length and the photodiode are chosen on their merits before any sizing (doc/sizing.md, "Isolated-body sweep"). The committed follower is 0.84 um wide, so that its halved twin is a legal 0.42 um device, and the sizes reader's own least value is the kit's 0.42 um so that the fault's patched copy can be built. The design is never narrowed to catch the fault.
-     - ``tests/test_sizes.py`` (the committed follower halves to a legal width on the grid; 0.415 um fails, 0.42 um passes). The halved twin's settling for every point of ``studies/isolated_body_sweep.py`` (doc/sizing.md). The fault entry ``halved_follower_width`` in ``signoff run`` (see DR-13). The sizer's twin report comes with the sizer (``plan:sizer:optimiser``).
+     - ``tests/test_sizes.py`` (the committed follower halves to a legal width on the grid; 0.415 um fails, 0.42 um passes). The halved twin's settling for every point of ``studies/isolated_body_sweep.py`` (doc/sizing.md). The fault entry ``halved_follower_width`` in ``signoff run`` (see DR-13). The sizer reports the twin for every feasible candidate (DR-24).
    * - DR-2
      - Doubling the trim unit current multiplies the LSB by only 1.5 to 1.65, so with a small LSB the doubled-LSB fault still meets the offset rows.
      - high
@@ -122,7 +122,7 @@ Findings of the review of the isolated-body follower
      - Halving the follower's width also halves the coupling, so in the floating sequence the twin wins back most of what it loses, and the halved-width fault passes at every point of the first table.
      - high
      - The follower is never narrowed to catch the fault. Its size, its bias and the photodiode are chosen on their merits on the floating bench, and the twin is reported for every sized point.
-     - The fault entry ``halved_follower_width`` (tests/faults/halved_follower_width.patch halves follower_w, ``make tile`` rebuilds the copy, and ``spec:settling`` must fail) runs in every ``signoff run``. In the clean-clone CI run of commit 06f051d the twin settled in 925.9 ns at ss_hot, trim 0, against the design's 794.1 ns, so the fault is not caught and stays on signoff/pending (``pixel_tile:faults:halved_follower_width*``) with that figure. The sweep reports the twin for every point at schematic level (ratio 1.13 at the chosen point).
+     - The fault entry ``halved_follower_width`` (tests/faults/halved_follower_width.patch halves follower_w, ``make tile`` rebuilds the copy, and ``spec:settling`` must fail) runs in every ``signoff run``. In the clean-clone CI run of commit 06f051d the twin of the sweep's point settled in 925.9 ns at ss_hot, trim 0, against the design's 794.1 ns, so the fault was not caught. At the sized point of the sizer's first study the twin settles in 997.0 ns at ss_hot at schematic level, and the faults check of ``signoff run`` at commit da446b5 measured 1046.1 ns at ss_hot, trim 0, so the fault is caught and its pending row is gone. The sweep reports the twin for every point at schematic level (ratio 1.13 at the sweep's point), and the sizer for every feasible candidate.
    * - DR-14
      - The supply budget took 1.5 uA of recharge, but the recharge of 2 pF twice a row at the read level is larger at the ff corners.
      - medium
@@ -187,7 +187,7 @@ The batch runner (``sweep_sizer/runner.py`` with the parameterised cells, the mo
 Review of the trim, calibration and sizing changes
 --------------------------------------------------
 
-Of this review's findings (DR-23 to DR-33), the table carries those whose part is built. The others come with the calibration routine, the offset bench and the sizer.
+Of this review's findings (DR-23 to DR-33), the table carries those whose part is built. The others come with the calibration routine and the offset bench.
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +198,18 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
      - Severity
      - Fix
      - Covered by
+   * - DR-24
+     - The halved twin's worst corner is ss_hot where the design's is ff_hot, and the twin misses 1000 ns only where the design's settling margin is under about 13%.
+     - high
+     - The sizer reports the twin for every feasible candidate at ss_hot (sizing/pixel_tile.toml, ``[twin]``) and, for the best point, at all seven corners. The least-current objective with a 10% band at the least code lands inside that window, and the twin never steers the search.
+     - The recorded study pixel_tile-tpe-seed1 (doc/sizing.md, "Sizer"): at the sized point the design settles in 897.7 ns at ff_hot and the twin in 997.0 ns at ss_hot at schematic level, and ss_hot is the twin's worst of the seven corners. After extraction (``signoff run`` at commit da446b5) the design settles in 946.2 ns at ff_hot and the twin in 1046.1 ns at ss_hot, so the faults check catches it. ``tests/test_sizer.py`` checks that the twin halves the follower to a legal width and that the command reports it.
    * - DR-25
      - One bench run cost 13 to 40 CPU s against 2.2 CPU s of model load and one operating point. Settle and supply were bound by their 2 ns maximum step, and transfer by a dc sweep of about 16 iterations a point with a reorder at nearly every point, so a sizer study at seven corners would cost CPU-days.
      - medium
      - The dc sweep's cost comes from ngspice's HSPICE compatible mode, which sign-off uses and which solves a whole operating point from the junctions' initial values at every point of a dc sweep. The transfer bench became one tile that takes its reset level from a reset read and then has every pd switched onto a source ramped in 4 ms, about 3 iterations a point and no reorder. The settle bench runs at reltol 1e-3, abstol 1e-12 and vntol 1e-6 with a 10 ns maximum step and 3 us reads, and the supply bench at reltol 1e-3 with a 100 ns maximum step. Each is the setting of a recorded study that holds the figures to their tolerances of the tight reference at every corner, at schematic level and after extraction, with the fewest Newton iterations, and that also holds them on eight sizes drawn over the sizer's first study. The settle measure also gives a figure for a signal read of a few millivolts.
      - ``studies/bench_tolerances.py`` (doc/performance.md, "Short-form benches"). ``tests/test_short_benches.py`` holds each bench to its reference at ff_hot. ``tests/test_tolerance.py`` (a change just past each tolerance, the worst point in either order, missing and garbled figures). ``benchmarks/batch_runner.py --short-benches``.
-
+   * - DR-30
+     - The 10% guard band covered the 5 to 6% that extraction adds to settling at code 0, but extraction added 18 to 22% at code 63, so a candidate at 818 to 900 ns at code 63 passes the band and misses after extraction.
+     - medium
+     - sizing/pixel_tile.toml holds settling at code 0 to 900 ns (a band of 10% of the limit) and at code 63 to 800 ns (20% of the limit, which leaves the figure 25% to grow), and the other rows to 10% of their limits. Each extracted confirmation measures the excess again.
+     - ``tests/test_sizer.py`` (a figure just inside and just past each band). The extracted confirmation of the sized point at commit da446b5: settling at code 0 grew from 897.7 to 946.2 ns at ff_hot (5.4%), and at code 63 from 747.4 to 899.6 ns at ss_hot (20.4%), the worst code-63 figure being 911.7 ns at ff_hot after extraction. Both stay within the bands' room, so the bands stand.

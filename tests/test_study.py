@@ -480,7 +480,7 @@ def test_render_changes_only_the_given_key(tmp_path):
     cells = study.render({"follower_l": 0.6}, tmp_path / "build")
     text = (tmp_path / "build" / "sizes.toml").read_text()
     assert "follower_l = 0.6\n" in text
-    assert "follower_w = 0.84\n" in text
+    assert f"follower_w = {study.sizes_value('follower_w')}\n" in text
     assert all((cells / f"{cell}.spice").is_file() for cell in decks.CELLS)
 
 

@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). The isolated-body sizes meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The offset rows wait for the calibration routine, so the tile is not signed off yet. The characterisation comes in a later release.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault now fails the settling row, as it must. The offset rows wait for the calibration routine, so the tile is not signed off yet. The characterisation comes in a later release.
 
 ## Commands
 

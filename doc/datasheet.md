@@ -1,83 +1,86 @@
 # Pixel tile datasheet
 
-These are the figures of the four-column tile at the isolated-body sizes (sizes/pixel_tile.toml), measured by the transfer, settle and supply benches in benches/ at the seven corners of the specification. Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (doc/tile.md, "Benches"), and the sizes in doc/sizing.md.
+These are the figures of the four-column tile at the sizes in sizes/pixel_tile.toml, measured by the transfer, settle and supply benches in benches/ at the seven corners of the specification. The sizes are the sized point of the recorded sizer study pixel_tile-tpe-seed1 (doc/sizing.md, "Sizer"), with a follower of 0.92/0.42 um, a photodiode of 4.3 x 7.45 um and 0.58 uA of bias. Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (doc/tile.md, "Benches"), and the sizes in doc/sizing.md.
 
-Two runs made every figure on this page, and the first point's figures come from the runs that the earlier datasheet named.
+The runs below made every figure on this page. The figures of the previous point (the isolated-body point of the schematic sweep, doc/sizing.md, "Isolated-body sweep") and of the first point come from the runs that the earlier datasheets named.
 
 | level | command | commit |
 |---|---|---|
-| after extraction | `bash .ci/run` on a clean clone with an empty HOME, which runs `make tile` and `signoff run signoff/pixel_tile.toml` | 06f051d |
-| schematic | `signoff sim signoff/pixel_tile.toml BENCH --schematic`, once for each of transfer, settle and supply | 722b2a3 |
+| after extraction | `make tile`, then `signoff run signoff/pixel_tile.toml`, on a clean clone | da446b5 |
+| schematic | `signoff sim signoff/pixel_tile.toml BENCH --schematic` on the same clone, once for each of transfer, settle and supply | da446b5 |
+| cross-checks, schematic | `build/venv/bin/python -m pytest -s tests/test_cross_benches.py` on the same clone | da446b5 |
+| supply parts, schematic | `build/venv/bin/python studies/supply_parts.py ff_cold` on the same clone | da446b5 |
+| previous point, after extraction | `bash .ci/run` on a clean clone with an empty HOME, which runs `make tile` and `signoff run signoff/pixel_tile.toml` | 06f051d |
 | first point, after extraction | `make tile`, then `signoff run signoff/pixel_tile.toml` | 44859fe |
 
-These runs used the earlier forms of the benches, which are now their tight reference: the transfer bench's dc sweep (benches/reference/transfer.sp) and the settle and supply benches at reltol 1e-5, a 2 ns maximum step and 6 us reads. The short-form benches that replaced them hold every figure to its tolerance of that reference at every corner (doc/performance.md, "Short-form benches"), where the worst figures of a sign-off run with the short benches stand beside those of this page. The layout, the benches and the measures are the same at 06f051d and 722b2a3. The later commit renders the column's folded devices as one instance a finger, which changes only the schematic netlists (doc/sizing.md, "Schematic and extracted figures"). The extracted tile carries the capacitance that Magic extracts from the layout, with no wire resistance. The corner tables below were printed by `python -m sweep_sizer datasheet` from the values.csv files of these runs, and the two plots were drawn by tools/bench_plots.py from the extracted run's waveforms (`make plots SPEC_RUNS=` that run's build/signoff/pixel_tile/spec).
+The runs at da446b5 use the benches as committed in benches/, which are the short-form benches (doc/tile.md, "Benches"). The previous point's run used the earlier forms of the benches, which are now the tight reference of the short-form benches, and the short-form benches hold every figure to its tolerance of that reference at every corner (doc/performance.md, "Short-form benches"). The extracted tile carries the capacitance that Magic extracts from the layout, with no wire resistance. The corner tables below were printed by `python -m sweep_sizer datasheet` from the values.csv files of the runs at da446b5, and the two plots were drawn by tools/bench_plots.py from the extracted run's waveforms (`make plots SPEC_RUNS=` that run's build/signoff/pixel_tile/spec).
 
 ## Summary
 
-| row | limit | schematic, worst | after extraction, worst | first point, after extraction | status |
-|---|---|---|---|---|---|
-| sf_gain | at least 0.75 V/V | 0.9352 V/V at ff_hot | 0.9352 V/V at ff_hot | 0.8144 V/V at fs_hot | met |
-| swing | at least 0.7 V | 0.8917 V at ss_cold | 0.8996 V at ss_cold | 0.6905 V at ss_cold | met |
-| settling | at most 1000 ns | 749.2 ns at ff_hot, trim 0 | 794.1 ns at ff_hot, trim 0 | 1478 ns at ff_hot, trim 0 | met |
-| supply_current | at most 5 uA | 4.497 uA at ff_cold | 4.568 uA at ff_cold | 5.544 uA at sf_cold | met |
-| offset_col0 to offset_col3 | within 1 mV | not measured | not measured | not measured | no offset bench yet |
+| row | limit | schematic, worst | after extraction, worst | previous point, after extraction | first point, after extraction | status |
+|---|---|---|---|---|---|---|
+| sf_gain | at least 0.75 V/V | 0.9327 V/V at ff_hot | 0.9327 V/V at ff_hot | 0.9352 V/V at ff_hot | 0.8144 V/V at fs_hot | met |
+| swing | at least 0.7 V | 0.9212 V at ss_cold | 0.9311 V at ss_cold | 0.8996 V at ss_cold | 0.6905 V at ss_cold | met |
+| settling | at most 1000 ns | 897.7 ns at ff_hot, trim 0 | 946.2 ns at ff_hot, trim 0 | 794.1 ns at ff_hot, trim 0 | 1478 ns at ff_hot, trim 0 | met |
+| supply_current | at most 5 uA | 3.848 uA at ff_cold | 3.919 uA at ff_cold | 4.568 uA at ff_cold | 5.544 uA at sf_cold | met |
+| offset_col0 to offset_col3 | within 1 mV | not measured | not measured | not measured | not measured | no offset bench yet |
 
-The four binding rows that the benches measure are met at every corner after extraction. The swing at ss_cold rose from 0.6905 V to 0.8996 V, and the worst settling fell from 1478 ns to 794.1 ns. The offset rows wait for the calibration routine and stay on signoff/pending, so the verdict is SIGNOFF OPEN.
+The four binding rows that the benches measure are met at every corner after extraction. Against the previous point, the sized point draws 14% less supply current at its worst corner and settles 19% slower, which leaves 54 ns to the settling row's limit. The offset rows wait for the calibration routine and stay on signoff/pending, so the verdict of the extracted run is SIGNOFF OPEN. In the same run the faults check caught the halved-follower fault, whose copy settles in 1046.1 ns at ss_hot, trim 0, over the settling row's limit.
 
 ## Gain and swing
 
-The transfer bench forces pd of all four columns from ground to 2 mV past the pixel's own reset level, with the row selected and the trim DACs at mid code (32). The swing is the widest span of column voltage where dVcol/dVpd stays at or above 95% of its peak, and the gain row takes the least gain inside that span. The bench has no mismatch, and the four columns give equal figures to four digits.
+The transfer bench runs a reset read with pd floating, and each column's pd at the read's sample is its reset level. A bench switch then joins pd of all four columns to one source, which ramps from ground to 0.2 V above vdd in 4 ms with the row selected and the trim DACs at mid code (32). Each column's curve is taken on a 2 mV grid of its own pd and cut at its own reset level. The swing is the widest span of column voltage where dVcol/dVpd stays at or above 95% of its peak, and the gain row takes the least gain inside that span. The bench has no mismatch, and the four columns give equal figures to four digits.
 
 | sf_gain at | schematic (V/V) | extracted (V/V) |
 |---|---|---|
-| tt trim=0.5 | 0.9366 | 0.9366 |
-| ss_cold trim=0.5 | 0.9369 | 0.9369 |
-| ss_hot trim=0.5 | 0.9362 | 0.9362 |
-| ff_cold trim=0.5 | 0.9361 | 0.9361 |
-| ff_hot trim=0.5 | 0.9352 | 0.9352 |
-| sf_cold trim=0.5 | 0.9377 | 0.9377 |
-| fs_hot trim=0.5 | 0.9362 | 0.9362 |
+| tt trim=0.5 | 0.9341 | 0.9341 |
+| ss_cold trim=0.5 | 0.9364 | 0.9364 |
+| ss_hot trim=0.5 | 0.9349 | 0.9349 |
+| ff_cold trim=0.5 | 0.9353 | 0.9353 |
+| ff_hot trim=0.5 | 0.9327 | 0.9327 |
+| sf_cold trim=0.5 | 0.9343 | 0.9342 |
+| fs_hot trim=0.5 | 0.9351 | 0.9352 |
 
-The gain is the same at both levels to all printed digits, because the transfer of these runs is a DC sweep and the extracted netlist adds only capacitance. With the body tied to col the follower's gain is set by gm against its own gds and the column's load, and it stays at 0.935 to 0.938 V/V at every corner.
+The gain differs between the two levels by less than 0.0001 V/V at every corner, because the ramp is slow and the extracted netlist adds only capacitance. With the body tied to col the follower's gain is set by gm against its own gds and the column's load, and it stays at 0.933 to 0.936 V/V at every corner.
 
 | swing at | schematic (V) | extracted (V) |
 |---|---|---|
-| tt trim=0.5 | 1.033 | 1.041 |
-| ss_cold trim=0.5 | 0.8917 | 0.8996 |
-| ss_hot trim=0.5 | 0.9343 | 0.9402 |
-| ff_cold trim=0.5 | 1.129 | 1.139 |
-| ff_hot trim=0.5 | 1.176 | 1.184 |
-| sf_cold trim=0.5 | 0.9583 | 0.9681 |
-| fs_hot trim=0.5 | 0.9206 | 0.9265 |
+| tt trim=0.5 | 1.066 | 1.078 |
+| ss_cold trim=0.5 | 0.9212 | 0.9311 |
+| ss_hot trim=0.5 | 0.9717 | 0.9815 |
+| ff_cold trim=0.5 | 1.158 | 1.172 |
+| ff_hot trim=0.5 | 1.215 | 1.228 |
+| sf_cold trim=0.5 | 0.9894 | 1.005 |
+| fs_hot trim=0.5 | 0.9579 | 0.9657 |
 
-The swing is 6 to 10 mV wider after extraction. At ss_cold the bottom of the span is the same in both runs (0.0927 V on the column), and the pixel's reset level, which ends the sweep, is 7 mV higher after extraction (1.7393 V against 1.7323 V), which lifts the top of the span by 7.9 mV. The cause of the higher reset level has not been studied.
+The swing is 8 to 16 mV wider after extraction. At ss_cold the bottom of the span is the same in both runs (0.0891 V on the column), and the pixel's reset level, which ends the curve, is 10.7 mV higher after extraction (1.7419 V against 1.7312 V), which lifts the top of the span by 9.8 mV. The cause of the higher reset level has not been studied.
 
 ![Transfer curve at ss_cold after extraction](transfer.png)
 
-The plot shows the worst column's transfer at ss_cold after extraction, with the span shaded above and the gain below.
+The plot shows the worst column's transfer at ss_cold after extraction, with the span shaded above and the gain below. The vertical line at pd = 0 is the column still falling from its reset-read level after the switch has pulled pd to ground, before the ramp starts. It lies outside the span and sets no figure.
 
 ## Settling
 
-The settle bench runs the readout sequence at its shortest timing (doc/tile.md, "Readout sequence") with pd floating from the rise of rst_n, and each read is extended to 6 us so that its final value can be found. The final value is the line fitted over the last third of the read, which follows the droop of the column as the dark current discharges pd. The settling time runs from each edge of pre to the last exit from the 1 mV band around that line.
+The settle bench runs the readout sequence at its shortest timing (doc/tile.md, "Readout sequence") with pd floating from the rise of rst_n and 1 us of integration with 5 nA into every pd, and each read is held for 3 us so that its final value can be found. The final value is the line fitted over the last third of the read, which follows the droop of the column as the dark current discharges pd. The settling time runs from each edge of pre to the last exit from the 1 mV band around that line.
 
 | settling at | schematic (ns) | extracted (ns) |
 |---|---|---|
-| tt cload=2p trim=0 | 656.4 | 696.2 |
-| tt cload=2p trim=1 | 558.2 | 675.1 |
-| ss_cold cload=2p trim=0 | 590.4 | 626 |
-| ss_cold cload=2p trim=1 | 512.1 | 604.8 |
-| ss_hot cload=2p trim=0 | 736.7 | 779.6 |
-| ss_hot cload=2p trim=1 | 640.2 | 766.2 |
-| ff_cold cload=2p trim=0 | 601.6 | 638.8 |
-| ff_cold cload=2p trim=1 | 499 | 605.4 |
-| ff_hot cload=2p trim=0 | 749.2 | 794.1 |
-| ff_hot cload=2p trim=1 | 627.9 | 767.8 |
-| sf_cold cload=2p trim=0 | 629.5 | 663.7 |
-| sf_cold cload=2p trim=1 | 521.6 | 622.1 |
-| fs_hot cload=2p trim=0 | 717.9 | 760.5 |
-| fs_hot cload=2p trim=1 | 628.4 | 750.6 |
+| tt cload=2p trim=0 | 782.2 | 827.4 |
+| tt cload=2p trim=1 | 656.2 | 799.5 |
+| ss_cold cload=2p trim=0 | 700.5 | 741.8 |
+| ss_cold cload=2p trim=1 | 592.7 | 712.3 |
+| ss_hot cload=2p trim=0 | 877.7 | 924.4 |
+| ss_hot cload=2p trim=1 | 747.4 | 899.6 |
+| ff_cold cload=2p trim=0 | 723.3 | 766.1 |
+| ff_cold cload=2p trim=1 | 588.2 | 723 |
+| ff_hot cload=2p trim=0 | 897.7 | 946.2 |
+| ff_hot cload=2p trim=1 | 743.9 | 911.7 |
+| sf_cold cload=2p trim=0 | 753.3 | 792.3 |
+| sf_cold cload=2p trim=1 | 597 | 731 |
+| fs_hot cload=2p trim=0 | 860 | 906.6 |
+| fs_hot cload=2p trim=1 | 738.5 | 885.2 |
 
-The reads set every figure. The precharges settle in 11 to 21 ns after extraction. The signal read is the slower read at every corner, by 4 to 10 ns at code 0 and by 52 to 72 ns at code 63. The droop line falls by 0.92 to 0.99 mV/us at ff_hot and by less than 0.01 mV/us at the cold corners. After extraction the code-0 figures are 5 to 6% slower than at schematic level and the code-63 figures 18 to 22% slower, so code 0 stays the worst code. The larger step at code 63 was also seen at the first point and has not been studied.
+The reads set every figure. In the extracted run the precharges settle in 9.7 to 20.7 ns, and the signal read is the slower read at every corner, by 4.1 to 9.9 ns at code 0 and by 62 to 89 ns at code 63. The droop line falls by 0.91 to 1.00 mV/us at ff_hot and moves by less than 0.01 mV/us at tt and the cold corners. After extraction the code-0 figures are 5 to 6% slower than at schematic level and the code-63 figures 20 to 23% slower, so code 0 stays the worst code. The larger step at code 63 was also seen at the earlier points and has not been studied.
 
 ![Settling of the worst column at ff_hot, code 0, after extraction](settle.png)
 
@@ -89,25 +92,25 @@ The supply bench runs four back-to-back rows at the shortest timing (2.7 us a ro
 
 | supply_current at | schematic (uA) | extracted (uA) |
 |---|---|---|
-| tt cload=2p trim=1 | 3.98 | 4.041 |
-| ss_cold cload=2p trim=1 | 3.678 | 3.729 |
-| ss_hot cload=2p trim=1 | 3.619 | 3.671 |
-| ff_cold cload=2p trim=1 | 4.497 | 4.568 |
-| ff_hot cload=2p trim=1 | 4.234 | 4.303 |
-| sf_cold cload=2p trim=1 | 4.218 | 4.281 |
-| fs_hot cload=2p trim=1 | 3.558 | 3.608 |
+| tt cload=2p trim=1 | 3.424 | 3.485 |
+| ss_cold cload=2p trim=1 | 3.139 | 3.191 |
+| ss_hot cload=2p trim=1 | 3.124 | 3.177 |
+| ff_cold cload=2p trim=1 | 3.848 | 3.919 |
+| ff_hot cload=2p trim=1 | 3.675 | 3.745 |
+| sf_cold cload=2p trim=1 | 3.578 | 3.643 |
+| fs_hot cload=2p trim=1 | 3.071 | 3.122 |
 
-The parts of the worst figure are given in doc/sizing.md ("Supply"). At ff_cold the bias sink, the DAC at full scale and the reference quarter draw 2.59 uA together at schematic level, under the 2.9 uA that the budget leaves for them, and the recharge of the loads draws 1.75 uA.
+Extraction adds 1.7 to 1.9% at every corner. The supply-parts run splits the figure at the worst corner, ff_cold, at schematic level. There the bias sink, the DAC at full scale and the reference quarter draw 1.93 uA together, under the 2.9 uA that the budget leaves for them (doc/sizing.md, "Column and supply"), and the recharge of the loads draws 1.79 uA.
 
 ## Cross-checks
 
-One point of each figure was compared with a hand calculation or a second simulation at tt on the schematic, in `tests/test_cross_benches.py` (run with `pytest -s` at commit 722b2a3).
+One point of each figure was compared with a hand calculation or a second simulation at tt on the schematic, in `tests/test_cross_benches.py` (run with `pytest -s` at commit da446b5). All four tests passed.
 
 | figure | bench | second value | how |
 |---|---|---|---|
-| sf_gain | 0.9366 V/V at pd = 0.776 V | 0.9369 V/V | gm / (gm + gds + the column's load conductance) from an operating point at the same pd; gmbs carries no signal current with the body on col |
-| settling, code 0 | 656 ns (signal read) | 656 ns | slew integrated on a swept column with pd dragged by k = 0.080, plus a tail of 132.8 ns x ln(the remaining step / 1 mV), with tau = C_load / (gm (1 - k) + gds + load) and k from the follower's gate-source and gate-body capacitance on pd |
-| settling, pd forced | 601 ns on the same read | must be the smaller | the settle bench with every pd held by a source at its floating level at the end of each read |
-| supply_current, code 63 | 3.980 uA | 3.849 uA | 2 pF x 1.098 V twice a row, plus the sink and DAC current of 2.185 uA for the 93% of the row that the row is selected, plus 0.2 uA of reference |
+| sf_gain | 0.9341 V/V at pd = 0.738 V | 0.9343 V/V | gm / (gm + gds + the column's load conductance) from an operating point at the same pd, where gmbs carries no signal current because the body is on col |
+| settling, code 0 | 782 ns (signal read) | 788 ns | slew of 176 ns integrated on a swept column with pd dragged by k = 0.070, plus a tail of 166.8 ns x ln(the remaining step / 1 mV), with tau = C_load / (gm (1 - k) + gds + load) and k from the follower's gate-source and gate-body capacitance on pd |
+| settling, pd forced | 725 ns on the same read | must be the smaller | the settle bench with every pd held by a source at its floating level at the end of each read |
+| supply_current, code 63 | 3.424 uA | 3.314 uA | 2 pF x 1.128 V twice a row, plus the sink and DAC current of 1.617 uA for the 93% of the row that the row is selected, plus 0.145 uA of reference |
 
-The forced-pd twin settles only 8% faster than the bench, where the first point's settled 2.1 times faster, because the narrow follower's gate is small against the 26 fF photodiode (k = 0.08 against 0.53).
+The forced-pd twin settles 7% faster than the bench, where the first point's settled 2.1 times faster in the cross-checks at commit 12930ea. The follower's gate is small against the 29 fF photodiode, so k is 0.07 here against 0.53 at the first point.

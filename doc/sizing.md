@@ -1,13 +1,13 @@
 # Sizes of the pixel tile
 
-The sizes in sizes/pixel_tile.toml are the tile's isolated-body point. The follower sits in an isolated p-well inside a deep n-well with its body tied to col, the photodiode is grown into the substrate p-well that the narrow follower frees, and the bias is raised for the settling with pd floating. The follower, the photodiode and the bias were chosen from a small schematic sweep on the specification's own benches, which this page records. The sizer will later replace these sizes with a recorded study. The first point, with the follower's body on vss, is kept at the end of the page for comparison.
+The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer study pixel_tile-tpe-seed1, which searched the follower, the photodiode and the bias of the isolated-body pixel for the least column current (see "Sizer" below). The follower sits in an isolated p-well inside a deep n-well with its body tied to col, and the photodiode is grown into the substrate p-well that the narrow follower frees. The other sizes, and the structure that the study kept, come from the hand analysis and the schematic sweep that this page also records. The sweep's point (follower 0.84/0.5 um, photodiode 4.82 x 6.3 um, 0.8 uA) was the committed point before the study, and the first point, with the follower's body on vss, is kept at the end of the page for comparison.
 
 | group | key | value |
 |---|---|---|
-| photodiode | photodiode_width x photodiode_height | 4.82 x 6.3 um |
+| photodiode | photodiode_width x photodiode_height | 4.3 x 7.45 um |
 | reset PMOS | reset_w / reset_l | 0.42 / 0.5 um |
 | row select PMOS | select_w / select_l | 0.84 / 0.15 um |
-| follower | follower_w / follower_l | 0.84 / 0.5 um, one finger across the p-well hole |
+| follower | follower_w / follower_l | 0.92 / 0.42 um, one finger across the p-well hole |
 | reference quarter | reference_w / reference_l | 3.0 / 0.5 um (two fingers) |
 | bias line capacitor | decap_w / decap_l | 4.0 / 2.0 um |
 | bias sink | bias_w / bias_l | 12.0 / 0.5 um (six fingers) |
@@ -15,9 +15,104 @@ The sizes in sizes/pixel_tile.toml are the tile's isolated-body point. The follo
 | trim DAC | trim_bits | 6 |
 | trim unit | trim_unit_w / trim_unit_l | 0.42 / 3.6 um |
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
-| bias input | ibias | 0.8 uA |
+| bias input | ibias | 0.58 uA |
+
+## Sizer
+
+`make size` (or `build/venv/bin/python -m sweep_sizer size`) runs the study that sizing/pixel_tile.toml names and writes its best feasible point to sizes/pixel_tile.toml, with a header that names the generator, the study, its sampler and its seed. Each candidate is rendered from the committed sizes file with the design variables replaced, and runs the transfer, settle and supply benches of the specification at the seven corners at schematic level with junction areas, through the batch runner. The offset rows are not searched, because their bench comes with the calibration routine.
+
+| variable | least | greatest | grid | why the bounds |
+|---|---|---|---|---|
+| follower_w | 0.84 um | 0.96 um | 0.01 um | twice the kit's least width, so that the halved twin is a legal device on the 5 nm grid, up to what the p-well hole holds |
+| follower_l | 0.4 um | 1.0 um | 0.01 um | the bounds over which the short-form benches were held to their reference (doc/performance.md, "Short-form benches") |
+| photodiode_width | 3.0 um | 4.82 um | 0.01 um | as for follower_l, up to the space between the n-wells |
+| photodiode_height | 4.0 um | 8.9 um | 0.05 um | as for follower_l, up to the row lines |
+| ibias | 0.5 uA | 1.2 uA | 0.01 uA | as for follower_l |
+
+The objective is the worst supply_current over the corners, which is the column current. Each binding row must keep a guard band to its limit at its worst corner, given as a fraction of the specification's limit.
+
+| row | band | figure at schematic level must be |
+|---|---|---|
+| sf_gain | 10% | at least 0.825 V/V |
+| swing | 10% | at least 0.77 V |
+| settling at trim 0 | 10% | at most 900 ns |
+| settling at trim 1 | 20% | at most 800 ns |
+| supply_current | 10% | at most 4.5 uA |
+
+The bands cover what extraction adds. Settling at the greatest code grew by 18 to 22% after extraction at the sweep's point, against 5 to 6% at the least code, so the greatest code is held to 800 ns, which leaves it 25% to grow. The margins that the command prints are fractions of the limit to the banded figure, so a candidate is feasible when every margin is zero or more.
+
+For every feasible candidate the command also runs the halved-follower twin (follower_w halved) on the settle bench at ss_hot, the twin's worst corner at the sweep's point, and for the best point it runs the twin at all seven corners. The twin is reported and never steers the search.
+
+### Samplers and stored studies
+
+Three samplers share one batch interface, which takes a list of points and returns each one's objective and margins.
+
+| sampler | how it searches |
+|---|---|
+| `tpe` (default) | Optuna's multivariate TPE with the margins as constraints and a constant liar, so that a batch of 12 candidates is asked before any of them is told. The first batch is random. |
+| `random` | Optuna's random sampler, the baseline |
+| `de` | SciPy's differential evolution with `vectorized=True`, one generation of 12 a batch, on the variables' grid indices, from a Latin hypercube of the seed, with no polishing and no early stop. A feasible candidate ranks by its objective, an infeasible one after every feasible one by the sum of its margins' shortfalls, and a failed one last. |
+
+Each sampler is seeded anew for every place in the study (the batch and the position in it) from the study's seed, so a study asks the same points whether it runs through or is resumed. A study is kept in build/sizing/STUDY.db by default, and `--storage` takes another SQLite file or any storage URL that Optuna accepts. Run the same command again after an interruption and the study goes on from its last told batch. Trials that a killed process left running are marked failed, with a reason that says so, and their points are asked again, so no trial is lost or repeated. Differential evolution runs again from its seed and takes the generations that the store already holds from it. A study whose stored sampler, seed, batch or variables differ from the command's is refused. A candidate whose run or measure fails is stored as failed with the reason, and the best point is the feasible candidate of least column current. When no candidate is feasible, or the study fails, the sizes file is left as it was.
+
+### Recorded study
+
+The study was run by `build/venv/bin/python -m sweep_sizer size --no-write` on a clean clone of commit 7955115 (TPE, seed 1, 96 trials in 8 batches of 12), which took 1042 s on the build machine (8 cores). 57 of the 96 candidates were feasible and none failed. `make size` on a clean clone runs the same study and writes the same sizes file.
+
+| variable | sized point | sweep's point |
+|---|---|---|
+| follower_w / follower_l | 0.92 / 0.42 um | 0.84 / 0.5 um |
+| photodiode | 4.3 x 7.45 um | 4.82 x 6.3 um |
+| ibias | 0.58 uA | 0.8 uA |
+
+The best point was trial 90, with these worst figures over the seven corners at schematic level.
+
+| row | worst | at | banded limit | margin, fraction of the limit |
+|---|---|---|---|---|
+| sf_gain | 0.9327 V/V | ff_hot | at least 0.825 V/V | +14.4% |
+| swing | 0.9212 V | ss_cold | at least 0.77 V | +21.6% |
+| settling at trim 0 | 897.7 ns | ff_hot | at most 900 ns | +0.2% |
+| settling at trim 1 | 747.4 ns | ss_hot | at most 800 ns | +5.3% |
+| supply_current | 3.848 uA | ff_cold | at most 4.5 uA | +13.0% |
+
+The band on settling at the least code binds, as a least-current objective should, and the column current falls by 14% from the sweep's point (4.497 uA at ff_cold at schematic level). The halved twin settles in 997.0 ns at ss_hot, trim 0, which is also its worst of the seven corners. Of the 57 feasible candidates, one twin took longer than 1000 ns at schematic level.
+
+The study moved the follower's length below the 0.5 um that the sweep kept. Its gate area (0.386 um2) is 8% smaller than the sweep's point's, so its threshold mismatch is about 4% larger by area scaling. The offset rows, which that mismatch feeds, are not searched yet.
+
+A second run with seed 2 (`size --seed 2 --no-write` on the same clone, 1105 s) also ended feasible, with 29 of 96 candidates feasible. Its best point (follower 0.89/0.69 um, photodiode 4.58 x 7.75 um, 0.72 uA) draws 4.252 uA at ff_cold and settles in 874.0 ns at ff_hot, and its twin settles in 1008.9 ns at ss_hot. It is 10% above seed 1's best, so 96 trials do not bring the search to one answer, and seed 1's point is the best found rather than a proven least.
+
+### Extracted confirmation
+
+The sized point was written to sizes/pixel_tile.toml by the size command (trial 90 of the stored study) and the halved-follower patch was remade for its 0.92 um follower. `make tile` and `signoff run signoff/pixel_tile.toml` at commit da446b5 then measured the extracted tile at the seven corners. DRC, LVS and extraction passed, and the verdict was SIGNOFF OPEN, with only the offset rows open.
+
+| row | sized point, schematic | sized point, extracted | sweep's point, extracted (06f051d) |
+|---|---|---|---|
+| sf_gain | 0.9327 V/V at ff_hot | 0.9327 V/V at ff_hot | 0.9352 V/V at ff_hot |
+| swing | 0.9212 V at ss_cold | 0.9311 V at ss_cold | 0.8996 V at ss_cold |
+| settling at trim 0 | 897.7 ns at ff_hot | 946.2 ns at ff_hot | 794.1 ns at ff_hot |
+| settling at trim 1 | 747.4 ns at ss_hot | 911.7 ns at ff_hot | 767.8 ns at ff_hot |
+| supply_current | 3.848 uA at ff_cold | 3.919 uA at ff_cold | 4.568 uA at ff_cold |
+| halved twin, settling | 997.0 ns at ss_hot | 1046.1 ns at ss_hot | 925.9 ns at ss_hot |
+
+The extracted tile meets every row that the sweep's point met, so its sizes replaced the committed ones. Extraction added 5.4% to settling at the least code (ff_hot) and 20.4% at the greatest (747.4 to 899.6 ns at ss_hot), within the room that the bands leave, so the bands stand. The faults check now catches the halved-width fault, by 46.1 ns at ss_hot, trim 0, on 3 of its 14 settling points. The per-corner figures are in doc/datasheet.md.
+
+### Convergence
+
+One run of each sampler at the same budget (96 evaluations in batches of 12, seed 1), each by `size --sampler NAME --seed 1 --no-write` on the clean clone of commit 7955115, gave the curves below. The plot and the counts were drawn and printed by `make convergence` (studies/sizer_convergence.py) from the three stored studies.
+
+![Least feasible column current against evaluations](sizing_convergence.png)
+
+| sampler | evaluations to the first feasible point | feasible candidates | best column current | run time |
+|---|---|---|---|---|
+| TPE | 9 | 57 | 3.848 uA | 1042 s |
+| differential evolution | 3 | 36 | 3.993 uA | 1158 s |
+| random search | 9 | 6 | 4.040 uA | 1139 s |
+
+TPE's first batch is random, and with the same seed for each place it is the random study's first batch, so both found their first feasible point at the same evaluation. Past its first batch, TPE held the least current of the three at every count of evaluations except 31 and 32, and it ended 3.6% below differential evolution and 4.7% below random search. Differential evolution's Latin hypercube start found a feasible point at once but needed several generations to improve on it. Each curve is one seed, so the counts show how these runs went, not how the samplers compare in general.
 
 ## Isolated-body sweep
+
+This sweep chose the point that the tile carried before the sizer's study, and its figures are for that point.
 
 With the body on col the follower's gain no longer falls with the output voltage, so a narrow follower keeps a wide swing, and its small gate couples little of each column step onto the floating pd (DR-11). The remaining choices are the follower's length, the photodiode and the bias. The follower's width is held near its least value of 0.84 um, which leaves a legal halved twin (DR-1) and is close to the 0.96 um that the hole holds anyway.
 
@@ -63,7 +158,9 @@ The first point (8/0.5, body on vss, 3 x 3 um, 0.45 uA) settled in 1529 ns at ff
 
 ## Halved twin
 
-Halving the follower's width halves its gate and its transconductance together, so the twin wins back part of the loss through a smaller k (DR-13). At the chosen point the twin settles in 847 ns against 749 ns (ratio 1.13) at ff_hot in the sweep, and on the extracted tile the faults check of `signoff run` measured 925.9 ns at ss_hot against the design's worst of 794.1 ns at ff_hot. Both are under the 1000 ns limit, so the halved-width fault is not caught, and its row stays on signoff/pending with that figure. The twin's ratio grows with a larger photodiode and a shorter or more strongly inverted follower, and at schematic level no point of the sweep that settles within 900 ns has a twin over 1000 ns. The design was not narrowed to catch the fault.
+Halving the follower's width halves its gate and its transconductance together, so the twin wins back part of the loss through a smaller k (DR-13). At the sweep's point the twin settled in 847 ns against 749 ns (ratio 1.13) at ff_hot in the sweep, and on the extracted tile the faults check of `signoff run` measured 925.9 ns at ss_hot against the design's worst of 794.1 ns at ff_hot, so the halved-width fault was not caught there. The twin's ratio grows with a larger photodiode and a shorter or more strongly inverted follower, and at schematic level no point of the sweep that settles within 900 ns has a twin over 1000 ns. The design was not narrowed to catch the fault.
+
+The sizer's least-current objective lowers the bias until the settling band binds, which is where the twin's settling comes closest to the limit (DR-24). At the sized point the twin settles in 997.0 ns at ss_hot at schematic level and in 1046.1 ns after extraction, so the faults check now catches the halved-width fault (see "Extracted confirmation" above).
 
 ## Column and supply
 
@@ -77,22 +174,23 @@ The table was printed by `python3 studies/supply_parts.py ff_cold ff_hot sf_cold
 | ff_hot | 4.234 | 0.836 | 1.217 | 0.200 | 2.253 | 1.841 | 4.094 |
 | sf_cold | 4.218 | 0.783 | 1.588 | 0.200 | 2.571 | 1.506 | 4.076 |
 
-The worst corner is ff_cold, where the sink, the DAC and the reference draw 2.59 uA, under the 2.9 uA of the budget. The DAC at full scale draws 1.2 to 1.6 uA, more than the 0.9 uA that the plan assumed, while the bias is lower than its 1.2 to 1.6 uA. The sum of the parts is about 3% under the bench, because it takes the sink at its settled level and leaves out the recharge of pd. After extraction the supply row reads 4.568 uA at ff_cold (doc/datasheet.md).
+The worst corner is ff_cold, where the sink, the DAC and the reference draw 2.59 uA, under the 2.9 uA of the budget. The DAC at full scale draws 1.2 to 1.6 uA, more than the 0.9 uA that the plan assumed, while the bias is lower than its 1.2 to 1.6 uA. The sum of the parts is about 3% under the bench, because it takes the sink at its settled level and leaves out the recharge of pd. After extraction the supply row read 4.568 uA at ff_cold at the sweep's point, and it reads 3.919 uA at the sized point (doc/datasheet.md).
 
 ## Conversion gain
 
-benches/pd_node.sp holds pd of the tile's first column at 1.5 V through a 1 GOhm resistor with the row selected and the DAC at mid code, drives it with a small-signal current and takes the node capacitance from the imaginary part of pd's admittance at 100 kHz. The conversion gain at pd is q over that capacitance, and at the column it is multiplied by the follower's small-signal gain. The hand value adds the diode's junction capacitance from the kit's card with its area and perimeter, the reset PMOS's drain junction by BSIM4's formula from its drawn area and perimeter and the model's parameters, the reset's gate-drain overlap, and the follower's gate, whose gate-source and gate-body parts move with col and count by (1 - gain). The figures were printed by `pytest -s tests/test_cross_isolated.py` at commit 722b2a3 (tt, 27 C), which holds the bench within 5% of the hand value. The first point is rendered from tests/cases/sizes/first_point.toml with its follower's body moved back to vss, and with its 8 um follower as one instance where the first layout drew two fingers of 4 um.
+benches/pd_node.sp holds pd of the tile's first column at 1.5 V through a 1 GOhm resistor with the row selected and the DAC at mid code, drives it with a small-signal current and takes the node capacitance from the imaginary part of pd's admittance at 100 kHz. The conversion gain at pd is q over that capacitance, and at the column it is multiplied by the follower's small-signal gain. The hand value adds the diode's junction capacitance from the kit's card with its area and perimeter, the reset PMOS's drain junction by BSIM4's formula from its drawn area and perimeter and the model's parameters, the reset's gate-drain overlap, and the follower's gate, whose gate-source and gate-body parts move with col and count by (1 - gain). The figures were printed by `pytest -s tests/test_cross_isolated.py` at commit 722b2a3 for the sweep's point and the first point, and at commit da446b5 for the sized point (tt, 27 C). The test holds the bench within 5% of the hand value. The first point is rendered from tests/cases/sizes/first_point.toml with its follower's body moved back to vss, and with its 8 um follower as one instance where the first layout drew two fingers of 4 um.
 
 | point | C_pd, bench (fF) | C_pd, hand (fF) | diode (fF) | follower gate (fF) | reset drain (fF) | uV/e at pd | uV/e at col |
 |---|---|---|---|---|---|---|---|
-| isolated body, 4.82 x 6.3 um, 0.84/0.5 | 26.40 | 26.38 | 25.85 | 0.25 | 0.28 | 6.07 | 5.95 |
+| sized point, 4.3 x 7.45 um, 0.92/0.42 | 27.85 | 27.82 | 27.27 | 0.27 | 0.28 | 5.75 | 5.62 |
+| sweep's point, 4.82 x 6.3 um, 0.84/0.5 | 26.40 | 26.38 | 25.85 | 0.25 | 0.28 | 6.07 | 5.95 |
 | first point, 3 x 3 um, 8/0.5 body on vss | 14.75 | 14.74 | 7.86 | 6.60 | 0.28 | 10.86 | 9.20 |
 
-The first point's wide follower added almost as much to the node as its diode, while the narrow follower with its body on col adds 1%, because its gate-source and gate-body capacitance move with col and the follower's gain is 0.98 at this level. The larger photodiode therefore sets the conversion gain alone, and its 6.1 uV per electron is 56% of the first point's. The specification's conversion gain row is a printed stretch row measured by a ktc bench, which is not built yet, so the row stays on signoff/pending.
+The first point's wide follower added almost as much to the node as its diode, while the narrow follower with its body on col adds 1%, because its gate-source and gate-body capacitance move with col and the follower's gain is 0.98 at this level. The larger photodiode therefore sets the conversion gain alone. The sized point's photodiode is 5% larger in area than the sweep's (32.0 against 30.4 um2), which lowers the conversion gain from 6.07 to 5.75 uV per electron at pd, 53% of the first point's. The specification's conversion gain row is a printed stretch row measured by a ktc bench, which is not built yet, so the row stays on signoff/pending.
 
 ## Column line capacitance
 
-The p-well hole under the follower is the node col, so each pixel adds the hole's junction to the deep n-well (on vdd) to the column line, beside its wiring and the capacitance of its own devices. The figures below were printed by `python3 studies/column_capacitance.py` at commit a4232f2, after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
+The p-well hole under the follower is the node col, so each pixel adds the hole's junction to the deep n-well (on vdd) to the column line, beside its wiring and the capacitance of its own devices. The figures below were printed for the sweep's point by `python3 studies/column_capacitance.py` at commit a4232f2, after `make tile` and `signoff run signoff/pixel_tile.toml`, whose extracted netlists it reads.
 
 In the extracted pixel the wiring capacitors on col add up to 1.257 fF. A hand value from the layout gives 1.107 fF, 12% less. It takes the hole's 3.657 um2 at Magic's 120 aF/um2 for p-well over deep n-well (0.439 fF) and each of col's wiring layers at the tech file's area and perimeter capacitance to the planes below (0.669 fF for 0.41 um2 of local interconnect, 0.09 um2 of metal1 and 1.58 um2 of metal2). The hand sum leaves out the coupling between col's wires and the neighbouring nets, which Magic counts (0.266 fF to pd alone).
 
