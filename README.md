@@ -47,6 +47,8 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit 885278d with an empty HOME, `bash .ci/run` took 396 s on the build machine (8 cores). The unit tests took 318 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py, tests/test_runner.py and tests/test_short_benches.py, which runs each bench beside its tight reference at ff_hot). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 18 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 17 s. `make evaluate` took 17 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. The previous clean-clone run, of commit ee21bd7 before the short-form benches, took 601 s, with 138 s for the spec check, 50 s for the faults check and 91 s for `make evaluate`. Sign-off's worst figures are within the benches' tolerances of the earlier ones (doc/performance.md, "Short-form benches"), and evaluate gave 0.9352 V/V, 0.8917 V, 747.8 ns and 4.496 uA.
+On a clean clone of commit 10d1ff5 with an empty HOME, `bash .ci/run` took 464 s on the build machine (8 cores). The unit tests took 384 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py, tests/test_runner.py, tests/test_short_benches.py, which runs each bench beside its tight reference at ff_hot, and tests/test_sizer.py, whose resume tests kill and resume stand-in studies and whose last two tests run small studies at tt). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 19 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 15 s. `make evaluate` took 13 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. The clean-clone run of commit 885278d, before the sizer, took 396 s, and the one of commit ee21bd7, before the short-form benches, took 601 s.
 
-On a second clean clone of the same commit, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 535 s: 362 s of unit tests, 69 s for the spec check, 33 s for the faults check and 49 s for `make evaluate`, with the same verdict and figures.
+The recorded sizing study, `make size` on the clean clone of commit 10d1ff5 after that CI run, took 1095 s on the same machine (8 cores). It evaluated 96 candidates, found the same best point (trial 90, 3.848 uA at schematic level) and wrote sizes/pixel_tile.toml byte for byte as committed.
+
+On a second clean clone of commit 885278d, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 535 s: 362 s of unit tests, 69 s for the spec check, 33 s for the faults check and 49 s for `make evaluate`, with the same verdict and figures.
