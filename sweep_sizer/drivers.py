@@ -113,31 +113,33 @@ def evaluated(study):
 
 
 def recover(study, report=print):
-    """Fail the trials that a process which has ended left running, and return their points by place."""
+    """Fail the trials that a process which has ended left running, and return their points by place.
+
+    A trial with no worker was killed between its ask and its first attribute, so it is failed too."""
     again = {}
     for trial in study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
-        worker = trial.user_attrs.get("worker", "")
-        ended = gone(worker)
+        worker = trial.user_attrs.get("worker")
+        ended = gone(worker) if worker else True
         if ended is None:
             report(f"trial {trial.number} is running on another host ({worker}) and is left as it is")
             continue
         if not ended:
             raise StudyError(f"trial {trial.number} is still running in process {worker}; stop it first")
+        where = f"process {worker}" if worker else "a process that recorded no worker"
         storage = study._storage
         storage.set_trial_user_attr(trial._trial_id, "killed", True)
-        storage.set_trial_user_attr(trial._trial_id, "reason", f"left running by process {worker}, which ended "
-                                    "before the trial was told; its point is asked again")
+        storage.set_trial_user_attr(trial._trial_id, "reason", f"left running by {where}, which ended before the "
+                                    "trial was told; its point is asked again")
         storage.set_trial_state_values(trial._trial_id, TrialState.FAIL)
-        if "batch" in trial.user_attrs and len(trial.params) == len(trial.distributions):
+        if "position" in trial.user_attrs and len(trial.params) == len(trial.distributions):
             again[(trial.user_attrs["batch"], trial.user_attrs["position"])] = dict(trial.params)
-        report(f"trial {trial.number} was left running by {worker}; marked failed and asked again")
+        report(f"trial {trial.number} was left running by {where}; marked failed and asked again")
     return again
 
 
 def tell(study, trial, result):
     """Store a candidate's score in its trial."""
     if result.ok:
-        trial.set_user_attr("constraints", result.constraints())
         for label, margin in sorted(result.margins.items()):
             trial.set_constraint(label, -margin)
         trial.set_user_attr("margins", result.margins)
@@ -171,9 +173,9 @@ def run_batches(study, variables, trials, batch, evaluate, choose, on_batch=None
                 study.enqueue_trial(fixed)
             study.sampler = sampler
             trial = study.ask(distributions)
+            trial.set_user_attr("worker", worker_id())
             trial.set_user_attr("batch", place[0])
             trial.set_user_attr("position", place[1])
-            trial.set_user_attr("worker", worker_id())
             asked.append(trial)
         points = [point_of(variables, trial.params) for trial in asked]
         results = evaluate(points, number)
@@ -206,7 +208,7 @@ def energy(trial):
     """DE's energy of a stored trial: its objective when feasible, a ranked penalty otherwise."""
     if trial.state != TrialState.COMPLETE:
         return FAILED
-    excess = sum(max(0.0, value) for value in trial.user_attrs["constraints"])
+    excess = sum(max(0.0, -margin) for margin in trial.user_attrs["margins"].values())
     return trial.value if excess == 0 else INFEASIBLE * (1 + excess)
 
 

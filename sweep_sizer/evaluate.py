@@ -38,6 +38,13 @@ def row_jobs(rows, corners):
     return found
 
 
+def row_figure(row, outcome):
+    """A row's figure from a run's outcome, or None when the run failed or printed no such figure."""
+    if not outcome.ok:
+        return None
+    return outcome.figures.get(row.figure, outcome.figures.get(row.figure.lower()))
+
+
 def point_label(job):
     return " ".join([job.corner.name] + [f"{key}={value}" for key, value in job.conditions])
 
@@ -53,12 +60,11 @@ def evaluate(table, rows, corners, work, progress=None, **options):
         for entry in jobs[row.name]:
             outcome = outcomes[entry][0]
             label = point_label(entry)
-            if not outcome.ok:
-                result.failures.append((label, outcome.reason))
-            elif row.figure not in outcome.figures and row.figure.lower() not in outcome.figures:
-                result.failures.append((label, f"the {row.bench} bench gave no figure {row.figure}"))
+            value = row_figure(row, outcome)
+            if value is None:
+                result.failures.append((label, outcome.reason or f"the {row.bench} bench gave no figure {row.figure}"))
             else:
-                result.points[label] = outcome.figures.get(row.figure, outcome.figures.get(row.figure.lower()))
+                result.points[label] = value
         if not result.failures:
             result.worst = spec.worst(row, result.points)
         results.append(result)

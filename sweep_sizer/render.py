@@ -13,14 +13,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("pixel", "column", "pixel_tile")
 
 
-def write_atomic(path, text):
-    """Write a file through a temporary one beside it."""
+def write_atomic(path, text, check=None):
+    """Write a file through a temporary one beside it; check, when given, reads the temporary file
+    first and raises to leave the file as it was."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        if check:
+            check(Path(temporary))
+        os.replace(temporary, path)
+    finally:
+        Path(temporary).unlink(missing_ok=True)
 
 
 JUNCTIONS = ("ad", "as", "pd", "ps")

@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import evaluate, runner, sizes, spec
+from . import evaluate, measures, runner, sizes, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "pixel_tile.toml"
@@ -351,10 +351,6 @@ class Score:
     def feasible(self):
         return self.ok and all(margin >= 0 for margin in self.margins.values())
 
-    def constraints(self):
-        """Optuna's form of the margins: zero or below is met."""
-        return [-self.margins[label] for label in sorted(self.margins)]
-
 
 def score(sizing, outcomes, index):
     """A candidate's score from the runner's outcomes {job: [Outcome, ...]}."""
@@ -364,22 +360,20 @@ def score(sizing, outcomes, index):
     def figure_of(row, entry):
         outcome = outcomes[entry][index]
         label = evaluate.point_label(entry)
-        if not outcome.ok:
-            raise SizingError(f"{row.name} at {label}: {outcome.reason}")
-        value = outcome.figures.get(row.figure, outcome.figures.get(row.figure.lower()))
+        value = evaluate.row_figure(row, outcome)
         if value is None:
-            raise SizingError(f"{row.name} at {label}: the {row.bench} bench gave no figure {row.figure}")
+            raise SizingError(f"{row.name} at {label}: "
+                              f"{outcome.reason or f'the {row.bench} bench gave no figure {row.figure}'}")
         return label, value
 
     try:
         for guard, entries in guard_jobs.items():
             figures = dict(figure_of(guard.row, entry) for entry in entries)
-            margins = {label: guard.margin(value) for label, value in figures.items()}
-            label = min(margins, key=lambda key: (margins[key], key))
-            result.margins[guard.label] = margins[label]
+            label, margin = measures.worst_of({label: guard.margin(value) for label, value in figures.items()}, "min")
+            result.margins[guard.label] = margin
             result.worst[guard.label] = (label, figures[label])
         figures = dict(figure_of(sizing.objective, entry) for entry in objective_jobs)
         result.objective = spec.worst(sizing.objective, figures)[1]
-    except (SizingError, spec.SpecError) as error:
+    except (SizingError, spec.SpecError, measures.MeasureError) as error:
         return Score(reason=str(error))
     return result

@@ -10,7 +10,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from sweep_sizer import cli, drivers, runner, sizer, sizes, sizing
+from sweep_sizer import cli, drivers, render, runner, sizer, sizes, sizing
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -209,7 +209,7 @@ def test_the_score_takes_each_guard_at_its_worst_corner_in_both_orders():
         assert result.objective == 4.4
     result = sizing.score(PLAN, outcomes_for(good_figures(**{"transfer__tt__05__swing": 0.75})), 0)
     assert result.ok and not result.feasible
-    assert result.constraints()[sorted(result.margins).index("swing")] == pytest.approx(0.02 / 0.7)
+    assert result.margins["swing"] == pytest.approx(-0.02 / 0.7)
 
 
 def test_a_failed_or_missing_figure_fails_the_candidate():
@@ -300,7 +300,7 @@ def stored_trials(tmp_path, entries):
         trial.set_user_attr("batch", number)
         trial.set_user_attr("position", position)
         trial.set_user_attr("feasible", feasible)
-        trial.set_user_attr("constraints", [-0.1] if feasible else [0.2])
+        trial.set_user_attr("margins", {"supply_current": 0.1 if feasible else -0.2})
         study.tell(trial, value)
     return study
 
@@ -402,3 +402,55 @@ def test_convergence_counts_evaluations_to_the_first_feasible_point(tmp_path):
     assert drivers.convergence(study) == [4.2, 4.2]
     assert drivers.first_feasible(study) == 1
     assert drivers.first_feasible(stored_trials(tmp_path / "c", [(0, 0, 3.0, False)])) is None
+
+
+def test_a_trial_with_no_worker_is_failed_on_resume(tmp_path):
+    print("a running trial whose process died before it recorded itself", flush=True)
+    study = drivers.open_study(str(tmp_path / "study.db"), "bare", {"sampler": "random", "seed": 1, "batch": 1,
+                                                                   "space": []})
+    study.ask({"x": optuna.distributions.FloatDistribution(0, 1, step=0.5)})
+    assert drivers.recover(study, report=lambda line: None) == {}
+    trial = study.get_trials()[0]
+    assert trial.state == optuna.trial.TrialState.FAIL
+    assert "recorded no worker" in trial.user_attrs["reason"]
+
+
+def test_a_failed_read_back_leaves_the_file_and_no_temporary(tmp_path):
+    print("an atomic write whose check refuses the text", flush=True)
+    path = tmp_path / "sizes.toml"
+    path.write_text("untouched\n")
+
+    def refuse(written):
+        assert written.read_text() == "new\n"
+        raise sizing.SizingError("refused")
+
+    with pytest.raises(sizing.SizingError, match="refused"):
+        render.write_atomic(path, "new\n", refuse)
+    assert path.read_text() == "untouched\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["sizes.toml"]
+
+
+def test_the_report_of_a_sizing_without_a_twin_writes_the_best_point(tmp_path, capsys):
+    print("report and write for a sizing file with no twin", flush=True)
+    start = SIZING.read_text().index("# Halved-follower fault")
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text()[:start])
+    plan = sizing.load(path)
+    assert plan.twin is None
+    study = drivers.open_study(str(tmp_path / "study.db"), "no_twin", {"sampler": "random", "seed": 1, "batch": 1,
+                                                                      "space": []})
+    point = {"follower_w": 0.9, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3, "ibias": 0.7}
+    study.enqueue_trial(point)
+    trial = study.ask(drivers.space(plan.variables))
+    trial.set_user_attr("batch", 0)
+    trial.set_user_attr("position", 0)
+    trial.set_user_attr("feasible", True)
+    trial.set_user_attr("margins", {guard.label: 0.05 for guard in plan.guards})
+    trial.set_user_attr("worst", {guard.label: ["tt", 1.0] for guard in plan.guards})
+    study.tell(trial, 4.1)
+    output = tmp_path / "sizes.toml"
+    code = sizer.report(plan, study, {"sampler": "random", "seed": 1}, "no_twin", 1, None, output, sys.stdout)
+    text = capsys.readouterr().out
+    assert code == 0 and "halved twin" not in text
+    assert sizes.flatten(sizes.load(output))["follower_w"] == 0.9
+    assert "best feasible point at trial 0 after 1 evaluations" in output.read_text().replace("\n# ", " ")
