@@ -70,9 +70,11 @@ convergence: $(VENV)/plot-installed
 SPEC_RUNS ?= $(BUILD)/signoff/pixel_tile/spec
 PLOT_TRANSFER ?= $(SPEC_RUNS)/transfer/ss_cold_trim_0.5
 PLOT_SETTLE ?= $(SPEC_RUNS)/settle/ff_hot_cload_2p_trim_0
+PLOT_OFFSET ?= $(SPEC_RUNS)/offset
 
 plots: $(VENV)/plot-installed
 	$(PYTHON) tools/bench_plots.py --transfer $(PLOT_TRANSFER) --settle $(PLOT_SETTLE) --label extracted --out doc
+	$(PYTHON) tools/offset_plots.py --offset $(PLOT_OFFSET) --label extracted --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -27,7 +27,7 @@ XSW{{ bit }} col trim{{ bit }} tail{{ bit }} vss sky130_fd_pr__nfet_01v8 w={{ tr
 {% endfor %}
 * trim DAC units, binary weighted
 {% for bit in range(trim_bits) -%}
-{% for unit in range(2 ** bit) -%}
+{% for unit in range(trim_unit_instances * 2 ** bit) -%}
 XU{{ bit }}_{{ unit }} tail{{ bit }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ trim_unit_w }} l={{ trim_unit_l }}
 + {{ trim_unit_junctions[bit] }}
 {% endfor -%}

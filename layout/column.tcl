@@ -65,7 +65,7 @@ proc draw_column {} {
 
     # Trim DAC, bit 0 at the bottom
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set units [expr {1 << $bit}]
+        set units [expr {$size(trim_unit_instances) << $bit}]
         set tail_low ""
         while {$units > 0} {
             set n [expr {min($units, $fingers)}]

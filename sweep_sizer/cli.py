@@ -84,6 +84,31 @@ def evaluate_command(arguments):
     return 0 if all(result.worst is not None for result in results) else 1
 
 
+def offset_command(arguments):
+    """Calibrate one mismatch sample on reset reads under sign-off's command bench and print the
+    four columns' offsets."""
+    import os
+
+    from . import calibrate, offset
+
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"sweep-sizer: error: {missing[0]} is not set; the offset bench runs under signoff's command bench",
+              file=sys.stderr)
+        return 1
+    try:
+        target, half = sizes.calibration(sizes.load(arguments.sizes), arguments.sizes)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        sample = offset.run_sample([f".include {os.environ['SIGNOFF_HEADER']}"], [os.environ["SIGNOFF_NETLIST"]],
+                                   vdd, target, half, os.environ["SIGNOFF_DIR"])
+    except (SizesError, ValueError, calibrate.CalibrationError, offset.OffsetError, decks.RunError) as error:
+        print(f"sweep-sizer: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(sample.lines()))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sweep-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,6 +129,9 @@ def main(argv=None):
     evaluate_parser.add_argument("--limits", default=str(spec.LIMITS))
     evaluate_parser.add_argument("--corners", nargs="+", help="a subset of the specification's corners")
     evaluate_parser.add_argument("--work", help="folder for the run folders, kept after the run")
+    offset_parser = commands.add_parser("offset", help="calibrate one mismatch sample on reset reads under "
+                                        "signoff's command bench and print each column's offset")
+    offset_parser.add_argument("--sizes", default="sizes/pixel_tile.toml")
     size_parser = commands.add_parser("size", help="run or resume a sizing study and write its best feasible "
                                       "point to the sizes file")
     size_parser.add_argument("--sizing", default=str(render.ROOT / "sizing" / "pixel_tile.toml"))
@@ -124,6 +152,9 @@ def main(argv=None):
 
     if arguments.command == "evaluate":
         return evaluate_command(arguments)
+
+    if arguments.command == "offset":
+        return offset_command(arguments)
 
     if arguments.command == "datasheet":
         try:

@@ -84,10 +84,11 @@ def schematic_cells(build=ROOT / "build"):
     return [Path(build) / "cells" / f"{cell}.spice" for cell in CELLS]
 
 
-def deck_body(path, build=ROOT / "build"):
+def deck_body(path, build=ROOT / "build", inline=None):
     """A bench deck less its title and .end, with its own includes given whole paths.
 
-    An include from the project's build folder is taken from build instead."""
+    An include from the project's build folder is taken from build instead, and an include that
+    inline names is replaced by the text given for it."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: bench deck not found")
@@ -95,6 +96,9 @@ def deck_body(path, build=ROOT / "build"):
     body = []
     for line in lines:
         match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and inline and match.group(1) in inline:
+            body += inline[match.group(1)].rstrip("\n").split("\n")
+            continue
         if match:
             target = (path.parent / match.group(1)).resolve()
             if target.is_relative_to(ROOT / "build"):

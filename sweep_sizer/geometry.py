@@ -46,26 +46,26 @@ def junctions(finger_width, fingers, units=1):
     }
 
 
-def unit_rows(bit, unit_length):
-    """Fingers in each row of the units behind one trim bit."""
+def unit_rows(bit, unit_length, instances=1):
+    """Fingers in each row of the instances * 2**bit unit transistors behind one trim bit."""
     per_row = int(math.floor(UNIT_ROOM / (CONTACT_REGION + unit_length) + 1e-9))
     if per_row < 1:
         raise ValueError(f"trim unit length {unit_length} does not fit the column pitch")
-    units, rows = 2**bit, []
+    units, rows = instances * 2**bit, []
     while units > 0:
         rows.append(min(units, per_row))
         units -= rows[-1]
     return rows
 
 
-def unit_junctions(bit, width, length):
-    """Mean junctions of one unit over the rows of its bit."""
-    rows = unit_rows(bit, length)
+def unit_junctions(bit, width, length, instances=1):
+    """Mean junctions of one unit instance over the rows of its bit."""
+    rows = unit_rows(bit, length, instances)
     total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     for fingers in rows:
         for key, value in junctions(width, fingers).items():
             total[key] += value
-    return {key: value / 2**bit for key, value in total.items()}
+    return {key: value / sum(rows) for key, value in total.items()}
 
 
 def text(junction):
@@ -93,7 +93,8 @@ def device_geometry(values):
         width = round(width, 4)
         found[device] = {"fingers": fingers, "width": width,
                          "junctions": junctions(values[f"{device}_w"] / fingers, fingers, units=fingers)}
-    found["trim_unit"] = [unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"])
+    found["trim_unit"] = [unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"],
+                                         values["trim_unit_instances"])
                           for bit in range(values["trim_bits"])]
     return found
 

@@ -32,7 +32,7 @@ def write_atomic(path, text, check=None):
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 # Values that set the cells' structure rather than a device's size
-STRUCTURE_KEYS = ("trim_bits",)
+STRUCTURE_KEYS = ("trim_bits", "trim_unit_instances")
 
 
 def cell_texts(template_dir, netlist_values):

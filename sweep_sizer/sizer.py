@@ -140,6 +140,11 @@ def sizes_text(table, header):
         for key in keys:
             value = table[section][key]
             lines.append(f"{key} = {value if isinstance(value, int) else repr(round(float(value), 6))}")
+    lines += ["", "[calibration]"]
+    for key in sizes.CALIBRATION_KEYS:
+        if key in table["calibration"]:
+            value = table["calibration"][key]
+            lines.append(f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"')
     return "\n".join(lines) + "\n"
 
 

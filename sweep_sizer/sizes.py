@@ -37,6 +37,7 @@ COLUMN_KEYS = {
     "precharge_w": 0.42,
     "precharge_l": 0.15,
     "trim_bits": 6,
+    "trim_unit_instances": 1,
     "trim_unit_w": 0.42,
     "trim_unit_l": 0.15,
     "trim_switch_w": 0.42,
@@ -46,6 +47,11 @@ OPERATING_KEYS = {
     "ibias": None,
 }
 SECTIONS = {"pixel": PIXEL_KEYS, "column": COLUMN_KEYS, "operating": OPERATING_KEYS}
+
+# Calibration target: its kind, the fixed step below the code-0 mean in mV, and the half width of
+# the reset-read window around each column's predicted code
+CALIBRATION_KEYS = ("target", "step_mv", "window")
+WHOLE_KEYS = ("trim_bits", "trim_unit_instances")
 
 # Largest width that the layout draws and largest length that the kit's 1.8 V models bin
 MOS_MAX_UM = 100.0
@@ -88,17 +94,51 @@ def check(sizes, source="sizes"):
             if key == "trim_bits":
                 if not isinstance(value, int) or value > TRIM_BITS_MAX:
                     raise SizesError(f"{source}: column.trim_bits must be a whole number from 6 to {TRIM_BITS_MAX}")
+            elif key == "trim_unit_instances":
+                if not isinstance(value, int):
+                    raise SizesError(f"{source}: column.trim_unit_instances must be a whole number of at least 1")
             elif section != "operating":
                 most = MOS_MAX_L_UM if key.endswith("_l") else MOS_MAX_UM
                 if value > most + 1e-9:
                     raise SizesError(f"{source}: {section}.{key} = {value} is beyond the model bins ({most} um)")
                 if not _on_grid(value):
                     raise SizesError(f"{source}: {section}.{key} = {value} is off the {GRID_UM} um grid")
+    calibration(sizes, source)
     length = sizes["column"]["trim_unit_l"]
     if geometry.CONTACT_REGION + length > geometry.UNIT_ROOM + 1e-9:
         raise SizesError(f"{source}: column.trim_unit_l = {length} is longer than a row of the column holds "
                          f"({geometry.UNIT_ROOM - geometry.CONTACT_REGION:g} um)")
     return sizes
+
+
+def calibration(sizes, source="sizes"):
+    """The calibration target and the half width of the reset-read window."""
+    from . import calibrate
+
+    table = sizes.get("calibration")
+    if not isinstance(table, dict):
+        raise SizesError(f"{source}: section [calibration] is missing")
+    unknown = sorted(set(table) - set(CALIBRATION_KEYS))
+    if unknown:
+        raise SizesError(f"{source}: unknown key calibration.{unknown[0]}")
+    kind = table.get("target")
+    if kind not in calibrate.KINDS:
+        raise SizesError(f"{source}: calibration.target must be one of {', '.join(calibrate.KINDS)}, not {kind!r}")
+    step = table.get("step_mv")
+    if kind == "step" and step is None:
+        raise SizesError(f"{source}: calibration.step_mv is missing for a fixed-step target")
+    if kind == "mid" and step is not None:
+        raise SizesError(f"{source}: calibration.step_mv is given for a mid-code target, which takes none")
+    half = table.get("window")
+    if isinstance(half, bool) or not isinstance(half, int) or half < 1:
+        raise SizesError(f"{source}: calibration.window must be a whole number of at least 1, not {half!r}")
+    if step is not None and (isinstance(step, bool) or not isinstance(step, (int, float))):
+        raise SizesError(f"{source}: calibration.step_mv is not a number: {step!r}")
+    try:
+        target = calibrate.Target(kind, None if step is None else step * 1e-3)
+    except calibrate.CalibrationError as error:
+        raise SizesError(f"{source}: calibration: {error}") from None
+    return target, half
 
 
 def load(path):

@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import evaluate, measures, runner, sizes, spec
+from . import evaluate, measures, render, runner, sizes, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "pixel_tile.toml"
@@ -181,7 +181,7 @@ def _variables(entries, base, where):
         name = entry["name"]
         here = f"{where}: variable {name}"
         sections = [section for section, table in base.items() if isinstance(table, dict) and name in table]
-        if not sections or name == "trim_bits":
+        if not sections or sections[0] not in sizes.SECTIONS or name in render.STRUCTURE_KEYS:
             raise SizingError(f"{here} is not a size that the sizes file knows")
         least, most, step = (_number(entry, key, here) for key in ("least", "most", "step"))
         if step <= 0 or least > most:

@@ -46,10 +46,20 @@ def test_unit_mean_keeps_the_row_total():
     assert (mean["ad"] + mean["as"]) * 32 == pytest.approx(columns * 0.42 * 0.29)
 
 
+def test_doubled_units_share_twice_the_rows():
+    assert geometry.unit_rows(0, 3.6, instances=2) == [2]
+    assert geometry.unit_rows(5, 2.25, instances=2) == [3] * 21 + [1]
+
+    # 21 rows of 3 fingers and one of a single finger, over 64 instances
+    mean = geometry.unit_junctions(5, 0.42, 2.25, instances=2)
+    columns = 21 * 4 + 2
+    assert (mean["ad"] + mean["as"]) * 64 == pytest.approx(columns * 0.42 * 0.29)
+
+
 def test_even_bias_fingers():
     values = {"follower_w": 0.84, "reset_w": 0.42, "select_w": 0.84, "precharge_w": 1.0, "trim_switch_w": 0.42,
               "bias_w": 14.0, "reference_w": 3.5, "decap_w": 4.0, "trim_unit_w": 0.42, "trim_unit_l": 3.6,
-              "trim_bits": 6}
+              "trim_bits": 6, "trim_unit_instances": 1}
     found = geometry.device_junctions(values)
     # 8 fingers of 1.75 um: 5 source columns and 4 drain columns shared out over 8 instances
     assert found["bias_fingers"] == 8 and found["bias_finger_w"] == "1.75"

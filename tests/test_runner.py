@@ -300,10 +300,10 @@ def test_structure_change_gives_a_deck_of_its_own():
 
 # Evaluate command
 
-def test_evaluate_leaves_out_the_offset_rows_with_their_reason():
+def test_evaluate_leaves_out_the_rows_with_samples_with_their_reason():
     rows, left = evaluate.binding_rows(spec.rows())
     assert [row.name for row in rows] == ["sf_gain", "swing", "settling", "supply_current"]
-    assert [row.name for row, _ in left] == [f"offset_col{c}" for c in range(4)]
+    assert [row.name for row, _ in left] == ["settling_mismatch"] + [f"offset_col{c}" for c in range(4)]
     assert all("mismatch samples" in reason for _, reason in left)
 
 

@@ -42,7 +42,7 @@ def test_the_project_sizing_file_reads():
     assert [guard.label for guard in PLAN.guards] == ["sf_gain", "swing", "settling trim=0", "settling trim=1",
                                                       "supply_current"]
     assert PLAN.objective.name == "supply_current"
-    assert {row.name for row, _ in PLAN.left} == {f"offset_col{k}" for k in range(4)}
+    assert {row.name for row, _ in PLAN.left} == {"settling_mismatch"} | {f"offset_col{k}" for k in range(4)}
     assert [job.label for job in PLAN.twin_jobs()] == ["settle_ss_hot_cload_2p_trim_0", "settle_ss_hot_cload_2p_trim_1"]
     _, _, jobs = PLAN.jobs()
     assert len(jobs) == 28
@@ -51,6 +51,8 @@ def test_the_project_sizing_file_reads():
 @pytest.mark.parametrize("replace, message", [
     ((('name = "follower_w"', 'name = "follower_width"'),), "not a size that the sizes file knows"),
     ((('name = "ibias"', 'name = "trim_bits"'),), "not a size that the sizes file knows"),
+    ((('name = "ibias"', 'name = "trim_unit_instances"'),), "not a size that the sizes file knows"),
+    ((('name = "ibias"', 'name = "step_mv"'),), "not a size that the sizes file knows"),
     ((("most = 0.96", "most = 0.97"),), "beyond the sizes reader's 0.96"),
     ((("least = 0.4\nmost = 1.0", "least = 0.403\nmost = 1.003"),), "0.403 is off the 0.005 um layout grid"),
     ((("least = 0.84", "least = 0.845"),), "most 0.96 is not on the grid"),

@@ -130,3 +130,35 @@ def test_reader_bounds_match_the_drawn_bounds_case():
     print(f"layout bounds case {[(key, drawn[key]) for key in sizes.PIXEL_MOST]}")
     for key, most in sizes.PIXEL_MOST.items():
         assert drawn[key] == pytest.approx(most, abs=1e-9)
+
+
+def test_the_calibration_target_and_window_are_read():
+    target, half = sizes.calibration(good())
+    assert target.kind == "step" and target.step == pytest.approx(23e-3) and half == 3
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("calibration"), "section \\[calibration\\] is missing"),
+    (lambda table: table["calibration"].update(target="nokind"), "must be one of step, mid"),
+    (lambda table: table["calibration"].pop("step_mv"), "step_mv is missing"),
+    (lambda table: table["calibration"].update(target="mid"), "takes none"),
+    (lambda table: table["calibration"].update(step_mv=-1.0), "positive step"),
+    (lambda table: table["calibration"].update(step_mv="23"), "not a number"),
+    (lambda table: table["calibration"].update(window=0), "whole number of at least 1"),
+    (lambda table: table["calibration"].update(window=2.5), "whole number of at least 1"),
+    (lambda table: table["calibration"].update(tie_mv=0.6), "unknown key calibration.tie_mv"),
+    (lambda table: table["column"].update(trim_unit_instances=1.5), "trim_unit_instances must be a whole number"),
+    (lambda table: table["column"].update(trim_unit_instances=0), "must be a positive number"),
+])
+def test_a_bad_calibration_or_unit_count_fails(change, message):
+    table = good()
+    change(table)
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.check(table)
+
+
+def test_a_mid_code_target_needs_no_step():
+    table = good()
+    table["calibration"] = {"target": "mid", "window": 2}
+    target, half = sizes.calibration(sizes.check(table))
+    assert target.kind == "mid" and target.step is None and half == 2

@@ -20,6 +20,7 @@ decap_l = 2.0
 precharge_w = 1.0
 precharge_l = 0.15
 trim_bits = 6
+trim_unit_instances = 1
 trim_unit_w = 0.42
 trim_unit_l = 1.68
 trim_switch_w = 0.42
@@ -27,3 +28,8 @@ trim_switch_l = 0.15
 
 [operating]
 ibias = 0.7
+
+[calibration]
+target = "step"
+step_mv = 23.0
+window = 3
