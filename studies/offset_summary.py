@@ -1,0 +1,55 @@
+# Offset run summary: each column's three sigma at each corner of sign-off's offset runs
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sweep_sizer import calibrate, measures, study  # noqa: E402
+
+NAMES = [f"offset_col{column}" for column in range(calibrate.COLUMNS)]
+
+
+def corner_samples(folder):
+    """Each corner's samples: the four offsets, the codes and the CPU seconds of every command log."""
+    found = {}
+    logs = sorted(Path(folder).glob("*_sample_*/command.log"))
+    if not logs:
+        raise study.StudyError(f"no offset runs under {folder}")
+    for log in logs:
+        corner = re.match(r"(.*)_sample_\d+$", log.parent.name).group(1)
+        text = log.read_text()
+        figures = measures.printed_figures(text, NAMES)
+        seconds = re.search(r"(?m)^ngspice CPU seconds: (\S+)$", text)
+        found.setdefault(corner, []).append(([figures[name] for name in NAMES],
+                                             float(seconds.group(1)) if seconds else None))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folders", nargs="+", help="spec/offset folders of sign-off runs, the design's first")
+    arguments = parser.parse_args()
+    summaries = []
+    for folder in arguments.folders:
+        found = corner_samples(folder)
+        rows, worst = [], {}
+        for corner, samples in found.items():
+            figures = [calibrate.three_sigma([values[column] for values, _ in samples])[2]
+                       for column in range(calibrate.COLUMNS)]
+            worst[corner] = max(figures)
+            seconds = [used for _, used in samples if used is not None]
+            rows.append([corner, len(samples), " ".join(f"{value:.3f}" for value in figures), f"{max(figures):.3f}",
+                         f"{sum(seconds) / len(seconds):.1f}" if seconds else "not printed"])
+        print(f"\n{folder}: each column's |mean| + 3 sigma (mV)")
+        print(study.table(["corner", "samples", "columns 0 to 3", "worst", "CPU s a sample"], rows))
+        summaries.append(worst)
+    for folder, worst in zip(arguments.folders[1:], summaries[1:]):
+        print(f"\n{folder} against {arguments.folders[0]}: worst column's ratio")
+        print(study.table(["corner", "ratio"], [[corner, f"{worst[corner] / summaries[0][corner]:.3f}"]
+                                               for corner in worst if corner in summaries[0]]))
+
+
+if __name__ == "__main__":
+    study.run_study(main)
