@@ -15,17 +15,17 @@ SECOND_SEEDS = range(41, 81)
 MARGIN_SIGMA = 3.5
 
 
-def operating_levels(cells, corner, seed, work, bits):
+def operating_levels(cells, corner, seed, work, bits, build):
     return offset.run_operating(offset.header_lines(corner, seed), cells, corner.vdd,
-                                work / f"op_{corner.name}_{seed}", bits)[0]
+                                work / f"op_{corner.name}_{seed}", bits, build)[0]
 
 
-def range_stage(cells, work, bits, corners):
+def range_stage(cells, work, bits, corners, build=study.ROOT / "build"):
     """Every code at the operating point for both seed sets, and the range and step it gives."""
     jobs = [(corner, seed) for corner in corners for seed in [*BENCH_SEEDS, *SECOND_SEEDS]]
     print(f"operating points of every code: {len(jobs)} samples, {decks.workers()} at once", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=decks.workers()) as pool:
-        levels = list(pool.map(lambda job: operating_levels(cells, *job, work, bits), jobs))
+        levels = list(pool.map(lambda job: operating_levels(cells, *job, work, bits, build), jobs))
     found = {}
     for (corner, seed), table in zip(jobs, levels):
         found.setdefault(corner.name, {})[seed] = table
@@ -35,7 +35,7 @@ def range_stage(cells, work, bits, corners):
 def range_rows(levels, bits, step):
     rows = []
     for name, samples in levels.items():
-        for label, seeds in (("1-40", BENCH_SEEDS), ("41-80", SECOND_SEEDS)):
+        for label, seeds in (("1-40", BENCH_SEEDS), ("41-80", SECOND_SEEDS), ("1-80", [*BENCH_SEEDS, *SECOND_SEEDS])):
             found = calibrate.dac_range([samples[seed] for seed in seeds], bits)
             below, above = found.step_margins(step)
             mid_below, mid_above = found.mid_margins()
@@ -62,21 +62,22 @@ def operating_offsets(levels, bits, target):
     return rows
 
 
-def read_sample(cells, corner, seed, work, target, half, bits):
+def read_sample(cells, corner, seed, work, target, half, bits, build):
     folder = work / f"reads_{target.kind}_{corner.name}_{seed}"
     try:
-        return offset.run_sample(offset.header_lines(corner, seed), cells, corner.vdd, target, half, folder, bits=bits)
+        return offset.run_sample(offset.header_lines(corner, seed), cells, corner.vdd, target, half, folder, bits=bits,
+                                 build=build)
     except (calibrate.CalibrationError, offset.OffsetError) as error:
         return str(error)
 
 
-def reads_stage(cells, work, bits, corners, targets, half):
+def reads_stage(cells, work, bits, corners, targets, half, build):
     """The offset bench on reset reads for both kinds of target and both seed sets."""
     jobs = [(corner, seed, target) for target in targets for corner in corners
             for seed in [*BENCH_SEEDS, *SECOND_SEEDS]]
     print(f"\noffset bench on reset reads: {len(jobs)} samples, {decks.workers()} at once", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=decks.workers()) as pool:
-        found = list(pool.map(lambda job: read_sample(cells, job[0], job[1], work, job[2], half, bits), jobs))
+        found = list(pool.map(lambda job: read_sample(cells, job[0], job[1], work, job[2], half, bits, build), jobs))
     rows = []
     for target in targets:
         for corner in corners:
@@ -102,18 +103,26 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cells", nargs="+", default=[str(study.ROOT / "build" / "extracted" / "pixel_tile.spice")])
     parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--unit-length", type=float, help="render the committed sizes at schematic level with this "
+                        "trim unit length and use those cells instead")
     parser.add_argument("--reads", action="store_true", help="also run the offset bench on reset reads for both "
                         "kinds of target")
     arguments = parser.parse_args()
     target, half = sizes.calibration(sizes.load(study.SIZES))
     if target.kind != "step":
         study.fail("the sizes file's target must be a fixed step, against which the mid-code target is compared")
-    cells = [Path(cell).resolve() for cell in arguments.cells]
-    bits = offset.cell_bits(cells)
     corners = [decks.corners()[name] for name in arguments.corners]
     work = study.workdir("calibration_target")
+    cells = [Path(cell).resolve() for cell in arguments.cells]
+    build = study.ROOT / "build"
+    if arguments.unit_length is not None:
+        build = work / "build"
+        study.render({"trim_unit_l": arguments.unit_length}, work / "build")
+        cells = decks.schematic_cells(work / "build")
+        print(f"schematic cells with a {arguments.unit_length} um trim unit in {work / 'build'}")
+    bits = offset.cell_bits(cells)
 
-    levels = range_stage(cells, work, bits, corners)
+    levels = range_stage(cells, work, bits, corners, build)
     (work / "levels.json").write_text(json.dumps(levels))
     step = target.step
     print(f"\nRange of the DAC at the operating point, margins of a {step * 1e3:g} mV step and of the mid-code mean")
@@ -124,7 +133,7 @@ def main():
         print(f"\nOperating-point form, target {chosen.text()}: worst column |mean| + 3 sigma (mV), columns out of range")
         print(study.table(["corner", "seeds", "worst 3 sigma (mV)", "out of range"], operating_offsets(levels, bits, chosen)))
     if arguments.reads:
-        reads_stage(cells, work, bits, corners, [target, calibrate.Target("mid")], half)
+        reads_stage(cells, work, bits, corners, [target, calibrate.Target("mid")], half, build)
     study.cleanup(work)
 
 
