@@ -122,6 +122,11 @@ def main():
         print(f"schematic cells with a {arguments.unit_length} um trim unit in {work / 'build'}")
     bits = offset.cell_bits(cells)
 
+    print("DAC span without mismatch: the fall of the four columns' mean from code 0 to the top code")
+    for corner in corners:
+        nominal = operating_levels(cells, corner, None, work, bits, build)
+        span = (sum(nominal[0]) - sum(nominal[-1])) / calibrate.COLUMNS
+        print(f"  {corner.name}: {span * 1e3:.2f} mV, half of it {span * 0.5e3:.2f} mV", flush=True)
     levels = range_stage(cells, work, bits, corners, build)
     (work / "levels.json").write_text(json.dumps(levels))
     step = target.step
