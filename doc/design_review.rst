@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the findings on the halved twin's window, bench cost and the settling bands (DR-24, DR-25 and DR-30). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
+This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the findings on the calibration routine, its target and span, the doubled-LSB fault, the halved twin's window, bench cost and the settling bands (DR-23 to DR-30, DR-32 and DR-33; DR-31 comes with the whole-tile sizing). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
 
 Findings of the plan's review
 -----------------------------
@@ -24,7 +24,7 @@ Findings of the plan's review
      - Doubling the trim unit current multiplies the LSB by only 1.5 to 1.65, so with a small LSB the doubled-LSB fault still meets the offset rows.
      - high
      - The LSB at mid code is to be set near 0.9 to 1.1 mV at the offset corner where it is largest. The DAC is drawn from the sizes file, so the unit can be resized without touching the layout generator.
-     - Later part: the DAC's LSB and span from simulated mismatch, and the fault entry (``plan:fault:doubled_trim_lsb`` and ``pixel_tile:spec:offset_col*`` on signoff/pending).
+     - The fault entry ``doubled_trim_lsb`` in ``signoff run``, whose copy writes every unit transistor twice (DR-33) and is judged with the design's fixed-step target (doc/tile.md, "Doubled-LSB fault"). The span was set from the range (DR-28); the LSB is sized with the bits and the follower length in the whole-tile sizing, and ``pixel_tile:spec:offset_col3`` stays on signoff/pending until then.
    * - DR-3
      - Every trim code changes the follower current, so settling, LSB and span move with the code, and a linear span estimate is too optimistic.
      - high
@@ -44,7 +44,7 @@ Findings of the plan's review
      - Without ``.option seed``, every ``alterparam`` and ``reset`` draws new mismatch, so a trim search chases noise.
      - high
      - Every deck that draws mismatch fixes its sample with ``.option seed``. The batch runner writes it into every deck that it runs with the kit's mismatch sections, and never calls ``setseed``.
-     - ``tests/test_runner.py`` (one candidate first and third in a batch with mismatch drawn from seed 11 gives equal figures, which differ from the figure without mismatch). The offset bench's repeated reading at one code comes with the offset rows (``pixel_tile:spec:offset_col*``).
+     - ``tests/test_runner.py`` (one candidate first and third in a batch with mismatch drawn from seed 11 gives equal figures, which differ from the figure without mismatch). The offset bench reads every column at the target's code twice, at the operating point of its dc sweep and at the start of its transient, and fails the sample when they differ by more than 0.1 mV, so both decks hold one mismatch draw (``sweep_sizer/offset.py``).
    * - DR-7
      - A candidate with no model bin makes ngspice drop the circuit, and the next candidate prints the previous figures while ngspice exits 0.
      - medium
@@ -63,8 +63,8 @@ Findings of the plan's review
    * - DR-10
      - A calibration that trims to a level that moves with the unit current hides part of the doubled-LSB fault.
      - medium
-     - The calibration target will be a level fixed per sample and corner before trimming starts.
-     - Later part: the calibration routine and the 40-sample study (``pixel_tile:spec:offset_col*``).
+     - The calibration target is a fixed step below the four columns' mean at code 0, which draws no DAC current, so it is fixed per sample and corner before trimming starts.
+     - ``studies/calibration_target.py`` (both kinds of target on two seed sets) and the doubled-LSB fault entry in ``signoff run`` (see DR-23 and DR-29).
 
 Cases of the second review
 --------------------------
@@ -93,8 +93,8 @@ The second review read the plan and the specification without simulating. Each c
    * - 3
      - Trim codes are held on static pins, but the correction of a current-ratio DAC grows with absolute temperature. An 18 mV correction set at 27 C drifted by about 0.03 mV per K, reaching 0.25 mV within 8 K and about 2 mV at the ends of the range, while the offset rows recalibrate at every corner and cannot see it.
      - medium
-     - Not built yet. The calibration routine's description (doc/tile.md, "Trim and calibration") states that calibration is repeated after a given temperature change, found by a temperature sweep with the codes held on the final sizes and printed in the datasheet. The figures above are from the earlier sizes (doc/studies.md), and the drift scales with the correction, which the 8/0.5 follower makes smaller.
-     - ``studies/trim_drift.py`` at schematic level. The held-code sweep comes with the calibration routine, and the case stands in the reason of ``pixel_tile:spec:offset_col*`` until it is built. At the isolated-body sizes an 18 mV correction grows by only 4.1% from 27 to 85 C against 19.3% for a pure current ratio in weak inversion, because the follower runs in moderate inversion and the trim units (L 3.6 um) no longer match the sink's length (0.5 um). ``tests/test_cross_pixel.py`` holds the drift to between half and twice the weak-inversion figure, and that case and its tighter companion are listed misses (xfail).
+     - The calibration routine states the temperature change after which it is run again (doc/tile.md, "Calibration", "Temperature"), from a sweep from -20 C to 85 C with the codes held on the extracted tile at the committed sizes. The figures above are from the earlier sizes (doc/studies.md).
+     - ``studies/trim_drift.py`` at schematic level. ``studies/calibration_drift.py`` on the extracted tile (doc/tile.md, "Calibration"). At the isolated-body sizes an 18 mV correction grows by only 4.1% from 27 to 85 C against 19.3% for a pure current ratio in weak inversion, because the follower runs in moderate inversion and the trim units (L 3.6 um) no longer match the sink's length (0.5 um). ``tests/test_cross_pixel.py`` holds the drift to between half and twice the weak-inversion figure, and that case and its tighter companion are listed misses (xfail).
 
 Findings of the review of the isolated-body follower
 ----------------------------------------------------
@@ -187,7 +187,7 @@ The batch runner (``sweep_sizer/runner.py`` with the parameterised cells, the mo
 Review of the trim, calibration and sizing changes
 --------------------------------------------------
 
-Of this review's findings (DR-23 to DR-33), the table carries those whose part is built. The others come with the calibration routine and the offset bench.
+Of this review's findings (DR-23 to DR-33), the table carries those whose part is built. DR-31 comes with the sizer's estimate of the offset rows in the whole-tile sizing.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,11 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
      - Severity
      - Fix
      - Covered by
+   * - DR-23
+     - A calibration target that moves with the DAC's own current hides the doubled-LSB fault. The DAC's steps are not monotonic, and its range below mid code covered only 2.8 sigma at ss_cold.
+     - high
+     - The routine keeps each column's nearest code and never assumes monotonic steps (sweep_sizer/calibrate.py). The target is a fixed step below the code-0 mean, chosen over the mid-code mean on range and because it does not follow the unit current (doc/tile.md, "Calibration"). The unit was shortened from 3.6 to 2.6 um so that the span leaves 3.5 sigma on both sides at every offset corner.
+     - ``tests/test_calibrate.py`` (a step of the wrong sense keeps the nearest code; unequal columns in both orders). The range study ``studies/calibration_target.py`` on both seed sets (doc/tile.md). The offset bench at tt, ss_cold and ff_hot and the doubled-LSB fault entry in ``signoff run``.
    * - DR-24
      - The halved twin's worst corner is ss_hot where the design's is ff_hot, and the twin misses 1000 ns only where the design's settling margin is under about 13%.
      - high
@@ -208,8 +213,38 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
      - medium
      - The dc sweep's cost comes from ngspice's HSPICE compatible mode, which sign-off uses and which solves a whole operating point from the junctions' initial values at every point of a dc sweep. The transfer bench became one tile that takes its reset level from a reset read and then has every pd switched onto a source ramped in 4 ms, about 3 iterations a point and no reorder. The settle bench runs at reltol 1e-3, abstol 1e-12 and vntol 1e-6 with a 10 ns maximum step and 3 us reads, and the supply bench at reltol 1e-3 with a 100 ns maximum step. Each is the setting of a recorded study that holds the figures to their tolerances of the tight reference at every corner, at schematic level and after extraction, with the fewest Newton iterations, and that also holds them on eight sizes drawn over the sizer's first study. The settle measure also gives a figure for a signal read of a few millivolts.
      - ``studies/bench_tolerances.py`` (doc/performance.md, "Short-form benches"). ``tests/test_short_benches.py`` holds each bench to its reference at ff_hot. ``tests/test_tolerance.py`` (a change just past each tolerance, the worst point in either order, missing and garbled figures). ``benchmarks/batch_runner.py --short-benches``.
+   * - DR-26
+     - The reset feedthrough puts the reset read about 29 mV above the forced-pd operating point, and the difference varies between columns, so a routine that decides on operating points and is judged on reset reads leaves about 0.65 mV untrimmed.
+     - high
+     - The offset bench decides on reset reads of the readout sequence. The operating-point form only predicts the code around which the reset reads are taken.
+     - ``tests/test_offset.py``: at tt sample 1 the reset read sits 26.7 to 27.3 mV above the operating point, 0.97 of pd's own lift, and the pre-trim offsets of the two forms agree within 0.33 mV.
+   * - DR-27
+     - Reading every code on reset reads costs about 90 CPU s a sample, which leaves no room in CI, and the settle bench's tolerances allow 1.4 mV on a 1.39 V read.
+     - high
+     - The routine predicts each column's code from operating points and decides over a window of reset reads in one transient. A chosen code on a window's edge fails the sample unless the edge is an end of the DAC. The window is at least two codes either side and holds every code whose operating point lies within 0.6 mV of the nearest's distance from the target. The offset bench runs at reltol 3e-4 with trtol 1 and a 100 ns step, which its own study holds within 0.05 mV of a tight reference on the column-less-mean reads.
+     - ``tests/test_calibrate.py`` (a code on the window's edge fails; a tie widens the window). ``tests/test_offset.py`` (every code read after its own reset gives the window's choice in each column at tt sample 1). ``studies/offset_tolerance.py`` (doc/performance.md, "Offset bench"). The README's CI time.
+   * - DR-28
+     - With one fixed step at every corner, no step left 3.5 sigma on both sides at ss_cold with the span of the time.
+     - high
+     - The span was widened (unit 2.6 um) and the step is half the span at ss_cold, one number for every corner.
+     - The range study on the extracted tile: 3.56 and 3.60 sigma below and above the target at ss_cold on the bench's seeds, 3.69 and 3.67 on the second set, and more at tt and ff_hot (doc/tile.md, "Calibration").
+   * - DR-29
+     - The doubled copy misses by a thin margin that depends on the column, and a search that favours finer steps could add a bit until the fault passes.
+     - high
+     - The doubled copy is judged with the design's target and step. Its column is fixed (column 0) before any run. The bit count stays at six here; the whole-tile sizing sets it as the fewest that meet the offset rows with their band.
+     - The fault entry ``doubled_trim_lsb`` in ``signoff run`` and the four columns of its copy in doc/tile.md ("Doubled-LSB fault"), with the ratio to the design at each corner.
    * - DR-30
      - The 10% guard band covered the 5 to 6% that extraction adds to settling at code 0, but extraction added 18 to 22% at code 63, so a candidate at 818 to 900 ns at code 63 passes the band and misses after extraction.
      - medium
      - sizing/pixel_tile.toml holds settling at code 0 to 900 ns (a band of 10% of the limit) and at code 63 to 800 ns (20% of the limit, which leaves the figure 25% to grow), and the other rows to 10% of their limits. Each extracted confirmation measures the excess again.
      - ``tests/test_sizer.py`` (a figure just inside and just past each band). The extracted confirmation of the sized point at commit da446b5: settling at code 0 grew from 897.7 to 946.2 ns at ff_hot (5.4%), and at code 63 from 747.4 to 899.6 ns at ss_hot (20.4%), the worst code-63 figure being 911.7 ns at ff_hot after extraction. Both stay within the bands' room, so the bands stand.
+   * - DR-32
+     - A step chosen by scanning the offset bench's own 40 samples over-fits: it picks noise and can leave a column clipped on other samples.
+     - high
+     - The step comes from the range: half the span at ss_cold of the extracted tile without mismatch. Both targets are checked on seeds 41 to 80, which the offset bench never uses.
+     - ``studies/calibration_target.py`` (both seed sets, both targets, operating points and reset reads; doc/tile.md, "Calibration").
+   * - DR-33
+     - A doubled unit width is not a doubled LSB, because the kit's threshold shift grows as the width falls.
+     - high
+     - The doubled-LSB patch writes every unit transistor twice through column.trim_unit_instances, so the schematic and the layout follow.
+     - ``tests/test_doubled_trim_lsb.py``: the patched copy's DAC current at code 63 is 1.987, 1.981 and 1.997 times the design's at tt, ss_cold and ff_hot, and its column netlist holds twice the units.

@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault now fails the settling row, as it must. The offset rows wait for the calibration routine, so the tile is not signed off yet. The characterisation comes in a later release.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault fails the settling row, as it must. The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on reset reads around a code that operating points predict, and the offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot (doc/tile.md, "Calibration"). The planted doubled-LSB fault fails an offset row. Two rows are not met yet, so the tile is not signed off: one column's offset at ff_hot, which waits for the whole-tile sizing of the DAC and the follower, and the settling row over mismatch, which waits for the sizer's estimate of the rows with samples. The characterisation comes in a later release.
 
 ## Commands
 
@@ -23,6 +23,7 @@ The package's command line serves the benches and the datasheet:
 |---|---|
 | `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names, shows its progress, prints every feasible candidate with its halved twin's settling and the best feasible point with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
+| `build/venv/bin/python -m sweep_sizer offset [--sizes FILE]` | the offset bench: run by `signoff run` once for each corner and mismatch sample, with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` set, it calibrates the four columns on reset reads and prints offset_col0 to offset_col3 in mV, the chosen codes and the CPU seconds; it exits with 1 when a sample can't be calibrated or a read is missing |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
 

@@ -153,3 +153,21 @@ The clean-clone CI run of commit 885278d (8 cores, empty HOME) ran `signoff run 
 | supply_current | 4.56755 uA at ff_cold | 4.56597 uA at ff_cold | -0.035% | 0.5% |
 
 The greatest change at any single point of these rows was -1.96 mV of swing at ff_cold, one whole sweep step. The halved-width fault's twin settled in 924.4 ns at ss_hot, trim 0, against 925.9 ns before, so it is still not caught. The spec check took 18 s and the faults check 17 s of wall time in that run, against 88 s and 35 s at commit c691425 on the same machine.
+
+## Offset bench
+
+An offset sample is one dc sweep of every trim code at the operating point and one transient of reset reads, each read after its own reset at its codes. The transient is judged on what the offset rows judge, each column's read less the mean of the four. A reltol of 1e-3, which serves the settle bench, moved that figure by up to 0.15 mV from the tight reference at ff_hot, more than the 0.05 mV that the offset bench may move it, because the error of each read lands on a floating pd.
+
+`studies/offset_tolerance.py` reads the same codes of six samples (seeds 1 and 2 at tt, ss_cold and ff_hot on the extracted tile) under a tight reference (reltol 1e-5, vntol 1e-8, abstol 1e-14, a 2 ns maximum step) and under each candidate, and takes the largest difference of any read's column less the mean of four. In an earlier run of the study on a seven-bit trial of the DAC, which was not kept, reltol 1e-6 with a 1 ns step agreed with the reference within 0.005 mV at ff_hot and tt (seed 2), so the reference had converged there. That check was not run again on the committed DAC. The run below is of commit f873a4e on the build machine, four decks at once.
+
+| settings | CPU s of the six transients | to the reference | worst difference (mV) | holds 0.05 mV |
+|---|---|---|---|---|
+| reference | 107.1 | 1.000 | | |
+| reltol 3e-4, trtol 1, 100 ns (the bench) | 34.9 | 0.325 | 0.0205 | yes |
+| reltol 1e-3, 10 ns | 28.2 | 0.263 | 0.1533 | no |
+| reltol 2e-4, trtol 1, 50 ns | 31.7 | 0.295 | 0.0198 | yes |
+| reltol 5e-4, trtol 1, 100 ns | 27.9 | 0.261 | 0.0780 | no |
+
+The bench runs at reltol 3e-4 with the truncation error tolerance (trtol) at 1 instead of 7 and a 100 ns maximum step. It holds with more than twice the margin of the 5e-4 setting, which missed at ff_hot. Its CPU time and that of the 2e-4 setting lie within the 10 to 30% that CPU seconds scatter between runs on this machine. In a two-sample run before this one, with the fixed windows of that time, the 2e-4 setting cost 17.6 CPU s against 13.6 for the bench's.
+
+The dc sweep of 64 codes costs about 2 to 4 CPU s a sample on the extracted tile, because in the HSPICE compatible mode every point is a whole operating point. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly and put the column 74 uV apart, and sign-off runs in the compatible mode, so the bench keeps it.

@@ -13,9 +13,12 @@ The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer stu
 | bias sink | bias_w / bias_l | 12.0 / 0.5 um (six fingers) |
 | precharge | precharge_w / precharge_l | 1.0 / 0.15 um |
 | trim DAC | trim_bits | 6 |
-| trim unit | trim_unit_w / trim_unit_l | 0.42 / 3.6 um |
+| trim unit | trim_unit_w / trim_unit_l | 0.42 / 2.6 um, one transistor a unit (trim_unit_instances = 1) |
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
 | bias input | ibias | 0.58 uA |
+| calibration | target, step_mv, window | a fixed step of 26.3 mV below the code-0 mean, windows of at least 2 codes either side |
+
+The trim unit was 3.6 um long at the sized point of the recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction, and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
 
 ## Sizer
 

@@ -57,13 +57,95 @@ After reset, pd settles above vdd by the reset switch's charge injection and fee
 
 ## Trim and calibration
 
-Each column's trim code adds binary-weighted unit currents to its bias sink, which raises the follower's gate-source voltage and lowers the column output. Code 0 leaves the sink alone and code 63 adds every unit. A column without mismatch is calibrated near mid code (32), where the gain and swing rows are judged. Six bits are drawn. At the earlier sizes of doc/studies.md the codes reached 68 mV above and 34 mV below mid code at tt, against about 10 mV either side that 3.5 sigma of an 8/0.5 follower's offset needs, so the span does not ask for more bits. The LSB and span for the final sizes are settled with the calibration routine.
+Each column's trim code adds binary-weighted unit currents to its bias sink, which raises the follower's gate-source voltage and lowers the column output. Code 0 leaves the sink alone and code 63 adds every unit. Six bits are drawn, and each unit is one 0.42/2.6 um transistor mirrored from the bias line (column.trim_unit_instances counts the transistors of a unit and is 1). Because every code changes the follower's current, its transconductance and with it the LSB fall as the code rises, and the DAC's steps are not monotonic in every column: the units' mismatch can make a carry into a higher bit a step of the wrong sense.
 
-The calibration routine is not built yet. It will hold to these rules:
+## Calibration
 
-- It trims every column to a target level that is fixed per sample and corner before trimming starts and does not depend on the unit current (DR-10).
-- It fixes its mismatch sample with `.option seed`, so that repeated readings at one code agree (DR-6).
-- The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. The routine therefore states the temperature change after which calibration must be repeated, found by a temperature sweep with the codes held, and the datasheet prints it (second review, case 3).
+The calibration routine trims every column of a row to one target in the dark and keeps, for each column, the code whose dark output is nearest the target. It never assumes that the steps are monotonic. The dark output is the column at the end of a reset read of the readout sequence, 1 us after the precharge with 2 pF on col, which is the sample a column converter takes. The routine is sweep_sizer/calibrate.py, and it has two forms.
+
+| form | reads | decides on | used by |
+|---|---|---|---|
+| operating point | every code at the operating point, with pd held at vdd through the reset and the row selected, all four columns at one code, in one dc sweep of a code source (benches/offset_op.sp) | operating points | the prediction of the reset-read form, the range and target studies, and the sizer's search later |
+| reset read | one transient (benches/offset.sp) of reads, each after its own reset at the read's codes: the target's code, then a window of codes around each column's predicted code | reset reads | the offset bench under sign-off, and a tile's controller |
+
+A reset read and an operating point are not the same thing. The reset switch's feedthrough lifts pd by about 28 mV at tt, and the column follows by 0.97 of that, so the reset read sits about 27 mV above the operating point, and the lift differs between columns by a few tenths of a millivolt. The operating-point form therefore only predicts, and the reset reads decide.
+
+### Running it
+
+1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 26.3 mV.
+2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0.
+3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 0.6 mV of the nearest code's distance from the target, because the feedthrough's spread between columns (three sigma) may make a reset read prefer it. A window ends at code 0 or 63.
+4. Keep, for each column, the code of the window whose reset read is nearest the target.
+
+A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or 63, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
+
+The window and the step are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 26.3), so the schematic, the layout and the routine read the same file.
+
+### Target
+
+The target is a fixed step below the mean of the four columns with every code at 0. It does not move with the DAC's unit current, so a DAC whose unit current is wrong moves the columns' codes and leaves its larger LSB in the residual. A target at the four columns' mean at mid code moves with the unit current and hides part of that fault.
+
+The step is half the DAC's span at ss_cold, the offset corner with the least span, from the mean levels at code 0 and code 63 of the extracted tile without mismatch (52.64 mV there, so 26.3 mV, as `studies/calibration_target.py` prints it at commit dde19ed). That puts the target in the middle of the window where no column reaches an end of the DAC. It is never chosen by scanning the offset bench's own samples, which picks noise. The range study (`studies/calibration_target.py`) reads every code at the operating point on the extracted tile for the offset bench's seeds (1 to 40) and a second set that the bench never uses (41 to 80), and gives the range on both sides of each target in units of one column's sigma (a column less the mean of four at code 0):
+
+| corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) |
+|---|---|---|---|---|---|---|
+| tt | 1-40 | 59.31 | 7.34 | 18.0 to 35.4 | 3.58 / 4.50 | 4.94 / 3.15 |
+| tt | 41-80 | 58.93 | 7.10 | 18.3 to 40.9 | 3.71 / 4.60 | 5.07 / 3.23 |
+| ss_cold | 1-40 | 52.88 | 7.38 | 18.0 to 28.9 | 3.56 / 3.60 | 4.34 / 2.82 |
+| ss_cold | 41-80 | 52.49 | 7.13 | 18.4 to 34.3 | 3.69 / 3.67 | 4.46 / 2.90 |
+| ff_hot | 1-40 | 66.56 | 7.29 | 18.1 to 42.9 | 3.61 / 5.52 | 5.62 / 3.51 |
+| ff_hot | 41-80 | 66.20 | 7.06 | 18.1 to 48.4 | 3.72 / 5.65 | 5.77 / 3.61 |
+
+The span is the fall of the four columns' mean from code 0 to code 63, averaged over the samples. The clip-free steps are those for which no column of any sample of the set needs a code beyond either end. These are the figures of `build/venv/bin/python studies/calibration_target.py --reads` at commit f873a4e on the build machine, which also ran the offset bench on reset reads for both kinds of target on both seed sets (480 samples):
+
+With the fixed step every offset corner keeps at least 3.5 sigma to both ends of the DAC on both seed sets. The mean at mid code leaves only 2.8 to 2.9 sigma above it at ss_cold, where the added current compresses the upper codes, and the operating-point form clipped one column on the bench's seeds at tt and at ss_cold. The fixed step is therefore the target on both counts: range, and a target that does not follow the unit current.
+
+| target | corner | seeds | columns 0 to 3, \|mean\| + 3 sigma (mV) | worst (mV) | columns out of range | failed samples |
+|---|---|---|---|---|---|---|
+| fixed step | tt | 1-40 | 0.821 0.806 0.816 0.811 | 0.821 | 0 | 0 |
+| fixed step | tt | 41-80 | 0.803 0.822 0.902 0.821 | 0.902 | 0 | 0 |
+| fixed step | ss_cold | 1-40 | 0.752 0.709 0.743 0.579 | 0.752 | 0 | 0 |
+| fixed step | ss_cold | 41-80 | 0.676 0.840 0.859 0.812 | 0.859 | 0 | 0 |
+| fixed step | ff_hot | 1-40 | 0.862 1.053 1.045 1.008 | 1.053 | 0 | 0 |
+| fixed step | ff_hot | 41-80 | 0.965 0.885 0.921 1.044 | 1.044 | 0 | 0 |
+| mid-code mean | tt | 1-40 | 0.787 0.848 0.817 0.876 | 0.876 | 1 | 0 |
+| mid-code mean | tt | 41-80 | 0.592 0.661 0.769 0.605 | 0.769 | 0 | 0 |
+| mid-code mean | ss_cold | 1-40 | 0.593 1.094 0.765 0.908 | 1.094 | 1 | 0 |
+| mid-code mean | ss_cold | 41-80 | 0.678 0.696 0.738 0.687 | 0.738 | 0 | 0 |
+| mid-code mean | ff_hot | 1-40 | 0.684 0.685 0.837 0.939 | 0.939 | 0 | 1 |
+| mid-code mean | ff_hot | 41-80 | 0.842 0.813 0.794 0.762 | 0.842 | 0 | 0 |
+
+The fixed step reaches 1.053 mV at ff_hot on the bench's seeds and 1.044 mV on the second set, and meets the rows with their 0.9 mV band only at ss_cold. The mid-code mean's residual is smaller where it works, because it trims near mid code, where the added current has made the LSB smaller, but it put one column out of range at tt and at ss_cold on the bench's seeds (1.094 mV at ss_cold), and one of its samples at ff_hot failed when a reset read chose code 52 on the edge of the window 48 to 52. Neither target meets the rows at every corner on both sets at this LSB. On the nominal design's merits, range on both sides and no clipped column, the fixed step is kept. The fixed step's samples took 7.4 to 14.0 CPU s each, with 6 to 8 reads a transient.
+
+A 40-sample three-sigma figure carries about 11% of standard error, and a change of a few tens of microvolts in one read can move a column whose codes nearly tie by one LSB, so the same seeds read under other tolerances move the worst column by about 0.1 mV (doc/performance.md, "Offset bench").
+
+### Span
+
+With the 0.42/3.6 um unit of the sized point the DAC's span at ss_cold was too narrow for 3.5 sigma of the column offset on both sides of any target. The unit's length was shortened by the least that widens the span enough, on 0.1 um steps of the 3.6, 2.9 and 2.6 um tried. `studies/calibration_target.py --unit-length L --corners ss_cold` at commit dd8da65 renders the schematic with each length and reads every code of the 80 samples at ss_cold:
+
+| unit length (um) | span (mV) | column sigma, seeds 1 to 80 (mV) | half the span (sigma) |
+|---|---|---|---|
+| 3.6 | 42.37 | 7.49 | 2.83 |
+| 2.9 | 49.12 | 7.49 | 3.28 |
+| 2.6 | 52.74 | 7.49 | 3.52 |
+
+On the extracted tile the 2.6 um unit spans 52.64 mV at ss_cold, 59.08 mV at tt and 66.37 mV at ff_hot without mismatch (the same run), and at schematic level the DAC draws 1.27 uA at code 63 at tt, where the 3.6 um unit drew 0.96 uA (the current test of tests/test_doubled_trim_lsb.py, which prints the design's current, run at both lengths). Two units still fit a row, so the column's height is unchanged.
+
+The wider span raised the LSB, and the residual with it. The offset rows are met at tt and ss_cold, and one column misses at ff_hot (see the datasheet, "Offset"), where the LSB is largest. The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing, and offset_col3 stays on signoff/pending with its figure until then.
+
+### Temperature
+
+The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile, holds their codes and reads them again from -20 C to 85 C:
+
+DRIFT_TABLE
+
+DRIFT_SENTENCE
+
+### Doubled-LSB fault
+
+tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples; column 0 was fixed before any run, because the four columns are alike by design. The four columns of the copy, from the same run's logs (`studies/offset_summary.py`), against the design:
+
+FAULT_TABLE
 
 ## Layout
 
@@ -128,4 +210,4 @@ The supply bench runs in the dark, where the read levels, and with them the rech
 
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners on the extracted tile. sf_gain, swing, settling and supply_current are met at the isolated-body sizes. The faults check plants the halved follower width in a copy and expects the settling row to fail, which it does not, so that fault stays on signoff/pending with the twin's figure. The offset rows and the other parts of the plan that are not built yet are listed on signoff/pending too, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction.
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners, settling_mismatch over 40 samples at ss_hot and ff_hot, and the four offset rows over 40 samples at tt, ss_cold and ff_hot, all on the extracted tile. The faults check plants the halved follower width and the doubled trim unit in copies and expects the settling row and offset_col0 to fail. What is not met, and the parts of the plan that are not built yet, are listed on signoff/pending, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction.
