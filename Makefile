@@ -47,7 +47,7 @@ signoff: tile
 	signoff run signoff/pixel_tile.toml
 
 unit: setup
-	$(PYTHON) -m pytest -q -rxX tests
+	$(PYTHON) -m pytest -q -rxX -n $$(nproc) tests
 
 test: unit tile
 	signoff run signoff/pixel_tile.toml; status=$$?; \

@@ -26,8 +26,12 @@ def instances(path, cell="pixel_tile"):
 def test_every_signoff_bench_has_a_deck_and_a_measure():
     print("benches named in signoff/pixel_tile.toml", flush=True)
     config = tomllib.loads((ROOT / "signoff" / "pixel_tile.toml").read_text())
-    named = {entry["name"]: entry for entry in config["bench"]}
+    named = {entry["name"]: entry for entry in config["bench"] if "deck" in entry}
     assert sorted(named) == ["settle", "supply", "transfer"]
+    commands = {entry["name"]: entry for entry in config["bench"] if "deck" not in entry}
+    assert commands == {"offset": {"name": "offset", "cell": "pixel_tile",
+                                   "command": "build/venv/bin/python -m sweep_sizer offset"}}
+    assert (ROOT / "benches" / "offset.sp").is_file() and (ROOT / "benches" / "offset_op.sp").is_file()
     for bench, entry in named.items():
         assert entry["deck"] == f"benches/{bench}.sp"
         assert (ROOT / entry["deck"]).is_file()

@@ -343,8 +343,8 @@ def pixel_op_deck(cells, corner, states):
     return text + ".endc\n.end\n"
 
 
-@pytest.mark.xfail(reason="tt, last run with the sized point of commit da446b5: pd(B) - pd(A) = 145.0 mV from the "
-                          "study against 98.2 mV from the charge coupling estimate (ratio 1.477), outside the 25% "
+@pytest.mark.xfail(reason="tt, last run with the 2.6 um trim unit of commit e09ab22: pd(B) - pd(A) = 144.4 mV from "
+                          "the study against 98.5 mV from the charge coupling estimate (ratio 1.466), outside the 25% "
                           "allowed",
                    strict=False, raises=AssertionError)
 def test_reset_order_shift_matches_charge_coupling(work, cells):
@@ -457,10 +457,10 @@ def corrections(work, cells, trim_ops):
     return correction
 
 
-@pytest.mark.xfail(reason="tt, last run with the sized point of commit da446b5: the -18.24 mV correction (code 60) "
-                          "grows by +4.10 % from 27 to 85 C against +19.32 % for weak inversion, under the half of "
-                          "it that this check allows; the follower runs at gm/Id 17.7 1/V and the trim units (L 3.6 "
-                          "um) do not match the sink's length (0.5 um)",
+@pytest.mark.xfail(reason="tt, last run with the 2.6 um trim unit of commit e09ab22: the -17.89 mV correction "
+                          "(code 55) grows by +5.38 % from 27 to 85 C against +19.32 % for weak inversion, under the "
+                          "half of it that this check allows; the follower runs at gm/Id 17.3 1/V and the trim units "
+                          "(L 2.6 um) do not match the sink's length (0.5 um)",
                    strict=False, raises=AssertionError)
 def test_trim_drift_has_the_sense_and_size_of_absolute_temperature(corrections):
     drift = corrections[85] / corrections[27] - 1
@@ -472,9 +472,9 @@ def test_trim_drift_has_the_sense_and_size_of_absolute_temperature(corrections):
     assert 0.5 * ptat < drift < 2 * ptat
 
 
-@pytest.mark.xfail(reason="tt, last run with the sized point of commit da446b5: the -18.24 mV correction (code 60) "
-                          "goes to -18.99 mV at 85 C, a drift of +4.10 % against +19.32 % for weak inversion, outside "
-                          "the 16.4 % allowed for the follower's (gm + gmbs)/Id of 21.75 1/V",
+@pytest.mark.xfail(reason="tt, last run with the 2.6 um trim unit of commit e09ab22: the -17.89 mV correction "
+                          "(code 55) goes to -18.85 mV at 85 C, a drift of +5.38 % against +19.32 % for weak "
+                          "inversion, outside the 16.7 % allowed for the follower's (gm + gmbs)/Id of 21.24 1/V",
                    strict=False, raises=AssertionError)
 def test_trim_drift_scales_with_absolute_temperature(trim_ops, corrections):
     minus, ops = trim_ops

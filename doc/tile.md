@@ -135,11 +135,17 @@ The wider span raised the LSB, and the residual with it. The offset rows are met
 
 ### Temperature
 
-The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile, holds their codes and reads them again from -20 C to 85 C:
+The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile, holds their codes and reads them again from -20 C to 85 C (a run of commit f873a4e on the build machine):
 
-DRIFT_TABLE
+| temperature (C) | worst column, \|mean\| + 3 sigma (mV) | largest move of one column from 27 C (mV) |
+|---|---|---|
+| -20 | 0.947 | 0.472 |
+| 0 | 0.889 | 0.294 |
+| 27 | 0.951 | 0 |
+| 50 | 1.171 | 0.311 |
+| 85 | 1.810 | 0.919 |
 
-DRIFT_SENTENCE
+The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The residual at 27 C already takes 0.95 mV of the 1 mV row in these 20 samples, so the worst column reaches the row's limit at 32.1 C, 5.1 C above the calibration. Run the calibration again after the die's temperature has moved by 5 C from where it last ran. That figure grows as the residual shrinks, and it is to be taken again once the whole-tile sizing has set the DAC.
 
 ### Doubled-LSB fault
 
