@@ -13,6 +13,11 @@ Vrst rst_n 0 0
 Vsel sel_n 0 0
 Vpre pre 0 0
 
+* Start every code's solution near the column's level, because the compatible mode solves each
+* point of a dc sweep afresh, and without a start near col half the points at ss_cold need gmin stepping
+.nodeset v(col0)={vdd-0.7} v(col1)={vdd-0.7} v(col2)={vdd-0.7} v(col3)={vdd-0.7}
+.nodeset v(pd0)={vdd} v(pd1)={vdd} v(pd2)={vdd} v(pd3)={vdd}
+
 * trim sources, one a pin, and the control block that steps the codes
 .include codes.spice
 

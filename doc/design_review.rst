@@ -221,7 +221,7 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
    * - DR-27
      - Reading every code on reset reads costs about 90 CPU s a sample, which leaves no room in CI, and the settle bench's tolerances allow 1.4 mV on a 1.39 V read.
      - high
-     - The routine predicts each column's code from operating points and decides over a window of reset reads in one transient. A chosen code on a window's edge fails the sample unless the edge is an end of the DAC. The window is at least two codes either side and holds every code whose operating point lies within 0.6 mV of the nearest's distance from the target. The offset bench runs at reltol 3e-4 with trtol 1 and a 100 ns step, which its own study holds within 0.05 mV of a tight reference on the column-less-mean reads.
+     - The routine predicts each column's code from operating points and decides over a window of reset reads in one transient. A chosen code on a window's edge fails the sample unless the edge is an end of the DAC. The window is at least two codes either side and holds every code whose operating point lies within 1.0 mV of the nearest's distance from the target, the feedthrough's spread of about 0.6 mV (three sigma) widened after a schematic sample at ff_hot failed on the edge across the carry into the top bit. The offset bench runs at reltol 3e-4 with trtol 1 and a 100 ns step, which its own study holds within 0.05 mV of a tight reference on the column-less-mean reads.
      - ``tests/test_calibrate.py`` (a code on the window's edge fails; a tie widens the window). ``tests/test_offset.py`` (every code read after its own reset gives the window's choice in each column at tt sample 1). ``studies/offset_tolerance.py`` (doc/performance.md, "Offset bench"). The README's CI time.
    * - DR-28
      - With one fixed step at every corner, no step left 3.5 sigma on both sides at ss_cold with the span of the time.

@@ -15,9 +15,11 @@ READ_BENCH = decks.BENCHES / "offset.sp"
 # the millivolts that another mismatch draw would move it
 REPEAT_TOLERANCE = 0.1e-3
 
-# Spread of the reset switch's feedthrough between columns, three sigma: a reset read may prefer any
-# code whose operating point lies this much farther from the target than the nearest code's
-TIE = 0.6e-3
+# How far a reset read's order of codes may depart from the operating points': a reset read may
+# prefer any code whose operating point lies this much farther from the target than the nearest
+# code's. The feedthrough's spread between columns is 0.6 mV at three sigma, and across the carry
+# into the top bit a schematic sample at ff_hot moved by 0.9 mV.
+TIE = 1.0e-3
 
 
 class OffsetError(RuntimeError):

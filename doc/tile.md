@@ -74,7 +74,7 @@ A reset read and an operating point are not the same thing. The reset switch's f
 
 1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 26.3 mV.
 2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0.
-3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 0.6 mV of the nearest code's distance from the target, because the feedthrough's spread between columns (three sigma) may make a reset read prefer it. A window ends at code 0 or 63.
+3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 1.0 mV of the nearest code's distance from the target, because a reset read may order the codes differently. The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit the reset reads of a schematic sample at ff_hot (seed 22) preferred code 33 where the operating points put code 31 0.9 mV nearer the target, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 63.
 4. Keep, for each column, the code of the window whose reset read is nearest the target.
 
 A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or 63, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
@@ -131,7 +131,7 @@ With the 0.42/3.6 um unit of the sized point the DAC's span at ss_cold was too n
 
 On the extracted tile the 2.6 um unit spans 52.64 mV at ss_cold, 59.08 mV at tt and 66.37 mV at ff_hot without mismatch (the same run), and at schematic level the DAC draws 1.27 uA at code 63 at tt, where the 3.6 um unit drew 0.96 uA (the current test of tests/test_doubled_trim_lsb.py, which prints the design's current, run at both lengths). Two units still fit a row, so the column's height is unchanged.
 
-The wider span raised the LSB, and the residual with it. The offset rows are met at tt and ss_cold, and one column misses at ff_hot (see the datasheet, "Offset"), where the LSB is largest. The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing, and offset_col3 stays on signoff/pending with its figure until then.
+The wider span raised the LSB, and the residual with it. The offset rows are met at tt and ss_cold, and three of the four columns miss at ff_hot (up to 1.053 mV), where the LSB is largest (doc/datasheet.md, "Offset"). The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing, and the offset rows stay on signoff/pending with their figures until then.
 
 ### Temperature
 
@@ -149,9 +149,15 @@ The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV 
 
 ### Doubled-LSB fault
 
-tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples; column 0 was fixed before any run, because the four columns are alike by design. The four columns of the copy, from the same run's logs (`studies/offset_summary.py`), against the design:
+tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. In the clean-clone CI run of commit 4f73e35 the entry caught the fault at -1.825 mV at ss_cold. The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
 
-FAULT_TABLE
+| corner | design, columns 0 to 3 (mV) | design, worst | doubled copy, columns 0 to 3 (mV) | doubled copy, worst | ratio of the worst |
+|---|---|---|---|---|---|
+| tt | 0.821 0.806 0.816 0.811 | 0.821 | 1.398 1.836 1.472 1.647 | 1.836 | 2.235 |
+| ss_cold | 0.752 0.709 0.743 0.579 | 0.752 | 1.825 1.593 1.438 1.457 | 1.825 | 2.426 |
+| ff_hot | 0.862 1.053 1.045 1.008 | 1.053 | 1.662 1.953 1.616 1.930 | 1.953 | 1.855 |
+
+Every column of the copy misses the row at every corner, the least by 0.398 mV (column 0 at tt). The fixed step does not follow the doubled unit current, so the copy's codes halve and its residual grows with its LSB. The copy's samples cost 14 to 27 CPU s each against 8 to 12 for the design's, because its column holds twice the units. In a rerun of one of its ss_cold samples with ngspice's usage report, its dc sweep took 6130 Newton iterations over the 64 codes and needed dynamic gmin stepping at 30 of them.
 
 ## Layout
 
