@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault fails the settling row, as it must. The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on reset reads around a code that operating points predict, and the offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot (doc/tile.md, "Calibration"). The planted doubled-LSB fault fails an offset row. Two rows are not met yet, so the tile is not signed off: one column's offset at ff_hot, which waits for the whole-tile sizing of the DAC and the follower, and the settling row over mismatch, which waits for the sizer's estimate of the rows with samples. The characterisation comes in a later release.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study with the trim unit shortened afterwards to widen the DAC's span, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault fails the settling row, as it must. The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on reset reads around a code that operating points predict, and the offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot (doc/tile.md, "Calibration"). The planted doubled-LSB fault fails an offset row. Two rows are not met yet, so the tile is not signed off: three columns' offsets at ff_hot, which wait for the whole-tile sizing of the DAC and the follower, and the settling row over mismatch, which waits for the sizer's estimate of the rows with samples. The characterisation comes in a later release.
 
 ## Commands
 
@@ -15,7 +15,7 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
-Other targets are `make evaluate` and `make size` (below), `make convergence`, which installs matplotlib and redraws doc/sizing_convergence.png from the stored studies of the three samplers, `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png and doc/settle.png from the last sign-off run.
+Other targets are `make evaluate` and `make size` (below), `make convergence`, which installs matplotlib and redraws doc/sizing_convergence.png from the stored studies of the three samplers, `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png, doc/settle.png, doc/offset_histogram.png and doc/dac_transfer.png from the last sign-off run.
 
 The package's command line serves the benches and the datasheet:
 
@@ -38,18 +38,20 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 | cells/ | SPICE templates of pixel, column and pixel_tile |
 | layout/ | Magic Tcl generators |
 | benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, the pd and col node benches of the sizing notes, and in benches/reference/ the tight reference of the transfer bench |
-| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the Optuna and SciPy drivers and the size command, study helpers and datasheet tables) |
+| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the Optuna and SciPy drivers and the size command, the calibration routine and the offset bench, study helpers and datasheet tables) |
 | benchmarks/ | the batch runner's benchmark, batched against one process each or the short benches against their reference (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance study and the samplers' convergence plot |
+| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance studies, the calibration's range, target and drift studies, a summary of sign-off's offset runs and the samplers' convergence plot |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |
 | tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Run time
 
-On a clean clone of commit 10d1ff5 with an empty HOME, `bash .ci/run` took 464 s on the build machine (8 cores). The unit tests took 384 s of that, most of it in the tests that run ngspice (tests/test_cross_*.py, tests/test_runner.py, tests/test_short_benches.py, which runs each bench beside its tight reference at ff_hot, and tests/test_sizer.py, whose resume tests kill and resume stand-in studies and whose last two tests run small studies at tt). In the sign-off run the spec check, which runs the transfer, settle and supply benches at the seven corners, took 19 s, and the faults check, which rebuilds a copy of the tile with the halved follower and runs its settling row, took 15 s. `make evaluate` took 13 s. The rest went to apt, the Python environment, the tile build and the other sign-off checks. The clean-clone run of commit 885278d, before the sizer, took 396 s, and the one of commit ee21bd7, before the short-form benches, took 601 s.
+On a clean clone of commit 4f73e35 with an empty HOME, `bash .ci/run` took 1101 s on the build machine (8 cores). The unit tests, which run in parallel with one worker a core, took 176 s. In the sign-off run the spec check took 238 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 637 s, because signoff gives each of the two faults half the cores and the doubled-LSB copy runs the 120 offset samples of offset_col0 again. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
 
-The recorded sizing study, `make size` on the clean clone of commit 10d1ff5 after that CI run, took 1095 s on the same machine (8 cores). It evaluated 96 candidates, found the same best point (trial 90, 3.848 uA at schematic level) and wrote sizes/pixel_tile.toml byte for byte as committed.
+One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.7 to 8.3 CPU s on the extracted tile and 14.8 to 17.3 CPU s on the doubled-LSB copy, averaged at each offset corner, in the clean-clone run of commit 27d311b. That run, held to six cores by `taskset -c 2-7` while the two-core run below used the other two, took 1252 s: 198 s of unit tests, 307 s for the spec check and 689 s for the faults check.
 
-On a second clean clone of commit 885278d, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 535 s: 362 s of unit tests, 69 s for the spec check, 33 s for the faults check and 49 s for `make evaluate`, with the same verdict and figures.
+On a second clean clone of commit 27d311b, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 3365 s (56 minutes): 450 s of unit tests, 846 s for the spec check and 1989 s for the faults check, with the same verdict and figures. That leaves about four minutes to the 60 that CI may take on a two-core machine. With two cores signoff runs each fault on one, so the doubled-LSB copy's 120 offset samples, about 16 CPU s each, run one after another.
+
+The recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores). It evaluated 96 candidates, found the same best point (trial 90, 3.848 uA at schematic level) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The trim unit has been shortened since (doc/sizing.md).

@@ -125,16 +125,21 @@ Each offset sample draws the tile's mismatch with its own seed (1 to 40) and run
 
 | corner | level | column 0 (mV) | column 1 (mV) | column 2 (mV) | column 3 (mV) | worst (mV) | CPU s a sample |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 0.873 | 0.743 | 0.809 | 0.788 | 0.873 | 7.4 |
-| tt | extracted | 0.821 | 0.806 | 0.816 | 0.811 | 0.821 | 8.1 |
-| ss_cold | schematic | 0.641 | 0.855 | 0.645 | 0.906 | 0.906 | 10.1 |
-| ss_cold | extracted | 0.752 | 0.709 | 0.743 | 0.579 | 0.752 | 12.0 |
-| ff_hot | schematic | not measured | not measured | not measured | not measured | not measured | |
-| ff_hot | extracted | 0.862 | 1.053 | 1.045 | 1.008 | 1.053 | 8.2 |
+| tt | schematic (4f73e35) | 0.873 | 0.743 | 0.809 | 0.788 | 0.873 | 7.4 |
+| tt | extracted (4f73e35) | 0.821 | 0.806 | 0.816 | 0.811 | 0.821 | 8.1 |
+| tt | extracted (27d311b) | 0.821 | 0.825 | 0.813 | 0.840 | 0.840 | 8.3 |
+| ss_cold | schematic (4f73e35) | 0.641 | 0.855 | 0.645 | 0.906 | 0.906 | 10.1 |
+| ss_cold | extracted (4f73e35) | 0.752 | 0.709 | 0.743 | 0.579 | 0.752 | 12.0 |
+| ss_cold | extracted (27d311b) | 0.757 | 0.708 | 0.737 | 0.575 | 0.757 | 8.2 |
+| ff_hot | schematic (27d311b) | 1.026 | 0.910 | 1.022 | 0.976 | 1.026 | 7.5 |
+| ff_hot | extracted (4f73e35) | 0.862 | 1.053 | 1.045 | 1.008 | 1.053 | 8.2 |
+| ff_hot | extracted (27d311b) | 0.863 | 1.045 | 1.045 | 1.007 | 1.045 | 7.7 |
+
+The lines marked 27d311b come from the clean-clone CI run of that commit, held to six cores, whose offset bench sizes its windows with the 1.0 mV allowance and starts its dc sweep from a .nodeset. Its figures move by up to 0.03 mV from those of commit 4f73e35, whose narrower windows read fewer codes in another order, and its samples at ss_cold cost 8.2 CPU s instead of 12.0. Which columns' chosen codes changed was not looked into.
 
 After extraction every column meets the row at tt and ss_cold, and columns 1 to 3 miss it at ff_hot, where the DAC's LSB is largest. A 40-sample figure carries about 11% of standard error (doc/tile.md, "Target"), and column 3's 1.008 mV lies within that error of the limit. All 120 extracted samples calibrated, with every chosen code inside its window (codes 5 to 59) and no column out of range. The two levels differ by up to 0.33 mV in a column (column 3 at ss_cold), in both directions.
 
-At schematic level the ff_hot run measured no offset row, because the calibration of sample 22 failed. Its column 3 read nearest the target at code 33, on the edge of its window 29 to 33, which the routine refuses (doc/tile.md, "Running it"). The allowance that sizes the windows was then widened from 0.6 to 1.0 mV, which gives that column a window of 3 codes either side, and the schematic run at ff_hot was not repeated with it. The other 39 samples give 1.023, 0.868, 1.038 and 0.971 mV for columns 0 to 3. Those four figures were formed from the samples' command logs with the routine's three-sigma function (sweep_sizer/calibrate.py), outside signoff, and no row judges them.
+At schematic level the ff_hot run of commit 4f73e35 measured no offset row, because the calibration of sample 22 failed. Its column 3 read nearest the target at code 33, on the edge of its window 29 to 33, which the routine refuses (doc/tile.md, "Running it"). The allowance that sizes the windows was then widened from 0.6 to 1.0 mV, and `signoff sim signoff/pixel_tile.toml offset --schematic --corner ff_hot` on the clean clone of commit 27d311b calibrated all 40 samples, which gives the schematic ff_hot line of the table.
 
 ![Offset histograms after extraction](offset_histogram.png)
 

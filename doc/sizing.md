@@ -18,7 +18,7 @@ The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer stu
 | bias input | ibias | 0.58 uA |
 | calibration | target, step_mv, window | a fixed step of 26.3 mV below the code-0 mean, windows of at least 2 codes either side |
 
-The trim unit was 3.6 um long at the sized point of the recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction, and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
+The trim unit was 3.6 um long at the sized point of the recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction from 3.919 to 4.251 uA at ff_cold (the clean-clone CI run of commit 4f73e35), and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
 
 ## Sizer
 
