@@ -1,31 +1,11 @@
 # Offset run summary: each column's three sigma at each corner of sign-off's offset runs
 import argparse
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import calibrate, measures, study  # noqa: E402
-
-NAMES = [f"offset_col{column}" for column in range(calibrate.COLUMNS)]
-
-
-def corner_samples(folder):
-    """Each corner's samples: the four offsets, the codes and the CPU seconds of every command log."""
-    found = {}
-    logs = sorted(Path(folder).glob("*_sample_*/command.log"))
-    if not logs:
-        raise study.StudyError(f"no offset runs under {folder}")
-    for log in logs:
-        corner = re.match(r"(.*)_sample_\d+$", log.parent.name).group(1)
-        text = log.read_text()
-        figures = measures.printed_figures(text, NAMES)
-        seconds = re.search(r"(?m)^ngspice CPU seconds: (\S+)$", text)
-        found.setdefault(corner, []).append(([figures[name] for name in NAMES],
-                                             float(seconds.group(1)) if seconds else None))
-    return found
-
+from sweep_sizer import calibrate, offset, study  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
@@ -33,7 +13,10 @@ def main():
     arguments = parser.parse_args()
     summaries = []
     for folder in arguments.folders:
-        found = corner_samples(folder)
+        try:
+            found = offset.read_runs(folder)
+        except offset.OffsetError as error:
+            raise study.StudyError(str(error)) from None
         rows, worst = [], {}
         for corner, samples in found.items():
             figures = [calibrate.three_sigma([values[column] for values, _ in samples])[2]

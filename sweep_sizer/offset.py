@@ -188,6 +188,27 @@ def window_reads(plan, reads, windows):
     return found
 
 
+def read_runs(folder):
+    """Each corner's samples of a sign-off offset run folder: the four offsets and the CPU seconds
+    that every command log printed, the seconds None where a log gives none."""
+    found = {}
+    logs = sorted(Path(folder).glob("*_sample_*/command.log"))
+    if not logs:
+        raise OffsetError(f"no offset runs under {folder}")
+    names = [f"offset_col{column}" for column in range(COLUMNS)]
+    for log in logs:
+        corner = re.match(r"(.*)_sample_\d+$", log.parent.name).group(1)
+        text = log.read_text()
+        try:
+            figures = measures.printed_figures(text, names)
+        except measures.MeasureError as error:
+            raise OffsetError(f"{log}: {error}") from None
+        seconds = re.search(r"(?m)^ngspice CPU seconds: (\S+)$", text)
+        found.setdefault(corner, []).append(([figures[name] for name in names],
+                                             float(seconds.group(1)) if seconds else None))
+    return found
+
+
 def cell_bits(cells):
     return netlist_bits("\n".join(Path(cell).read_text() for cell in cells))
 

@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import geometry
+from . import calibrate, geometry
 
 # Each key with its least value; None means any positive number
 PIXEL_KEYS = {
@@ -51,7 +51,6 @@ SECTIONS = {"pixel": PIXEL_KEYS, "column": COLUMN_KEYS, "operating": OPERATING_K
 # Calibration target: its kind, the fixed step below the code-0 mean in mV, and the half width of
 # the reset-read window around each column's predicted code
 CALIBRATION_KEYS = ("target", "step_mv", "window")
-WHOLE_KEYS = ("trim_bits", "trim_unit_instances")
 
 # Largest width that the layout draws and largest length that the kit's 1.8 V models bin
 MOS_MAX_UM = 100.0
@@ -113,8 +112,6 @@ def check(sizes, source="sizes"):
 
 def calibration(sizes, source="sizes"):
     """The calibration target and the half width of the reset-read window."""
-    from . import calibrate
-
     table = sizes.get("calibration")
     if not isinstance(table, dict):
         raise SizesError(f"{source}: section [calibration] is missing")

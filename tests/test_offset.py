@@ -211,3 +211,19 @@ def test_the_window_finds_the_nearest_of_every_code(sample, schematic, tmp_path)
         nearest = calibrate.nearest(levels, wanted)
         print(f"column {column}: every code gives {nearest}, the window {sample.choices[column].code}")
         assert nearest == sample.choices[column].code
+
+
+def test_a_run_folder_is_read_by_corner_and_a_garbled_log_fails(tmp_path):
+    for corner, sample, value in (("tt", 1, "0.1"), ("tt", 2, "-0.2"), ("ff_hot", 1, "0.3")):
+        folder = tmp_path / f"{corner}_sample_{sample}"
+        folder.mkdir()
+        (folder / "command.log").write_text("\n".join(f"offset_col{c} = {value}" for c in range(4))
+                                            + "\ncodes: 1 2 3 4\nngspice CPU seconds: 8.5\n")
+    found = offset.read_runs(tmp_path)
+    assert sorted(found) == ["ff_hot", "tt"]
+    assert [values[0] for values, _ in found["tt"]] == [0.1, -0.2] and found["tt"][0][1] == 8.5
+    (tmp_path / "tt_sample_2" / "command.log").write_text("offset_col0 = x\n")
+    with pytest.raises(offset.OffsetError, match="not a number"):
+        offset.read_runs(tmp_path)
+    with pytest.raises(offset.OffsetError, match="no offset runs"):
+        offset.read_runs(tmp_path / "none")

@@ -8,20 +8,17 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from sweep_sizer import calibrate, measures, offset  # noqa: E402
+from sweep_sizer import calibrate, offset  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def sample_offsets(folder, corner):
-    """Each sample's four offsets at one corner, from the command logs of an offset run folder."""
-    found = []
-    for log in sorted(Path(folder).glob(f"{corner}_sample_*/command.log")):
-        figures = measures.printed_figures(log.read_text(), [f"offset_col{column}" for column in range(4)])
-        found.append([figures[f"offset_col{column}"] for column in range(4)])
-    if not found:
+    """Each sample's four offsets at one corner of an offset run folder."""
+    found = offset.read_runs(folder)
+    if corner not in found:
         raise SystemExit(f"no offset runs at {corner} under {folder}")
-    return found
+    return [values for values, _ in found[corner]]
 
 
 def histogram(folder, png, label):
