@@ -8,7 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import candidates, decks, evaluate, runner, spec, tolerance  # noqa: E402
+import numpy as np  # noqa: E402
+
+from sweep_sizer import candidates, decks, estimate, evaluate, runner, sizing, spec, tolerance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -110,6 +112,46 @@ def short_benches(arguments, tables, jobs, work):
     return 1 if outside or failed or after_cpu > 0.25 * before_cpu else 0
 
 
+def sizing_points(plan, count, seed):
+    """Points spread over the sizing file's variables on their grids from a fixed seed."""
+    generator = np.random.default_rng(seed)
+    return [{variable.name: variable.value(int(generator.integers(0, variable.count))) for variable in plan.variables}
+            for _ in range(count)]
+
+
+def with_estimate(arguments, work):
+    """CPU seconds a candidate of the sizer's bench runs at its seven corners, and of the estimate of
+    the rows with samples, measured side by side in one run on the same candidates."""
+    plan = sizing.load()
+    tables = [plan.table(point) for point in sizing_points(plan, arguments.candidates, arguments.seed)]
+    _, _, jobs = plan.jobs()
+    plain = list(jobs)
+    count = len(tables)
+    print(f"{count} candidates from seed {arguments.seed} over {len(plan.variables)} variables; {len(plain)} bench runs "
+          f"a candidate, and the estimate of {', '.join(row.name for row in plan.estimated_rows())}", flush=True)
+    outcomes, plain_wall, plain_cpu = timed("bench runs", tables, plain, work / "plain", count)
+    start_wall, start_cpu = time.monotonic(), decks.child_seconds()
+    found = estimate.run(tables, plan.estimated_rows(), plan.corners, work / "estimate",
+                         lambda tables, jobs, folder, workers: runner.run_batch(tables, jobs, folder, workers=workers,
+                                                                                keep_files=False))
+    extra_wall, extra_cpu = time.monotonic() - start_wall, decks.child_seconds() - start_cpu
+    failed = [(index, entry.label, outcome.reason) for entry, found_outcomes in outcomes.items()
+              for index, outcome in enumerate(found_outcomes) if not outcome.ok]
+    failed += [(index, "estimate", entry["reason"]) for index, entry in enumerate(found) if "reason" in entry]
+
+    print()
+    print(f"{'run':<30} {'wall s':>8} {'CPU s':>9} {'CPU s a candidate':>18}")
+    print(f"{'without the estimate':<30} {plain_wall:>8.0f} {plain_cpu:>9.0f} {plain_cpu / count:>18.1f}")
+    print(f"{'the estimate alone':<30} {extra_wall:>8.0f} {extra_cpu:>9.0f} {extra_cpu / count:>18.1f}")
+    print(f"{'with the estimate':<30} {plain_wall + extra_wall:>8.0f} {plain_cpu + extra_cpu:>9.0f} "
+          f"{(plain_cpu + extra_cpu) / count:>18.1f}")
+    print(f"the estimate adds {100 * extra_cpu / plain_cpu:.1f}% (goal 25% or less)")
+    print(f"failed candidate runs: {len(failed)}")
+    for line in failed[:20]:
+        print("  failed:", *line)
+    return 1 if failed or extra_cpu > 0.25 * plain_cpu else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="candidates per CPU-second, batched and one ngspice process each")
     parser.add_argument("--candidates", type=int, default=64)
@@ -119,7 +161,13 @@ def main():
     parser.add_argument("--work", help="folder for the run folders (default: a new temporary folder)")
     parser.add_argument("--short-benches", action="store_true", help="the binding bench runs against their tight "
                         "reference decks, in place of batched against one process each")
+    parser.add_argument("--estimate", action="store_true", help="the sizer's bench runs at its corners with the "
+                        "estimate of the rows with samples against without it, on candidates of the sizing file")
     arguments = parser.parse_args()
+    if arguments.estimate:
+        work = Path(arguments.work or tempfile.mkdtemp(prefix="sweep_sizer_benchmark_"))
+        print(f"{decks.workers()} processes at once, in {work}", flush=True)
+        return with_estimate(arguments, work)
 
     corners = spec.corners()
     rows, _ = evaluate.binding_rows(spec.rows())

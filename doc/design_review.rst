@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the findings on the calibration routine, its target and span, the doubled-LSB fault, the halved twin's window, bench cost and the settling bands (DR-23 to DR-30, DR-32 and DR-33; DR-31 comes with the whole-tile sizing). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
+This table carries every finding of the plan's design review (DR-1 to DR-10), every case of the second review and the findings of the review of the isolated-body follower (DR-11 to DR-14), the findings of the batch runner's review (DR-15 to DR-22) and, of the review of the trim, calibration and sizing changes, the findings on the calibration routine, its target and span, the doubled-LSB fault, the halved twin's window, bench cost and the settling bands (DR-23 to DR-30, DR-32 and DR-33; DR-31 comes with the whole-tile sizing), and, of the review of mismatch in the search, the settling row over mismatch and the halved twin on it (DR-34 and DR-35). For each you find the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part that carries a finding is not built yet, the table names that part, and the finding stays open on signoff/pending until it is.
 
 Findings of the plan's review
 -----------------------------
@@ -248,3 +248,28 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
      - high
      - The doubled-LSB patch writes every unit transistor twice through column.trim_unit_instances, so the schematic and the layout follow.
      - ``tests/test_doubled_trim_lsb.py``: the patched copy's DAC current at code 63 is 1.987, 1.981 and 1.997 times the design's at tt, ss_cold and ff_hot, and its column netlist holds twice the units.
+
+Review of mismatch in the search
+--------------------------------
+
+Of this review's findings (DR-34 to DR-41), the table carries those whose part is built with the settling row over mismatch: DR-34 and DR-35. DR-36, DR-39, DR-40 and DR-41 come with the search's worst-case corners and local search, and DR-37 and DR-38 with the characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - The least-current search spent the settling margin that mismatch needs: the sized point settled in 946 ns at ff_hot and code 0 at nominal after extraction, and the slowest column's mean plus three sigma over 40 samples was 1049 to 1051 ns.
+     - high
+     - The settling row over mismatch is run by ``signoff run`` (locked row settling_mismatch). Its cause was measured: the column current's mismatch, half from each sink and half from the shared reference (doc/tile.md, "Settling over mismatch"). The sink's width and length are design variables. The reference and ibias are held, because they set the trim DAC's current (doc/tile.md, "The reference and the trim DAC"). The sizer holds the row through an estimate: 40 samples of the bias mirror at one operating point give the current that three sigma leaves to the least column, and one settle run at the bias scaled by that fraction gives the figure (sweep_sizer/estimate.py). Its bands (5% at code 0, 15% at code 63) cover what the comparison with the 40-sample bench and extraction showed.
+     - ``signoff run`` on the working tree of this change: settling_mismatch 964.8 ns at ff_hot, trim 0 (was 1049.4 ns at 40a535f), with every other row met. ``studies/settling_mismatch_cause.py`` (doc/tile.md, "Settling over mismatch"). ``studies/settling_estimate.py``: the 40-sample bench is 0.981 times the estimate at code 0 and 0.90 to 0.91 times at code 63 at the sized point, and the extracted figures 1.041 and 1.12 times (doc/tile.md, "The sizer's estimate"). ``tests/test_estimate.py`` (the least column in both orders, a hand calculation of the figures, missing and garbled column currents, a failed stage failing only its candidate, the bench's sigma against Pelgrom's rule) and ``tests/test_sizer.py`` (the estimate just inside and past each band, its worst corner in both orders, a failed estimate failing the candidate). ``tests/test_layout.py`` (the column clean in DRC at the least and greatest sink, and in LVS through ``signoff run --only lvs`` on a copy). ``benchmarks/batch_runner.py --estimate``: the estimate adds 20.9% (doc/performance.md).
+   * - DR-35
+     - Met by bias alone, the mismatch row would take away the halved-width catch, because every settling figure scales down with the bias.
+     - high
+     - The sink's width and length are variables, so the search can buy the margin with the sink's area, which costs no current, where that pays. The twin is reported on both settling rows, the mismatch row through the same estimate. A second fault entry, ``halved_follower_width_mismatch``, judges the same patch on spec:settling_mismatch, and the first entry stays. The design is not narrowed to catch either.
+     - The recorded study pixel_tile_sink-tpe-seed1 (doc/sizing.md): the sink went from 12 to 15.2 um, and the column current rose 13%, because a larger sink slows the bias line's recovery (doc/tile.md, "Bias line kick at the largest sink"). The twin reads 919.7 ns on the settling row and 1028.8 ns on the estimate over mismatch at ss_hot at schematic level. In ``signoff run`` the entry on spec:settling_mismatch catches the patch at 1071.0 ns, and the entry on spec:settling does not (976.9 ns); signoff/pending lists it with that figure.

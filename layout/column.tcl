@@ -29,20 +29,117 @@ proc sources_to_vss {device base} {
     }
 }
 
-# Fingers that fit in one row between the unit origin and the bias trunk
-proc unit_fingers {} {
-    global size IB_X UNIT_X0 CONTACT_REGION
+# Fingers of the given length that fit in one row between the unit origin and the bias trunk
+proc row_fingers {name length} {
+    global IB_X UNIT_X0 CONTACT_REGION
     set room [expr {$IB_X - 0.365 - $UNIT_X0 - $CONTACT_REGION}]
-    set fingers [expr {int(floor($room / ($CONTACT_REGION + $size(trim_unit_l)) + 1e-9))}]
-    if {$fingers < 1} { error "trim unit length $size(trim_unit_l) does not fit the column pitch" }
+    set fingers [expr {int(floor($room / ($CONTACT_REGION + $length) + 1e-9))}]
+    if {$fingers < 1} {
+        set most [grid [expr {$room - $CONTACT_REGION}]]
+        error "$name length $length does not fit the column pitch (at most $most um)"
+    }
     return $fingers
 }
 
-# Fold a width into fingers of at most the given width on the 5 nm grid
-proc fold {w wmax} {
+proc unit_fingers {} {
+    global size
+    return [row_fingers "trim unit" $size(trim_unit_l)]
+}
+
+# Fold a width into the fewest fingers (an even count when asked) of at most the given width, each on the 5 nm grid
+proc fold {w wmax {even 0}} {
     set nf [expr {int(ceil($w / $wmax - 1e-9))}]
-    while {abs(round($w / $nf / 0.005) * 0.005 * $nf - $w) > 1e-6} { incr nf }
+    if {$even && $nf % 2 == 1} { incr nf }
+    while {abs(round($w / $nf / 0.005) * 0.005 * $nf - $w) > 1e-6} {
+        incr nf [expr {$even ? 2 : 1}]
+        if {$w / $nf < 0.005} { error "width $w folds into no count of fingers on the 5 nm grid" }
+    }
     return [list $nf [expr {$w / $nf}]]
+}
+
+# Stop on fingers narrower than the kit's nfet_01v8 allows
+proc check_fingers {name w l nf fw} {
+    if {$fw < 0.42 - 1e-6} {
+        set width [format %.4g $fw]
+        error "$name of $w/$l um folds into $nf fingers of $width um, narrower than the 0.42 um of an nfet_01v8"
+    }
+}
+
+# Split fingers into rows of at most the given count, balanced and even but for the last row.
+# Even rows keep as many drain columns as one long row has, so the schematic's junctions hold.
+proc finger_rows {nf most} {
+    if {$nf <= $most} { return [list $nf] }
+    set step [expr {$most >= 2 ? $most - $most % 2 : 1}]
+    set rows [expr {($nf + $step - 1) / $step}]
+    set each [expr {($nf + $rows - 1) / $rows}]
+    if {$step >= 2 && $each % 2 == 1} { incr each }
+    set found {}
+    for {set left $nf} {$left > 0} {set left [expr {$left - $n}]} {
+        set n [expr {min($each, $left)}]
+        lappend found $n
+    }
+    return $found
+}
+
+# Even fingers of the bias sink that fit one row centred on the column line
+proc sink_fingers {} {
+    global size COL_X VSS_X IB_X CONTACT_REGION
+    set pitch [expr {$CONTACT_REGION + $size(bias_l)}]
+
+    # Keep the drain straps clear of the vss trunk, which they would otherwise cross on m2
+    set left [expr {int(floor(($COL_X - 0.16 - 0.14 - 0.16 - $VSS_X) / $pitch + 1e-9)) + 1}]
+
+    # Keep the gate contact on the bias trunk clear of the diffusion
+    set room [expr {$IB_X - 0.365 - $COL_X - $CONTACT_REGION / 2.0}]
+    set right [expr {int(floor($room / $pitch + 1e-9))}]
+    if {$right < 1} {
+        set most [grid [expr {$room - $CONTACT_REGION}]]
+        error "bias sink length $size(bias_l) does not fit the column pitch (at most $most um)"
+    }
+    return [expr {2 * min($left, $right)}]
+}
+
+# One row of the bias sink centred on the column line, drains strapped to it on m2
+proc sink_row {nf w y} {
+    global size COL_X IB_X
+    set bl $size(bias_l)
+    set bx [expr {$COL_X - 0.145 - ($nf / 2) * (0.29 + $bl)}]
+    set bx1 [expr {$bx + 0.29 * ($nf + 1) + $nf * $bl}]
+    set y0 [row_base $bx $bx1 $y]
+    set bias [mos n $bx $y0 $w $bl $nf right $IB_X]
+    sources_to_vss $bias $y
+    set mid [grid [expr {$y0 + $w / 2.0}]]
+    set index 0
+    foreach xd [dict get $bias sd] {
+        if {$index % 2 == 1} {
+            via_stack $xd $mid m2
+            rect m2 [expr {$xd - 0.16}] [expr {$mid - 0.16}] [expr {$COL_X + 0.16}] [expr {$mid + 0.16}]
+        }
+        incr index
+    }
+    via_stack $IB_X [lindex [dict get $bias pc] 1] m2
+    return $bias
+}
+
+# One row of the reference quarter, diode connected through its drains' ibias line on m1
+proc reference_row {nf w y} {
+    global size PITCH IB_X UNIT_X0
+    set x1 [expr {$UNIT_X0 + 0.29 * ($nf + 1) + $nf * $size(reference_l)}]
+    set y0 [row_base $UNIT_X0 $x1 $y]
+    set reference [mos n $UNIT_X0 $y0 $w $size(reference_l) $nf right $IB_X]
+    sources_to_vss $reference $y
+    set y1 [dict get $reference y1]
+    set index 0
+    foreach xd [dict get $reference sd] {
+        if {$index % 2 == 1} {
+            rect li [expr {$xd - 0.085}] $y1 [expr {$xd + 0.085}] [expr {$y1 + 0.3}]
+            via_stack $xd [expr {$y1 + 0.3}] m1
+        }
+        incr index
+    }
+    via_stack $IB_X [lindex [dict get $reference pc] 1] m2
+    port_label ibias m1 0 [expr {$y1 + 0.15}] $PITCH [expr {$y1 + 0.45}]
+    return $reference
 }
 
 # One-finger device in a row of its own, drain on the column line
@@ -129,49 +226,19 @@ proc draw_column {} {
 
     # Quarter of the bias reference, diode connected; its gate line is the ibias port
     lassign [fold $size(reference_w) 2.0] nf w
-    set x1 [expr {$UNIT_X0 + 0.29 * ($nf + 1) + $nf * $size(reference_l)}]
-    set y0 [row_base $UNIT_X0 $x1 $y]
-    set reference [mos n $UNIT_X0 $y0 $w $size(reference_l) $nf right $IB_X]
-    sources_to_vss $reference $y
-    set y1 [dict get $reference y1]
-    set index 0
-    foreach xd [dict get $reference sd] {
-        if {$index % 2 == 1} {
-            rect li [expr {$xd - 0.085}] $y1 [expr {$xd + 0.085}] [expr {$y1 + 0.3}]
-            via_stack $xd [expr {$y1 + 0.3}] m1
-        }
-        incr index
+    check_fingers "bias reference quarter" $size(reference_w) $size(reference_l) $nf $w
+    foreach n [finger_rows $nf [row_fingers "bias reference quarter" $size(reference_l)]] {
+        set reference [reference_row $n $w $y]
+        set y [expr {[dict get $reference y1] + 0.7}]
     }
-    via_stack $IB_X [lindex [dict get $reference pc] 1] m2
-    port_label ibias m1 0 [expr {$y1 + 0.15}] $PITCH [expr {$y1 + 0.45}]
-    set y [expr {$y1 + 0.7}]
 
-    # Bias sink, drain on the column line
-    lassign [fold $size(bias_w) 2.0] nf w
-    if {$nf % 2 == 1} { incr nf; set w [expr {$size(bias_w) / $nf}] }
-    set bl $size(bias_l)
-    set bx [expr {$COL_X - 0.145 - ($nf / 2) * (0.29 + $bl)}]
-    set bx1 [expr {$bx + 0.29 * ($nf + 1) + $nf * $bl}]
-
-    # Keep the drain straps clear of the vss trunk, which they would otherwise cross on m2
-    set first_drain [expr {$bx + 0.145 + 0.29 + $bl}]
-    if {$first_drain - 0.16 < $VSS_X + 0.16 + 0.14 - 1e-6} {
-        error "bias sink of $size(bias_w)/$bl um in $nf fingers reaches the vss trunk at x = $VSS_X"
+    # Bias sink, drain on the column line, in rows where one row does not hold it
+    lassign [fold $size(bias_w) 2.0 1] nf w
+    check_fingers "bias sink" $size(bias_w) $size(bias_l) $nf $w
+    foreach n [finger_rows $nf [sink_fingers]] {
+        set bias [sink_row $n $w $y]
+        set y [expr {[dict get $bias y1] + 0.7}]
     }
-    set y0 [row_base $bx $bx1 $y]
-    set bias [mos n $bx $y0 $w $bl $nf right $IB_X]
-    sources_to_vss $bias $y
-    set mid [expr {$y0 + $w / 2.0}]
-    set index 0
-    foreach xd [dict get $bias sd] {
-        if {$index % 2 == 1} {
-            via_stack $xd $mid m2
-            rect m2 [expr {$xd - 0.16}] [expr {$mid - 0.16}] [expr {$COL_X + 0.16}] [expr {$mid + 0.16}]
-        }
-        incr index
-    }
-    via_stack $IB_X [lindex [dict get $bias pc] 1] m2
-    set y [expr {[dict get $bias y1] + 0.7}]
 
     # Precharge, drain on the column line, gate on the pre line
     set pw $size(precharge_w)

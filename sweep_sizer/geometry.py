@@ -21,11 +21,17 @@ HOLE_HEIGHT_BESIDE_GATE = 1.73
 SINGLE = ("follower", "reset", "select", "precharge", "trim_switch")
 
 
-def fold(width, widest):
-    """Fingers and finger width, as the layout folds a device onto the grid."""
+def fold(width, widest, even=False):
+    """Fingers and finger width, as the layout folds a device onto the grid: the fewest fingers (an even
+    count when asked) of at most the widest width each, each on the grid."""
     fingers = int(math.ceil(width / widest - 1e-9))
-    while abs(round(width / fingers / GRID_UM) * GRID_UM * fingers - width) > 1e-6:
+    if even and fingers % 2:
         fingers += 1
+    while abs(round(width / fingers / GRID_UM) * GRID_UM * fingers - width) > 1e-6:
+        fingers += 2 if even else 1
+        if width / fingers < GRID_UM:
+            raise ValueError(f"width {width:g} um folds into no {'even ' if even else ''}count of fingers on the "
+                             f"{GRID_UM} um grid")
     return fingers, width / fingers
 
 
@@ -76,11 +82,7 @@ def folds(values):
     """Fingers and finger width of each folded device, as the column generator draws it."""
     found = {}
     for device, widest in FOLD_MAX.items():
-        fingers, width = fold(values[f"{device}_w"], widest)
-        if device == "bias" and fingers % 2 == 1:
-            fingers += 1
-            width = values["bias_w"] / fingers
-        found[device] = (fingers, width)
+        found[device] = fold(values[f"{device}_w"], widest, even=device == "bias")
     return found
 
 

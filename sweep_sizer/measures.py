@@ -660,6 +660,63 @@ def drift_crossing(temps, drift, limit, reference):
     return best
 
 
+# Column current over mismatch samples
+
+CURRENT_SAMPLES = 40
+
+
+def read_current_samples(path, samples=CURRENT_SAMPLES):
+    """Each sample's four column currents from the column-current bench's file, one list a sample.
+
+    Each line holds the operating point's scale, then the four column sources' currents. A source's
+    current is negative when the column draws from it, so the sense is turned here."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: column currents not found")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) != samples:
+        raise MeasureError(f"{path}: {len(lines)} samples, not {samples}")
+    found = []
+    for n, line in enumerate(lines):
+        try:
+            numbers = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}: line {n + 1} is not a row of numbers: {line.strip()!r}") from None
+        if len(numbers) != 5:
+            raise MeasureError(f"{path}: line {n + 1} has {len(numbers)} numbers, not the scale and four currents")
+        found.append([-value for value in numbers[1:]])
+    return found
+
+
+def least_column_left(currents):
+    """Mean less three sigma, over the samples, of each sample's least column current.
+
+    currents holds one list of column currents a sample. The sigma is the sample's (ddof 1), as
+    signoff's 3sigma statistic takes it."""
+    if len(currents) < 2:
+        raise MeasureError(f"{len(currents)} samples; the spread needs at least two")
+    least = []
+    for n, columns in enumerate(currents):
+        if not columns or not all(finite_number(value) for value in columns):
+            raise MeasureError(f"sample {n + 1}: column currents {columns!r} are not finite numbers")
+        least.append(min(columns))
+    least = np.array(least, dtype=float)
+    return float(least.mean() - 3 * least.std(ddof=1))
+
+
+def column_current_figures(table):
+    """The mean column current (uA), one column's sigma (% of the mean), and the least column's
+    current that three sigma leaves, in uA and as a fraction of the mean."""
+    every = np.array(table, dtype=float)
+    if every.ndim != 2 or every.shape[1] != 4 or not np.all(np.isfinite(every)) or np.any(every <= 0):
+        raise MeasureError("a column current is not a positive number (the sink is off or the source's "
+                           "sense is wrong)")
+    mean = float(every.mean())
+    left = least_column_left(table)
+    return {"column_current": mean * 1e6, "column_sigma": 100 * float(every.std(ddof=1)) / mean,
+            "column_left": left * 1e6, "column_left_ratio": left / mean}
+
+
 # Benches
 
 def transfer_curves(folder):
@@ -687,12 +744,17 @@ def settle_bench(folder):
     return settle_figures(table, TRANSFER_COLUMNS)
 
 
+def column_current_bench(folder):
+    return column_current_figures(read_current_samples(Path(folder) / "column_current.txt"))
+
+
 def supply_bench(folder):
     table = read_table(Path(folder) / "supply.txt", ["time", "i(vdd)", "i(vbias)"] + TRANSFER_COLUMNS + CONTROLS)
     return supply_figures(table)
 
 
-BENCHES = {"transfer": transfer_bench, "settle": settle_bench, "supply": supply_bench}
+BENCHES = {"transfer": transfer_bench, "settle": settle_bench, "supply": supply_bench,
+           "column_current": column_current_bench}
 
 
 def bench_lines(bench, folder):

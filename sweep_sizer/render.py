@@ -10,7 +10,7 @@ from . import bins, geometry
 from . import sizes as sizes_module
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("pixel", "column", "pixel_tile")
+CELLS = ("pixel", "column", "pixel_tile", "column_bias")
 
 
 def write_atomic(path, text, check=None):

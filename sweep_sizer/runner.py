@@ -28,11 +28,16 @@ class RunnerError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Job:
-    """One bench at one corner and one set of conditions; bench is a name in benches/ or a deck's path."""
+    """One bench at one corner and one set of conditions; bench is a name in benches/ or a deck's path.
+
+    With a mismatch seed the deck runs one mismatch sample under the kit's mismatch sections and
+    .option seed. With draws the deck takes the mismatch sections with no seed and draws its own
+    samples by setseed, as the column-current bench does."""
     bench: str
     corner: decks.Corner
     conditions: tuple = ()
     mismatch_seed: int | None = None
+    draws: bool = False
 
     @property
     def name(self):
@@ -43,6 +48,8 @@ class Job:
         parts = [self.name, self.corner.name] + [f"{key}_{value}" for key, value in self.conditions]
         if self.mismatch_seed is not None:
             parts.append(f"seed_{self.mismatch_seed}")
+        if self.draws:
+            parts.append("draws")
         return "_".join(str(part) for part in parts)
 
     def deck_path(self):
@@ -63,8 +70,10 @@ class Outcome:
         return self.figures is not None
 
 
-def job(bench, corner, conditions=None, mismatch_seed=None):
-    return Job(bench, corner, tuple(sorted((conditions or {}).items())), mismatch_seed)
+def job(bench, corner, conditions=None, mismatch_seed=None, draws=False):
+    if draws and mismatch_seed is not None:
+        raise RunnerError(f"{bench}: a deck that draws its own samples takes no mismatch seed")
+    return Job(bench, corner, tuple(sorted((conditions or {}).items())), mismatch_seed, draws)
 
 
 # Candidates
@@ -179,7 +188,7 @@ def batch_deck(job, build, entries, base):
     path = job.deck_path()
     body, inner = control_block(decks.deck_body(path, build), path)
     lines = [f"* {job.name} at {job.corner.name}, {len(entries)} candidates"]
-    lines += decks.model_lines(job.corner, mismatch=job.mismatch_seed is not None)
+    lines += decks.model_lines(job.corner, mismatch=job.mismatch_seed is not None or job.draws)
     if job.mismatch_seed is not None:
         lines.append(f".option seed={int(job.mismatch_seed)}")
     lines.append(f".temp {job.corner.temp}")

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import decks, drivers, evaluate, render, runner, sizes, spec
+from . import decks, drivers, estimate, evaluate, render, runner, sizes, spec
 from .sizing import Score, SizingError, score
 
 GENERATOR = "sweep_sizer size (sweep_sizer/sizer.py)"
@@ -22,15 +22,21 @@ class BenchEvaluator:
         self.progress = progress
         self.keep = keep
 
-    def run(self, tables, jobs, folder):
+    def run(self, tables, jobs, folder, workers=None):
         def report(done, total, job, found):
-            if self.progress:
+            if self.progress and workers is None:
                 self.progress.step(done, total)
-        outcomes = runner.run_batch(tables, jobs, folder, workers=self.workers, progress=report,
+        outcomes = runner.run_batch(tables, jobs, folder, workers=workers or self.workers, progress=report,
                                     keep_files=self.keep)
         if not self.keep:
             shutil.rmtree(folder, ignore_errors=True)
         return outcomes
+
+    def estimates(self, tables, rows, folder, names=None):
+        """Each table's estimates of the rows with samples (sweep_sizer.estimate.run)."""
+        if not rows:
+            return [{} for _ in tables]
+        return estimate.run(tables, rows, self.sizing.corners, folder, self.run, names, self.workers)
 
     def __call__(self, points, number):
         tables, results, places = [], [], []
@@ -43,8 +49,10 @@ class BenchEvaluator:
                 results.append(Score(reason=f"rejected: {error}"))
         _, _, jobs = self.sizing.jobs()
         outcomes = self.run(tables, jobs, self.work / f"batch{number:03d}") if tables else {}
+        estimated = self.estimates(tables, self.sizing.estimated_rows(),
+                                   self.work / f"batch{number:03d}_estimate") if tables else []
         for index, place in enumerate(places):
-            results[place] = score(self.sizing, outcomes, index)
+            results[place] = score(self.sizing, outcomes, index, estimated[index])
         if self.sizing.twin:
             self.twins(points, results, number)
         return results
@@ -54,31 +62,49 @@ class BenchEvaluator:
         chosen = [k for k, result in enumerate(results) if result.feasible]
         if not chosen:
             return
-        figures = self.twin_figures([points[k] for k in chosen], self.sizing.twin_jobs(),
+        figures = self.twin_figures([points[k] for k in chosen], list(self.sizing.twin.corners),
                                     self.work / f"batch{number:03d}_twin")
         for k, found in zip(chosen, figures):
             results[k].extra.update(found)
 
-    def twin_figures(self, points, jobs, folder):
-        """The twin's worst figure of its row over jobs for each point, or the reason it has none."""
-        row = self.sizing.twin.row
+    def twin_figures(self, points, corners, folder):
+        """The twin's worst figure of each of its rows at the corners for each point, or the reason it
+        has none: {"twin": {row: value}, "twin_at": {row: label}, "twin_margin": {row: margin}} or
+        {"twin_reason": text}. A row with samples is taken through its estimate."""
+        twin = self.sizing.twin
+        jobs = self.sizing.twin_jobs(corners)
         tables = [self.sizing.twin_table(point) for point in points]
         outcomes = self.run(tables, jobs, folder)
+        sampled = [row for row in twin.rows if row.samples is not None]
+        estimated = self.estimates(tables, sampled, Path(str(folder) + "_estimate"), corners)
         found = []
         for index in range(len(points)):
-            figures, reasons = {}, []
-            for entry in jobs:
-                outcome = outcomes[entry][index]
-                value = evaluate.row_figure(row, outcome)
-                if value is None:
-                    reasons.append(f"{evaluate.point_label(entry)}: {outcome.reason or 'no figure ' + row.figure}")
+            worst, reasons = {"twin": {}, "twin_at": {}, "twin_margin": {}}, []
+            for row in twin.rows:
+                figures = {}
+                if row.samples is not None:
+                    if "reason" in estimated[index]:
+                        reasons.append(estimated[index]["reason"])
+                        continue
+                    figures = dict(estimated[index].get(row.name, {}))
                 else:
-                    figures[evaluate.point_label(entry)] = value
-            if reasons:
-                found.append({"twin_reason": "; ".join(reasons)})
-            else:
-                label, value, margin = spec.worst(row, figures)
-                found.append({"twin": value, "twin_at": label, "twin_margin": margin})
+                    for entry in jobs:
+                        if entry.bench != row.bench:
+                            continue
+                        outcome = outcomes[entry][index]
+                        value = evaluate.row_figure(row, outcome)
+                        if value is None:
+                            reasons.append(f"{row.name} at {evaluate.point_label(entry)}: "
+                                           f"{outcome.reason or 'no figure ' + row.figure}")
+                        else:
+                            figures[evaluate.point_label(entry)] = value
+                if not figures and not reasons:
+                    reasons.append(f"{row.name}: no figure at {', '.join(corners)}")
+                if figures and not reasons:
+                    label, value, margin = spec.worst(row, figures)
+                    worst["twin"][row.name], worst["twin_at"][row.name] = value, label
+                    worst["twin_margin"][row.name] = margin
+            found.append({"twin_reason": "; ".join(reasons)} if reasons else worst)
         return found
 
 
@@ -126,7 +152,10 @@ def margin_lines(sizing, trial):
 
 def twin_text(attributes):
     if "twin" in attributes:
-        return f"{attributes['twin']:.1f} at {attributes['twin_at']}"
+        twin = attributes["twin"]
+        if not isinstance(twin, dict):
+            return f"{twin:.1f} at {attributes['twin_at']}"
+        return "; ".join(f"{row} {value:.1f} at {attributes['twin_at'][row]}" for row, value in twin.items())
     if "twin_reason" in attributes:
         return f"not measured: {attributes['twin_reason']}"
     return "not run"
@@ -159,18 +188,24 @@ def write_sizes(path, table, header):
     render.write_atomic(path, sizes_text(table, header), reads_back)
 
 
-def header_lines(sizing, settings, name, trial, evaluations):
+def relative(path):
+    """A path from the project's root, or its name when it lies outside."""
     try:
-        source = sizing.path.resolve().relative_to(runner.ROOT)
+        return Path(path).resolve().relative_to(runner.ROOT)
     except ValueError:
-        source = sizing.path.name
+        return Path(path).name
+
+
+def header_lines(sizing, settings, name, trial, evaluations):
+    source = relative(sizing.path)
     return [
         "Pixel tile sizes",
         f"Generated by {GENERATOR} from {source}: study {name},",
         f"{settings['sampler']} sampler, seed {settings['seed']}, best feasible point at trial {trial.number} after "
         f"{evaluations} evaluations ({sizing.objective.name} {trial.value:.4g} {sizing.objective.unit} at schematic "
         "level).",
-        "Widths and lengths in um, currents in uA.",
+        f"The sizes that are not design variables are as {relative(sizing.sizes_path)} held them when the study ran.",
+        "Widths and lengths in um, currents in uA, the calibration step in mV.",
     ]
 
 
@@ -232,9 +267,8 @@ def report(sizing, study, settings, name, trials, evaluator, output, stream):
     if sizing.twin:
         print(f"halved twin at {', '.join(sizing.twin.corners)}: {twin_text(found.user_attrs)}", file=stream)
 
-        # Twin at every corner of its row for the best point
-        jobs = sizing.twin_jobs(list(sizing.corners))
-        whole = evaluator.twin_figures([point], jobs, evaluator.work / "best_twin")[0]
+        # Twin at every corner of its rows for the best point
+        whole = evaluator.twin_figures([point], list(sizing.corners), evaluator.work / "best_twin")[0]
         print(f"halved twin at every search corner: {twin_text(whole)}", file=stream)
     if output:
         header = header_lines(sizing, settings, name, found, len(done))

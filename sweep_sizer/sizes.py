@@ -107,6 +107,10 @@ def check(sizes, source="sizes"):
     if geometry.CONTACT_REGION + length > geometry.UNIT_ROOM + 1e-9:
         raise SizesError(f"{source}: column.trim_unit_l = {length} is longer than a row of the column holds "
                          f"({geometry.UNIT_ROOM - geometry.CONTACT_REGION:g} um)")
+    try:
+        geometry.folds(flatten(sizes))
+    except ValueError as error:
+        raise SizesError(f"{source}: {error}") from None
     return sizes
 
 

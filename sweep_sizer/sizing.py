@@ -5,7 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import evaluate, measures, render, runner, sizes, spec
+from . import estimate, evaluate, measures, render, runner, sizes, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "pixel_tile.toml"
@@ -54,6 +54,11 @@ class Guard:
     def covers(self, conditions):
         return all(conditions.get(key) == value for key, value in self.at)
 
+    @property
+    def estimated(self):
+        """Whether the row takes a statistic over mismatch samples, which the search estimates."""
+        return self.row.samples is not None
+
     def limits(self):
         """The row's limits moved inward by the band: (least, most)."""
         least = self.row.least + self.band * abs(self.row.least) if self.row.least is not None else None
@@ -77,7 +82,7 @@ class Guard:
 class Twin:
     variable: str
     factor: float
-    row: spec.Row
+    rows: tuple
     corners: tuple
 
 
@@ -105,10 +110,17 @@ class Sizing:
     study: Study
     left: tuple
 
+    def estimated_rows(self):
+        """The guarded rows with samples, each once, in the guards' order."""
+        return list(dict.fromkeys(guard.row for guard in self.guards if guard.estimated))
+
     def jobs(self):
-        """Each guard's jobs at the search corners, and every job once."""
+        """Each guard's jobs at the search corners, and every job once; the rows with samples are
+        estimated apart (sweep_sizer.estimate)."""
         found = {}
         for guard in self.guards:
+            if guard.estimated:
+                continue
             names = [name for name in (guard.row.corners or self.corners) if name in self.corners]
             found[guard] = [runner.job(guard.row.bench, self.corners[name], conditions)
                             for name in names for conditions in guard.row.conditions() if guard.covers(conditions)]
@@ -119,9 +131,12 @@ class Sizing:
         return found, objective, unique
 
     def twin_jobs(self, corners=None):
+        """The twin's bench runs of its rows without samples; those with samples are estimated apart."""
         names = corners or self.twin.corners
-        return [runner.job(self.twin.row.bench, self.corners[name], conditions)
-                for name in names for conditions in self.twin.row.conditions()]
+        return list(dict.fromkeys(runner.job(row.bench, self.corners[name], conditions)
+                                  for row in self.twin.rows if row.samples is None
+                                  for name in names if name in (row.corners or self.corners)
+                                  for conditions in row.conditions()))
 
     def point_of(self, values):
         """A candidate's point on the grid from its values; raises for a value off its grid or bounds."""
@@ -278,8 +293,26 @@ def load(path=SIZING):
         if not any(row.bench == name for row in runnable):
             raise SizingError(f"{where}: bench {name} serves no binding row")
 
+    # Rows with samples that a guard names are searched through their estimate
+    guarded = {entry.get("row") for entry in data.get("guard") or [] if isinstance(entry, dict)}
+    estimated = []
+    for row, reason in list(left):
+        if row.samples is None or row.name not in guarded:
+            continue
+        ok, why = estimate.estimable(row)
+        if not ok:
+            raise SizingError(f"{where}: guard on {row.name}: a statistic over {row.samples} samples that the "
+                              f"search can't estimate: {why}")
+        if row.bench not in benches:
+            raise SizingError(f"{where}: guard on {row.name}: its bench {row.bench} is not searched")
+        if not estimate.row_corners(row, corners):
+            raise SizingError(f"{where}: guard on {row.name}: none of its corners {', '.join(row.corners)} is "
+                              "searched")
+        estimated.append(row)
+        left.remove((row, reason))
+
     variables = _variables(data.get("variable"), base, where)
-    guards = _guards(data.get("guard"), searched, where)
+    guards = _guards(data.get("guard"), searched + estimated, where)
 
     # Objective
     objective = data.get("objective")
@@ -301,9 +334,15 @@ def load(path=SIZING):
         if not variable:
             raise SizingError(f"{here}: variable {entry.get('variable')!r} is not a design variable")
         factor = _number(entry, "factor", here)
-        rows_named = [row for row in searched if row.name == entry.get("row")]
-        if not rows_named:
-            raise SizingError(f"{here}: row {entry.get('row')!r} is not a searched row")
+        names = entry.get("rows")
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise SizingError(f"{here}: rows must be a list of row names")
+        rows_named = []
+        for name in names:
+            found = [row for row in searched + estimated if row.name == name]
+            if not found:
+                raise SizingError(f"{here}: row {name!r} is not a searched row")
+            rows_named.append(found[0])
         twin_corners = entry.get("corners")
         if not isinstance(twin_corners, list) or not twin_corners or any(name not in corners for name in twin_corners):
             raise SizingError(f"{here}: corners must be a list of search corners")
@@ -315,7 +354,7 @@ def load(path=SIZING):
         if variable[0].least * factor < least - 1e-9:
             raise SizingError(f"{here}: the least {variable[0].name} times {factor:g} is below the sizes "
                               f"reader's {least:g}, so the twin could not be built")
-        twin = Twin(variable[0].name, float(factor), rows_named[0], tuple(twin_corners))
+        twin = Twin(variable[0].name, float(factor), tuple(rows_named), tuple(twin_corners))
 
     # Study defaults
     entry = data.get("study")
@@ -330,8 +369,8 @@ def load(path=SIZING):
                   _number(entry, "trials", here, True), _number(entry, "batch", here, True))
     if study.trials < 1 or study.batch < 1:
         raise SizingError(f"{here}: trials and batch must be at least 1")
-    return Sizing(path, limits, sizes_path, base, variables, guards, matches[0], corners, tuple(benches), twin,
-                  study, tuple(left))
+    return Sizing(path, limits, sizes_path, base, variables, guards, matches[0], corners, tuple(benches),
+                  twin, study, tuple(left))
 
 
 @dataclasses.dataclass
@@ -352,10 +391,14 @@ class Score:
         return self.ok and all(margin >= 0 for margin in self.margins.values())
 
 
-def score(sizing, outcomes, index):
-    """A candidate's score from the runner's outcomes {job: [Outcome, ...]}."""
+def score(sizing, outcomes, index, estimated=None):
+    """A candidate's score from the runner's outcomes {job: [Outcome, ...]} and, for the rows with
+    samples, its estimates {row name: {point label: figure}} from sweep_sizer.estimate.run."""
     guard_jobs, objective_jobs, _ = sizing.jobs()
     result = Score()
+    estimated = estimated or {}
+    if any(guard.estimated for guard in sizing.guards) and "reason" in estimated:
+        return Score(reason=estimated["reason"])
 
     def figure_of(row, entry):
         outcome = outcomes[entry][index]
@@ -366,9 +409,21 @@ def score(sizing, outcomes, index):
                               f"{outcome.reason or f'the {row.bench} bench gave no figure {row.figure}'}")
         return label, value
 
+    def estimates_of(guard):
+        given = estimated.get(guard.row.name, {})
+        figures = {}
+        for entry in estimate.second_jobs(guard.row, sizing.corners):
+            if guard.covers(dict(entry.conditions)):
+                label = evaluate.point_label(entry)
+                if label not in given:
+                    raise SizingError(f"{guard.row.name} at {label}: no estimate")
+                figures[label] = given[label]
+        return figures
+
     try:
-        for guard, entries in guard_jobs.items():
-            figures = dict(figure_of(guard.row, entry) for entry in entries)
+        for guard in sizing.guards:
+            figures = (estimates_of(guard) if guard.estimated
+                       else dict(figure_of(guard.row, entry) for entry in guard_jobs[guard]))
             label, margin = measures.worst_of({label: guard.margin(value) for label, value in figures.items()}, "min")
             result.margins[guard.label] = margin
             result.worst[guard.label] = (label, figures[label])

@@ -37,6 +37,7 @@ class Row:
     corners: tuple | None
     samples: int | None
     stretch: bool
+    statistic: str | None = None
 
     def conditions(self):
         """Each set of bench conditions that the row is held at; a list in 'at' gives one set a value."""
@@ -149,8 +150,11 @@ def rows(path=LIMITS):
         if least is None and most is None and not stretch:
             raise SpecError(f"{where}: a binding row needs a min or a max")
         at = tuple(sorted((name, tuple(value) if isinstance(value, list) else value) for name, value in at.items()))
+        statistic = entry.get("statistic")
+        if statistic is not None and not isinstance(statistic, str):
+            raise SpecError(f"{where}: statistic {statistic!r} is not a text")
         found.append(Row(str(entry["name"]), bench, figure, least, most, str(entry.get("unit", "")), at,
-                         row_corners, entry.get("samples"), stretch))
+                         row_corners, entry.get("samples"), stretch, statistic))
     if not found:
         raise SpecError(f"{path} holds no spec row")
     return found

@@ -143,3 +143,19 @@ def table(headers, rows):
         if n == 0:
             out.append("  ".join("-" * w for w in widths))
     return "\n".join(out)
+
+
+def show_progress(done, total, entry, found):
+    """A line for each deck that the batch runner finishes, with its failed candidates."""
+    failed = sum(1 for outcome in found.values() if not outcome.ok)
+    note = f", {failed} failed" if failed else ""
+    print(f"  {done}/{total} decks: {entry.label}{note}", flush=True)
+
+
+def figures_of(outcomes, entry):
+    """Every candidate's figures of one job; fails on any failed candidate."""
+    failed = [f"{entry.label} candidate {n}: {outcome.reason}" for n, outcome in enumerate(outcomes[entry])
+              if not outcome.ok]
+    if failed:
+        raise StudyError("; ".join(failed))
+    return [outcome.figures for outcome in outcomes[entry]]

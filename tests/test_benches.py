@@ -49,7 +49,7 @@ def test_deck_shape(path, tmp_path):
     # A deck of the pixel and column cells alone must give each its whole port list
     found = instances(path)
     if not found:
-        lone = {cell: instances(path, cell) for cell in ("pixel", "column")}
+        lone = {cell: instances(path, cell) for cell in ("pixel", "column", "column_bias")}
         assert any(lone.values()), f"{path.name} instantiates no cell of the tile"
         for cell, nodes_list in lone.items():
             for nodes in nodes_list:

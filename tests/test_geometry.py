@@ -182,3 +182,18 @@ def test_rendered_junctions_match_magic(cell, tmp_path):
               f"perimeter {ours[1]:.3f} against {magic[1]:.3f} um")
         assert ours[0] == pytest.approx(magic[0], rel=0.01)
         assert ours[1] == pytest.approx(magic[1], rel=0.01)
+
+
+def test_the_sink_folds_into_an_even_count_of_fingers_on_the_grid():
+    print("sink widths of the search grid whose first even count is off the 5 nm grid", flush=True)
+    assert geometry.fold(12.0, 2.0, even=True) == (6, 2.0)
+    for width, fingers in [(20.8, 16), (22.0, 16), (46.4, 32), (13.2, 8)]:
+        count, finger = geometry.fold(width, 2.0, even=True)
+        assert count == fingers and count % 2 == 0 and finger <= 2.0
+        assert abs(finger / geometry.GRID_UM - round(finger / geometry.GRID_UM)) < 1e-6
+    with pytest.raises(ValueError, match="no even count of fingers"):
+        geometry.fold(12.005, 2.0, even=True)
+    table = sizes.load(ROOT / "sizes" / "pixel_tile.toml")
+    table["column"]["bias_w"] = 12.005
+    with pytest.raises(sizes.SizesError, match="12.005 um folds into no even count"):
+        sizes.check(table, "sink off the fold")

@@ -20,7 +20,8 @@ def test_render_writes_every_cell(tmp_path):
     print("rendering the good case")
     written = render.render_all(CASES / "good.toml", ROOT / "cells", tmp_path)
     names = sorted(path.name for path in written)
-    assert names == ["column.spice", "operating.spice", "pixel.spice", "pixel_tile.spice", "sizes.tcl"]
+    assert names == ["column.spice", "column_bias.spice", "operating.spice", "pixel.spice", "pixel_tile.spice",
+                     "sizes.tcl"]
 
 
 def test_column_has_binary_weighted_units(tmp_path):

@@ -38,11 +38,14 @@ def sizing_case(tmp_path, replace=(), name="sizing.toml"):
 def test_the_project_sizing_file_reads():
     print("the sizing file's variables, guards and twin", flush=True)
     assert [variable.name for variable in PLAN.variables] == ["follower_w", "follower_l", "photodiode_width",
-                                                              "photodiode_height", "ibias"]
+                                                              "photodiode_height", "bias_w", "bias_l"]
     assert [guard.label for guard in PLAN.guards] == ["sf_gain", "swing", "settling trim=0", "settling trim=1",
-                                                      "supply_current"]
+                                                      "supply_current", "settling_mismatch trim=0",
+                                                      "settling_mismatch trim=1"]
+    assert [guard.estimated for guard in PLAN.guards] == [False] * 5 + [True] * 2
     assert PLAN.objective.name == "supply_current"
-    assert {row.name for row, _ in PLAN.left} == {"settling_mismatch"} | {f"offset_col{k}" for k in range(4)}
+    assert {row.name for row, _ in PLAN.left} == {f"offset_col{k}" for k in range(4)}
+    assert [row.name for row in PLAN.twin.rows] == ["settling", "settling_mismatch"]
     assert [job.label for job in PLAN.twin_jobs()] == ["settle_ss_hot_cload_2p_trim_0", "settle_ss_hot_cload_2p_trim_1"]
     _, _, jobs = PLAN.jobs()
     assert len(jobs) == 28
@@ -50,9 +53,10 @@ def test_the_project_sizing_file_reads():
 
 @pytest.mark.parametrize("replace, message", [
     ((('name = "follower_w"', 'name = "follower_width"'),), "not a size that the sizes file knows"),
-    ((('name = "ibias"', 'name = "trim_bits"'),), "not a size that the sizes file knows"),
-    ((('name = "ibias"', 'name = "trim_unit_instances"'),), "not a size that the sizes file knows"),
-    ((('name = "ibias"', 'name = "step_mv"'),), "not a size that the sizes file knows"),
+    ((('name = "bias_w"', 'name = "trim_bits"'),), "not a size that the sizes file knows"),
+    ((('name = "bias_w"', 'name = "trim_unit_instances"'),), "not a size that the sizes file knows"),
+    ((('name = "bias_w"', 'name = "step_mv"'),), "not a size that the sizes file knows"),
+    ((('name = "bias_l"\nleast = 0.5', 'name = "bias_l"\nleast = 0.1'),), "least 0.1 is below the sizes reader's 0.15"),
     ((("most = 0.96", "most = 0.97"),), "beyond the sizes reader's 0.96"),
     ((("least = 0.4\nmost = 1.0", "least = 0.403\nmost = 1.003"),), "0.403 is off the 0.005 um layout grid"),
     ((("least = 0.84", "least = 0.845"),), "most 0.96 is not on the grid"),
@@ -62,10 +66,17 @@ def test_the_project_sizing_file_reads():
     ((("band = 0.20", "band = 1.0"),), "not a fraction"),
     ((('at = { trim = 1 }\n', ''),), "has 2 guards"),
     ((('[[guard]]\nrow = "swing"\nband = 0.10\n', ''),), "row swing at trim=0.5 has 0 guards"),
-    ((('row = "sf_gain"', 'row = "offset_col0"'),), "not a binding row with a bench"),
+    ((('row = "sf_gain"', 'row = "offset_col0"'),), "offset_col0: a statistic over 40 samples that the search can't "
+     "estimate: no estimate of the offset bench"),
+    ((('rows = ["settling", "settling_mismatch"]', 'rows = ["settling", "offset_col0"]'),),
+     "row 'offset_col0' is not a searched row"),
+    ((('corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot"]',
+       'corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "sf_cold", "fs_hot"]'),
+      ('corners = ["ss_hot"]', 'corners = ["tt"]'), ('"ss_hot"', '"tt"')),
+     "guard on settling_mismatch: none of its corners ss_hot, ff_hot is searched"),
     ((('"ss_hot", "ff_cold"', '"ss_hot", "nokit_hot"'),), "unknown corner nokit_hot"),
     ((('sampler = "tpe"', 'sampler = "cmaes"'),), "sampler must be one of"),
-    ((("trials = 96", "trials = 0"),), "at least 1"),
+    ((("trials = 144", "trials = 0"),), "at least 1"),
     ((('objective = { row = "supply_current" }', 'objective = { row = "sf_gain" }'),), "with a maximum"),
     ((('benches = ["transfer", "settle", "supply"]', 'benches = ["transfer", "settle", "supply", "offset"]'),),
      "bench offset serves no binding row"),
@@ -113,23 +124,28 @@ def test_the_size_command_writes_nothing_for_a_wrong_sizing_file(tmp_path, capsy
 
 def test_a_candidate_off_its_grid_or_bounds_fails():
     print("candidates off the follower's 0.01 um grid and past its bounds", flush=True)
-    point = {"follower_w": 0.9, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3, "ibias": 0.8}
+    point = {"follower_w": 0.9, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3,
+             "bias_w": 12.0, "bias_l": 0.5}
     assert PLAN.point_of(point) == point
     for key, value in [("follower_w", 0.845), ("follower_w", 0.97), ("follower_w", 0.83), ("photodiode_height", 6.32),
-                       ("ibias", 0.805)]:
+                       ("bias_w", 11.6), ("bias_w", 48.4), ("bias_w", 12.2), ("bias_l", 0.45),
+                       ("bias_l", 2.05)]:
         with pytest.raises(sizing.SizingError, match="off its grid"):
             PLAN.point_of(dict(point, **{key: value}))
     with pytest.raises(sizing.SizingError, match="not a variable"):
         PLAN.point_of(dict(point, reset_w=0.5))
-    with pytest.raises(sizing.SizingError, match="no value for ibias"):
-        PLAN.point_of({key: value for key, value in point.items() if key != "ibias"})
+    with pytest.raises(sizing.SizingError, match="no value for bias_l"):
+        PLAN.point_of({key: value for key, value in point.items() if key != "bias_l"})
+    with pytest.raises(sizing.SizingError, match="ibias, which is not a variable"):
+        PLAN.point_of(dict(point, ibias=0.6))
     with pytest.raises(sizing.SizingError, match="off its grid"):
         drivers.point_of(PLAN.variables, dict(point, follower_w=0.845))
 
 
 def test_the_twin_halves_the_follower_to_a_legal_width():
     print("the twin of the least and greatest follower", flush=True)
-    point = {"follower_w": 0.84, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3, "ibias": 0.8}
+    point = {"follower_w": 0.84, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3,
+             "bias_w": 24.0, "bias_l": 1.0}
     for width, half in [(0.84, 0.42), (0.93, 0.465), (0.96, 0.48)]:
         table = PLAN.twin_table(dict(point, follower_w=width))
         assert table["pixel"]["follower_w"] == half
@@ -150,6 +166,8 @@ def guard(name, trim=None):
     ("settling", 0, 899.9, 900.1),
     ("settling", 1, 799.9, 800.1),
     ("supply_current", None, 4.4999, 4.5001),
+    ("settling_mismatch", 0, 949.9, 950.1),
+    ("settling_mismatch", 1, 849.9, 850.1),
 ])
 def test_a_figure_just_past_its_band_on_each_side(name, trim, inside, outside):
     print(f"{name} at {inside} and {outside}", flush=True)
@@ -198,31 +216,70 @@ def good_figures(**changes):
     return figures
 
 
+def estimates(trim0=920.0, trim1=700.0, **changes):
+    """A candidate's estimates of the settling row over mismatch, by point label."""
+    found = {}
+    for corner in ("ss_hot", "ff_hot"):
+        found[f"{corner} cload=2p trim=0"] = trim0
+        found[f"{corner} cload=2p trim=1"] = trim1
+    for key, value in changes.items():
+        corner, trim = key.split("__")
+        found[f"{corner} cload=2p trim={trim}"] = value
+    return {"settling_mismatch": found}
+
+
 def test_the_score_takes_each_guard_at_its_worst_corner_in_both_orders():
     print("worst corner of settling and supply, each order", flush=True)
     for slow, fast in [("ss_hot", "ff_hot"), ("ff_hot", "ss_hot")]:
         figures = good_figures(**{f"settle__{slow}__0__settle_time": 880.0, f"settle__{fast}__0__settle_time": 870.0,
                                   f"supply__{slow}__1__column_current": 4.3,
                                   f"supply__{fast}__1__column_current": 4.4})
-        result = sizing.score(PLAN, outcomes_for(figures), 0)
+        result = sizing.score(PLAN, outcomes_for(figures), 0, estimates())
         assert result.feasible
         assert result.worst["settling trim=0"] == (f"{slow} cload=2p trim=0", 880.0)
         assert result.margins["settling trim=0"] == pytest.approx(0.02)
         assert result.objective == 4.4
-    result = sizing.score(PLAN, outcomes_for(good_figures(**{"transfer__tt__05__swing": 0.75})), 0)
+    result = sizing.score(PLAN, outcomes_for(good_figures(**{"transfer__tt__05__swing": 0.75})), 0, estimates())
     assert result.ok and not result.feasible
     assert result.margins["swing"] == pytest.approx(-0.02 / 0.7)
+
+
+def test_the_score_takes_the_estimate_at_its_worst_corner_in_both_orders():
+    print("the settling estimate over mismatch at ss_hot and ff_hot, each order", flush=True)
+    for slow, fast in [("ss_hot", "ff_hot"), ("ff_hot", "ss_hot")]:
+        found = estimates(**{f"{slow}__0": 940.0, f"{fast}__0": 930.0, f"{slow}__1": 820.0, f"{fast}__1": 830.0})
+        result = sizing.score(PLAN, outcomes_for(good_figures()), 0, found)
+        assert result.feasible
+        assert result.worst["settling_mismatch trim=0"] == (f"{slow} cload=2p trim=0", 940.0)
+        assert result.margins["settling_mismatch trim=0"] == pytest.approx(0.01)
+        assert result.worst["settling_mismatch trim=1"] == (f"{fast} cload=2p trim=1", 830.0)
+    result = sizing.score(PLAN, outcomes_for(good_figures()), 0, estimates(ff_hot__0=960.0))
+    assert result.ok and not result.feasible
+    assert result.margins["settling_mismatch trim=0"] == pytest.approx(-0.01)
+
+
+def test_a_candidate_whose_estimate_fails_is_failed_with_its_reason():
+    print("an estimate that could not be computed, and one missing at a corner", flush=True)
+    reason = "settling_mismatch estimate: column current at ff_hot: ngspice: singular matrix"
+    result = sizing.score(PLAN, outcomes_for(good_figures()), 0, {"reason": reason})
+    assert not result.ok and result.reason == reason
+    found = estimates()
+    del found["settling_mismatch"]["ss_hot cload=2p trim=1"]
+    result = sizing.score(PLAN, outcomes_for(good_figures()), 0, found)
+    assert not result.ok and "settling_mismatch at ss_hot cload=2p trim=1: no estimate" in result.reason
+    result = sizing.score(PLAN, outcomes_for(good_figures()), 0)
+    assert not result.ok and "no estimate" in result.reason
 
 
 def test_a_failed_or_missing_figure_fails_the_candidate():
     print("a failed run and a missing figure", flush=True)
     figures = good_figures()
     del figures[("settle", "sf_cold", 1)]
-    result = sizing.score(PLAN, outcomes_for(figures), 0)
+    result = sizing.score(PLAN, outcomes_for(figures), 0, estimates())
     assert not result.ok and "settling at sf_cold cload=2p trim=1: ngspice failed" in result.reason
     figures = good_figures()
     figures[("transfer", "tt", 0.5)] = {"sf_gain": 0.93}
-    result = sizing.score(PLAN, outcomes_for(figures), 0)
+    result = sizing.score(PLAN, outcomes_for(figures), 0, estimates())
     assert not result.ok and "gave no figure swing" in result.reason
 
 
@@ -333,7 +390,7 @@ def test_de_energies_rank_feasible_then_infeasible_then_failed(tmp_path):
 def test_the_sizes_text_reads_back_as_its_table(tmp_path):
     print("a sizes file written from a table", flush=True)
     table = PLAN.table({"follower_w": 0.93, "follower_l": 0.57, "photodiode_width": 3.51,
-                        "photodiode_height": 6.35, "ibias": 0.71})
+                        "photodiode_height": 6.35, "bias_w": 30.4, "bias_l": 1.25})
     path = tmp_path / "sizes.toml"
     sizer.write_sizes(path, table, ["Pixel tile sizes", "Generated by a test"])
     assert sizes.load(path) == table
@@ -345,7 +402,7 @@ def test_a_bad_table_leaves_the_sizes_file_unchanged(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text("untouched\n")
     table = PLAN.table({"follower_w": 0.93, "follower_l": 0.57, "photodiode_width": 3.51,
-                        "photodiode_height": 6.35, "ibias": 0.71})
+                        "photodiode_height": 6.35, "bias_w": 30.4, "bias_l": 1.25})
     table["pixel"]["reset_l"] = 0.1
     with pytest.raises(sizes.SizesError):
         sizer.write_sizes(path, table, ["Pixel tile sizes"])
@@ -355,12 +412,12 @@ def test_a_bad_table_leaves_the_sizes_file_unchanged(tmp_path):
 
 # Real studies at one corner
 
-ONE_CORNER = [('corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot"]', 'corners = ["tt"]'),
-              ('corners = ["ss_hot"]', 'corners = ["tt"]')]
+ONE_CORNER = [('corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot"]', 'corners = ["ff_hot"]'),
+              ('corners = ["ss_hot"]', 'corners = ["ff_hot"]')]
 
 
 def test_a_study_with_no_feasible_point_leaves_the_sizes_file(tmp_path, capsys):
-    print("two candidates at tt against a supply band that none meets", flush=True)
+    print("two candidates at ff_hot against a supply band that none meets", flush=True)
     path = sizing_case(tmp_path, ONE_CORNER + [('row = "supply_current"\nband = 0.10',
                                                 'row = "supply_current"\nband = 0.90')])
     output = tmp_path / "sizes.toml"
@@ -376,22 +433,24 @@ def test_a_study_with_no_feasible_point_leaves_the_sizes_file(tmp_path, capsys):
 
 
 def test_a_feasible_study_writes_its_best_point(tmp_path, capsys):
-    print("two candidates at tt, the best written with its header", flush=True)
+    print("two candidates at ff_hot, the best written with its header", flush=True)
     path = sizing_case(tmp_path, ONE_CORNER)
     output = tmp_path / "sizes.toml"
     code = cli.main(["size", "--sizing", str(path), "--trials", "2", "--batch", "2", "--seed", "5", "--storage",
                      str(tmp_path / "study.db"), "--output", str(output)])
     text = capsys.readouterr().out
     assert code == 0, text
-    assert "halved twin at tt: " in text and "best feasible point: trial" in text
+    assert "halved twin at ff_hot: settling " in text and "best feasible point: trial" in text
+    assert "; settling_mismatch " in text
     written = sizes.load(output)
     header = output.read_text().split("\n")[:4]
-    assert "study pixel_tile-tpe-seed5" in header[1] and "seed 5" in header[2]
-    study = optuna.load_study(study_name="pixel_tile-tpe-seed5", storage=drivers.storage_url(str(tmp_path / "study.db")))
+    assert "study pixel_tile_sink-tpe-seed5" in header[1] and "seed 5" in header[2]
+    study = optuna.load_study(study_name="pixel_tile_sink-tpe-seed5", storage=drivers.storage_url(str(tmp_path / "study.db")))
     best = drivers.best(study)
     assert PLAN.point_of({key: sizes.flatten(written)[key] for key in best.params}) == \
         drivers.point_of(PLAN.variables, best.params)
-    assert best.user_attrs["twin"] > 0
+    assert best.user_attrs["twin"]["settling"] > 0
+    assert best.user_attrs["twin"]["settling_mismatch"] > best.user_attrs["twin"]["settling"]
 
 
 def test_convergence_counts_evaluations_to_the_first_feasible_point(tmp_path):
@@ -441,7 +500,8 @@ def test_the_report_of_a_sizing_without_a_twin_writes_the_best_point(tmp_path, c
     assert plan.twin is None
     study = drivers.open_study(str(tmp_path / "study.db"), "no_twin", {"sampler": "random", "seed": 1, "batch": 1,
                                                                       "space": []})
-    point = {"follower_w": 0.9, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3, "ibias": 0.7}
+    point = {"follower_w": 0.9, "follower_l": 0.55, "photodiode_width": 4.0, "photodiode_height": 6.3,
+             "bias_w": 12.0, "bias_l": 0.5}
     study.enqueue_trial(point)
     trial = study.ask(drivers.space(plan.variables))
     trial.set_user_attr("batch", 0)

@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 6-bit offset trim DAC).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the bias for the least column current under guard bands on the binding rows, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its first recorded study with the trim unit shortened afterwards to widen the DAC's span, and they meet the gain, swing, settling and supply rows at every corner after extraction (doc/datasheet.md). The planted halved-follower fault fails the settling row, as it must. The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on reset reads around a code that operating points predict, and the offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot (doc/tile.md, "Calibration"). The planted doubled-LSB fault fails an offset row. Two rows are not met yet, so the tile is not signed off: three columns' offsets at ff_hot, which wait for the whole-tile sizing of the DAC and the follower, and the settling row over mismatch, which waits for the sizer's estimate of the rows with samples. The characterisation comes in a later release.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the column sink for the least column current under guard bands on the binding rows, the settling row over mismatch through an estimate that costs two runs a corner, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its second recorded study, which sized the column sink against the settling row over mismatch, with the calibration step set again from the DAC's span, and they meet every binding row at every corner and over mismatch after extraction (doc/sizing.md). The planted halved-follower fault fails the settling row over mismatch but no longer the settling row, which signoff/pending lists with its figure. The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on reset reads around a code that operating points predict, and the offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot (doc/tile.md, "Calibration"). The planted doubled-LSB fault fails an offset row. The tile is not signed off yet: signoff/pending lists the halved-follower entry on the settling row, the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells.
 
 ## Commands
 
@@ -22,7 +22,7 @@ The package's command line serves the benches and the datasheet:
 | command | what it does |
 |---|---|
 | `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
-| `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names, shows its progress, prints every feasible candidate with its halved twin's settling and the best feasible point with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
+| `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names, shows its progress, prints every feasible candidate with its halved twin's settling on both settling rows and the best feasible point with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer offset [--sizes FILE]` | the offset bench: run by `signoff run` once for each corner and mismatch sample, with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` set, it calibrates the four columns on reset reads and prints offset_col0 to offset_col3 in mV, the chosen codes and the CPU seconds; it exits with 1 when a sample can't be calibrated or a read is missing |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
@@ -35,13 +35,13 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 |---|---|
 | sizes/pixel_tile.toml | every device size of the tile, the only source of sizes |
 | sizing/pixel_tile.toml | the sizer's design variables, search corners, guard bands, objective, twin and study settings |
-| cells/ | SPICE templates of pixel, column and pixel_tile |
+| cells/ | SPICE templates of pixel, column and pixel_tile, and of column_bias, the column's share of the bias mirror written from the same lines as the column (cells/column_bias.part), which only the column-current bench instantiates |
 | layout/ | Magic Tcl generators |
-| benches/ | the specification's bench decks (transfer, settle, supply), the trim code set-up, the pd and col node benches of the sizing notes, and in benches/reference/ the tight reference of the transfer bench |
-| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the Optuna and SciPy drivers and the size command, the calibration routine and the offset bench, study helpers and datasheet tables) |
-| benchmarks/ | the batch runner's benchmark, batched against one process each or the short benches against their reference (doc/performance.md) |
+| benches/ | the specification's bench decks (transfer, settle, supply), the offset bench's two decks, the column-current bench of the sizer's estimate of settling over mismatch, the trim code set-up, the pd and col node benches of the sizing notes, and in benches/reference/ the tight reference of the transfer bench |
+| sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the search's estimate of the settling row over mismatch, the Optuna and SciPy drivers and the size command, the calibration routine and the offset bench, study helpers and datasheet tables) |
+| benchmarks/ | the batch runner's benchmark, batched against one process each, the short benches against their reference, or the sizer's bench runs with the estimate of settling over mismatch against without it (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance studies, the calibration's range, target and drift studies, a summary of sign-off's offset runs and the samplers' convergence plot |
+| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance studies, the calibration's range, target and drift studies, a summary of sign-off's offset runs, the cause of the settling's spread over mismatch, the estimate's comparison with its 40-sample bench, the reference's hold on the DAC's current, the bias line's kick at the largest sink and the samplers' convergence plot |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |
 | tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ and the planted faults in tests/faults/ |

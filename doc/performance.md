@@ -171,3 +171,17 @@ An offset sample is one dc sweep of every trim code at the operating point and o
 The bench runs at reltol 3e-4 with the truncation error tolerance (trtol) at 1 instead of 7 and a 100 ns maximum step. It holds with more than twice the margin of the 5e-4 setting, which missed at ff_hot. Its CPU time and that of the 2e-4 setting lie within the 10 to 30% that CPU seconds scatter between runs on this machine. In a two-sample run before this one, with the fixed windows of that time, the 2e-4 setting cost 17.6 CPU s against 13.6 for the bench's.
 
 The dc sweep of 64 codes starts every point afresh in the HSPICE compatible mode. Without a starting point about half the points at ss_cold needed dynamic gmin stepping, 4753 Newton iterations for the sweep of one sample of the extracted tile and 6008 for one of the doubled-LSB copy. A .nodeset of every col at vdd less 0.7 V and every pd at vdd brought both to 1223 and 1257 and left every level within 1.3 uV, and at tt and ff_hot the count stayed the same (1157 to 1335). These counts come from ngspice's usage report on decks of the clean-clone CI run of commit 4f73e35, rerun with and without the .nodeset. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly, put the column 74 uV apart without mismatch and drew other mismatch samples from the same seed (columns 10 to 20 mV apart), and sign-off runs in the compatible mode, so the bench keeps that mode.
+
+## Estimate of settling over mismatch
+
+The sizer holds the settling row over mismatch through an estimate (doc/tile.md, "The sizer's estimate"): one run of the column-current bench at ss_hot and at ff_hot, each solving 40 mismatch samples of the bias mirror in one ngspice process, and one settle run at each corner and code at the scaled bias. `benchmarks/batch_runner.py --estimate` draws candidates from a fixed seed over the sizing file's variables, runs the sizer's 28 bench runs at the seven corners for all of them, then the estimate for all of them, in one run, and prints the CPU seconds of ngspice a candidate of each part. It exits with 1 when a run fails or the estimate adds more than a quarter.
+
+    build/venv/bin/python benchmarks/batch_runner.py --estimate [--candidates 8] [--seed 7]
+
+| run | CPU s a candidate |
+|---|---|
+| the seven corners without the estimate | 96.3 |
+| the estimate alone | 20.1 |
+| the seven corners with the estimate | 116.3 |
+
+That is 20.9% more, in a run of 8 candidates on the working tree of this change on the build machine (8 cores, with other runs sharing it). The column-current bench runs each candidate in a process of its own. In the batch runner's shared decks the design variables are expressions, which ngspice evaluates again at each of the bench's 40 resets, and a first run of the same benchmark with the column current batched like the other benches gave 38.8 CPU s a candidate for the estimate, 38.5% more. One candidate's column current costs 2 to 5 CPU s a corner on its own, rising with the sink's fingers. The estimate of a candidate near the sized point (sink 15.2/0.5 um) cost 18.7 CPU s in `studies/settling_estimate.py`.

@@ -1,28 +1,28 @@
 # Sizes of the pixel tile
 
-The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer study pixel_tile-tpe-seed1, which searched the follower, the photodiode and the bias of the isolated-body pixel for the least column current (see "Sizer" below). The follower sits in an isolated p-well inside a deep n-well with its body tied to col, and the photodiode is grown into the substrate p-well that the narrow follower frees. The other sizes, and the structure that the study kept, come from the hand analysis and the schematic sweep that this page also records. The sweep's point (follower 0.84/0.5 um, photodiode 4.82 x 6.3 um, 0.8 uA) was the committed point before the study, and the first point, with the follower's body on vss, is kept at the end of the page for comparison.
+The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer study pixel_tile_sink-tpe-seed1, which searched the follower, the photodiode and the column sink of the isolated-body pixel for the least column current with the settling row over mismatch held through its estimate (see "Study of the sink and the settling row over mismatch" below). It started from the point of the first recorded study, pixel_tile-tpe-seed1, which searched the follower, the photodiode and the bias. The follower sits in an isolated p-well inside a deep n-well with its body tied to col, and the photodiode is grown into the substrate p-well that the narrow follower frees. The other sizes, and the structure that the study kept, come from the hand analysis and the schematic sweep that this page also records. The sweep's point (follower 0.84/0.5 um, photodiode 4.82 x 6.3 um, 0.8 uA) was the committed point before the study, and the first point, with the follower's body on vss, is kept at the end of the page for comparison.
 
 | group | key | value |
 |---|---|---|
-| photodiode | photodiode_width x photodiode_height | 4.3 x 7.45 um |
+| photodiode | photodiode_width x photodiode_height | 3.57 x 7.1 um |
 | reset PMOS | reset_w / reset_l | 0.42 / 0.5 um |
 | row select PMOS | select_w / select_l | 0.84 / 0.15 um |
-| follower | follower_w / follower_l | 0.92 / 0.42 um, one finger across the p-well hole |
+| follower | follower_w / follower_l | 0.94 / 0.49 um, one finger across the p-well hole |
 | reference quarter | reference_w / reference_l | 3.0 / 0.5 um (two fingers) |
 | bias line capacitor | decap_w / decap_l | 4.0 / 2.0 um |
-| bias sink | bias_w / bias_l | 12.0 / 0.5 um (six fingers) |
+| bias sink | bias_w / bias_l | 15.2 / 0.5 um (eight fingers) |
 | precharge | precharge_w / precharge_l | 1.0 / 0.15 um |
 | trim DAC | trim_bits | 6 |
 | trim unit | trim_unit_w / trim_unit_l | 0.42 / 2.6 um, one transistor a unit (trim_unit_instances = 1) |
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
 | bias input | ibias | 0.58 uA |
-| calibration | target, step_mv, window | a fixed step of 26.3 mV below the code-0 mean, windows of at least 2 codes either side |
+| calibration | target, step_mv, window | a fixed step of 23.8 mV below the code-0 mean, windows of at least 2 codes either side |
 
-The trim unit was 3.6 um long at the sized point of the recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction from 3.919 to 4.251 uA at ff_cold (the clean-clone CI run of commit 4f73e35), and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
+The trim unit was 3.6 um long at the sized point of the first recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction from 3.919 to 4.251 uA at ff_cold (the clean-clone CI run of commit 4f73e35), and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
 
 ## Sizer
 
-`make size` (or `build/venv/bin/python -m sweep_sizer size`) runs the study that sizing/pixel_tile.toml names and writes its best feasible point to sizes/pixel_tile.toml, with a header that names the generator, the study, its sampler and its seed. Each candidate is rendered from the committed sizes file with the design variables replaced, and runs the transfer, settle and supply benches of the specification at the seven corners at schematic level with junction areas, through the batch runner. The offset rows are not searched, because their bench comes with the calibration routine.
+`make size` (or `build/venv/bin/python -m sweep_sizer size`) runs the study that sizing/pixel_tile.toml names and writes its best feasible point to sizes/pixel_tile.toml, with a header that names the generator, the study, its sampler and its seed. Each candidate is rendered from the committed sizes file with the design variables replaced, and runs the transfer, settle and supply benches of the specification at the seven corners at schematic level with junction areas, through the batch runner, and the estimate of the settling row over mismatch at ss_hot and ff_hot.
 
 | variable | least | greatest | grid | why the bounds |
 |---|---|---|---|---|
@@ -30,7 +30,10 @@ The trim unit was 3.6 um long at the sized point of the recorded study. The cali
 | follower_l | 0.4 um | 1.0 um | 0.01 um | the bounds over which the short-form benches were held to their reference (doc/performance.md, "Short-form benches") |
 | photodiode_width | 3.0 um | 4.82 um | 0.01 um | as for follower_l, up to the space between the n-wells |
 | photodiode_height | 4.0 um | 8.9 um | 0.05 um | as for follower_l, up to the row lines |
-| ibias | 0.5 uA | 1.2 uA | 0.01 uA | as for follower_l |
+| bias_w | 12 um | 48 um | 0.4 um | the column sink, from the first study's width to four times it, every size of which the column generator draws clean (tests/test_layout.py at both ends) |
+| bias_l | 0.5 um | 2.0 um | 0.05 um | as for bias_w |
+
+The first recorded study also searched ibias from 0.5 to 1.2 uA. ibias is the reference's current, and the trim DAC's units mirror the reference, so ibias and the reference's size set the DAC's current and the calibration's span (doc/tile.md, "The reference and the trim DAC"). The sizer now holds both at their committed values, and the sink's width and length set the column current. The whole-tile sizing takes them up with the DAC and the offset rows.
 
 The objective is the worst supply_current over the corners, which is the column current. Each binding row must keep a guard band to its limit at its worst corner, given as a fraction of the specification's limit.
 
@@ -41,10 +44,14 @@ The objective is the worst supply_current over the corners, which is the column 
 | settling at trim 0 | 10% | at most 900 ns |
 | settling at trim 1 | 20% | at most 800 ns |
 | supply_current | 10% | at most 4.5 uA |
+| settling_mismatch at trim 0, estimated | 5% | at most 950 ns |
+| settling_mismatch at trim 1, estimated | 15% | at most 850 ns |
+
+The settling row over mismatch takes a statistic over 40 samples, which the search holds through its estimate, the settling at the current that three sigma of the column current leaves to the least column (doc/tile.md, "The sizer's estimate"). Its bands cover the estimate's error against the 40-sample bench together with what extraction adds. The offset rows are not searched.
 
 The bands cover what extraction adds. Settling at the greatest code grew by 18 to 22% after extraction at the sweep's point, against 5 to 6% at the least code, so the greatest code is held to 800 ns, which leaves it 25% to grow. The margins that the command prints are fractions of the limit to the banded figure, so a candidate is feasible when every margin is zero or more.
 
-For every feasible candidate the command also runs the halved-follower twin (follower_w halved) on the settle bench at ss_hot, the twin's worst corner at the sweep's point, and for the best point it runs the twin at all seven corners. The twin is reported and never steers the search.
+For every feasible candidate the command also runs the halved-follower twin (follower_w halved) on both settling rows at ss_hot, the twin's worst corner at the sweep's point, the row over mismatch through the same estimate, and for the best point it runs the twin at all seven corners (the row over mismatch at its own two). The twin is reported and never steers the search.
 
 ### Samplers and stored studies
 
@@ -98,6 +105,46 @@ The sized point was written to sizes/pixel_tile.toml by the size command (trial 
 | halved twin, settling | 997.0 ns at ss_hot | 1046.1 ns at ss_hot | 925.9 ns at ss_hot |
 
 The extracted tile meets every row that the sweep's point met, so its sizes replaced the committed ones. Extraction added 5.4% to settling at the least code (ff_hot) and 20.4% at the greatest (747.4 to 899.6 ns at ss_hot), within the room that the bands leave, so the bands stand. The faults check now catches the halved-width fault, by 46.1 ns at ss_hot, trim 0, on 3 of its 14 settling points. The per-corner figures are in doc/datasheet.md.
+
+### Study of the sink and the settling row over mismatch
+
+The settling row over mismatch missed at the first study's point (1049.4 ns at ff_hot, trim 0, after extraction), so the sizer was run again with the sink's width and length as variables in place of ibias, and with the row's estimate and bands. The study was run by `build/venv/bin/python -m sweep_sizer size --storage /tmp/study/pixel_tile_sink-tpe-seed1.db --output /tmp/study/sizes.toml` on the working tree of this change before its commit (TPE, seed 1, 144 trials in 12 batches of 12), which took 2210 s on the build machine (8 cores) while other runs shared it. 26 of the 144 candidates were feasible and none failed. Every feasible candidate kept the sink near the first study's (14.4 to 17.6 um wide, 0.5 to 0.6 um long), because a larger sink slows the bias line's recovery more than its smaller mismatch helps (doc/tile.md, "Bias line kick at the largest sink"). The best point, trial 32, was found in the third batch, and the other 112 trials did not improve on it.
+
+| variable | this study's point | first study's point |
+|---|---|---|
+| follower_w / follower_l | 0.94 / 0.49 um | 0.92 / 0.42 um |
+| photodiode | 3.57 x 7.1 um | 4.3 x 7.45 um |
+| bias sink | 15.2 / 0.5 um | 12 / 0.5 um |
+| ibias | 0.58 uA (held) | 0.58 uA |
+
+| row | worst at schematic level | at | banded limit | margin, fraction of the limit |
+|---|---|---|---|---|
+| sf_gain | 0.9344 V/V | ff_hot | at least 0.825 V/V | +14.6% |
+| swing | 0.9052 V | ss_cold | at least 0.77 V | +19.3% |
+| settling at trim 0 | 816.1 ns | ff_hot | at most 900 ns | +8.4% |
+| settling at trim 1 | 668.3 ns | ss_hot | at most 800 ns | +13.2% |
+| supply_current | 4.343 uA | ff_cold | at most 4.5 uA | +3.1% |
+| settling_mismatch at trim 0, estimated | 927.2 ns | ff_hot | at most 950 ns | +2.3% |
+| settling_mismatch at trim 1, estimated | 746.3 ns | ff_hot | at most 850 ns | +10.4% |
+
+The estimate's band binds with the supply's close behind. Holding the row over mismatch costs 13% of column current against the first study's point (4.343 against 3.848 uA at schematic level), which the sink's larger width buys. The halved twin settles in 919.7 ns at ss_hot, trim 0, and its estimate over mismatch is 1028.8 ns, both at ss_hot, which is also the twin's worst of the seven corners.
+
+The point was written to sizes/pixel_tile.toml by the size command. The DAC's current is held, but its span in millivolts moved with the follower and the column current, so the calibration step was set again from the range, as the calibration notes require: `studies/calibration_target.py` on the extracted tile gave a span without mismatch of 47.66 mV at ss_cold (53.51 at tt and 60.03 at ff_hot), and the step became 23.8 mV, half of it. That leaves 3.62 to 4.06 sigma of the column offset on either side at ss_cold over seeds 1 to 80, and no column out of range at any offset corner. The halved-follower and doubled-LSB patches were made again for the new file.
+
+`make tile` and `signoff run signoff/pixel_tile.toml` on the working tree of this change then measured the extracted tile. DRC, LVS and extraction passed, and every binding row was met:
+
+| row | this study's point, schematic | this study's point, extracted | first study's point, extracted (40a535f) |
+|---|---|---|---|
+| sf_gain | 0.9344 V/V at ff_hot | 0.9344 V/V at ff_hot | 0.9344 V/V at ff_hot |
+| swing | 0.9052 V at ss_cold | 0.9151 V at ss_cold | 0.9229 V at ss_cold |
+| settling | 816.1 ns at ff_hot | 872.1 ns at ff_hot | 937.3 ns at ff_hot |
+| settling_mismatch | 927.2 ns at ff_hot, estimated | 964.8 ns at ff_hot, trim 0 | 1049.4 ns at ff_hot, trim 0 |
+| offset_col0 to offset_col3, worst | | 0.916 mV at ff_hot | 1.045 mV at ff_hot |
+| supply_current | 4.343 uA at ff_cold | 4.414 uA at ff_cold | 4.251 uA at ff_cold |
+| halved twin, settling | 919.7 ns at ss_hot | 976.9 ns at ss_hot | 1037.0 ns at ss_hot |
+| halved twin, settling_mismatch | 1028.8 ns at ss_hot, estimated | 1071.0 ns at ss_hot | |
+
+The extracted tile meets every row that the first study's point met, and the settling row over mismatch and the offset rows at ff_hot as well, so its sizes replaced the committed ones. At ff_hot the offset rows now pass, with the smaller step and the follower's larger gate (0.46 against 0.39 um2 at the first study's point). Extraction added 6.9% to settling at trim 0 and 4.1% to the estimate's figure over mismatch, within the bands. The halved-follower fault is caught on the row over mismatch (1071.0 ns) and no longer on the settling row (976.9 ns), as the review foresaw for a design that holds the row over mismatch (DR-35), and signoff/pending lists the settling entry with its figure.
 
 ### Convergence
 

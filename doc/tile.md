@@ -72,20 +72,20 @@ A reset read and an operating point are not the same thing. The reset switch's f
 
 ### Running it
 
-1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 26.3 mV.
+1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 23.8 mV.
 2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0.
 3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 1.0 mV of the nearest code's distance from the target, because a reset read may order the codes differently. The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit the reset reads of a schematic sample at ff_hot (seed 22) preferred code 33 where the operating points put code 31 0.9 mV nearer the target, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 63.
 4. Keep, for each column, the code of the window whose reset read is nearest the target.
 
 A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or 63, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
 
-The window and the step are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 26.3), so the schematic, the layout and the routine read the same file.
+The window and the step are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 23.8), so the schematic, the layout and the routine read the same file.
 
 ### Target
 
 The target is a fixed step below the mean of the four columns with every code at 0. It does not move with the DAC's unit current, so a DAC whose unit current is wrong moves the columns' codes and leaves its larger LSB in the residual. A target at the four columns' mean at mid code moves with the unit current and hides part of that fault.
 
-The step is half the DAC's span at ss_cold, the offset corner with the least span, from the mean levels at code 0 and code 63 of the extracted tile without mismatch (52.64 mV there, so 26.3 mV, as `studies/calibration_target.py` prints it at commit dde19ed). That puts the target in the middle of the window where no column reaches an end of the DAC. It is never chosen by scanning the offset bench's own samples, which picks noise. The range study (`studies/calibration_target.py`) reads every code at the operating point on the extracted tile for the offset bench's seeds (1 to 40) and a second set that the bench never uses (41 to 80), and gives the range on both sides of each target in units of one column's sigma (a column less the mean of four at code 0):
+The step is half the DAC's span at ss_cold, the offset corner with the least span, from the mean levels at code 0 and code 63 of the extracted tile without mismatch, and it is set again whenever the sizes change. At the first study's sizes the span was 52.64 mV there, so the step was 26.3 mV (`studies/calibration_target.py` at commit dde19ed). At the second study's sizes it is 47.66 mV, so the step is 23.8 mV (see "Range at the second study's sizes" below). That puts the target in the middle of the window where no column reaches an end of the DAC. It is never chosen by scanning the offset bench's own samples, which picks noise. The range study (`studies/calibration_target.py`) reads every code at the operating point on the extracted tile for the offset bench's seeds (1 to 40) and a second set that the bench never uses (41 to 80), and gives the range on both sides of each target in units of one column's sigma (a column less the mean of four at code 0):
 
 | corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) |
 |---|---|---|---|---|---|---|
@@ -116,6 +116,23 @@ With the fixed step every offset corner keeps at least 3.5 sigma to both ends of
 | mid-code mean | ff_hot | 41-80 | 0.842 0.813 0.794 0.762 | 0.842 | 0 | 0 |
 
 The fixed step reaches 1.053 mV at ff_hot on the bench's seeds and 1.044 mV on the second set, and meets the rows with their 0.9 mV band only at ss_cold. The mid-code mean's residual is smaller where it works, because it trims near mid code, where the added current has made the LSB smaller, but it put one column out of range at tt and at ss_cold on the bench's seeds (1.094 mV at ss_cold), and one of its samples at ff_hot failed when a reset read chose code 52 on the edge of the window 48 to 52. Neither target meets the rows at every corner on both sets at this LSB. On the nominal design's merits, range on both sides and no clipped column, the fixed step is kept. The fixed step's samples took 7.4 to 14.0 CPU s each, with 6 to 8 reads a transient.
+
+The two tables above are of the first study's sizes, at which the step was chosen.
+
+### Range at the second study's sizes
+
+The sizing of the sink (doc/sizing.md, "Study of the sink and the settling row over mismatch") moved the span, so the step was set again from it. `build/venv/bin/python studies/calibration_target.py` on the extracted tile of the working tree of this change, with build/extracted holding the netlists of its `signoff run --only drc,lvs,pex`, printed spans without mismatch of 53.51 mV at tt, 47.66 mV at ss_cold and 60.03 mV at ff_hot, and with the 23.8 mV step:
+
+| corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) | operating-point form, worst \|mean\| + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1-40 | 53.62 | 5.88 | 11.8 to 38.2 | 4.05 / 5.07 | 5.41 / 3.71 | 0.790 |
+| tt | 41-80 | 53.64 | 6.54 | 18.6 to 34.9 | 3.64 / 4.56 | 4.87 / 3.33 | 0.867 |
+| ss_cold | 1-40 | 47.78 | 5.91 | 11.8 to 32.2 | 4.03 / 4.06 | 4.76 / 3.33 | 0.748 |
+| ss_cold | 41-80 | 47.81 | 6.57 | 18.5 to 28.9 | 3.62 / 3.66 | 4.29 / 2.99 | 0.792 |
+| ff_hot | 1-40 | 60.12 | 5.86 | 11.7 to 44.9 | 4.06 / 6.20 | 6.14 / 4.13 | 0.894 |
+| ff_hot | 41-80 | 60.14 | 6.52 | 18.6 to 41.5 | 3.65 / 5.57 | 5.52 / 3.71 | 0.896 |
+
+The column offset's sigma fell from about 7.1 to 7.4 mV to 5.9 to 6.6 mV as the follower's gate grew from 0.39 to 0.46 um2, so the narrower span still leaves at least 3.6 sigma on both sides of the step on both seed sets, and no column was out of range in the operating-point form. The offset bench on reset reads was not run by this study here; `signoff run` measures it on the bench's seeds (doc/datasheet.md, "Offset").
 
 A 40-sample three-sigma figure carries about 11% of standard error, and a change of a few tens of microvolts in one read can move a column whose codes nearly tie by one LSB, so the same seeds read under other tolerances move the worst column by about 0.1 mV (doc/performance.md, "Offset bench").
 
@@ -149,15 +166,146 @@ The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV 
 
 ### Doubled-LSB fault
 
-tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. In the clean-clone CI run of commit 4f73e35 the entry caught the fault at -1.825 mV at ss_cold. The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
+tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. At the second study's sizes and its 23.8 mV step, `signoff run` on the working tree of this change caught the fault at 1.620 mV at ff_hot (at the first study's sizes, in the clean-clone CI run of commit 4f73e35, at -1.825 mV at ss_cold). The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
 
 | corner | design, columns 0 to 3 (mV) | design, worst | doubled copy, columns 0 to 3 (mV) | doubled copy, worst | ratio of the worst |
 |---|---|---|---|---|---|
-| tt | 0.821 0.806 0.816 0.811 | 0.821 | 1.398 1.836 1.472 1.647 | 1.836 | 2.235 |
-| ss_cold | 0.752 0.709 0.743 0.579 | 0.752 | 1.825 1.593 1.438 1.457 | 1.825 | 2.426 |
-| ff_hot | 0.862 1.053 1.045 1.008 | 1.053 | 1.662 1.953 1.616 1.930 | 1.953 | 1.855 |
+| tt | 0.831 0.786 0.718 0.729 | 0.831 | 1.372 1.355 1.416 1.417 | 1.417 | 1.705 |
+| ss_cold | 0.631 0.713 0.828 0.754 | 0.828 | 1.017 1.439 1.412 1.103 | 1.439 | 1.738 |
+| ff_hot | 0.845 0.770 0.772 0.916 | 0.916 | 1.620 1.367 1.951 1.497 | 1.951 | 2.130 |
 
-Every column of the copy misses the row at every corner, the least by 0.398 mV (column 0 at tt). The fixed step does not follow the doubled unit current, so the copy's codes halve and its residual grows with its LSB. The copy's samples cost 14 to 27 CPU s each against 8 to 12 for the design's, because its column holds twice the units. In a rerun of one of its ss_cold samples with ngspice's usage report, its dc sweep took 6130 Newton iterations over the 64 codes and needed dynamic gmin stepping at 30 of them.
+Every column of the copy misses the row at every corner, the least by 0.017 mV (column 0 at ss_cold), so the entry's column 0 is caught at tt and ff_hot with room and at ss_cold only narrowly. The fixed step does not follow the doubled unit current, so the copy's codes halve and its residual grows with its LSB. The copy's samples cost 14 to 17 CPU s each on average at a corner against 7 to 9 for the design's in this run (14 to 27 against 8 to 12 at the first study's sizes), because its column holds twice the units. In a rerun of one of its ss_cold samples with ngspice's usage report, its dc sweep took 6130 Newton iterations over the 64 codes and needed dynamic gmin stepping at 30 of them.
+
+## Settling over mismatch
+
+A read ends when the follower has brought col to its final line, and the follower carries the current that the column's sink and DAC draw from col. A column's settling therefore follows its column current. Over mismatch that current has two parts. The four reference quarters set the bias line for all four sinks, so the reference's mismatch moves the four columns together (the common part). Each sink's own mismatch moves its column alone (the column's own part). The specification's settling_mismatch row judges the mean plus three sigma of the slowest column over 40 samples, so both parts reach it.
+
+`studies/settling_mismatch_cause.py` measures both parts and the settling that they cause at schematic level at ff_hot and trim 0, where the row has the least margin. Through the batch runner, with the kit's mismatch sections and seeds 1 to 40, three decks at a time, it runs:
+
+1. A probe on every seed. The probe is a copy of the settle bench, written into the run folder, that solves the operating point at code 0 and at code 63 before its transient. There it prints each column's sink and DAC drain currents and col, which sits at the reset level (about vdd less 0.58 V, because the reset is on and the row selected). The transient is then run at code 0 as in the bench.
+2. The settle bench itself on the same seeds. The probe's settling must equal the bench's on every seed, so that the currents and the settling of a sample come from one draw.
+3. The probe without mismatch at ibias times 0.9, 0.95, 1, 1.05 and 1.1, for the settling's sensitivity to the column current, d(settle)/settle per d(I)/I.
+
+It does this for the committed sizes and for the sink and the reference quarter at twice their gate area with W/L kept (bias 17.0/0.71 um and reference quarter 4.25/0.71 um), set by an override of the sizes table. Run it with
+
+    build/venv/bin/python studies/settling_mismatch_cause.py [--seeds N] [--sizings committed "doubled area"]
+
+It exits with 1 when a run fails, a figure is missing, or the probe's settling differs from the bench's by more than 0.05 ns on any seed. The figures below come from that command, run with its defaults at commit 40a535f on the committed sizes/pixel_tile.toml. The study itself was not committed yet, and the working tree also held uncommitted changes of other work, none of them to the sizes, the cells, the settle bench or the settle measure. The run took 493 CPU s of ngspice, 170 s on three cores.
+
+A sigma in percent is of the mean column current. The common part and each column's own part add in squares to one column's sigma.
+
+| column current over mismatch, at the operating point | committed sizes | doubled area |
+|---|---|---|
+| column current at code 0 (uA) | 0.6631 | 0.5937 |
+| one column's sigma at code 0 (%) | 4.93 | 3.88 |
+| common part at code 0 (%) | 3.61 | 2.75 |
+| each column's own part at code 0 (%) | 3.35 | 2.74 |
+| col at code 0 (V) | 1.313 | 1.320 |
+| column current at code 63 (uA) | 1.9790 | 1.4189 |
+| one column's sigma at code 63 (%) | 3.62 | 2.94 |
+| common part at code 63 (%) | 3.35 | 2.58 |
+| each column's own part at code 63 (%) | 1.38 | 1.41 |
+| DAC's share at code 63 (uA) | 1.3220 | 0.8289 |
+| sigma of the sink's share at code 63 (%) | 4.94 | 3.89 |
+| sigma of the DAC's share at code 63 (%) | 3.45 | 2.71 |
+| col at code 63 (V) | 1.247 | 1.269 |
+
+| ibias, without mismatch | committed, column current (uA) | committed, settling (ns) | doubled area, column current (uA) | doubled area, settling (ns) |
+|---|---|---|---|---|
+| x 0.9 | 0.5966 | 968.4 | 0.5351 | 1062.6 |
+| x 0.95 | 0.6293 | 927.6 | 0.5645 | 1018.3 |
+| x 1 | 0.6620 | 890.4 | 0.5939 | 977.7 |
+| x 1.05 | 0.6947 | 856.5 | 0.6233 | 940.4 |
+| x 1.1 | 0.7273 | 825.4 | 0.6527 | 906.1 |
+
+| settle bench, 40 samples (ns) | committed sizes | doubled area |
+|---|---|---|
+| each column's mean, columns 0 to 3 | 893.4 887.6 892.8 890.2 | 980.5 982.3 977.4 975.9 |
+| each column's sigma, columns 0 to 3 | 26.1 26.8 35.1 38.8 | 25.5 29.3 26.2 29.2 |
+| one column's sigma | 32.1 | 27.6 |
+| common part | 23.5 | 19.8 |
+| each column's own part | 22.0 | 19.2 |
+| slowest column, mean | 915.4 | 999.1 |
+| slowest column, sigma | 26.8 | 22.2 |
+| slowest column, mean + 3 sigma | 995.7 | 1065.5 |
+| largest difference of the probe from the bench | 0.000 | 0.000 |
+
+The prediction multiplies the sensitivity over ibias times 0.95 to 1.05 by the settling and the current sigma at ibias times 1. The slope and the correlation over the samples are taken over the 160 columns of the probe's samples, with each column's settling against its current at code 0.
+
+| prediction from the current | committed sizes | doubled area |
+|---|---|---|
+| sensitivity over ibias x 0.95 to 1.05 | -0.807 | -0.803 |
+| sensitivity, least squares over ibias x 0.9 to 1.1 | -0.807 | -0.802 |
+| one column's settling sigma, predicted (ns) | 35.4 | 30.5 |
+| common part, predicted (ns) | 26.0 | 21.6 |
+| each column's own part, predicted (ns) | 24.1 | 21.5 |
+| slowest column, mean + 3 sigma, predicted from each sample's currents (ns) | 1004.5 | 1074.1 |
+| slope of log settling on log current over the samples | -0.738 | -0.728 |
+| correlation of log settling with log current over the samples | -1.000 | -1.000 |
+| samples whose slowest column draws the least current | 40 of 40 | 40 of 40 |
+
+The slowest column's 995.7 ns equals the figure that the Pixel tile datasheet ("Settling over mismatch") gives for the row at schematic level at ff_hot and trim 0, which indicates that the study draws the same 40 samples as sign-off.
+
+### Reading
+
+The column current's mismatch explains the spread. In all 40 samples the slowest column is the one that draws the least current, and over the 160 columns log settling follows log current with a correlation of -1.000 to three places, so the mismatch of the other devices, the follower's among them, leaves no visible trace at this corner. One column's current has a sigma of 4.93% at code 0. Through the sensitivity of the ibias sweep, -0.807, that predicts 35.4 ns of settling sigma against the 32.1 ns measured. The prediction runs 10% high because the settling follows the current over the samples with a slope of -0.738, 9% flatter than over the ibias sweep, and with that slope the same current sigma gives 0.738 x 890.4 ns x 4.93% = 32.4 ns. A change of ibias moves the whole bias line and not only the column current, and this study does not separate the two. A 40-sample sigma also carries about 11% of standard error.
+
+The common part is as large as each column's own part (3.61% against 3.35% at code 0), as the areas predict, because the four reference quarters hold 6 um2 of gate, as much as one sink. It moves all four columns together, so it passes whole into the slowest column. Its 23.5 ns of settling sigma is most of the slowest column's 26.8 ns. Each column's own part, 22.0 ns, mainly raises the slowest column's mean, to 915.4 ns against 890.4 ns without mismatch. A larger sink alone would leave the reference's part in place. At code 63 the DAC adds 1.32 uA from the same bias line, so each column's own part falls to 1.38% of the larger current while the common part stays at 3.35%. This study does not run trim 1, where the datasheet gives a settling sigma of only 1.7 to 3.2 ns after extraction, and why the common part leaves so little there is not shown here.
+
+Twice the gate area at the same W/L lowers one column's current sigma from 4.93% to 3.88%, a factor of 0.79 where area scaling gives 0.71, which the samples' error allows. The slowest column's settling sigma falls from 26.8 to 22.2 ns, and what mismatch adds to the settling without mismatch (the slowest column's mean plus three sigma less the settling at ibias times 1) falls from 105.3 to 87.8 ns. The longer devices mirror less current, though. Without mismatch the 0.5 um sink carries 1.14 times ibias at its operating point and the 0.71 um sink 1.02 times, so the column current falls by 10% (0.5939 against 0.6620 uA), the settling without mismatch rises from 890.4 to 977.7 ns, and the slowest column's mean plus three sigma rises from 995.7 to 1065.5 ns. At the same ibias the doubled area therefore makes the row worse. To help the row it needs ibias raised by about 11.5% to give back the column current, which costs supply current and was not run.
+
+### The sizer's estimate
+
+A search can't run 40 settle runs a corner for each candidate, so the sizer holds the row through an estimate that costs one more operating-point deck and one settle run a corner and code (sweep_sizer/estimate.py). The column-current bench (benches/column_current.sp) holds the four columns' shares of the bias mirror (cell column_bias: the reference quarter, the decoupling and the sink, written from the column cell's own lines) on one ibias line with each column line at vdd - 0.6 V, and solves 40 mismatch samples in one ngspice process, each parsed afresh after `setseed` with its number. From the samples it takes the least of the four columns' currents in each sample, and the mean of that less three sigma, as a fraction of the mean column current. The settle bench then runs once without mismatch at ibias scaled by that fraction, and its settling is the estimate. Because the least column's current includes the reference's part, which moves all four columns, and each sink's own part, the estimate follows both. The column-current bench leaves out the DAC, whose 63 units a column would make each sample about ten times dearer to parse, so the same fraction serves code 63, where it is pessimistic.
+
+`studies/settling_estimate.py` compares the estimate with the row's own statistic from 40 samples of the settle bench at schematic level (seeds 1 to 40, as sign-off draws them). For the sizes before this change (committed at 40a535f) and for the sized point of this change, it gave:
+
+| point | sizes | nominal (ns) | one column's current sigma (%) | least column's fraction | estimate (ns) | 40-sample mean + 3 sigma (ns) | bench / estimate |
+|---|---|---|---|---|---|---|---|
+| ss_hot, trim 0 | 40a535f | 870.9 | 5.09 | 0.831 | 1007.1 | 973.0 | 0.966 |
+| ff_hot, trim 0 | 40a535f | 890.4 | 5.07 | 0.832 | 1031.0 | 995.7 | 0.966 |
+| ss_hot, trim 1 | 40a535f | 638.5 | 5.09 | 0.831 | 720.5 | 647.6 | 0.899 |
+| ff_hot, trim 1 | 40a535f | 635.6 | 5.07 | 0.832 | 719.3 | 641.1 | 0.891 |
+| ss_hot, trim 0 | sized point | 796.0 | 4.61 | 0.845 | 903.2 | 886.3 | 0.981 |
+| ff_hot, trim 0 | sized point | 816.1 | 4.60 | 0.845 | 927.2 | 909.5 | 0.981 |
+| ss_hot, trim 1 | sized point | 668.3 | 4.61 | 0.845 | 744.3 | 677.7 | 0.911 |
+| ff_hot, trim 1 | sized point | 667.7 | 4.60 | 0.845 | 746.3 | 674.1 | 0.903 |
+
+The estimate lies 2 to 3% above the bench at code 0 and 10% above at code 63. At code 63 the settling follows the bias far more than the column current, so a lower ibias overstates the spread. Against extraction, the extracted tile's 40-sample figure at 40a535f was 1.018 times the estimate at code 0 (1049.4 against 1031.0 ns at ff_hot) and 1.10 to 1.11 times at code 63 (798.6 against 719.3 ns at ff_hot, 793.3 against 720.5 ns at ss_hot). The bands on the row in sizing/pixel_tile.toml (5% at code 0, 15% at code 63) cover that with room for the spread between designs. Each estimate cost 16 to 19 CPU s of ngspice for both corners and codes, against about 500 CPU s for the 160 runs of the bench. The one-column sigma of the column-current bench agrees with Pelgrom's rule at the mirror's own gm/Id (5.07% against 5.17% at ff_hot, tests/test_estimate.py).
+
+### The reference and the trim DAC
+
+The reference's part cannot be taken down by growing the reference with the sink, because the DAC's units mirror the same bias line. `studies/reference_dac.py` holds the four columns' lines at vdd - 0.6 V and prints each column's current at code 0 and code 63 for a few sizes of the sink and the reference quarter, at schematic level without mismatch. Run on the committed sizes/pixel_tile.toml at commit 40a535f (with the working tree of this change), it gave:
+
+| sink, reference quarter (um) | DAC at code 63, tt (uA) | ss_cold | ff_hot | bias line at tt (V) |
+|---|---|---|---|---|
+| 12/0.5, 3/0.5 (committed) | 1.281 | 1.219 | 1.317 | 0.519 |
+| 24/0.5 or 48/2, reference kept | 1.281 | 1.219 | 1.317 | 0.519 |
+| 24/0.5, 6/0.5 (twice the width) | 0.675 | 0.630 | 0.703 | 0.489 |
+| 17/0.71, 4.25/0.71 (twice the area, W/L kept) | 0.801 | 0.781 | 0.831 | 0.497 |
+| 24/1, 6/1 (four times the area, W/L kept) | 0.589 | 0.464 | 0.737 | 0.483 |
+| 48/2, 12/2 (sixteen times the area, W/L kept) | 0.421 | 0.360 | 0.473 | 0.468 |
+
+Widening the reference lowers the bias line and with it the DAC's current in proportion, and a longer reference at the same W/L lowers it too, because the kit's nfet has a lower threshold at 1 or 2 um than at 0.5 um. Four times the reference's area leaves the DAC 0.38 to 0.56 of its current, and its span with it, so the fixed calibration step of 26.3 mV, half the span at ss_cold (see Calibration), would clip most columns. The DAC's current also follows ibias, which is the reference's current. The sizer therefore varies the sink's width and length and keeps the reference and ibias as they are (sizing/pixel_tile.toml), so that the sink alone sets the column current. A sink of another length mirrors another multiple of ibias (a 48/2 um sink carries 3.3 times the committed sink's current at tt with the reference kept), which the search sees in the supply and settling rows. The reference's common part stays until the whole-tile sizing sizes the reference, ibias and the DAC against the offset rows.
+
+### Bias line kick at the largest sink
+
+The four sinks, the trim units and the decoupling device share one bias line, so each column's step couples into the line through the gate-drain capacitance of its sink and, with the trim switches on, of its trim units (DR-5). `studies/bias_kick.py` runs a copy of the settle bench that also writes v(ibias), at schematic level without mismatch at ff_hot and ss_hot, trim 0 and 1, with 2 pF on every column. It takes the committed sizes, the largest sink of the sizer's bounds (48/2 um) and a 48/0.5 um sink, each at the ibias that puts the committed sink's current on it at trim 0 (found by operating points at two values and log-log interpolation, each checked by one more operating point, to 0.1%), the largest sink with the decoupling device doubled to 8/2 um, and the largest sink with and without the doubled decoupling at the committed ibias, as the sizer holds it. The kick is the bias line's greatest excursion during a read from its value 2 ns before the read's edge. Run it with `build/venv/bin/python studies/bias_kick.py`; the figures below come from that command on the working tree of this change (commit 40a535f with the change's uncommitted files), 130 CPU s of ngspice.
+
+| figure | corner | committed 12/0.5 | 48/2, same sink current | 48/0.5, same sink current | 48/2, decap 8/2, same sink current | 48/2, committed ibias | 48/2, decap 8/2, committed ibias |
+|---|---|---|---|---|---|---|---|
+| ibias (uA) | ff_hot | 0.580 | 0.189 | 0.144 | 0.189 | 0.580 | 0.580 |
+| sink current at trim 0 (uA) | ff_hot | 0.662 | 0.662 | 0.662 | 0.662 | 1.972 | 1.972 |
+| DAC current at code 63 (uA) | ff_hot | 1.315 | 0.471 | 0.367 | 0.471 | 1.313 | 1.313 |
+| settling, trim 0 (ns) | ff_hot | 890.4 | 1220.9 | 1303.8 | 1199.9 | 965.9 | 981.5 |
+| settling, trim 0 (ns) | ss_hot | 870.9 | 1129.2 | 1214.4 | 1106.8 | 984.3 | 1002.1 |
+| settling, trim 1 (ns) | ff_hot | 635.6 | 1293.4 | 1385.3 | 1276.4 | 1115.4 | 1148.0 |
+| settling, trim 1 (ns) | ss_hot | 638.5 | 1202.3 | 1341.5 | 1176.2 | 1160.4 | 1195.8 |
+| kick at the reset read, trim 0 (mV) | ff_hot | 8.6 | 38.8 | 35.4 | 37.1 | 38.8 | 37.1 |
+| kick at the reset read, trim 1 (mV) | ff_hot | 66.1 | 67.9 | 84.7 | 64.7 | 69.0 | 65.9 |
+| bias line 1 us into the reset read less its operating point, trim 0 (mV) | ff_hot | 0.02 | 1.75 | 1.76 | 1.74 | 0.38 | 0.41 |
+
+The committed decoupling does not hold the kick at the largest sink to its value at the committed sink, and a larger decoupling device does not help there. At trim 0 the kick is 4.5 times larger, and most of it is the read's step undoing the precharge's step 100 ns before, from which the line has not recovered: at trim 0 the line enters the reset read 24 to 35 mV below its operating point at the 48 um sinks against 5 to 6 mV at the committed sink. What slows the read is the line's slow return, because the larger sink puts up to 96 um2 of gate a column on the line while the reference quarter's drive stays. Doubling the decoupling device lowers the kick by 4 to 5% at the same sink current and slows the settling at the committed ibias by 1.6 to 3%, because it adds capacitance to the line that the reference must recharge. At the committed ibias the largest sink carries three times the current and still settles more slowly than the committed sink (966 against 890 ns at ff_hot, trim 0; 1115 against 636 ns at trim 1). Every settle bench switches the four columns together, so the sizer sees this cost of the sink's area in the settling rows of every candidate, and the search keeps the area where the kick's cost stays under the mismatch it removes. The decoupling stays as it is.
 
 ## Layout
 
