@@ -108,7 +108,7 @@ The extracted tile meets every row that the sweep's point met, so its sizes repl
 
 ### Study of the sink and the settling row over mismatch
 
-The settling row over mismatch missed at the first study's point (1049.4 ns at ff_hot, trim 0, after extraction), so the sizer was run again with the sink's width and length as variables in place of ibias, and with the row's estimate and bands. The study was run by `build/venv/bin/python -m sweep_sizer size --storage /tmp/study/pixel_tile_sink-tpe-seed1.db --output /tmp/study/sizes.toml` on the working tree of this change before its commit (TPE, seed 1, 144 trials in 12 batches of 12), which took 2210 s on the build machine (8 cores) while other runs shared it. 26 of the 144 candidates were feasible and none failed. Every feasible candidate kept the sink near the first study's (14.4 to 17.6 um wide, 0.5 to 0.6 um long), because a larger sink slows the bias line's recovery more than its smaller mismatch helps (doc/tile.md, "Bias line kick at the largest sink"). The best point, trial 32, was found in the third batch, and the other 112 trials did not improve on it.
+The settling row over mismatch missed at the first study's point (1049.4 ns at ff_hot, trim 0, after extraction), so the sizer was run again with the sink's width and length as variables in place of ibias, and with the row's estimate and bands. The study was run by `build/venv/bin/python -m sweep_sizer size --storage /tmp/study/pixel_tile_sink-tpe-seed1.db --output /tmp/study/sizes.toml` on the working tree of this change before its commit (TPE, seed 1, 144 trials in 12 batches of 12), which took 2210 s on the build machine (8 cores) while other runs shared it. 26 of the 144 candidates were feasible and none failed. Every feasible candidate kept the sink near the first study's (14.4 to 17.6 um wide, 0.5 to 0.6 um long), because a larger sink slows the bias line's recovery more than its smaller mismatch helps (doc/tile.md, "Bias line kick at the largest sink"). The best point, trial 32, was found in the third batch, and the other 112 trials did not improve on it. In that run the column-current bench shared the batch runner's decks. It has since run one candidate a process, which is cheaper (doc/performance.md, "Estimate of settling over mismatch") and gave the same estimate at the sized point (927.2 ns at ff_hot, trim 0, in `studies/settling_estimate.py`). `make size` was not run again on a clean clone, so that the committed code reproduces the whole study is not shown.
 
 | variable | this study's point | first study's point |
 |---|---|---|

@@ -19,7 +19,7 @@ Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE t
 | column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss |
 | column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss |
 
-The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries the ibias current times the sink's W/L over the whole reference's (12/0.5 against 4 x 3/0.5, so one times ibias). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn as one finger with its width across the p-well hole, and the column's wide devices are folded into fingers of at most 2 um, which LVS merges back into one device each.
+The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries about the ibias current times the sink's W/L over the whole reference's at equal lengths (15.2/0.5 against 4 x 3/0.5, so about 1.27 times ibias). The sink's drain sits near the read level while the reference's sits at its gate, so at ff_hot a 12/0.5 um sink carried 1.14 times ibias ("Settling over mismatch"), and a sink of another length mirrors another multiple, because the kit's threshold falls with length ("The reference and the trim DAC"). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn as one finger with its width across the p-well hole, and the column's wide devices are folded into fingers of at most 2 um, which LVS merges back into one device each.
 
 Every transistor in the rendered netlists carries its drain and source junction areas and perimeters (ad, as, pd, ps), which sweep_sizer/geometry.py computes from the same finger geometry that the generators draw (contact columns 0.29 um long, the column's folds and the trim unit rows). Schematic-level figures therefore include the junction capacitance that extraction finds. tests/test_geometry.py draws the pixel and the column, extracts them with Magic and compares the junction area and perimeter on every net that holds no tap, where Magic's values agree exactly.
 
@@ -148,7 +148,7 @@ With the 0.42/3.6 um unit of the sized point the DAC's span at ss_cold was too n
 
 On the extracted tile the 2.6 um unit spans 52.64 mV at ss_cold, 59.08 mV at tt and 66.37 mV at ff_hot without mismatch (the same run), and at schematic level the DAC draws 1.27 uA at code 63 at tt, where the 3.6 um unit drew 0.96 uA (the current test of tests/test_doubled_trim_lsb.py, which prints the design's current, run at both lengths). Two units still fit a row, so the column's height is unchanged.
 
-The wider span raised the LSB, and the residual with it. The offset rows are met at tt and ss_cold, and three of the four columns miss at ff_hot (up to 1.053 mV), where the LSB is largest (doc/datasheet.md, "Offset"). The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing, and the offset rows stay on signoff/pending with their figures until then.
+The wider span raised the LSB, and the residual with it. At the first study's sizes the offset rows were met at tt and ss_cold, and three of the four columns missed at ff_hot (up to 1.053 mV in the clean-clone CI run of 4f73e35), where the LSB is largest. At the second study's sizes, with the 23.8 mV step, every offset row is met at every offset corner, the worst column reading 0.916 mV at ff_hot (doc/datasheet.md, "Offset"). The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing.
 
 ### Temperature
 
@@ -370,4 +370,4 @@ The supply bench runs in the dark, where the read levels, and with them the rech
 
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners, settling_mismatch over 40 samples at ss_hot and ff_hot, and the four offset rows over 40 samples at tt, ss_cold and ff_hot, all on the extracted tile. The faults check plants the halved follower width and the doubled trim unit in copies and expects the settling row and offset_col0 to fail. What is not met, and the parts of the plan that are not built yet, are listed on signoff/pending, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction.
+`make test` builds the tile and runs the unit tests beside `signoff run signoff/pixel_tile.toml`, which runs whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners, settling_mismatch over 40 samples at ss_hot and ff_hot, and the four offset rows over 40 samples at tt, ss_cold and ff_hot, all on the extracted tile. The faults check plants the doubled trim unit and the halved follower width in copies and expects offset_col0 to fail on the first, and the settling row and the settling row over mismatch, one entry each, on the second. The halved copy passes the settling row, and that entry is listed on signoff/pending with its figure, with the parts of the plan that are not built yet, so the verdict is SIGNOFF OPEN. The datasheet (doc/datasheet.md) gives every figure at schematic level and after extraction.
