@@ -49,12 +49,8 @@ signoff: tile
 unit: setup
 	$(PYTHON) -m pytest -q -rxX -n $$(nproc) tests
 
-# The unit tests run beside the sign-off run, whose faults check leaves cores idle while the
-# doubled-LSB copy's samples finish; their log is printed when both have ended
-test: setup tile
-	$(PYTHON) -m pytest -q -rxX -n $$(nproc) tests > $(BUILD)/unit.log 2>&1 & unit=$$!; \
+test: unit tile
 	signoff run signoff/pixel_tile.toml; status=$$?; \
-	wait $$unit; tests=$$?; echo "unit tests:"; cat $(BUILD)/unit.log; [ $$tests -eq 0 ] || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(PYTHON) -m sweep_sizer evaluate || status=1; exit $$status
 

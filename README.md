@@ -11,7 +11,7 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: sets up a Python environment in build/venv, renders the netlists, draws the layouts and runs `signoff run signoff/pixel_tile.toml` |
-| `make test` | the tests: the tile build, then the unit tests beside the whole sign-off run, then the unit tests' log and signoff/pending, then `make evaluate`'s table; it fails when sign-off fails, a unit test fails or a figure can't be measured |
+| `make test` | the tests: unit tests, then the tile build and the whole sign-off run, which prints signoff/pending, then `make evaluate`'s table; it fails when a unit test fails, sign-off fails or a figure can't be measured |
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
