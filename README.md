@@ -48,10 +48,10 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit 4f73e35 with an empty HOME, `bash .ci/run` took 1101 s on the build machine (8 cores). The unit tests, which run in parallel with one worker a core, took 176 s. In the sign-off run the spec check took 238 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 637 s, because signoff gives each of the two faults half the cores and the doubled-LSB copy runs the 120 offset samples of offset_col0 again. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
+On a clean clone of commit abe82f3 with an empty HOME, `bash .ci/run` took 1282 s on the build machine (8 cores), 82 s over the 20 minutes that a CI run on eight cores should stay under. The unit tests, which run in parallel with one worker a core, took 199 s. In the sign-off run the spec check took 191 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 853 s. signoff runs the three fault entries at once with half the cores each, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again at about 13.5 CPU s each, ends last. The halved-follower entry on settling_mismatch runs 160 settle runs more than the sizes of commit 4f73e35 had, whose run took 1101 s (637 s for two fault entries). The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
 
-One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.7 to 8.3 CPU s on the extracted tile and 14.8 to 17.3 CPU s on the doubled-LSB copy, averaged at each offset corner, in the clean-clone run of commit 27d311b. That run, held to six cores by `taskset -c 2-7` while the two-core run below used the other two, took 1252 s: 198 s of unit tests, 307 s for the spec check and 689 s for the faults check.
+One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.1 to 7.6 CPU s on the extracted tile and 13.5 to 13.6 CPU s on the doubled-LSB copy, averaged at each offset corner, in that run. On a clean clone of commit 03b1f64, with the same code and sizes, held to six cores by `taskset -c 2-7`, `bash .ci/run` took 1507 s: 247 s of unit tests, 289 s for the spec check and 927 s for the faults check.
 
-On a second clean clone of commit 27d311b, held to two cores by `taskset -c 0,1` on the same machine, `bash .ci/run` took 3365 s (56 minutes): 450 s of unit tests, 846 s for the spec check and 1989 s for the faults check, with the same verdict and figures. That leaves about four minutes to the 60 that CI may take on a two-core machine. With two cores signoff runs each fault on one, so the doubled-LSB copy's 120 offset samples, about 16 CPU s each, run one after another.
+On a clean clone of 03b1f64 held to two cores by `taskset -c 0,1` the unit tests took 450 s and the spec check 796 s; that run was stopped in its faults check, and a whole two-core run is not measured yet. With the faults check's three entries at one core each and the doubled-LSB copy's 120 samples one after another, about 2000 s more are expected, about 3350 s in all, against the 60 minutes that CI may take on a two-core machine.
 
-The recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores). It evaluated 96 candidates, found the same best point (trial 90, 3.848 uA at schematic level) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The trim unit has been shortened since (doc/sizing.md).
+The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second, which gave the present sizes, took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine, and was not run again on a clean clone (doc/sizing.md).
