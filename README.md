@@ -52,6 +52,6 @@ On a clean clone of commit abe82f3 with an empty HOME, `bash .ci/run` took 1282 
 
 One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.1 to 7.6 CPU s on the extracted tile and 13.5 to 13.6 CPU s on the doubled-LSB copy, averaged at each offset corner, in that run. On a clean clone of commit 03b1f64, with the same code and sizes, held to six cores by `taskset -c 2-7`, `bash .ci/run` took 1507 s: 247 s of unit tests, 289 s for the spec check and 927 s for the faults check.
 
-On a clean clone of 03b1f64 held to two cores by `taskset -c 0,1` the unit tests took 450 s and the spec check 796 s; that run was stopped in its faults check, and a whole two-core run is not measured yet. With the faults check's three entries at one core each and the doubled-LSB copy's 120 samples one after another, about 2000 s more are expected, about 3350 s in all, against the 60 minutes that CI may take on a two-core machine.
+On a clean clone of commit b4ea237 (the same code and sizes as abe82f3), `bash .ci/run` took 1351 s held to six cores by `taskset -c 2-7` (208 s of unit tests, 256 s for the spec check, 845 s for the faults check) and, on a second clean clone at the same time, 2932 s (49 minutes) held to two cores by `taskset -c 0,1`: 398 s of unit tests, 759 s for the spec check and 1706 s for the faults check, with the same verdict and figures. That leaves about eleven minutes to the 60 that CI may take on a two-core machine. With two cores signoff runs each fault entry on one, so the doubled-LSB copy's 120 offset samples run one after another.
 
 The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second, which gave the present sizes, took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine, and was not run again on a clean clone (doc/sizing.md).
