@@ -48,7 +48,7 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit abe82f3 with an empty HOME, `bash .ci/run` took 1282 s on the build machine (8 cores), 82 s over the 20 minutes that a CI run on eight cores should stay under. The unit tests, which run in parallel with one worker a core, took 199 s. In the sign-off run the spec check took 191 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 853 s. signoff runs the three fault entries at once with half the cores each, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again at about 13.5 CPU s each, ends last. The halved-follower entry on settling_mismatch runs 160 settle runs more than the sizes of commit 4f73e35 had, whose run took 1101 s (637 s for two fault entries). The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
+On a clean clone of commit abe82f3 with an empty HOME, `bash .ci/run` took 1282 s on the build machine (8 cores), 82 s over the 20 minutes that a CI run on eight cores should stay under. The unit tests, which run in parallel with one worker a core, took 199 s. In the sign-off run the spec check took 191 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 853 s. signoff runs the three fault entries at once with half the cores each, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again at about 13.5 CPU s each, ends last. The halved-follower entry on settling_mismatch adds 160 settle runs of its copy against the run of commit 4f73e35, which took 1101 s with 637 s for two fault entries. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
 
 One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.1 to 7.6 CPU s on the extracted tile and 13.5 to 13.6 CPU s on the doubled-LSB copy, averaged at each offset corner, in that run. On a clean clone of commit 03b1f64, with the same code and sizes, held to six cores by `taskset -c 2-7`, `bash .ci/run` took 1507 s: 247 s of unit tests, 289 s for the spec check and 927 s for the faults check.
 
