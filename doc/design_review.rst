@@ -273,3 +273,38 @@ Of this review's findings (DR-34 to DR-41), the table carries those whose part i
      - high
      - The sink's width and length are variables, so the search can buy the margin with the sink's area, which costs no current, where that pays. The twin is reported on both settling rows, the mismatch row through the same estimate. A second fault entry, ``halved_follower_width_mismatch``, judges the same patch on spec:settling_mismatch, and the first entry stays. The design is not narrowed to catch either.
      - The recorded study pixel_tile_sink-tpe-seed1 (doc/sizing.md): the sink went from 12 to 15.2 um, and the column current rose 13%, because a larger sink slows the bias line's recovery (doc/tile.md, "Bias line kick at the largest sink"). The twin reads 919.7 ns on the settling row and 1028.8 ns on the estimate over mismatch at ss_hot at schematic level. In ``signoff run`` the entry on spec:settling_mismatch catches the patch at 1071.0 ns, and the entry on spec:settling does not (976.9 ns); signoff/pending lists it with that figure.
+
+Review of the search's cost and reach
+-------------------------------------
+
+DR-36 and DR-39 to DR-41 come with the search corners and the coordinate search (doc/sizing.md, "Search corners and the coordinate search").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-36
+     - A local search along the bias alone can't bring the seeds together: three TPE studies of 96 evaluations ended at 3.848, 4.252 and 4.207 uA, and the seeds differ in settling per unit of bias, which the follower length and the photodiode set.
+     - medium
+     - After the sampler a coordinate search runs over every variable on its grid from the best point, with the sink's width searched down again after each kept move; its points are trials of the same study, counted apart from the sampler's.
+     - TODO_DR36
+   * - DR-39
+     - The plan claimed about 5 tile bench runs a candidate; the gain's worst corner moves over all seven, so by the plain rule a candidate runs about 9, and each kept move of the search pays all 28.
+     - medium
+     - The gain is searched at ss_cold only, where the transfer bench runs for the swing (``search_corners`` in sizing/pixel_tile.toml), and met at every corner by the run of each new best point. ``benchmarks/corner_sets.py`` runs the same study with the search corners and at every corner side by side and prints the CPU seconds of each.
+     - TODO_DR39
+   * - DR-40
+     - Sets that grow only through the runs of new best points never learn from ordinary candidates, and trials feasible at fewer corners would read as feasible.
+     - medium
+     - Each candidate also runs one corner of each row outside its set, drawn from its batch, position and the row's place. Each trial records its corners and whether they were all of them; the best point, the convergence curves and the progress bar's count take only trials run at every corner, and the report marks the others.
+     - ``tests/test_search.py``: a better candidate whose worst swing lies at a corner outside its set and not drawn for it is run at every corner before it is taken and the corner joins the set; one that breaks the band there is not taken; a candidate no better than the best keeps its search corners and is never taken; a stand-in study killed inside and after a sampler batch and a search batch resumes with the stored sets, trials and best point of an unbroken one. TODO_DR40
+   * - DR-41
+     - A band set again from the excess at the same corner misses extraction moving the worst corner (settling at code 63: ss_hot at schematic level, ff_hot after extraction).
+     - medium
+     - Each band is checked against the extracted worst of the seven corners over the schematic worst at the row's search corners, and is not loosened below what that needs.
+     - TODO_DR41

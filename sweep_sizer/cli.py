@@ -1,6 +1,7 @@
 """sweep-sizer command"""
 
 import argparse
+import dataclasses
 import shutil
 import sys
 import tempfile
@@ -24,7 +25,11 @@ def size_command(arguments):
         batch = arguments.batch or study.batch
         if trials < 1 or batch < 1:
             raise sizing.SizingError("trials and batch must be at least 1")
-        name = arguments.study or f"{study.name}-{sampler}-seed{seed}"
+        if arguments.points is not None and arguments.points < 0:
+            raise sizing.SizingError("points must be 0 or more")
+        if arguments.all_corners:
+            plan.search = dataclasses.replace(plan.search, sets=False)
+        name = arguments.study or f"{study.name}-{sampler}-seed{seed}" + ("-all" if arguments.all_corners else "")
         storage = arguments.storage or str(render.ROOT / "build" / "sizing" / f"{name}.db")
         output = None if arguments.no_write else Path(arguments.output or plan.sizes_path)
     except sizing.SizingError as error:
@@ -33,7 +38,7 @@ def size_command(arguments):
     work = Path(arguments.work) if arguments.work else Path(tempfile.mkdtemp(prefix="sweep_sizer_size_"))
     try:
         code = sizer.run(plan, sampler, seed, trials, batch, storage, name, work, output,
-                         keep=arguments.work is not None)
+                         keep=arguments.work is not None, points=arguments.points)
     except (sizing.SizingError, drivers.StudyError, runner.RunnerError, decks.RunError, SizesError,
             spec.SpecError) as error:
         print(f"sweep-sizer: error: {error}", file=sys.stderr)
@@ -139,6 +144,10 @@ def main(argv=None):
     size_parser.add_argument("--seed", type=int)
     size_parser.add_argument("--trials", type=int, help="the study's count of trials")
     size_parser.add_argument("--batch", type=int, help="candidates a batch (for de, a generation)")
+    size_parser.add_argument("--points", type=int, help="the coordinate search's budget of points (the sizing "
+                             "file's unless given; 0 for no search)")
+    size_parser.add_argument("--all-corners", action="store_true", help="run every candidate at every search "
+                             "corner instead of each row at its own corners")
     size_parser.add_argument("--study", help="study name (NAME-SAMPLER-seedSEED of the sizing file by default)")
     size_parser.add_argument("--storage", help="an SQLite file or any storage URL that Optuna takes "
                              "(build/sizing/STUDY.db by default)")

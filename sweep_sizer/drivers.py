@@ -18,7 +18,7 @@ from .sizing import SizingError
 # Energies that rank every feasible candidate ahead of every infeasible one, and a failed run last
 INFEASIBLE = 1e3
 FAILED = 1e6
-SETTINGS = ("sampler", "seed", "batch", "space")
+SETTINGS = ("sampler", "seed", "batch", "space", "corners", "search")
 
 optuna.logging.set_verbosity(optuna.logging.WARNING)
 warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
@@ -90,10 +90,10 @@ def open_study(storage, name, settings):
     stored = study.user_attrs
     if not stored:
         for key in SETTINGS:
-            study.set_user_attr(key, settings[key])
+            study.set_user_attr(key, settings.get(key))
     else:
         for key in SETTINGS:
-            if stored.get(key) != settings[key]:
+            if stored.get(key) != settings.get(key):
                 raise StudyError(f"study {name} in {storage} was made with {key} = {stored.get(key)!r}, "
                                  f"not {settings[key]!r}; give another study name")
     return study
@@ -156,8 +156,8 @@ def tell(study, trial, result):
 def run_batches(study, variables, trials, batch, evaluate, choose, on_batch=None):
     """Ask, evaluate and tell batch after batch, resuming where the stored study stops.
 
-    choose(batch, position) gives the sampler of one place or the point that it must be."""
-    distributions = space(variables)
+    choose(batch, position) gives the sampler of one place or the point that it must be.
+    evaluate(points, batch, positions) scores the points of the places not yet evaluated."""
     again = recover(study)
     done = evaluated(study)
     for number in range(math.ceil(trials / batch)):
@@ -168,24 +168,35 @@ def run_batches(study, variables, trials, batch, evaluate, choose, on_batch=None
         asked = []
         for place in places:
             sampler, fixed = choose(*place)
-            fixed = again.get(place, fixed)
-            if fixed is not None:
-                study.enqueue_trial(fixed)
-            study.sampler = sampler
-            trial = study.ask(distributions)
-            trial.set_user_attr("worker", worker_id())
-            trial.set_user_attr("batch", place[0])
-            trial.set_user_attr("position", place[1])
-            asked.append(trial)
-        points = [point_of(variables, trial.params) for trial in asked]
-        results = evaluate(points, number)
-        if len(results) != len(points):
-            raise StudyError(f"the evaluator gave {len(results)} scores for {len(points)} candidates")
-        for trial, result in zip(asked, results):
-            tell(study, trial, result)
-        if on_batch:
-            on_batch(study, number)
+            asked.append(ask(study, variables, place, sampler, again.get(place, fixed), {"phase": "sampler"}))
+        score(study, variables, number, asked, evaluate, on_batch)
     return study
+
+
+def ask(study, variables, place, sampler, fixed=None, attributes=None):
+    """Ask the trial of one place, at a fixed point when one is given, and record its place."""
+    if fixed is not None:
+        study.enqueue_trial(fixed)
+    study.sampler = sampler
+    trial = study.ask(space(variables))
+    trial.set_user_attr("worker", worker_id())
+    trial.set_user_attr("batch", place[0])
+    trial.set_user_attr("position", place[1])
+    for key, value in (attributes or {}).items():
+        trial.set_user_attr(key, value)
+    return trial
+
+
+def score(study, variables, number, asked, evaluate, on_batch=None):
+    """Evaluate the asked trials of one batch and tell the study their scores."""
+    points = [point_of(variables, trial.params) for trial in asked]
+    results = evaluate(points, number, [trial.user_attrs["position"] for trial in asked])
+    if len(results) != len(points):
+        raise StudyError(f"the evaluator gave {len(results)} scores for {len(points)} candidates")
+    for trial, result in zip(asked, results):
+        tell(study, trial, result)
+    if on_batch:
+        on_batch(study, number)
 
 
 def point_of(variables, params):
@@ -259,10 +270,21 @@ def run(study, kind, seed, variables, trials, batch, evaluate, on_batch=None):
     return run_optuna(study, kind, seed, variables, trials, batch, evaluate, on_batch)
 
 
-def best(study):
-    """The feasible trial of least objective, the earlier place on a tie, or None."""
+def confirmed(trial):
+    """Whether a trial ran at every search corner; a trial that records no corners ran at all of them."""
+    return trial.user_attrs.get("confirmed", True)
+
+
+def taken(trial):
+    """Whether a trial can be the best point: feasible and confirmed at every search corner."""
+    return trial.state == TrialState.COMPLETE and bool(trial.user_attrs.get("feasible")) and confirmed(trial)
+
+
+def best(study, before=None):
+    """The feasible trial of least objective that ran at every search corner, the earlier place on a
+    tie, or None; with before, only of the batches before that number."""
     found = [(place, trial) for place, trial in evaluated(study).items()
-             if trial.state == TrialState.COMPLETE and trial.user_attrs.get("feasible")]
+             if taken(trial) and (before is None or place[0] < before)]
     return min(found, key=lambda entry: (entry[1].value, entry[0]))[1] if found else None
 
 
@@ -272,10 +294,11 @@ def history(study):
 
 
 def convergence(study):
-    """The least feasible objective after each evaluation in place order, None until one is feasible."""
+    """The least objective of the trials that can be taken (feasible at every search corner) after
+    each evaluation in place order, None until there is one."""
     curve, least = [], None
     for _, trial in history(study):
-        if trial.state == TrialState.COMPLETE and trial.user_attrs.get("feasible"):
+        if taken(trial):
             least = trial.value if least is None else min(least, trial.value)
         curve.append(least)
     return curve

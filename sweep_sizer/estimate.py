@@ -69,39 +69,44 @@ def second_jobs(row, corners, names=None):
             for name in row_corners(row, corners, names) for conditions in row.conditions()]
 
 
-def currents(tables, rows, corners, work, batch, names=None, workers=None):
+def currents(tables, rows, corners, work, batch, names=None, workers=None, wanted=None):
     """The column-current runs of the tables: {job: [Outcome, ...]}.
 
     Each table runs in a process of its own, so that its cells hold numbers. With the design variables
     as expressions, each of the bench's 40 resets evaluates them all again, which cost about three times
-    the CPU time of a whole run in numbers."""
+    the CPU time of a whole run in numbers. With wanted (one set of the row's bench runs a table) a
+    table runs the column current only at the corners of its own runs."""
     jobs = first_jobs(rows, corners, names)
     found = {entry: [None] * len(tables) for entry in jobs}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or decks.workers()) as pool:
         futures = {(entry, index): pool.submit(batch, [table], [entry],
                                                work / f"current_{entry.corner.name}_{index:03d}", 1)
-                   for entry in jobs for index, table in enumerate(tables)}
+                   for entry in jobs for index, table in enumerate(tables)
+                   if wanted is None or any(run.corner == entry.corner for run in wanted[index])}
         for (entry, index), future in futures.items():
             found[entry][index] = future.result()[entry][0]
     return found
 
 
-def run(tables, rows, corners, work, batch, names=None, workers=None, first=None):
+def run(tables, rows, corners, work, batch, names=None, workers=None, first=None, wanted=None):
     """Each table's estimate of each row: {row name: {point label: figure}} or {"reason": text}.
+
+    wanted, when given, holds one set of the rows' bench runs (second_jobs) a table: a table is
+    estimated at those runs only, and the column current only at their corners.
 
     batch(tables, jobs, folder, workers) runs a bench as the runner does. The column-current runs come
     first, unless first holds their outcomes {job: [Outcome, ...]} already; the runs of the row's bench
     at each corner and condition then go at once, sharing the workers. A table whose column current or
     scaled run failed gets the reason instead of its figures."""
     if first is None:
-        first = currents(tables, rows, corners, work, batch, names, workers)
+        first = currents(tables, rows, corners, work, batch, names, workers, wanted)
     found = [dict() for _ in tables]
     reasons = [None] * len(tables)
     runs = {}
     for row in rows:
         for entry in second_jobs(row, corners, names):
             for index, table in enumerate(tables):
-                if reasons[index]:
+                if reasons[index] or (wanted is not None and entry not in wanted[index]):
                     continue
                 try:
                     ratio = ratio_of(first.get(current_job(entry.corner), [None] * len(tables))[index],

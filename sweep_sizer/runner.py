@@ -335,11 +335,13 @@ def run_chunk(job, build, entries, base, folder, timeout=None, keep_files=True):
 
 
 def run_batch(candidates, jobs, work, templates=TEMPLATES, workers=None, per_process=None, check_bins=True,
-              progress=None, timeout=None, keep_files=True):
+              progress=None, timeout=None, keep_files=True, subsets=None):
     """Figures of every candidate (a sizes table) for every job: {job: [Outcome, ...]} in candidate order.
 
     Candidates whose parameterised cells differ in structure run in separate decks. Each deck runs
-    in a run folder of its own, as many at once as workers (the cores this process may use)."""
+    in a run folder of its own, as many at once as workers (the cores this process may use). With
+    subsets ({job: candidate indices}) a job runs only for the candidates that it names, and the
+    others get an outcome whose reason says that they were not asked."""
     work = Path(work)
     jobs = list(dict.fromkeys(jobs))
     for entry in jobs:
@@ -374,8 +376,10 @@ def run_batch(candidates, jobs, work, templates=TEMPLATES, workers=None, per_pro
     tasks = []
     parts = max(1, math.ceil((workers or decks.workers()) / max(1, len(jobs))))
     for order, entry in enumerate(jobs):
-        for number, (build, members) in enumerate(builds):
-            base = members[0][1].parameters
+        for number, (build, everyone) in enumerate(builds):
+            base = everyone[0][1].parameters
+            members = everyone if subsets is None else [member for member in everyone
+                                                        if member[0] in subsets.get(entry, ())]
             chunks = per_process or max(1, math.ceil(len(members) / parts))
             for start in range(0, len(members), chunks):
                 part = [(index, prepared.parameters) for index, prepared in members[start:start + chunks]]
@@ -400,5 +404,7 @@ def run_batch(candidates, jobs, work, templates=TEMPLATES, workers=None, per_pro
     for entry in jobs:
         for index, outcome in enumerate(outcomes[entry]):
             if outcome is None:
-                outcomes[entry][index] = Outcome(reason="the runner lost this candidate")
+                asked = subsets is None or index in subsets.get(entry, ())
+                outcomes[entry][index] = Outcome(reason="the runner lost this candidate" if asked
+                                                 else f"not asked to run {entry.label}")
     return outcomes

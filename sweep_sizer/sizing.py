@@ -10,7 +10,7 @@ from . import estimate, evaluate, measures, render, runner, sizes, spec
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "pixel_tile.toml"
 SAMPLERS = ("tpe", "random", "de")
-TOP_KEYS = {"spec", "sizes", "benches", "corners", "objective", "study", "variable", "guard", "twin"}
+TOP_KEYS = {"spec", "sizes", "benches", "corners", "objective", "study", "variable", "guard", "twin", "search"}
 
 
 class SizingError(ValueError):
@@ -42,10 +42,13 @@ class Variable:
 
 @dataclasses.dataclass(frozen=True)
 class Guard:
-    """A guard band on one row at some of its conditions; band is a fraction of the limit."""
+    """A guard band on one row at some of its conditions; band is a fraction of the limit.
+
+    fixed, when given, names the corners where the search runs the row instead of its learnt set."""
     row: spec.Row
     at: tuple
     band: float
+    fixed: tuple | None = None
 
     @property
     def label(self):
@@ -95,6 +98,25 @@ class Study:
     batch: int
 
 
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """The coordinate search after the sampler and the search corners.
+
+    points: the search's budget of evaluations; bias: the variable searched down after each kept
+    move (None for none); start: the first moves' size in grid steps; sets: whether each row runs at
+    its own learnt corners (True) or every candidate at every search corner (False); depth: the
+    grid steps down that one round of the bias tries, one point each."""
+    points: int
+    bias: str | None
+    start: int
+    sets: bool = True
+    depth: int = 4
+
+    def settings(self, guards):
+        return {"bias": self.bias, "start": self.start, "sets": self.sets, "depth": self.depth,
+                "fixed": {guard.label: list(guard.fixed) for guard in guards if guard.fixed}}
+
+
 @dataclasses.dataclass
 class Sizing:
     path: Path
@@ -109,26 +131,48 @@ class Sizing:
     twin: Twin | None
     study: Study
     left: tuple
+    search: Search | None = None
 
     def estimated_rows(self):
         """The guarded rows with samples, each once, in the guards' order."""
         return list(dict.fromkeys(guard.row for guard in self.guards if guard.estimated))
 
-    def jobs(self):
-        """Each guard's jobs at the search corners, and every job once; the rows with samples are
-        estimated apart (sweep_sizer.estimate)."""
+    def all_corners(self):
+        """Every guard at every search corner: {guard label: corner names}."""
+        return {guard.label: tuple(self.corners) for guard in self.guards}
+
+    def objective_corners(self, plan):
+        """The objective's corners under a plan: those of the guards on its row."""
+        names = {name for guard in self.guards if guard.row is self.objective for name in plan[guard.label]}
+        return [name for name in self.corners if name in names]
+
+    def jobs(self, plan=None):
+        """Each guard's jobs at its corners in plan ({guard label: corner names}, every search corner
+        when None), the objective's and every job once; the rows with samples are estimated apart
+        (sweep_sizer.estimate)."""
+        plan = plan or self.all_corners()
         found = {}
         for guard in self.guards:
             if guard.estimated:
                 continue
-            names = [name for name in (guard.row.corners or self.corners) if name in self.corners]
+            names = [name for name in (guard.row.corners or self.corners)
+                     if name in self.corners and name in plan[guard.label]]
             found[guard] = [runner.job(guard.row.bench, self.corners[name], conditions)
                             for name in names for conditions in guard.row.conditions() if guard.covers(conditions)]
+        chosen = self.objective_corners(plan)
         objective = [runner.job(self.objective.bench, self.corners[name], conditions)
-                     for name in (self.objective.corners or self.corners) if name in self.corners
+                     for name in (self.objective.corners or self.corners) if name in chosen
                      for conditions in self.objective.conditions()]
         unique = list(dict.fromkeys([entry for entries in found.values() for entry in entries] + objective))
         return found, objective, unique
+
+    def estimate_runs(self, plan=None):
+        """The estimated rows' bench runs under a plan: the set of sweep_sizer.estimate.second_jobs
+        at each estimated guard's corners and conditions."""
+        plan = plan or self.all_corners()
+        return {entry for guard in self.guards if guard.estimated
+                for entry in estimate.second_jobs(guard.row, self.corners, plan[guard.label])
+                if guard.covers(dict(entry.conditions))}
 
     def twin_jobs(self, corners=None):
         """The twin's bench runs of its rows without samples; those with samples are estimated apart."""
@@ -219,7 +263,7 @@ def _variables(entries, base, where):
     return tuple(found)
 
 
-def _guards(entries, runnable, where):
+def _guards(entries, runnable, corners, where):
     if not isinstance(entries, list) or not entries:
         raise SizingError(f"{where} names no [[guard]]")
     by_name = {row.name: row for row in runnable}
@@ -237,7 +281,20 @@ def _guards(entries, runnable, where):
         at = entry.get("at", {})
         if not isinstance(at, dict):
             raise SizingError(f"{here}: 'at' is not a table")
-        found.append(Guard(row, tuple(sorted(at.items())), float(band)))
+        fixed = entry.get("search_corners")
+        if fixed is not None:
+            if not isinstance(fixed, list) or not fixed or not all(isinstance(name, str) for name in fixed):
+                raise SizingError(f"{here}: search_corners is not a list of corner names")
+            if any(name not in corners for name in fixed):
+                raise SizingError(f"{here}: search_corners names {[n for n in fixed if n not in corners][0]}, "
+                                  "which is not a search corner")
+            if row.samples is not None:
+                raise SizingError(f"{here}: a row with samples is searched at its learnt corners, not fixed ones")
+            fixed = tuple(name for name in corners if name in fixed)
+        unknown = sorted(set(entry) - {"row", "band", "at", "search_corners"})
+        if unknown:
+            raise SizingError(f"{here}: unknown key {unknown[0]}")
+        found.append(Guard(row, tuple(sorted(at.items())), float(band), fixed))
 
     # Require each row's conditions to be guarded exactly once
     for row in runnable:
@@ -312,7 +369,7 @@ def load(path=SIZING):
         left.remove((row, reason))
 
     variables = _variables(data.get("variable"), base, where)
-    guards = _guards(data.get("guard"), searched + estimated, where)
+    guards = _guards(data.get("guard"), searched + estimated, corners, where)
 
     # Objective
     objective = data.get("objective")
@@ -369,8 +426,33 @@ def load(path=SIZING):
                   _number(entry, "trials", here, True), _number(entry, "batch", here, True))
     if study.trials < 1 or study.batch < 1:
         raise SizingError(f"{here}: trials and batch must be at least 1")
+    search = _search(data.get("search"), variables, where)
     return Sizing(path, limits, sizes_path, base, variables, guards, matches[0], corners, tuple(benches),
-                  twin, study, tuple(left))
+                  twin, study, tuple(left), search)
+
+
+def _search(entry, variables, where):
+    """The [search] table: the coordinate search's budget, its bias variable and first step."""
+    here = f"{where}: search"
+    if entry is None:
+        raise SizingError(f"{where} has no [search] table")
+    if not isinstance(entry, dict):
+        raise SizingError(f"{here} is not a table")
+    unknown = sorted(set(entry) - {"points", "bias", "start", "sets", "depth"})
+    if unknown:
+        raise SizingError(f"{here}: unknown key {unknown[0]}")
+    points = _number(entry, "points", here, True)
+    start = _number(entry, "start", here, True)
+    depth = _number(entry, "depth", here, True)
+    if points < 0 or start < 1 or depth < 1:
+        raise SizingError(f"{here}: points must be 0 or more, and start and depth at least 1")
+    bias = entry.get("bias")
+    if bias is not None and not any(variable.name == bias for variable in variables):
+        raise SizingError(f"{here}: bias {bias!r} is not a design variable")
+    sets = entry.get("sets", True)
+    if not isinstance(sets, bool):
+        raise SizingError(f"{here}: sets is not true or false")
+    return Search(points, bias, start, sets, depth)
 
 
 @dataclasses.dataclass
@@ -391,10 +473,12 @@ class Score:
         return self.ok and all(margin >= 0 for margin in self.margins.values())
 
 
-def score(sizing, outcomes, index, estimated=None):
+def score(sizing, outcomes, index, estimated=None, plan=None):
     """A candidate's score from the runner's outcomes {job: [Outcome, ...]} and, for the rows with
-    samples, its estimates {row name: {point label: figure}} from sweep_sizer.estimate.run."""
-    guard_jobs, objective_jobs, _ = sizing.jobs()
+    samples, its estimates {row name: {point label: figure}} from sweep_sizer.estimate.run, each guard
+    taken at its corners in plan ({guard label: corner names}, every search corner when None)."""
+    plan = plan or sizing.all_corners()
+    guard_jobs, objective_jobs, _ = sizing.jobs(plan)
     result = Score()
     estimated = estimated or {}
     if any(guard.estimated for guard in sizing.guards) and "reason" in estimated:
@@ -412,7 +496,7 @@ def score(sizing, outcomes, index, estimated=None):
     def estimates_of(guard):
         given = estimated.get(guard.row.name, {})
         figures = {}
-        for entry in estimate.second_jobs(guard.row, sizing.corners):
+        for entry in estimate.second_jobs(guard.row, sizing.corners, plan[guard.label]):
             if guard.covers(dict(entry.conditions)):
                 label = evaluate.point_label(entry)
                 if label not in given:

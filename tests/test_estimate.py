@@ -181,3 +181,25 @@ def test_the_column_current_bench_against_a_nominal_operating_point(tmp_path):
     print(f"column current {figures['column_current']:.4f} uA, sigma {figures['column_sigma']:.2f} %, gm/Id "
           f"{gm_over_id:.2f} per volt, Pelgrom {hand:.2f} %")
     assert hand / 1.5 < figures["column_sigma"] < hand * 1.5
+
+
+def test_each_candidate_is_estimated_at_its_own_runs_only(tmp_path):
+    print("two candidates, one wanting ff_hot at code 0 and one ss_hot at code 1", flush=True)
+    batch, calls = fake_batch(lambda ibias, corner, trim: 1000.0 * 0.58 / ibias + (10.0 if trim else 0.0))
+    runs = {entry.label: entry for entry in estimate.second_jobs(ROW, CORNERS)}
+    wanted = [{runs["settle_ff_hot_cload_2p_trim_0"]}, {runs["settle_ss_hot_cload_2p_trim_1"]}]
+    found = estimate.run([BASE, BASE], [ROW], CORNERS, tmp_path, batch, workers=8,
+                         first=first_outcomes({"ss_hot": 0.80, "ff_hot": 0.90}, count=2), wanted=wanted)
+    assert found[0] == {"settling_mismatch": {"ff_hot cload=2p trim=0": pytest.approx(1000.0 / 0.9)}}
+    assert found[1] == {"settling_mismatch": {"ss_hot cload=2p trim=1": pytest.approx(1260.0)}}
+    assert sorted((count, labels[0]) for count, labels, _ in calls) == [
+        (1, "settle_ff_hot_cload_2p_trim_0"), (1, "settle_ss_hot_cload_2p_trim_1")]
+    batch, calls = fake_batch(lambda ibias, corner, trim: 900.0)
+    asked = []
+
+    def recording(tables, jobs, folder, workers):
+        asked.append(jobs[0].corner.name)
+        return {jobs[0]: [runner.Outcome(figures={"column_left_ratio": 0.9})]}
+
+    estimate.currents([BASE, BASE], [ROW], CORNERS, tmp_path, recording, wanted=[set(), wanted[1]])
+    assert asked == ["ss_hot"]

@@ -434,3 +434,15 @@ def test_trim_unit_too_long_for_the_column_is_rejected_alone(tmp_path):
     outcomes = runner.run_batch(tables, [runner.job(str(BENCH), TT)], tmp_path)[runner.job(str(BENCH), TT)]
     assert outcomes[0].ok
     assert "longer than a row of the column holds" in outcomes[1].reason
+
+
+def test_a_job_runs_only_for_the_candidates_that_its_subset_names(tmp_path):
+    print("two jobs, each asked for one of three candidates, against the batch of all", flush=True)
+    tables = [follower(0.84, 0.5), follower(0.84, 0.7), follower(0.84, 0.9)]
+    jobs = [runner.job(str(BENCH), TT, {"vpd": 1.2}), runner.job(str(BENCH), TT, {"vpd": 1.1})]
+    whole = runner.run_batch(tables, jobs, tmp_path / "whole")
+    part = runner.run_batch(tables, jobs, tmp_path / "part", subsets={jobs[0]: {2}, jobs[1]: {0, 1}})
+    assert level(part[jobs[0]][2]) == level(whole[jobs[0]][2])
+    assert [level(part[jobs[1]][index]) for index in (0, 1)] == [level(whole[jobs[1]][index]) for index in (0, 1)]
+    for entry, index in ((jobs[0], 0), (jobs[0], 1), (jobs[1], 2)):
+        assert not part[entry][index].ok and part[entry][index].reason.startswith("not asked to run")

@@ -76,12 +76,23 @@ def test_the_project_sizing_file_reads():
      "guard on settling_mismatch: none of its corners ss_hot, ff_hot is searched"),
     ((('"ss_hot", "ff_cold"', '"ss_hot", "nokit_hot"'),), "unknown corner nokit_hot"),
     ((('sampler = "tpe"', 'sampler = "cmaes"'),), "sampler must be one of"),
-    ((("trials = 144", "trials = 0"),), "at least 1"),
+    ((("trials = 72", "trials = 0"),), "at least 1"),
     ((('objective = { row = "supply_current" }', 'objective = { row = "sf_gain" }'),), "with a maximum"),
     ((('benches = ["transfer", "settle", "supply"]', 'benches = ["transfer", "settle", "supply", "offset"]'),),
      "bench offset serves no binding row"),
     ((('sizes = "sizes/pixel_tile.toml"', 'sizes = "sizes/missing.toml"'),), "sizes file not found"),
     ((("seed = 1", "seed = 1.5"),), "not a whole number"),
+    ((('bias = "bias_w"', 'bias = "ibias"'),), "bias 'ibias' is not a design variable"),
+    ((("start = 4", "start = 0"),), "start and depth at least 1"),
+    ((("depth = 4", "depth = 0"),), "start and depth at least 1"),
+    ((("points = 60", "points = -1"),), "points must be 0 or more"),
+    ((("\nsets = true", '\nsets = "yes"'),), "sets is not true or false"),
+    ((("\nsets = true", "\nsets = true\nrounds = 3"),), "search: unknown key rounds"),
+    ((('search_corners = ["ss_cold"]', 'search_corners = ["nokit_cold"]'),), "nokit_cold, which is not a search corner"),
+    ((('search_corners = ["ss_cold"]', 'search_corners = "ss_cold"'),), "search_corners is not a list"),
+    ((('row = "settling_mismatch"\nat = { trim = 0 }', 'row = "settling_mismatch"\nat = { trim = 0 }\n'
+       'search_corners = ["ff_hot"]'),), "a row with samples is searched at its learnt corners"),
+    ((('[search]\n', '[unsearched]\n'),), "unknown key unsearched"),
 ])
 def test_a_wrong_sizing_file_fails(tmp_path, replace, message):
     print(f"a sizing file that must fail with {message!r}", flush=True)
@@ -413,7 +424,8 @@ def test_a_bad_table_leaves_the_sizes_file_unchanged(tmp_path):
 # Real studies at one corner
 
 ONE_CORNER = [('corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot"]', 'corners = ["ff_hot"]'),
-              ('corners = ["ss_hot"]', 'corners = ["ff_hot"]')]
+              ('corners = ["ss_hot"]', 'corners = ["ff_hot"]'),
+              ('search_corners = ["ss_cold"]', 'search_corners = ["ff_hot"]')]
 
 
 def test_a_study_with_no_feasible_point_leaves_the_sizes_file(tmp_path, capsys):
@@ -427,7 +439,9 @@ def test_a_study_with_no_feasible_point_leaves_the_sizes_file(tmp_path, capsys):
                      str(tmp_path / "study.db"), "--output", str(output)])
     text = capsys.readouterr().out
     assert code == 1
-    assert "2 trials evaluated, 0 feasible, 0 failed" in text
+    assert ("2 trials evaluated (2 by the sampler, 0 by the search), 0 feasible at every search corner, 0 feasible "
+            "at their search corners only, 0 failed") in text
+    assert "search ended: the sampler left no feasible point run at every search corner to start from" in text
     assert "no feasible candidate" in text
     assert output.read_bytes() == before
 
@@ -436,16 +450,18 @@ def test_a_feasible_study_writes_its_best_point(tmp_path, capsys):
     print("two candidates at ff_hot, the best written with its header", flush=True)
     path = sizing_case(tmp_path, ONE_CORNER)
     output = tmp_path / "sizes.toml"
-    code = cli.main(["size", "--sizing", str(path), "--trials", "2", "--batch", "2", "--seed", "5", "--storage",
-                     str(tmp_path / "study.db"), "--output", str(output)])
+    code = cli.main(["size", "--sizing", str(path), "--trials", "2", "--batch", "2", "--seed", "5", "--points", "2",
+                     "--storage", str(tmp_path / "study.db"), "--output", str(output)])
     text = capsys.readouterr().out
     assert code == 0, text
     assert "halved twin at ff_hot: settling " in text and "best feasible point: trial" in text
     assert "; settling_mismatch " in text
     written = sizes.load(output)
     header = output.read_text().split("\n")[:4]
-    assert "study pixel_tile_sink-tpe-seed5" in header[1] and "seed 5" in header[2]
-    study = optuna.load_study(study_name="pixel_tile_sink-tpe-seed5", storage=drivers.storage_url(str(tmp_path / "study.db")))
+    assert "study pixel_tile_search-tpe-seed5" in header[1] and "seed 5" in header[2]
+    assert "search round 0: the bias down 1 to 4 grid steps, 2 points: bias_w -1, bias_w -2" in text
+    assert "search ended: the search's budget of 2 points is spent" in text
+    study = optuna.load_study(study_name="pixel_tile_search-tpe-seed5", storage=drivers.storage_url(str(tmp_path / "study.db")))
     best = drivers.best(study)
     assert PLAN.point_of({key: sizes.flatten(written)[key] for key in best.params}) == \
         drivers.point_of(PLAN.variables, best.params)

@@ -42,7 +42,7 @@ def main():
         while True:
             time.sleep(1)
 
-    def evaluate(points, number):
+    def evaluate(points, number, positions=None):
         print(f"batch {number}: {len(points)} candidates", flush=True)
         if number == arguments.hold_in:
             hold()

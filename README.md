@@ -22,7 +22,7 @@ The package's command line serves the benches and the datasheet:
 | command | what it does |
 |---|---|
 | `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
-| `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names, shows its progress, prints every feasible candidate with its halved twin's settling on both settling rows and the best feasible point with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
+| `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--points N] [--all-corners] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names and the coordinate search after its sampler (at most `--points` points, the sizing file's [search] budget by default), shows its progress and each round of the search's moves, prints every feasible candidate with its halved twin's settling on both settling rows, marking those run at their search corners only, and the best point run at every corner with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. Each row runs at its own search corners; `--all-corners` runs every candidate at every corner instead, in a study of its own (NAME-SAMPLER-seedSEED-all). The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer offset [--sizes FILE]` | the offset bench: run by `signoff run` once for each corner and mismatch sample, with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` set, it calibrates the four columns on reset reads and prints offset_col0 to offset_col3 in mV, the chosen codes and the CPU seconds; it exits with 1 when a sample can't be calibrated or a read is missing |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |

@@ -22,7 +22,7 @@ The trim unit was 3.6 um long at the sized point of the first recorded study. Th
 
 ## Sizer
 
-`make size` (or `build/venv/bin/python -m sweep_sizer size`) runs the study that sizing/pixel_tile.toml names and writes its best feasible point to sizes/pixel_tile.toml, with a header that names the generator, the study, its sampler and its seed. Each candidate is rendered from the committed sizes file with the design variables replaced, and runs the transfer, settle and supply benches of the specification at the seven corners at schematic level with junction areas, through the batch runner, and the estimate of the settling row over mismatch at ss_hot and ff_hot.
+`make size` (or `build/venv/bin/python -m sweep_sizer size`) runs the study that sizing/pixel_tile.toml names, then a coordinate search from its best point, and writes the best feasible point to sizes/pixel_tile.toml, with a header that names the generator, the study, its sampler and its seed, and whether the sampler or the search found the point. Each candidate is rendered from the committed sizes file with the design variables replaced, and runs the transfer, settle and supply benches of the specification at schematic level with junction areas, through the batch runner, and the estimate of the settling row over mismatch, each row at its own search corners ("Search corners and the coordinate search" below). A candidate that would become the best point runs at all seven corners, and the estimate at ss_hot and ff_hot, before it is taken.
 
 | variable | least | greatest | grid | why the bounds |
 |---|---|---|---|---|
@@ -63,7 +63,15 @@ Three samplers share one batch interface, which takes a list of points and retur
 | `random` | Optuna's random sampler, the baseline |
 | `de` | SciPy's differential evolution with `vectorized=True`, one generation of 12 a batch, on the variables' grid indices, from a Latin hypercube of the seed, with no polishing and no early stop. A feasible candidate ranks by its objective, an infeasible one after every feasible one by the sum of its margins' shortfalls, and a failed one last. |
 
-Each sampler is seeded anew for every place in the study (the batch and the position in it) from the study's seed, so a study asks the same points whether it runs through or is resumed. A study is kept in build/sizing/STUDY.db by default, and `--storage` takes another SQLite file or any storage URL that Optuna accepts. Run the same command again after an interruption and the study goes on from its last told batch. Trials that a killed process left running are marked failed, with a reason that says so, and their points are asked again, so no trial is lost or repeated. Differential evolution runs again from its seed and takes the generations that the store already holds from it. A study whose stored sampler, seed, batch or variables differ from the command's is refused. A candidate whose run or measure fails is stored as failed with the reason, and the best point is the feasible candidate of least column current. When no candidate is feasible, or the study fails, the sizes file is left as it was.
+Each sampler is seeded anew for every place in the study (the batch and the position in it) from the study's seed, so a study asks the same points whether it runs through or is resumed. A study is kept in build/sizing/STUDY.db by default, and `--storage` takes another SQLite file or any storage URL that Optuna accepts. Run the same command again after an interruption and the study goes on from its last told batch. Trials that a killed process left running are marked failed, with a reason that says so, and their points are asked again, so no trial is lost or repeated. Differential evolution runs again from its seed and takes the generations that the store already holds from it. A study whose stored sampler, seed, batch, variables, corners or search settings differ from the command's is refused. A candidate whose run or measure fails is stored as failed with the reason, and the best point is the feasible candidate of least column current. When no candidate is feasible, or the study fails, the sizes file is left as it was.
+
+### Search corners and the coordinate search
+
+Each guarded row (each guard, so settling at code 0 and at code 63 apart) runs at its own search corners (sweep_sizer/search.py). The first batch runs every candidate at all seven. After that a row's set is the corners where any trial of an earlier batch was worst for it, and each candidate also runs one corner outside each set, drawn from its batch, its position and the row's place in the sizing file, so that the sets learn from ordinary candidates and a resumed study runs the same corner (DR-40). The objective takes the corners of the supply row's set. The gain moves about 0.4% across corners against its 10% band, so it is searched at ss_cold, where the transfer bench runs for the swing, and met at every corner by the run of each new best point (`search_corners` in the sizing file; DR-39). The set of each batch is stored in the study (`corner_sets_NNN`), and because it is computed from the trials of the earlier batches only, a resumed study uses the sets of an unbroken one.
+
+A candidate that is feasible at its search corners and whose objective there is below the best point of the earlier batches is run at every corner before it is taken: the runs it has not made yet are made, and its score is taken again from all seven. A corner that this run finds worst joins the row's set from the next batch on. The decision depends on the candidate and the earlier batches only, so a batch resumed part way makes the same runs. Each trial records the corners it ran at (`corners`) and whether that was every corner (`confirmed`). The best point, the convergence curves and the feasible count that the progress bar gives take only trials confirmed at every corner; the report counts the trials feasible at their search corners only apart and marks them with `*`. The twin is still run at ss_hot for every candidate feasible at its search corners. TPE's constraints and differential evolution's energies read the margins at the search corners. Because a corner outside the set only adds runs, a candidate's objective at every corner is at least its objective at its search corners, so a candidate that is not below the best there can't be below it at seven.
+
+After the sampler a coordinate search starts from its best point and runs as trials of the same study, in batches that follow the sampler's, through the same batch runner and the same corner sets. A round of bias moves lowers the column sink's width (`bias = "bias_w"`) by 1 to 4 grid steps (`depth`). A round of moves takes every variable one move up and one down, in the sizing file's order, starting at 4 grid steps (`start`). Of a round's points that are feasible at every corner and lower the objective, the least is kept (the earlier position on a tie); after a kept move a round of bias moves follows, and a round of bias moves whose deepest point was kept is followed by another. A round of moves that keeps nothing halves the step, and at one grid step the search ends. A point past a variable's bounds, or one that the study has evaluated before, is not asked. The search is replayed from the stored trials each round, so a study killed between two rounds or inside one resumes to the same end. Each search trial records its round and its move (`phase`, `round`, `move`), and `size` prints each round's moves and what it kept. The sizing file's `[study] trials` counts the sampler's trials and `[search] points` the search's, both by count; the search ends when no move of one grid step improves or when its points are spent, and says which. A stored study whose search settings (bias, start, depth, sets and the fixed corners) differ from the command's is refused, and so is one whose search began before the sampler's trials that the command asks for.
 
 ### Recorded study
 
