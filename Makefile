@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT_SOURCES := layout/build.tcl layout/lib.tcl layout/pixel.tcl layout/column.tcl layout/pixel_tile.tcl
 
-.PHONY: setup netlists layout tile signoff unit test evaluate size convergence plots clean
+.PHONY: setup netlists layout tile signoff unit test evaluate size convergence seeds plots clean
 
 setup: $(VENV)/installed
 
@@ -65,6 +65,10 @@ size: setup
 # Convergence plot of the three samplers' stored studies
 convergence: $(VENV)/plot-installed
 	$(PYTHON) studies/sizer_convergence.py
+
+# End points and convergence of the stored studies of three seeds with the coordinate search
+seeds: $(VENV)/plot-installed
+	$(PYTHON) studies/search_seeds.py
 
 # Datasheet plots from the last sign-off run
 SPEC_RUNS ?= $(BUILD)/signoff/pixel_tile/spec

@@ -297,14 +297,14 @@ DR-36 and DR-39 to DR-41 come with the search corners and the coordinate search 
      - The plan claimed about 5 tile bench runs a candidate; the gain's worst corner moves over all seven, so by the plain rule a candidate runs about 9, and each kept move of the search pays all 28.
      - medium
      - The gain is searched at ss_cold only, where the transfer bench runs for the swing (``search_corners`` in sizing/pixel_tile.toml), and met at every corner by the run of each new best point. ``benchmarks/corner_sets.py`` runs the same study with the search corners and at every corner side by side and prints the CPU seconds of each.
-     - TODO_DR39
+     - ``benchmarks/corner_sets.py`` on the working tree of commit 5b0e0b9, TPE seed 1 with 72 sampler trials and 60 search points: 71.1 ngspice CPU s a trial against 118.9 at every corner (1.67 times less over the whole study, 1.95 times in the sampler's batches after the first), with the same 132 points asked and the same end point (doc/performance.md, "Search corners"; doc/sizing.md, "The same study at every corner"). ``tests/test_sizer.py`` refuses ``search_corners`` that are not search corners or that a row with samples names.
    * - DR-40
      - Sets that grow only through the runs of new best points never learn from ordinary candidates, and trials feasible at fewer corners would read as feasible.
      - medium
      - Each candidate also runs one corner of each row outside its set, drawn from its batch, position and the row's place. Each trial records its corners and whether they were all of them; the best point, the convergence curves and the progress bar's count take only trials run at every corner, and the report marks the others.
-     - ``tests/test_search.py``: a better candidate whose worst swing lies at a corner outside its set and not drawn for it is run at every corner before it is taken and the corner joins the set; one that breaks the band there is not taken; a candidate no better than the best keeps its search corners and is never taken; a stand-in study killed inside and after a sampler batch and a search batch resumes with the stored sets, trials and best point of an unbroken one. TODO_DR40
+     - ``tests/test_search.py``: a better candidate whose worst swing lies at a corner outside its set and not drawn for it is run at every corner before it is taken and the corner joins the set; one that breaks the band there is not taken; a candidate no better than the best keeps its search corners and is never taken; a stand-in study killed inside and after a sampler batch and a search batch resumes with the stored sets, trials and best point of an unbroken one. In the recorded study pixel_tile_search-tpe-seed1, the 22 trials feasible at their search corners only were all feasible at every corner in the same study run at every corner (doc/sizing.md, "The same study at every corner").
    * - DR-41
      - A band set again from the excess at the same corner misses extraction moving the worst corner (settling at code 63: ss_hot at schematic level, ff_hot after extraction).
      - medium
      - Each band is checked against the extracted worst of the seven corners over the schematic worst at the row's search corners, and is not loosened below what that needs.
-     - TODO_DR41
+     - The band check of the extracted confirmation at commit 5b0e0b9 (doc/sizing.md, "Extracted confirmation and the bands"): settling at code 63 went from 673.0 ns at ss_hot at schematic level to 836.9 ns at ff_hot after extraction, +24.4% against the 25.0% that its 20% band leaves; every other band leaves more room than extraction took. The code-63 band is the closest, and the next sizing should raise it to 22%.

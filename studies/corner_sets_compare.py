@@ -8,7 +8,7 @@ import optuna
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sweep_sizer import drivers, sizer, sizing  # noqa: E402
+from sweep_sizer import drivers, search, sizer, sizing  # noqa: E402
 
 
 def load(folder, name):
@@ -31,14 +31,10 @@ def main():
     trials = {label: drivers.history(study) for label, study in studies.items()}
 
     # Where the two studies first ask different points
-    first = None
-    for (place, one), (other_place, other) in zip(*trials.values()):
-        if place != other_place or one.params != other.params:
-            first = (place, one.number)
-            break
+    first = search.first_difference(*trials.values())
     length = min(len(found) for found in trials.values())
-    print(f"{length} places in both; " + (f"the first that differs is batch {first[0][0]} position {first[0][1]} "
-                                          f"(trial {first[1]})" if first else "every one asks the same point"))
+    print(f"{length} places in both; " + (f"the first that differs is batch {first[0]} position {first[1]}" if first
+                                          else "every one asks the same point"))
     for label, study in studies.items():
         sampled, searched, taken, partial, failed = sizer.counts(study)
         print(f"{label}: {len(sampled)} sampler trials, {len(searched)} search points, {len(taken)} feasible at every "

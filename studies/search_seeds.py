@@ -12,7 +12,7 @@ import optuna  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sweep_sizer import drivers, sizer, sizing  # noqa: E402
+from sweep_sizer import drivers, search, sizer, sizing  # noqa: E402
 
 LABELS = {"tpe": "TPE", "random": "random search"}
 
@@ -23,21 +23,6 @@ def load(folder, name):
         raise SystemExit(f"error: no stored study {path}; run python -m sweep_sizer size with its sampler and seed "
                          "first")
     return optuna.load_study(study_name=name, storage=drivers.storage_url(str(path)))
-
-
-def sampler_end(study):
-    """The best point that the sampler alone left: the best of the trials before the search."""
-    sampled = [place[0] for place, trial in drivers.history(study) if trial.user_attrs.get("phase") == "search"]
-    first = min(sampled) if sampled else None
-    return drivers.best(study, before=first)
-
-
-def spread(values):
-    """The spread of end points: greatest less least, as a fraction of the least."""
-    values = [value for value in values if value is not None]
-    if len(values) < 2:
-        return None
-    return (max(values) - min(values)) / min(values)
 
 
 def main():
@@ -59,7 +44,7 @@ def main():
             name = f"{plan.study.name}-{sampler}-seed{seed}"
             study = load(arguments.folder, name)
             sampled, searched, _, _, _ = sizer.counts(study)
-            start, found = sampler_end(study), drivers.best(study)
+            start, found = search.sampler_best(study), drivers.best(study)
             ends[sampler].append(found.value if found else None)
             values = "  ".join(f"{found.params[key]:g}" for key in names) if found else ""
             print(f"{sampler:<7}  {seed:>4}  {len(sampled):>4} + {len(searched):<4}  "
@@ -73,10 +58,11 @@ def main():
     axes.axvline(plan.study.trials + 0.5, color="grey", linewidth=0.8)
     axes.text(plan.study.trials + 1, axes.get_ylim()[1], " coordinate search", va="top", fontsize=8, color="grey")
     for sampler, values in ends.items():
-        found = spread(values)
-        least = min((value for value in values if value is not None), default=None)
-        print(f"{sampler}: least current {f'{least:.4f} uA' if least else 'none'}, spread of the seeds' end points "
-              f"{f'{100 * found:.2f}%' if found is not None else 'not defined'} of the least")
+        if None in values:
+            print(f"{sampler}: a seed ended with no feasible point, so the spread is not given")
+            continue
+        print(f"{sampler}: least current {min(values):.4f} uA, spread of the seeds' end points "
+              f"{100 * search.spread(values):.2f}% of the least")
     axes.set_xlabel("evaluations (sampler, then coordinate search)")
     axes.set_ylabel("least column current run at every corner (uA)")
     axes.set_title(f"{plan.study.name}, schematic level")

@@ -95,7 +95,7 @@ def open_study(storage, name, settings):
         for key in SETTINGS:
             if stored.get(key) != settings.get(key):
                 raise StudyError(f"study {name} in {storage} was made with {key} = {stored.get(key)!r}, "
-                                 f"not {settings[key]!r}; give another study name")
+                                 f"not {settings.get(key)!r}; give another study name")
     return study
 
 

@@ -214,3 +214,29 @@ def run(study, variables, search, first, evaluate, on_batch=None, on_round=None)
                              {"phase": "search", "round": found.index, "move": move})
                  for position, (point, move) in enumerate(found.points) if (found.number, position) not in done]
         drivers.score(study, variables, found.number, asked, evaluate, on_batch)
+
+
+# Reports of stored studies
+
+def sampler_best(study):
+    """The best point that the sampler alone left: the best of the trials before the search's first
+    batch (of every trial when the study has no search trial)."""
+    batches = [place[0] for place, trial in drivers.history(study) if trial.user_attrs.get("phase") == "search"]
+    return drivers.best(study, before=min(batches) if batches else None)
+
+
+def spread(values):
+    """The spread of end points: the greatest less the least, as a fraction of the least."""
+    if len(values) < 2 or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
+                              for value in values):
+        raise ValueError(f"a spread needs two or more positive end points, not {values!r}")
+    return (max(values) - min(values)) / min(values)
+
+
+def first_difference(one, other):
+    """The first place at which two studies' histories ((place, trial) in place order) hold another
+    place or point, or None when the shorter is a prefix of the longer."""
+    for (place, trial), (other_place, other_trial) in zip(one, other):
+        if place != other_place or trial.params != other_trial.params:
+            return place
+    return None

@@ -347,3 +347,45 @@ def test_a_larger_sampler_budget_after_the_search_began_is_refused(tmp_path):
     with pytest.raises(drivers.StudyError, match="began its search before batch 3"):
         sizer.run(PLAN, "random", 1, 9, 3, str(tmp_path / "short.db"), "short", tmp_path / "again", None,
                   stream=io.StringIO(), points=3, evaluator_type=stand_in())
+
+
+# Reports of stored studies
+
+def test_the_spread_of_end_points_in_both_orders_and_against_a_hand_calculation():
+    print("spread of 4.0 and 4.1 uA, each order, and of three points", flush=True)
+    assert search.spread([4.0, 4.1]) == pytest.approx(0.025)
+    assert search.spread([4.1, 4.0]) == pytest.approx(0.025)
+    assert search.spread([4.315, 4.402, 4.35]) == pytest.approx((4.402 - 4.315) / 4.315)
+
+
+@pytest.mark.parametrize("values", [[], [4.0], [4.0, None], [4.0, "4.1"], [4.0, 0.0], [4.0, True]])
+def test_a_spread_of_missing_or_garbled_end_points_fails(values):
+    print(f"spread of {values!r}", flush=True)
+    with pytest.raises(ValueError):
+        search.spread(values)
+
+
+def test_the_sampler_best_is_taken_before_the_search(tmp_path):
+    print("a sampler's best and a better search point, and a study with no search", flush=True)
+    asked, _, _, best = searched(tmp_path, {"a": 0.5, "b": 0.5, "bias": 0.5},
+                                 lambda point: 1 + point["a"] + point["b"] + point["bias"], budget=6)
+    study = optuna.load_study(study_name="search", storage=drivers.storage_url(str(tmp_path / "search.db")))
+    assert search.sampler_best(study).params == {"a": 0.5, "b": 0.5, "bias": 0.5}
+    assert best.value < search.sampler_best(study).value
+    other = searched(tmp_path / "none", {"a": 0.5, "b": 0.5, "bias": 0.5}, lambda point: 2.0, budget=0)[3]
+    study = optuna.load_study(study_name="search", storage=drivers.storage_url(str(tmp_path / "none" / "search.db")))
+    assert search.sampler_best(study).number == other.number
+
+
+def test_the_first_place_where_two_studies_differ(tmp_path):
+    print("two searches from one start, one with another objective", flush=True)
+    start = {"a": 0.5, "b": 0.5, "bias": 0.5}
+    searched(tmp_path / "one", start, lambda point: 1 + point["a"] + point["bias"], budget=12)
+    searched(tmp_path / "two", start, lambda point: 1 + point["a"] + point["bias"], budget=12)
+    searched(tmp_path / "three", start, lambda point: 1 + point["b"] + point["bias"], budget=12)
+    one, two, three = (drivers.history(optuna.load_study(study_name="search", storage=drivers.storage_url(
+        str(tmp_path / name / "search.db")))) for name in ("one", "two", "three"))
+    assert search.first_difference(one, two) is None
+    assert search.first_difference(one, one[:5]) is None
+    place = search.first_difference(one, three)
+    assert place is not None and place[0] >= 1

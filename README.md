@@ -15,7 +15,7 @@ You need a machine with ngspice, Magic, Netgen, the SKY130 PDK in `$PDK_ROOT`, P
 
 Both commands do all of their own set-up on a fresh machine. CI runs `bash .ci/run`, which installs make and then calls `make test`.
 
-Other targets are `make evaluate` and `make size` (below), `make convergence`, which installs matplotlib and redraws doc/sizing_convergence.png from the stored studies of the three samplers, `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png, doc/settle.png, doc/offset_histogram.png and doc/dac_transfer.png from the last sign-off run.
+Other targets are `make evaluate` and `make size` (below), `make convergence`, which installs matplotlib and redraws doc/sizing_convergence.png from the stored studies of the three samplers, `make seeds`, which prints the end points of the stored TPE and random studies of seeds 1 to 3 with the coordinate search and redraws doc/search_seeds.png, `make netlists` (build/cells/*.spice), `make layout` (build/gds/*.gds), `make tile` (both), `make unit` (unit tests only) and `make plots`, which installs matplotlib into build/venv and redraws doc/transfer.png, doc/settle.png, doc/offset_histogram.png and doc/dac_transfer.png from the last sign-off run.
 
 The package's command line serves the benches and the datasheet:
 

@@ -1,6 +1,46 @@
 # Pixel tile datasheet
 
-These are the figures of the four-column tile at the sizes in sizes/pixel_tile.toml, measured by the transfer, settle, supply and offset benches at the seven corners of the specification (the offset bench at tt, ss_cold and ff_hot). The sizes are the sized point of the second recorded sizer study, pixel_tile_sink-tpe-seed1 (Sizes of the pixel tile, "Study of the sink and the settling row over mismatch"), with a follower of 0.94/0.49 um, a photodiode of 3.57 x 7.1 um, a column sink of 15.2/0.5 um, 0.58 uA of bias and the 0.42/2.6 um trim unit. After the study the calibration step was set again to 23.8 mV, half the DAC's span at ss_cold (Pixel tile, "Calibration"). Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (Pixel tile, "Benches"), and the sizes in the sizing notes (Sizes of the pixel tile).
+These are the figures of the four-column tile, measured by the transfer, settle, supply and offset benches at the seven corners of the specification (the offset bench at tt, ss_cold and ff_hot). The present sizes in sizes/pixel_tile.toml are the sized point of the third recorded sizer study, pixel_tile_search-tpe-seed1, with its coordinate search (Sizes of the pixel tile, "Study with the coordinate search"): a follower of 0.86/0.49 um, a photodiode of 3.57 x 7.7 um, a column sink of 14.8/0.5 um, 0.58 uA of bias, the 0.42/2.6 um trim unit and the 23.8 mV calibration step. "At the present sizes" below gives their figures after extraction. The sections after it are of the second study's point (pixel_tile_sink-tpe-seed1: follower 0.94/0.49 um, photodiode 3.57 x 7.1 um, sink 15.2/0.5 um, the same bias, unit and step), whose runs were not made again at the present sizes. Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (Pixel tile, "Benches"), and the sizes in the sizing notes (Sizes of the pixel tile).
+
+## At the present sizes
+
+After extraction the figures come from `bash .ci/run` on a clean clone of commit 5b0e0b9 with an empty HOME on the build machine (8 cores, shared with two sizing studies), which runs `make tile` and `signoff run signoff/pixel_tile.toml`. At schematic level they are the sized point's worst figures over the seven corners as the study stored them (the estimate stands for the row over mismatch); no `signoff sim --schematic` run was made at these sizes, so the offset rows have no schematic figure here.
+
+| row | limit | schematic, worst (study) | after extraction, worst (5b0e0b9) | second study's point, after extraction (03b1f64) | status |
+|---|---|---|---|---|---|
+| sf_gain | at least 0.75 V/V | 0.9355 V/V at ff_hot | 0.9355 V/V at ff_hot | 0.9344 V/V at ff_hot | met |
+| swing | at least 0.7 V | 0.8992 V at ss_cold | 0.9110 V at ss_cold | 0.9151 V at ss_cold | met |
+| settling | at most 1000 ns | 826.3 ns at ff_hot, trim 0 | 882.4 ns at ff_hot, trim 0 | 872.0 ns at ff_hot, trim 0 | met |
+| settling_mismatch | at most 1000 ns | 938.8 ns at ff_hot, trim 0 (estimate) | 948.0 ns at ff_hot, trim 0 | 964.8 ns at ff_hot, trim 0 | met |
+| supply_current | at most 5 uA | 4.315 uA at ff_cold | 4.390 uA at ff_cold | 4.414 uA at ff_cold | met |
+| offset_col0 | within 1 mV | not run | 0.916 mV at ff_hot | 0.845 mV at ff_hot | met |
+| offset_col1 | within 1 mV | not run | 0.914 mV at ff_hot | 0.786 mV at tt | met |
+| offset_col2 | within 1 mV | not run | 0.919 mV at ff_hot | 0.828 mV at ss_cold | met |
+| offset_col3 | within 1 mV | not run | 0.928 mV at ff_hot | 0.916 mV at ff_hot | met |
+
+The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples. Every binding row is met at every corner, the offset rows by 0.072 mV at the least (column 3 at ff_hot) and the row over mismatch by 52.0 ns. Against the second study's point the tile draws 0.5% less supply current (4.390 against 4.414 uA) and settles 1.2% slower at its worst corner, and the offsets at ff_hot are wider, with the smaller follower (0.42 against 0.46 um2 of gate).
+
+| settling at | after extraction (ns) |
+|---|---|
+| tt, trim 0 / 1 | 773.6 / 732.0 |
+| ss_cold, trim 0 / 1 | 695.0 / 648.4 |
+| ss_hot, trim 0 / 1 | 869.7 / 827.3 |
+| ff_cold, trim 0 / 1 | 708.5 / 658.8 |
+| ff_hot, trim 0 / 1 | 882.4 / 836.9 |
+| sf_cold, trim 0 / 1 | 730.6 / 666.9 |
+| fs_hot, trim 0 / 1 | 851.7 / 813.6 |
+
+The verdict of that run was SIGNOFF FAIL, because signoff/pending still held the halved-follower entry on the settling row, and that entry is now caught. The faults check ran the three planted faults, and all three were caught:
+
+| fault | row | caught | figure in the extracted run (5b0e0b9) |
+|---|---|---|---|
+| halved_follower_width | settling | yes | 1012.1 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit |
+| halved_follower_width_mismatch | settling_mismatch | yes | 1080.9 ns at ss_hot, trim 0, 2 of the 8 values outside the limit |
+| doubled_trim_lsb | offset_col0 | yes | 1.609 mV at tt, 6 of the 6 values outside the limit |
+
+The halved copy has a follower of 0.43 um. The search never reads the twin, and the follower became smaller because that lowered the column current inside every band (Sizes of the pixel tile, "Study with the coordinate search"); the halved copy then settles 12.1 ns past the settling row's limit, where at the second study's point it settled 23.1 ns inside it. The catch on the settling row rests on that 1.2% and is not a margin that the sizing holds.
+
+## At the second study's point
 
 The previous sizes are the first study's point (pixel_tile-tpe-seed1, with a follower of 0.92/0.42 um, a photodiode of 4.3 x 7.45 um and a 12/0.5 um sink) with its trim unit shortened from 3.6 to 2.6 um and a step of 26.3 mV. Their figures are kept beside the new ones and marked with the commit of their run.
 
@@ -27,7 +67,7 @@ The check of the extracted run on the working tree wrote a values.csv and a tabl
 
 The corner tables of sf_gain, swing, settling and supply_current were printed by `build/venv/bin/python -m sweep_sizer datasheet` from the values.csv files of the runs at 03b1f64. The command refuses a values.csv that holds a row with samples, because such a row gives two lines for each place (the mean less and plus three sigma). It was therefore given copies of the files without the settling_mismatch and offset lines (`grep -v '^settling_mismatch,\|^offset_col'`). The tables of those rows were written from their lines in the same files.
 
-## Summary
+### Summary
 
 | row | limit | schematic, worst | after extraction, worst | first study's point with the 2.6 um unit, after extraction (4f73e35) | 3.6 um unit, after extraction | previous point, after extraction | first point, after extraction | status |
 |---|---|---|---|---|---|---|---|---|
@@ -57,7 +97,7 @@ In the same run the faults check ran the three planted faults, and two were caug
 
 The two halved-follower entries plant the same copy with the follower's width halved to 0.47 um. It settles 23.1 ns inside the settling row's limit and fails the row over mismatch. At the first study's point (4f73e35) the settling row caught it at 1037.0 ns at ss_hot, trim 0, and the doubled-LSB copy failed at -1.825 mV at ss_cold.
 
-## Gain and swing
+### Gain and swing
 
 The transfer bench runs a reset read with pd floating, and each column's pd at the read's sample is its reset level. A bench switch then joins pd of all four columns to one source, which ramps from ground to 0.2 V above vdd in 4 ms with the row selected and the trim DACs at mid code (32). Each column's curve is taken on a 2 mV grid of its own pd and cut at its own reset level. The swing is the widest span of column voltage where dVcol/dVpd stays at or above 95% of its peak, and the gain row takes the least gain inside that span. The bench has no mismatch, and the four columns give equal figures to four digits.
 
@@ -89,7 +129,7 @@ The swing is 8 to 14 mV wider after extraction. At ss_cold the bottom of the spa
 
 The plot is of the first study's point, from the run at 4f73e35, and was not drawn again at the present sizes. It shows the worst column's transfer at ss_cold after extraction, with the span shaded above and the gain below. The vertical line at pd = 0 is the column still falling from its reset-read level after the switch has pulled pd to ground, before the ramp starts. It lies outside the span and sets no figure.
 
-## Settling
+### Settling
 
 The settle bench runs the readout sequence at its shortest timing (Pixel tile, "Readout sequence") with pd floating from the rise of rst_n and 1 us of integration with 5 nA into every pd, and each read is held for 3 us so that its final value can be found. The final value is the line fitted over the last third of the read, which follows the droop of the column as the dark current discharges pd. The settling time runs from each edge of pre to the last exit from the 1 mV band around that line.
 
@@ -116,7 +156,7 @@ The reads set every figure. In the extracted run the precharges settle in 10.0 t
 
 The plot is of the first study's point, from the run at 4f73e35, and was not drawn again at the present sizes. The upper plot shows col and pd of the worst column over the whole sequence. Each precharge pulls pd down with the column through the follower's gate, and each read drags it back up. The lower plot shows the distance of the worst read from its droop line, with the last exit from the 1 mV band marked.
 
-## Supply
+### Supply
 
 The supply bench runs four back-to-back rows at the shortest timing (2.7 us a row) in the dark, with 2 pF on every column and the trim DACs at full scale. The figure is the mean current from vdd and the bias input over the rows after the first, divided by four.
 
@@ -134,7 +174,7 @@ Extraction adds 1.5 to 1.7% at every corner. After extraction the figures are 3.
 
 The supply-parts run split the figure at the worst corner, ff_cold, at schematic level at the first study's point (4f73e35), and was not run again at the present sizes. There the bias sink (0.594 uA), the DAC at full scale (1.522 uA) and the reference quarter (0.145 uA) drew 2.26 uA together, under the 2.9 uA that the budget leaves for them (Sizes of the pixel tile, "Column and supply"), and the recharge of the loads drew 1.78 uA.
 
-## Offset
+### Offset
 
 Each offset sample draws the tile's mismatch with its own seed (1 to 40) and runs the calibration routine's reset-read form on it (Pixel tile, "Calibration"). The command bench prints each column's dark output at its chosen code less the mean of the four columns, and the row judges the mean plus and less three sigma of the 40 values of one column at each corner. The tables give the farther of the two from zero, \|mean\| + 3 sigma.
 
@@ -172,7 +212,7 @@ The doubled-LSB copy of the faults check (Pixel tile, "Doubled-LSB fault") ran t
 
 Every column of the copy misses the row at every corner, the least by 0.017 mV (column 0 at ss_cold). To print these tables for another run, give `studies/offset_summary.py` its spec/offset folder, with the fault's copy after it.
 
-## Settling over mismatch
+### Settling over mismatch
 
 The row settling_mismatch runs the settle bench on 40 mismatch samples at ss_hot and ff_hot, at trim 0 and 1, and judges the mean plus three sigma of the slowest column's settling. The mean and sigma below are formed from the two lines that values.csv holds for each place (the mean is halfway between them, and sigma a sixth of their distance).
 
@@ -189,7 +229,7 @@ The row settling_mismatch runs the settle bench on 40 mismatch samples at ss_hot
 
 After extraction the check reports "964.797 ns (at most 1000) at ff_hot cload=2p trim=0, 3sigma of 40 samples; 8 values from 798.59 to 964.8", so the row is met by 35.2 ns, with the least margin at code 0 at ff_hot. At code 0 sigma is about 24 ns, against 27 ns at the first study's point, and 1.1 to 2.8 ns at code 63. At ff_hot the mean of each sample's slowest column lies 19.4 ns above the figure without mismatch (872.0 ns) at code 0, against 29.5 ns at the first study's point, and 0.4 ns below it at code 63. At schematic level the row is met by 90.5 ns. The sizer held the row through its estimate, 927.2 ns at ff_hot and trim 0 at schematic level, and the extracted figure lies 4.1% above it, within the 5% band that the search keeps on it (Sizes of the pixel tile, "Study of the sink and the settling row over mismatch").
 
-## Cross-checks
+### Cross-checks
 
 These checks are of the first study's point, run at commit 4f73e35, and were not run again at the present sizes. One point of each figure was compared with a hand calculation or a second simulation at tt on the schematic, in tests/test_cross_benches.py and tests/test_offset.py (each run with `pytest -s`). All 4 and all 14 tests passed. The offset checks calibrate sample 1 at tt, which chose codes 15, 29, 22 and 23 and left offsets of 0.412, -0.272, -0.297 and 0.156 mV.
 

@@ -185,3 +185,21 @@ The sizer holds the settling row over mismatch through an estimate (doc/tile.md,
 | the seven corners with the estimate | 116.3 |
 
 That is 20.9% more, in a run of 8 candidates on the working tree of this change on the build machine (8 cores, with other runs sharing it). The column-current bench runs each candidate in a process of its own. In the batch runner's shared decks the design variables are expressions, which ngspice evaluates again at each of the bench's 40 resets, and a first run of the same benchmark with the column current batched like the other benches gave 38.8 CPU s a candidate for the estimate, 38.5% more. One candidate's column current costs 2 to 5 CPU s a corner on its own, rising with the sink's fingers. The estimate of a candidate near the sized point (sink 15.2/0.5 um) cost 18.7 CPU s in `studies/settling_estimate.py`.
+
+## Search corners
+
+Each row of the search runs at its own search corners, and a candidate that would become the best point runs at all seven before it is taken (Sizes of the pixel tile, "Search corners and the coordinate search"). `benchmarks/corner_sets.py` runs the same study twice side by side, once with the search corners and once with `--all-corners`, each on half of the cores that it is given, and prints the ngspice CPU seconds that each study's trials record (each batch's CPU seconds of its ngspice processes, the twin's and the runs at every corner included, shared evenly over the batch's trials) and the CPU seconds of each whole `size` process from its exit.
+
+    build/venv/bin/python benchmarks/corner_sets.py [--seed 1] [--sampler tpe]
+
+It stores both studies in build/sizing under their own names, so a later `size` of the same seed reads the finished study instead of running it again. Its run on the working tree of commit 5b0e0b9 on the build machine (8 cores, 4 for each study, with a CI run and a second study sharing the machine for most of it), for TPE, seed 1, 72 sampler trials and 60 search points each:
+
+| part of the study | trials | ngspice CPU s a trial, search corners | ngspice CPU s a trial, every corner | times less |
+|---|---|---|---|---|
+| first batch (every corner in both) | 12 | 138.2 | 138.1 | 1.00 |
+| sampler's batches 1 to 5 | 60 | 58.0 | 113.1 | 1.95 |
+| coordinate search | 60 | 70.7 | 120.8 | 1.71 |
+| whole study | 132 | 71.1 | 118.9 | 1.67 |
+| whole `size` process, CPU s | | 9542 | 15872 | 1.66 |
+
+The plan expected about 2.1 times less by the plain rule. The sampler's later batches come to 1.95 times, because each candidate also runs one corner outside each row's set and every candidate that is feasible at its search corners runs the twin at ss_hot, as before. The first batch runs every corner in both studies, and in the search 13 of the 60 points were run at every corner before they were taken (2 in the sampler's later batches), so the whole study comes to 1.67 times. Both studies asked the same point at every one of their 132 places and ended at the same point with the same figures (Sizes of the pixel tile, "Study with the coordinate search").

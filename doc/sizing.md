@@ -154,6 +154,63 @@ The point was written to sizes/pixel_tile.toml by the size command. The DAC's cu
 
 The extracted tile meets every row that the first study's point met, and the settling row over mismatch and the offset rows at ff_hot as well, so its sizes replaced the committed ones. At ff_hot the offset rows now pass, with the smaller step and the follower's larger gate (0.46 against 0.39 um2 at the first study's point). Extraction added 6.9% to settling at trim 0 and 4.1% to the estimate's figure over mismatch, within the bands. The halved-follower fault is caught on the row over mismatch (1071.0 ns) and no longer on the settling row (976.9 ns), as the review foresaw for a design that holds the row over mismatch (DR-35), and signoff/pending lists the settling entry with its figure.
 
+### Study with the coordinate search
+
+The committed sizes come from the recorded study pixel_tile_search-tpe-seed1: TPE, seed 1, 72 sampler trials in 6 batches of 12, then the coordinate search with its budget of 60 points, each row at its own search corners. It was run by `benchmarks/corner_sets.py` on the working tree of commit 5b0e0b9 before its commit, beside the same study at every corner (below), each on 4 of the build machine's 8 cores while a CI run and a second study shared the machine, and its sizes were written by `build/venv/bin/python -m sweep_sizer size`, which read the finished study. The study took 2605 s of wall time on its 4 cores in that run and 9542 CPU s. `make size` was not run again on a clean clone.
+
+The sampler's best point was trial 32, the same point as the previous study's best at its own trial 32 (4.343 uA, follower 0.94/0.49 um, photodiode 3.57 x 7.1 um, sink 15.2/0.5 um). With the same seed TPE asks the same points as long as its constraints read the same violations, which they do when each row's set holds its worst corner; the previous study's store was not kept, so the two were not compared trial by trial. The search's rounds, as `size` printed them:
+
+| round | moves | points | kept | column current (uA) |
+|---|---|---|---|---|
+| 0 | the sink's width down 1 to 4 grid steps | 4 | bias_w -1 (15.2 to 14.8 um) | 4.324 |
+| 1 | every variable 4 grid steps up and down | 10 | follower_w -4 (0.94 to 0.90 um) | 4.321 |
+| 2 | the sink's width down | 4 | none | |
+| 3 | every variable 4 grid steps | 9 | follower_w -4 (0.90 to 0.86 um) | 4.317 |
+| 4 | the sink's width down | 4 | none | |
+| 5 | every variable 4 grid steps | 8 | photodiode_height +4 (7.1 to 7.3 um) | 4.317 |
+| 6 | the sink's width down | 4 | none | |
+| 7 | every variable 4 grid steps | 7 | photodiode_height +4 (7.5 um) | 4.316 |
+| 8 | the sink's width down | 4 | none | |
+| 9 | every variable 4 grid steps | 6 | photodiode_height +4 (7.7 um) | 4.315 |
+
+The search ended when its 60 points were spent, still at moves of 4 grid steps, so it did not reach the end by its own rule. It lowered the current by 0.64% from the sampler's point: one grid step of the sink, then a smaller follower and a taller photodiode, which lower the current by less than 0.1% each. The sink's width could not go down again after any of these moves, because settling over mismatch at code 0 binds (938.8 ns against its 950 ns band).
+
+Of the 132 trials, 15 were feasible and run at every corner, 22 more were feasible at their search corners only, and none failed. The sets after the first batch were ss_cold for the gain (fixed) and the swing, ss_hot, ff_hot and fs_hot for settling at code 0, ss_hot and ff_hot for settling at code 63 and for both estimates, and ff_cold for the supply current, and no later candidate, explored corner or run at every corner found a worst corner outside them.
+
+| row | sized point at schematic level, worst of seven | at |
+|---|---|---|
+| sf_gain | 0.9355 V/V | ff_hot |
+| swing | 0.8992 V | ss_cold |
+| settling at trim 0 | 826.3 ns | ff_hot |
+| settling at trim 1 | 673.0 ns | ss_hot |
+| supply_current | 4.315 uA | ff_cold |
+| settling_mismatch at trim 0, estimated | 938.8 ns | ff_hot |
+| settling_mismatch at trim 1, estimated | 749.8 ns | ss_hot |
+
+The halved twin settles in 956.1 ns at ss_hot at code 0 on the settling row and 1069.5 ns through the estimate over mismatch, against 919.7 and 1028.8 ns at the previous point, because the follower is smaller.
+
+#### The same study at every corner
+
+pixel_tile_search-tpe-seed1-all is the same study with `--all-corners`, run beside it by the same benchmark. `studies/corner_sets_compare.py` read both stored studies: at every one of the 132 places both asked the same point, both ended at trial 131 at the same point, and each row's worst figure and corner at that point are the same (the table above). The study at every corner found 37 feasible trials, and these are the 15 that the study with the sets ran at every corner and the 22 that it found feasible at their search corners only, so no trial was feasible at its search corners and not at seven. The CPU seconds of both are in Batch runner performance, "Search corners": 71.1 ngspice CPU s a trial against 118.9, 1.67 times less over the whole study and 1.95 times in the sampler's batches after the first.
+
+#### Extracted confirmation and the bands
+
+`signoff run signoff/pixel_tile.toml` in the CI run of a clean clone of commit 5b0e0b9, which holds these sizes, met every binding row after extraction: sf_gain 0.9355 V/V at ff_hot, swing 0.9110 V at ss_cold, settling 882.4 ns at ff_hot and code 0, settling_mismatch 948.0 ns at ff_hot and code 0, offsets within 0.928 mV (column 3 at ff_hot) and the supply current 4.390 uA at ff_cold, against 4.414 uA at the previous point, so the committed sizes were replaced by the study's.
+
+Each band was checked against the extracted worst of the seven corners over the schematic worst at the row's search corners (DR-41). A band b on a greatest limit leaves a figure 1 / (1 - b) - 1 of room to grow.
+
+| guard | schematic, worst over the search set | extracted, worst of seven | growth | band | room |
+|---|---|---|---|---|---|
+| settling at trim 0 | 826.3 ns at ff_hot | 882.4 ns at ff_hot | +6.8% | 10% | 11.1% |
+| settling at trim 1 | 673.0 ns at ss_hot | 836.9 ns at ff_hot | +24.4% | 20% | 25.0% |
+| settling_mismatch at trim 0 | 938.8 ns at ff_hot (estimate) | 948.0 ns at ff_hot | +1.0% | 5% | 5.3% |
+| settling_mismatch at trim 1 | 749.8 ns at ss_hot (estimate) | 839.9 ns at ff_hot | +12.0% | 15% | 17.6% |
+| supply_current | 4.315 uA at ff_cold | 4.390 uA at ff_cold | +1.7% | 10% | 11.1% |
+| swing | 0.8992 V at ss_cold | 0.9110 V at ss_cold | -1.3% (grew) | 10% | |
+| sf_gain | 0.9355 V/V at ff_hot (at every corner; searched at ss_cold) | 0.9355 V/V at ff_hot | 0.0% | 10% | |
+
+Every band holds what extraction added, so none is changed. Settling at code 63 has the least room: extraction moved its worst corner from ss_hot to ff_hot and added 24.4% against the 25.0% that the 20% band leaves, and at the previous point it added 24.9% (668.3 ns at ss_hot to 834.5 ns at ff_hot, the datasheet's settling table at 03b1f64). A band of 22% would leave 28.2%; it was not changed in this study, and the next sizing should take it.
+
 ### Convergence
 
 One run of each sampler at the same budget (96 evaluations in batches of 12, seed 1), each by `size --sampler NAME --seed 1 --no-write` on the clean clone of commit 7955115, gave the curves below. The plot and the counts were drawn and printed by `make convergence` (studies/sizer_convergence.py) from the three stored studies.
