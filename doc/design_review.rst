@@ -292,7 +292,7 @@ DR-36 and DR-39 to DR-41 come with the search corners and the coordinate search 
      - A local search along the bias alone can't bring the seeds together: three TPE studies of 96 evaluations ended at 3.848, 4.252 and 4.207 uA, and the seeds differ in settling per unit of bias, which the follower length and the photodiode set.
      - medium
      - After the sampler a coordinate search runs over every variable on its grid from the best point, with the sink's width searched down again after each kept move; its points are trials of the same study, counted apart from the sampler's.
-     - TODO_DR36
+     - doc/sizing.md, "Three seeds and random search": TPE seeds 1, 2 and 3 with the search end at 4.315, 4.253 and 4.261 uA at schematic level, a spread of 1.46% (the samplers alone 1.01%), inside the 2% aim; random search with the same search ends 3.1% higher on the mean. Every search spent its 60 points at moves of 4 grid steps. ``tests/test_search.py``: a start with no improving neighbour keeps the best point, no move past a bound or off the grid is asked, a move that breaks a band is refused, the better of two moves is taken in both orders, and a search killed inside a batch or between rounds resumes to the same end.
    * - DR-39
      - The plan claimed about 5 tile bench runs a candidate; the gain's worst corner moves over all seven, so by the plain rule a candidate runs about 9, and each kept move of the search pays all 28.
      - medium

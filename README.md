@@ -54,4 +54,4 @@ One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset
 
 On a clean clone of commit b4ea237 (the same code and sizes as abe82f3), `bash .ci/run` took 1351 s held to six cores by `taskset -c 2-7` (208 s of unit tests, 256 s for the spec check, 845 s for the faults check) and, on a second clean clone at the same time, 2932 s (49 minutes) held to two cores by `taskset -c 0,1`: 398 s of unit tests, 759 s for the spec check and 1706 s for the faults check, with the same verdict and figures. That leaves about eleven minutes to the 60 that CI may take on a two-core machine. With two cores signoff runs each fault entry on one, so the doubled-LSB copy's 120 offset samples run one after another.
 
-The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second, which gave the present sizes, took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine, and was not run again on a clean clone (doc/sizing.md).
+The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine. The third, pixel_tile_search-tpe-seed1 with the coordinate search, which gave the present sizes, took 2605 s on 4 of the 8 cores on the working tree of commit 5b0e0b9 (run by `benchmarks/corner_sets.py` beside the same study at every corner, which took about 4940 s on the other 4, while a CI run and other studies shared the machine). Neither was run again on a clean clone (doc/sizing.md).

@@ -211,6 +211,27 @@ Each band was checked against the extracted worst of the seven corners over the 
 
 Every band holds what extraction added, so none is changed. Settling at code 63 has the least room: extraction moved its worst corner from ss_hot to ff_hot and added 24.4% against the 25.0% that the 20% band leaves, and at the previous point it added 24.9% (668.3 ns at ss_hot to 834.5 ns at ff_hot, the datasheet's settling table at 03b1f64). A band of 22% would leave 28.2%; it was not changed in this study, and the next sizing should take it.
 
+### Three seeds and random search
+
+Seeds 1, 2 and 3 were run with the sizing file's budget (72 sampler trials in batches of 12 and 60 search points), each by `build/venv/bin/python -m sweep_sizer size --sampler SAMPLER --seed N --no-write` on the working tree of commit 5b0e0b9 (seed 1 of TPE by the benchmark above), each study on 4 of the build machine's 8 cores beside another study and, for part of the time, a CI run. The random studies use the same budget, 72 sampler trials and the same coordinate search after them. `make seeds` (studies/search_seeds.py) read the six stored studies, printed the table and drew the plot.
+
+| sampler | seed | sampler's best (uA) | after the search (uA) | best trial | follower_w | follower_l | photodiode | bias_w | bias_l |
+|---|---|---|---|---|---|---|---|---|---|
+| TPE | 1 | 4.343 | 4.315 | 131 | 0.86 | 0.49 | 3.57 x 7.7 | 14.8 | 0.5 |
+| TPE | 2 | 4.313 | 4.253 | 122 | 0.89 | 0.40 | 3.69 x 8.9 | 13.2 | 0.5 |
+| TPE | 3 | 4.299 | 4.261 | 130 | 0.85 | 0.43 | 4.46 x 8.85 | 13.6 | 0.5 |
+| random | 1 | 4.400 | 4.389 | 129 | 0.85 | 0.59 | 4.02 x 7.75 | 15.2 | 0.55 |
+| random | 2 | 4.459 | 4.430 | 131 | 0.87 | 0.51 | 3.62 x 6.95 | 14.8 | 0.6 |
+| random | 3 | 4.409 | 4.402 | 130 | 0.84 | 0.58 | 3.55 x 7.3 | 16.4 | 0.5 |
+
+Sizes in um, the column current at schematic level at its worst corner (ff_cold in every study). Every study asked all 132 of its points, and its search ended when its 60 points were spent.
+
+![Least column current run at every corner against evaluations, the sampler's 72 and then the search's](search_seeds.png)
+
+The three TPE studies end at 4.253, 4.261 and 4.315 uA, a spread of 1.46% of the least, inside the 2% aim. Their samplers alone left 4.299, 4.313 and 4.343 uA, a spread of 1.01%, so the search lowered every seed (by 0.64 to 1.38%) but widened the spread. The random studies end at 4.389, 4.402 and 4.430 uA (spread 0.94%), 3.1% above TPE on the mean of the three seeds (4.407 against 4.276 uA), and their search lowered them by 0.17 to 0.65%. Their end points keep longer followers (0.51 to 0.59 um) than TPE's (0.40 to 0.49 um).
+
+What separates the end points is the follower's length and the photodiode. Seeds 2 and 3 end with a short follower (0.40 and 0.43 um) and a tall photodiode (8.9 and 8.85 um), and their sink is 13.2 and 13.6 um wide; seed 1 ends with a 0.49 um follower, a 7.7 um photodiode and a 14.8 um sink. In every study of both samplers the row that binds at the end is settling over mismatch at code 0 (0.0 to 1.7% of margin). The search keeps a move only when that move alone lowers the current, and a shorter follower costs a little current until the sink is narrowed after it, which is a move of its own: seed 1's search tried the follower at 0.45 um (4.324 uA) and did not keep it, because the sink was not narrowed in the same point. In every study the first round, the sink's width down, gave most of the gain, and the later kept moves, of a smaller follower or a larger photodiode, lowered the current by less than 0.1% each; each round of the sink's width down after them found nothing, and every search spent its 60 points while still at moves of 4 grid steps. A further step is a move that changes one variable and searches the sink down in the same point, so that a shorter follower is judged at the sink it allows, and a larger budget of points so that the search reaches moves of one grid step.
+
 ### Convergence
 
 One run of each sampler at the same budget (96 evaluations in batches of 12, seed 1), each by `size --sampler NAME --seed 1 --no-write` on the clean clone of commit 7955115, gave the curves below. The plot and the counts were drawn and printed by `make convergence` (studies/sizer_convergence.py) from the three stored studies.
