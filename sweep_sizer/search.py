@@ -16,7 +16,7 @@ def corner_of(label):
 
 def own_corners(guard, sizing):
     """The search corners at which a guard's row runs: the row's own corners, or every search corner."""
-    return tuple(name for name in sizing.corners if not guard.row.corners or name in guard.row.corners)
+    return sizing.all_corners()[guard.label]
 
 
 def corner_sets(study, sizing, number):
@@ -26,7 +26,7 @@ def corner_sets(study, sizing, number):
     guard that names them; otherwise the corners where a trial of an earlier batch was worst for the
     guard (all of the row's corners while no trial has a figure)."""
     if number == 0 or not sizing.search.sets:
-        return {guard.label: own_corners(guard, sizing) for guard in sizing.guards}
+        return sizing.all_corners()
     trials = [trial for place, trial in drivers.evaluated(study).items()
               if place[0] < number and trial.state == TrialState.COMPLETE]
     found = {}
@@ -61,11 +61,6 @@ def plan_of(sets, sizing, number, position):
     extra = explore(sets, sizing, number, position)
     return {label: tuple(name for name in sizing.corners if name in names or name == extra[label])
             for label, names in sets.items()}
-
-
-def every(sizing):
-    """The plan that runs each guard at all of its row's corners."""
-    return {guard.label: own_corners(guard, sizing) for guard in sizing.guards}
 
 
 def complete(plan, sizing):

@@ -107,7 +107,7 @@ class BenchEvaluator:
             results[place] = score(self.sizing, outcomes, index, estimated[index], chosen[index])
 
         # Run at every search corner each candidate that would become the best point
-        every = search.every(self.sizing)
+        every = self.sizing.all_corners()
         best = drivers.best(self.study, before=number) if self.study is not None else None
         confirm = [index for index, place in enumerate(places)
                    if results[place].feasible and not search.complete(chosen[index], self.sizing)

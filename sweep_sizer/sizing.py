@@ -138,8 +138,9 @@ class Sizing:
         return list(dict.fromkeys(guard.row for guard in self.guards if guard.estimated))
 
     def all_corners(self):
-        """Every guard at every search corner: {guard label: corner names}."""
-        return {guard.label: tuple(self.corners) for guard in self.guards}
+        """Every guard at all of its row's search corners: {guard label: corner names}."""
+        return {guard.label: tuple(name for name in self.corners if not guard.row.corners or name in guard.row.corners)
+                for guard in self.guards}
 
     def objective_corners(self, plan):
         """The objective's corners under a plan: those of the guards on its row."""

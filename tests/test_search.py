@@ -132,19 +132,24 @@ def test_the_first_batch_runs_every_corner_and_later_ones_the_learnt_sets(tmp_pa
             assert set(search.plan_of(sets, PLAN, number, position)[label]) == {"ss_hot", "ff_hot"}
 
 
-def test_a_worst_corner_outside_the_set_is_found_before_the_candidate_is_taken(tmp_path):
-    print("a better candidate whose worst swing lies at a corner outside its set", flush=True)
+def better_at_a_corner_outside_its_set(tmp_path, swing_at_tt):
+    """A first batch whose worst swing is at ss_cold, then a better candidate (a narrower sink) whose
+    swing at tt is swing_at_tt, at a position whose explored corner for the swing is not tt, so that
+    only the run at every corner sees it; returns the study and that candidate's trial."""
     study = open_study(tmp_path)
-    evaluator = stand_in({("swing", "tt"): lambda point: 0.93 if point["bias_w"] < 20 else 0.95})(
+    evaluator = stand_in({("swing", "tt"): lambda point: swing_at_tt if point["bias_w"] < 20 else 0.95})(
         PLAN, tmp_path, study=study)
     evaluate_batch(study, evaluator, 0, [moved(bias_w=20.0), moved(bias_w=24.0)])
     sets = search.corner_sets(study, PLAN, 1)
     assert "tt" not in sets["swing"]
-
-    # A position whose explored corner for the swing is not tt, so only the run at every corner sees it
     position = next(place for place in range(20) if search.plan_of(sets, PLAN, 1, place)["swing"].count("tt") == 0)
     points = [moved(bias_w=24.4)] * position + [moved(bias_w=18.0)]
-    trial = evaluate_batch(study, evaluator, 1, points)[position]
+    return study, evaluate_batch(study, evaluator, 1, points)[position]
+
+
+def test_a_worst_corner_outside_the_set_is_found_before_the_candidate_is_taken(tmp_path):
+    print("a better candidate whose worst swing lies at a corner outside its set", flush=True)
+    study, trial = better_at_a_corner_outside_its_set(tmp_path, 0.93)
     assert trial.user_attrs["confirmed"] and trial.user_attrs["feasible"]
     assert trial.user_attrs["worst"]["swing"][0].startswith("tt ")
     assert drivers.best(study).number == trial.number
@@ -153,14 +158,7 @@ def test_a_worst_corner_outside_the_set_is_found_before_the_candidate_is_taken(t
 
 def test_a_candidate_that_fails_at_a_corner_outside_its_set_is_not_taken(tmp_path):
     print("a better candidate that breaks the swing band at a corner outside its set", flush=True)
-    study = open_study(tmp_path)
-    evaluator = stand_in({("swing", "tt"): lambda point: 0.70 if point["bias_w"] < 20 else 0.95})(
-        PLAN, tmp_path, study=study)
-    evaluate_batch(study, evaluator, 0, [moved(bias_w=20.0), moved(bias_w=24.0)])
-    sets = search.corner_sets(study, PLAN, 1)
-    position = next(place for place in range(20) if search.plan_of(sets, PLAN, 1, place)["swing"].count("tt") == 0)
-    points = [moved(bias_w=24.4)] * position + [moved(bias_w=18.0)]
-    trial = evaluate_batch(study, evaluator, 1, points)[position]
+    study, trial = better_at_a_corner_outside_its_set(tmp_path, 0.70)
     assert trial.user_attrs["confirmed"] and not trial.user_attrs["feasible"]
     assert drivers.best(study).params["bias_w"] == 20.0
     assert "tt" in search.corner_sets(study, PLAN, 2)["swing"]

@@ -30,7 +30,7 @@ The settling_mismatch figure is the mean plus three sigma of 40 samples, and eac
 | sf_cold, trim 0 / 1 | 730.6 / 666.9 |
 | fs_hot, trim 0 / 1 | 851.7 / 813.6 |
 
-The verdict of that run was SIGNOFF FAIL, because signoff/pending still held the halved-follower entry on the settling row, and that entry is now caught. The faults check ran the three planted faults, and all three were caught:
+The verdict of that run was SIGNOFF FAIL, because signoff/pending still held the halved-follower entry on the settling row, and that entry is now caught. With the entry taken off the list, the clean-clone CI run of commit dccd47c (same sizes) ended with SIGNOFF PASS pixel_tile; signoff/pending still holds the parts of the plan that are not built yet. The faults check ran the three planted faults, and all three were caught:
 
 | fault | row | caught | figure in the extracted run (5b0e0b9) |
 |---|---|---|---|
