@@ -96,17 +96,22 @@ def offset_command(arguments):
 
     from . import calibrate, offset
 
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED",
+             "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print(f"sweep-sizer: error: {missing[0]} is not set; the offset bench runs under signoff's command bench",
               file=sys.stderr)
         return 1
     try:
-        target, half = sizes.calibration(sizes.load(arguments.sizes), arguments.sizes)
+        table = sizes.load(arguments.sizes)
+        target, half = sizes.calibration(table, arguments.sizes)
         vdd = float(os.environ["SIGNOFF_VDD"])
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        draws = offset.Draws(int(os.environ["SIGNOFF_SEED"]), os.environ["SIGNOFF_CORNER"],
+                             sizes.reads_per_code(table))
         sample = offset.run_sample([f".include {os.environ['SIGNOFF_HEADER']}"], [os.environ["SIGNOFF_NETLIST"]],
-                                   vdd, target, half, os.environ["SIGNOFF_DIR"])
+                                   vdd, target, half, os.environ["SIGNOFF_DIR"], draws=draws, kelvin=kelvin)
     except (SizesError, ValueError, calibrate.CalibrationError, offset.OffsetError, decks.RunError) as error:
         print(f"sweep-sizer: error: {error}", file=sys.stderr)
         return 1

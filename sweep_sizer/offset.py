@@ -1,8 +1,11 @@
 """Offset bench: the calibration routine on reset reads"""
 
 import dataclasses
+import json
 import math
+import random
 import re
+import zlib
 from pathlib import Path
 
 from . import calibrate, decks, measures
@@ -10,6 +13,19 @@ from . import calibrate, decks, measures
 COLUMNS = calibrate.COLUMNS
 OPERATING_BENCH = decks.BENCHES / "offset_op.sp"
 READ_BENCH = decks.BENCHES / "offset.sp"
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+
+# Bands of the noise runs. The reset's own noise on pd is taken over every frequency that the reset
+# channel passes. The column's noise is taken from 10 kHz up, because slower noise moves the reads of
+# one calibration together and is not part of one read's error.
+RESET_BAND_HZ = (1e3, 1e12)
+COLUMN_BAND_HZ = (1e4, 1e10)
+
+# Test charge frequency for pd's capacitance and the follower's gain during a read, far above the
+# holding resistor's corner and far below the column's pole
+PROBE_HZ = 5e4
 
 # A repeated reading at the target's code must agree this closely between the two decks, far below
 # the millivolts that another mismatch draw would move it
@@ -39,13 +55,17 @@ class Sample:
     offsets: list
     seconds: float = 0.0
     photodiodes: list = None
+    noise: list = None
+    reads_per_code: int = 1
 
     def lines(self):
-        """The figures as 'name = value' lines, then the codes and any column out of range."""
+        """The figures as 'name = value' lines, then the codes, the read noise and any column out of range."""
         found = [f"offset_col{choice.column} = {value:.6f}" for choice, value in zip(self.choices, self.offsets)]
         found.append("codes: " + " ".join(str(choice.code) for choice in self.choices)
                      + "  (predicted " + " ".join(str(code) for code in self.predicted) + ", windows "
                      + " ".join(f"{codes[0]}-{codes[-1]}" for codes in self.windows) + ")")
+        if self.noise:
+            found += noise_lines(self.noise, self.reads_per_code)
         found.append(f"ngspice CPU seconds: {self.seconds:.1f}")
         for choice in self.choices:
             if choice.out_of_range:
@@ -75,9 +95,12 @@ def bit_levels(code, bits):
     return [(code >> bit) & 1 for bit in range(bits)]
 
 
-def operating_text(bits):
+def operating_text(bits, noise_codes=None, vdd=None):
     """Trim sources that set every pin from the swept code, all four columns at one code, and the
-    control block that sweeps the codes in one dc analysis."""
+    control block that sweeps the codes in one dc analysis.
+
+    With noise_codes, the control block then runs the noise of the reads with every column at each of
+    those codes in turn (noise_control gives them), which needs vdd."""
     lines = ["Vcode code 0 0"]
     rounded = "floor(v(code)+0.5)"
     for column in range(COLUMNS):
@@ -86,7 +109,12 @@ def operating_text(bits):
                          f"V={{vdd}}*(floor({rounded}/{2 ** bit})-2*floor({rounded}/{2 ** (bit + 1)}))")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
               f"dc vcode 0 {2 ** bits - 1} 1",
-              "wrdata offset_op.txt " + " ".join(f"v(col{c})" for c in range(COLUMNS)), ".endc"]
+              "wrdata offset_op.txt " + " ".join(f"v(col{c})" for c in range(COLUMNS))]
+    if noise_codes:
+        if vdd is None:
+            raise OffsetError("the noise runs need the supply voltage")
+        lines += noise_control(noise_codes, vdd)
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
@@ -179,6 +207,170 @@ def parse_pd(output):
     return [found[column] for column in range(COLUMNS)]
 
 
+@dataclasses.dataclass(frozen=True)
+class ReadNoise:
+    """The noise of one column's reads at one set of codes, from the noise deck.
+
+    reset_pd is the rms on pd with the reset on, node and gain are pd's capacitance and the gain from
+    pd to col while pd floats in a read, column is the column's own rms from 10 kHz up in a read, and
+    kelvin is the corner's temperature."""
+    reset_pd: float
+    node: float
+    gain: float
+    column: float
+    kelvin: float
+
+    def __post_init__(self):
+        for name in ("reset_pd", "node", "gain", "column", "kelvin"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise OffsetError(f"read noise: {name} must be a positive number, not {value!r}")
+
+    @property
+    def reset_capacitance(self):
+        """pd's capacitance while the reset is on, from kT/C."""
+        return BOLTZMANN * self.kelvin / self.reset_pd ** 2
+
+    @property
+    def conversion_gain(self):
+        """Volts at col for one electron on pd."""
+        return ELECTRON * self.gain / self.node
+
+    @property
+    def reset(self):
+        """The rms at col of the charge that the reset leaves on pd."""
+        return math.sqrt(BOLTZMANN * self.kelvin * self.reset_capacitance) * self.gain / self.node
+
+    @property
+    def read(self):
+        """The rms of one reset read: the reset's charge and the column's own noise."""
+        return math.hypot(self.reset, self.column)
+
+
+def noise_control(codes, vdd):
+    """Control lines that run, with every column at each code in turn, the noise of pd with the reset
+    on, then the test charge and the column's own noise with the reset off."""
+    lines = []
+    for index, code in enumerate(codes):
+        lines += ["alter vrst dc=0", f"alter vcode dc={code}"]
+        for column in range(COLUMNS):
+            lines += [f"noise v(pd{column}) vdd dec 10 {RESET_BAND_HZ[0]:g} {RESET_BAND_HZ[1]:g}",
+                      "let found = onoise_total", f'echo "set{index}_reset_pd{column} = $&found"']
+        lines.append(f"alter vrst dc={vdd:g}")
+        for column in range(COLUMNS):
+            lines += [f"noise v(col{column}) vdd dec 10 {COLUMN_BAND_HZ[0]:g} {COLUMN_BAND_HZ[1]:g}",
+                      "let found = onoise_total", f'echo "set{index}_column{column} = $&found"']
+        for column in range(COLUMNS):
+            lines += [f"alter iq{column} acmag=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                      f"let found = imag(1/v(pd{column}))/(2*pi*{PROBE_HZ:g})",
+                      f'echo "set{index}_node{column} = $&found"',
+                      f"let found = real(v(col{column})/v(pd{column}))",
+                      f'echo "set{index}_gain{column} = $&found"', f"alter iq{column} acmag=0"]
+    return lines
+
+
+def parse_noise(output, sets, kelvin):
+    """noise[set][column] from the noise deck's output."""
+    found = {}
+    for name, value in re.findall(r"(?im)^(set\d+_(?:reset_pd|column|node|gain)\d)\s*=\s*(\S+)\s*$", output):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise OffsetError(f"the noise figure {name} is not a number: {value!r}") from None
+    noise = []
+    for index in range(sets):
+        row = []
+        for column in range(COLUMNS):
+            names = [f"set{index}_{kind}{column}" for kind in ("reset_pd", "node", "gain", "column")]
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise OffsetError(f"the noise figure {missing[0]} is missing from ngspice's output")
+            row.append(ReadNoise(*(found[name] for name in names), kelvin))
+        noise.append(row)
+    return noise
+
+
+def noise_lines(noise, reads_per_code):
+    """The read noise of each column at the window's codes, in the bench's log."""
+    found = [f"read noise at mid code, {reads_per_code} read{'s' if reads_per_code > 1 else ''} a code:"]
+    for column, item in enumerate(noise):
+        found.append(f"  column {column}: reset {item.reset * 1e3:.3f} mV rms (pd {item.reset_capacitance * 1e15:.1f} fF "
+                     f"with the reset on, {item.conversion_gain * 1e6:.2f} uV/e), column {item.column * 1e3:.3f} mV rms, "
+                     f"one read {item.read * 1e3:.3f} mV rms")
+    return found
+
+
+class Draws:
+    """The noise that each read of one sample carries, drawn from a generator fixed by the sample's
+    seed and corner, so that a sample draws the same noise in every run."""
+
+    def __init__(self, seed, corner, reads_per_code):
+        if isinstance(reads_per_code, bool) or not isinstance(reads_per_code, int) or reads_per_code < 1:
+            raise OffsetError(f"reads a code must be a whole number of at least 1, not {reads_per_code!r}")
+        self.generator = random.Random(zlib.crc32(f"{corner}:{seed}".encode()))
+        self.count = reads_per_code
+
+    def mean(self, sigma):
+        """The mean of the noise of one code's reads."""
+        return sum(self.generator.gauss(0.0, sigma) for _ in range(self.count)) / self.count
+
+    def operating(self, levels, noise):
+        """Operating points as a controller reads them, each with the column's own noise."""
+        return [[level + self.mean(noise[column].column) for column, level in enumerate(row)] for row in levels]
+
+    def reads(self, levels, noise):
+        """Reset reads as a controller takes them, each with the reset's charge and the column's noise."""
+        return [level + self.mean(noise[column].read) for column, level in enumerate(levels)]
+
+    def window(self, found, noise):
+        """Each column's window reads by code, with the same noise as reset reads."""
+        return [{code: level + self.mean(noise[column].read) for code, level in sorted(reads.items())}
+                for column, reads in enumerate(found)]
+
+
+def record(path, operating, reads, plan, windows, noise, target, bits):
+    """The sample's noiseless reads and its read noise, for studies that draw the noise again."""
+    found = {"bits": bits, "target": dataclasses.asdict(target), "operating": operating, "reads": reads,
+             "plan": plan, "windows": windows}
+    if noise:
+        found["noise"] = [{"read": item.read, "column": item.column, "reset": item.reset,
+                           "reset_capacitance": item.reset_capacitance, "conversion_gain": item.conversion_gain}
+                          for item in noise]
+    Path(path).write_text(json.dumps(found))
+
+
+def load_record(path):
+    """A sample's record, with its read noise; a record without noise or with a missing part fails."""
+    try:
+        found = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise OffsetError(f"{path}: no readable sample record: {error}") from None
+    missing = [key for key in ("bits", "target", "reads", "plan", "windows", "noise") if key not in found]
+    if missing:
+        raise OffsetError(f"{path}: the sample record has no {missing[0]}")
+    return found
+
+
+def redraw(found, draws):
+    """Offsets in mV of a recorded sample calibrated again on the same windows with another draw of the
+    reads' noise, or None where a chosen code lies on its window's edge."""
+    target = calibrate.Target(found["target"]["kind"], found["target"]["step"])
+    sigmas = [item["read"] for item in found["noise"]]
+    plan = [tuple(codes) for codes in found["plan"]]
+    windows = found["windows"]
+    reads = window_reads(plan, found["reads"], windows)
+    target_reads = [level + draws.mean(sigma) for level, sigma in zip(found["reads"][0], sigmas)]
+    noisy = [{code: level + draws.mean(sigmas[column]) for code, level in sorted(column_reads.items())}
+             for column, column_reads in enumerate(reads)]
+    try:
+        choices = calibrate.reset_read_form(target_reads, noisy, windows, target, found["bits"])
+    except calibrate.CalibrationError:
+        return None
+    return calibrate.offsets([dataclasses.replace(choice, level=reads[choice.column][choice.code])
+                              for choice in choices])
+
+
 def window_reads(plan, reads, windows):
     """Each column's reads by code over its window, from the slots after the target's read."""
     found = [{} for _ in range(COLUMNS)]
@@ -213,11 +405,18 @@ def cell_bits(cells):
     return netlist_bits("\n".join(Path(cell).read_text() for cell in cells))
 
 
-def run_operating(header, cells, vdd, folder, bits, build=decks.ROOT / "build"):
-    """levels[code][column] of every code at the operating point, and the run's CPU seconds."""
-    text = deck(OPERATING_BENCH, header, cells, vdd, operating_text(bits), "codes.spice", build=build)
-    seconds = decks.run_timed(text, folder, "offset_op")[1]
-    return parse_operating(Path(folder) / "offset_op.txt", bits), seconds
+def run_operating(header, cells, vdd, folder, bits, build=decks.ROOT / "build", noise_codes=None, kelvin=None):
+    """levels[code][column] of every code at the operating point, the run's CPU seconds, and with
+    noise_codes the read noise noise[index][column] at each of those codes (kelvin the temperature)."""
+    text = deck(OPERATING_BENCH, header, cells, vdd, operating_text(bits, noise_codes, vdd), "codes.spice",
+                build=build)
+    output, seconds = decks.run_timed(text, folder, "offset_op")
+    levels = parse_operating(Path(folder) / "offset_op.txt", bits)
+    if not noise_codes:
+        return levels, seconds, None
+    if kelvin is None:
+        raise OffsetError("the noise of the reads needs the corner's temperature")
+    return levels, seconds, parse_noise(output, len(noise_codes), kelvin)
 
 
 def run_reads(header, cells, vdd, plan, bits, folder, settings=None, build=decks.ROOT / "build"):
@@ -228,19 +427,26 @@ def run_reads(header, cells, vdd, plan, bits, folder, settings=None, build=decks
 
 
 def run_sample(header, cells, vdd, target, half, folder, settings=None, bits=None, build=decks.ROOT / "build",
-               tie=TIE):
+               tie=TIE, draws=None, kelvin=None):
     """Calibrate one mismatch sample: every code at the operating point, then one transient of reset
-    reads at the target's code and around each column's predicted code."""
+    reads at the target's code and around each column's predicted code.
+
+    With draws, the routine decides on reads that carry the tile's own noise, from a noise run at the
+    sample's corner (kelvin its temperature), and each column's offset is its noiseless reset read at
+    the chosen code."""
     folder = Path(folder)
     if bits is None:
         bits = cell_bits(cells)
 
-    # Predict each column's code from operating points
-    operating, seconds = run_operating(header, cells, vdd, folder, bits, build)
-    predicted = [choice.code for choice in calibrate.operating_point_form(operating, target, bits)]
+    # Predict each column's code from operating points, read with the column's noise when drawn
+    noise_codes = None if draws is None else [2 ** (bits - 1)]
+    operating, seconds, noise = run_operating(header, cells, vdd, folder, bits, build, noise_codes, kelvin)
+    noise = noise[0] if noise else None
+    decided = operating if draws is None else draws.operating(operating, noise)
+    predicted = [choice.code for choice in calibrate.operating_point_form(decided, target, bits)]
 
     # Decide on reset reads over each column's window
-    halves = calibrate.half_widths(operating, target, bits, half, tie)
+    halves = calibrate.half_widths(decided, target, bits, half, tie)
     plan, windows = calibrate.read_plan(predicted, halves, target, bits)
     start, reads, used, output = run_reads(header, cells, vdd, plan, bits, folder, settings, build)
     seconds += used
@@ -252,9 +458,16 @@ def run_sample(header, cells, vdd, target, half, folder, settings=None, bits=Non
         raise OffsetError(f"the transient's operating point differs from the operating-point deck's at code "
                           f"{target.code(bits)} by {worst * 1e3:.3f} mV, so the two decks did not draw one sample")
 
-    choices = calibrate.reset_read_form(reads[0], window_reads(plan, reads, windows), windows, target, bits)
+    found = window_reads(plan, reads, windows)
+    record(folder / "sample.json", operating, reads, plan, windows, noise, target, bits)
+    if draws is None:
+        choices = calibrate.reset_read_form(reads[0], found, windows, target, bits)
+    else:
+        noisy = calibrate.reset_read_form(draws.reads(reads[0], noise), draws.window(found, noise), windows, target,
+                                          bits)
+        choices = [dataclasses.replace(choice, level=found[choice.column][choice.code]) for choice in noisy]
     return Sample(bits, operating, predicted, plan, windows, reads, choices, calibrate.offsets(choices), seconds,
-                  parse_pd(output))
+                  parse_pd(output), noise, draws.count if draws is not None else 1)
 
 
 def header_lines(corner, seed=None):

@@ -50,7 +50,7 @@ SECTIONS = {"pixel": PIXEL_KEYS, "column": COLUMN_KEYS, "operating": OPERATING_K
 
 # Calibration target: its kind, the fixed step below the code-0 mean in mV, and the half width of
 # the reset-read window around each column's predicted code
-CALIBRATION_KEYS = ("target", "step_mv", "window")
+CALIBRATION_KEYS = ("target", "step_mv", "window", "reads")
 
 # Largest width that the layout draws and largest length that the kit's 1.8 V models bin
 MOS_MAX_UM = 100.0
@@ -135,11 +135,19 @@ def calibration(sizes, source="sizes"):
         raise SizesError(f"{source}: calibration.window must be a whole number of at least 1, not {half!r}")
     if step is not None and (isinstance(step, bool) or not isinstance(step, (int, float))):
         raise SizesError(f"{source}: calibration.step_mv is not a number: {step!r}")
+    reads = table.get("reads")
+    if isinstance(reads, bool) or not isinstance(reads, int) or reads < 1:
+        raise SizesError(f"{source}: calibration.reads must be a whole number of at least 1, not {reads!r}")
     try:
         target = calibrate.Target(kind, None if step is None else step * 1e-3)
     except calibrate.CalibrationError as error:
         raise SizesError(f"{source}: calibration: {error}") from None
     return target, half
+
+
+def reads_per_code(sizes):
+    """How many reset reads the routine averages at each code."""
+    return sizes["calibration"]["reads"]
 
 
 def load(path):

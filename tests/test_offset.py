@@ -1,6 +1,7 @@
 """Offset bench"""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -227,3 +228,188 @@ def test_a_run_folder_is_read_by_corner_and_a_garbled_log_fails(tmp_path):
         offset.read_runs(tmp_path)
     with pytest.raises(offset.OffsetError, match="no offset runs"):
         offset.read_runs(tmp_path / "none")
+
+
+# Read noise
+
+def noise_output(garble=None, skip=None):
+    values = {"reset_pd": 3.7e-4, "column": 2.0e-4, "node": 2.4e-14, "gain": 0.98}
+    lines = []
+    for column in range(4):
+        for kind, value in values.items():
+            name = f"set0_{kind}{column}"
+            if name == skip:
+                continue
+            lines.append(f"{name} = {'nan' if name == garble else value}")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_read_noise_is_read_by_column():
+    noise = offset.parse_noise(noise_output(), 1, 300.0)
+    assert len(noise) == 1 and len(noise[0]) == 4
+    assert noise[0][2].gain == 0.98 and noise[0][3].column == 2.0e-4
+
+
+@pytest.mark.parametrize("damage, message", [
+    (dict(skip="set0_node2"), "set0_node2 is missing"),
+    (dict(garble="set0_gain1"), "positive number"),
+])
+def test_a_missing_or_garbled_noise_figure_fails(damage, message):
+    with pytest.raises(offset.OffsetError, match=message):
+        offset.parse_noise(noise_output(**damage), 1, 300.0)
+    with pytest.raises(offset.OffsetError, match="set1_reset_pd0 is missing"):
+        offset.parse_noise(noise_output(), 2, 300.0)
+
+
+def test_the_read_noise_follows_kt_over_c_by_hand():
+    print("30 fF at 300 K with the reset on, 24 fF and a gain of 0.98 in the read, 0.2 mV of column noise")
+    kelvin, reset_c, node, gain = 300.0, 30e-15, 24e-15, 0.98
+    boltzmann, electron = 1.380649e-23, 1.602176634e-19
+    item = offset.ReadNoise(math.sqrt(boltzmann * kelvin / reset_c), node, gain, 0.2e-3, kelvin)
+    assert item.reset_capacitance == pytest.approx(30e-15, rel=1e-9)
+    assert item.conversion_gain == pytest.approx(6.542e-6, rel=1e-3)
+
+    # 30 fF holds 11.1 aC of kTC charge, 69.6 electrons, and 6.54 uV/e gives 455 uV at col
+    electrons = math.sqrt(boltzmann * kelvin * reset_c) / electron
+    assert electrons == pytest.approx(69.57, rel=1e-3)
+    assert item.reset == pytest.approx(455.2e-6, rel=1e-3)
+    assert item.reset == pytest.approx(electrons * 6.542e-6, rel=1e-3)
+    assert item.read == pytest.approx(math.sqrt((electrons * 6.542e-6) ** 2 + 0.2e-3 ** 2), rel=1e-3)
+
+
+def test_a_sample_draws_the_same_noise_every_time_and_averages_its_reads():
+    first, again = offset.Draws(3, "tt", 1), offset.Draws(3, "tt", 1)
+    assert [first.mean(1.0) for _ in range(5)] == [again.mean(1.0) for _ in range(5)]
+    assert offset.Draws(3, "ss_cold", 1).mean(1.0) != offset.Draws(3, "tt", 1).mean(1.0)
+    assert offset.Draws(4, "tt", 1).mean(1.0) != offset.Draws(3, "tt", 1).mean(1.0)
+
+    # The mean of 16 reads has a quarter of one read's sigma
+    for count, sigma in ((1, 1.0), (16, 0.25)):
+        draws = offset.Draws(7, "tt", count)
+        values = [draws.mean(1.0) for _ in range(4000)]
+        found = math.sqrt(sum(value ** 2 for value in values) / len(values))
+        print(f"{count} reads a code: sigma {found:.4f} of one read's 1.0")
+        assert found == pytest.approx(sigma, rel=0.05)
+    with pytest.raises(offset.OffsetError, match="whole number of at least 1"):
+        offset.Draws(1, "tt", 0)
+
+
+def test_the_operating_deck_runs_the_noise_at_each_code():
+    text = offset.operating_text(BITS, [0, 32], 1.8)
+    assert text.count("noise v(pd") == 8 and text.count("noise v(col") == 8 and text.count("ac lin") == 8
+    assert "alter vcode dc=32" in text and "alter vrst dc=1.8" in text
+    assert text.index("dc vcode") < text.index("noise v(pd0)") < text.index(".endc")
+    with pytest.raises(offset.OffsetError, match="supply voltage"):
+        offset.operating_text(BITS, [0])
+
+
+# One sample with the tile's own read noise at schematic level, and the noise figures' cross-checks
+
+@pytest.fixture(scope="module")
+def noisy(schematic, tmp_path_factory):
+    corner = decks.corners()["tt"]
+    target, half = sizes.calibration(sizes.load(SIZES))
+    folder = tmp_path_factory.mktemp("offset_noisy")
+    print(f"calibrating tt sample 1 at schematic level on noisy reads in {folder}")
+    found = offset.run_sample(offset.header_lines(corner, 1), decks.schematic_cells(schematic), corner.vdd,
+                              target, half, folder, build=schematic, draws=offset.Draws(1, "tt", 1),
+                              kelvin=corner.temp + 273.15)
+    print("\n".join(found.lines()))
+    return found, folder
+
+
+def test_a_noisy_sample_takes_its_offsets_from_the_noiseless_reads(noisy):
+    sample, folder = noisy
+    found = offset.window_reads(sample.plan, sample.reads, sample.windows)
+    for choice in sample.choices:
+        assert choice.level == found[choice.column][choice.code]
+    assert sum(sample.offsets) == pytest.approx(0.0, abs=1e-9)
+    for item in sample.noise:
+        assert 20e-15 < item.reset_capacitance < 45e-15
+        assert 4e-6 < item.conversion_gain < 9e-6
+        assert 0.05e-3 < item.column < 0.5e-3
+    assert "noise" in (folder / "sample.json").read_text()
+
+
+def noise_deck(schematic, extra, folder, name):
+    corner = decks.corners()["tt"]
+    text = offset.operating_text(BITS).replace(".endc", "\n".join(extra) + "\n.endc")
+    deck = offset.deck(offset.OPERATING_BENCH, offset.header_lines(corner, 1), decks.schematic_cells(schematic),
+                       corner.vdd, text, "codes.spice", build=schematic)
+    return decks.run(deck, folder, name)
+
+
+def test_the_reset_capacitance_from_kt_over_c_agrees_with_an_ac_run(noisy, schematic, tmp_path):
+    print("pd's capacitance with the reset on: kT/C from the noise run against the test charge's ac run at 100 MHz,")
+    print("where the column no longer follows pd, as it does not follow the reset channel's noise")
+    sample, _ = noisy
+    extra = ["alter vrst dc=0", "alter vcode dc=32", "alter iq0 acmag=1", "ac lin 1 100meg 100meg",
+             "let found = imag(1/v(pd0))/(2*pi*100e6)", 'echo "reset_node = $&found"']
+    output = noise_deck(schematic, extra, tmp_path, "reset_node")
+    found = float(re.search(r"(?m)^reset_node = (\S+)", output).group(1))
+    print(f"kT/C {sample.noise[0].reset_capacitance * 1e15:.2f} fF, ac {found * 1e15:.2f} fF, "
+          f"read {sample.noise[0].node * 1e15:.2f} fF at 50 kHz")
+
+    # The kit's reset channel puts about 10% less than kT/C on pd (28.9 fF against 25.9 fF at tt), so the
+    # check allows 15%, which still catches a factor of 2 or a wrong temperature scale
+    assert sample.noise[0].reset_capacitance == pytest.approx(found, rel=0.15, abs=0)
+
+
+def test_the_conversion_gain_agrees_with_a_charge_step_in_a_read(noisy, schematic, tmp_path):
+    print("conversion gain of column 0: the ac test charge against 4 nA for 1 us in a read, less a dark read")
+    sample, _ = noisy
+    corner = decks.corners()["tt"]
+    steps = []
+    for charge in (0, 4e-9):
+        text = offset.slot_text([(32, 32, 32, 32)], BITS)
+        text = text.replace(".tran 0.5n {1*tslot} 0 {tmax}", ".tran 0.5n {1*tslot+3u} 0 {tmax}")
+        text += (f"Iramp pd0 0 PWL(0 0 {{tslot+0.2u}} 0 {{tslot+0.21u}} {charge:g} {{tslot+1.2u}} {charge:g} "
+                 f"{{tslot+1.21u}} 0)\n.meas tran before find v(col0) at={{tslot+0.2u}}\n"
+                 f".meas tran after find v(col0) at={{tslot+3u}}\n")
+        deck = offset.deck(offset.READ_BENCH, offset.header_lines(corner, 1), decks.schematic_cells(schematic),
+                           corner.vdd, text, "slots.spice", build=schematic)
+        output = decks.run(deck, tmp_path / f"charge_{charge:g}", "charge")
+        before, after = (float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", output).group(1)) for name in ("before", "after"))
+        steps.append(after - before)
+    electrons = 4e-9 * 1e-6 / 1.602176634e-19
+    found = (steps[0] - steps[1]) / electrons
+    print(f"charge step {found * 1e6:.3f} uV/e, ac {sample.noise[0].conversion_gain * 1e6:.3f} uV/e")
+    assert sample.noise[0].conversion_gain == pytest.approx(found, rel=0.03)
+
+
+def test_the_column_noise_is_the_spectrum_over_its_band(noisy, schematic, tmp_path):
+    print("column 0's noise: the run's integral against its own spectrum summed over the band")
+    sample, _ = noisy
+    low, high = offset.COLUMN_BAND_HZ
+    extra = ["alter vrst dc=1.8", "alter vcode dc=32", f"noise v(col0) vdd dec 40 {low:g} {high:g}",
+             "setplot noise1", "wrdata spectrum.txt onoise_spectrum"]
+    noise_deck(schematic, extra, tmp_path, "spectrum")
+    lines = (tmp_path / "spectrum.txt").read_text().split("\n")
+    assert lines[0].split()[0] == "frequency"
+    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    total = sum((f2 - f1) * (s1 ** 2 + s2 ** 2) / 2 for (f1, s1), (f2, s2) in zip(rows, rows[1:]))
+    print(f"summed {math.sqrt(total) * 1e3:.4f} mV, the run's {sample.noise[0].column * 1e3:.4f} mV")
+    assert sample.noise[0].column == pytest.approx(math.sqrt(total), rel=0.05)
+
+
+def test_a_record_is_calibrated_again_with_another_draw(noisy, tmp_path):
+    sample, folder = noisy
+    found = offset.load_record(folder / "sample.json")
+    quiet = dict(found, noise=[dict(item, read=1e-12) for item in found["noise"]])
+    offsets = offset.redraw(quiet, offset.Draws(5, "tt", 1))
+    noiseless = calibrate.offsets(calibrate.reset_read_form(
+        sample.reads[0], offset.window_reads(sample.plan, sample.reads, sample.windows), sample.windows,
+        sizes.calibration(sizes.load(SIZES))[0], BITS))
+    assert offsets == pytest.approx(noiseless, abs=1e-6)
+
+    # A read noise far beyond the window puts some column on its edge
+    loud = dict(found, noise=[dict(item, read=50e-3) for item in found["noise"]])
+    assert any(offset.redraw(loud, offset.Draws(draw, "tt", 1)) is None for draw in range(20))
+
+    damaged = {key: value for key, value in found.items() if key != "noise"}
+    (tmp_path / "no_noise.json").write_text(offset.json.dumps(damaged))
+    with pytest.raises(offset.OffsetError, match="has no noise"):
+        offset.load_record(tmp_path / "no_noise.json")
+    (tmp_path / "garbled.json").write_text("{")
+    with pytest.raises(offset.OffsetError, match="no readable sample record"):
+        offset.load_record(tmp_path / "garbled.json")

@@ -159,6 +159,6 @@ def test_a_bad_calibration_or_unit_count_fails(change, message):
 
 def test_a_mid_code_target_needs_no_step():
     table = good()
-    table["calibration"] = {"target": "mid", "window": 2}
+    table["calibration"] = {"target": "mid", "window": 2, "reads": 1}
     target, half = sizes.calibration(sizes.check(table))
     assert target.kind == "mid" and target.step is None and half == 2

@@ -33,3 +33,4 @@ ibias = 0.45
 target = "step"
 step_mv = 23.0
 window = 3
+reads = 1

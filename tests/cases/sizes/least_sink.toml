@@ -33,3 +33,4 @@ ibias = 0.58
 target = "step"
 step_mv = 26.3
 window = 2
+reads = 1
