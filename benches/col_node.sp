@@ -25,7 +25,7 @@ Ib vdd ibias {ibias}
 Vcolumn holdc 0 {vcol}
 Rcolumn holdc colc 1e9
 Iacc 0 colc dc 0 ac 1
-Xcolumn vss ibias colc vss vss vss vss vss vss vss column
+Xcolumn vss ibias colc vss vss vss vss vss vss vss vss column
 
 * the hole's junction to the deep n-well on vdd, from the kit's model, on a copy of col
 Vjunction hole 0 {vcol}

@@ -41,9 +41,14 @@ proc row_fingers {name length} {
     return $fingers
 }
 
-proc unit_fingers {} {
+# Length, count and fingers a row of the transistors behind one trim bit: half units on bit 0
+proc bit_devices {bit} {
     global size
-    return [row_fingers "trim unit" $size(trim_unit_l)]
+    if {$bit == 0} {
+        return [list $size(trim_lsb_l) $size(trim_unit_instances) [row_fingers "trim LSB" $size(trim_lsb_l)]]
+    }
+    set units [expr {$size(trim_unit_instances) << ($bit - 1)}]
+    return [list $size(trim_unit_l) $units [row_fingers "trim unit" $size(trim_unit_l)]]
 }
 
 # Fold a width into the fewest fingers (an even count when asked) of at most the given width, each on the 5 nm grid
@@ -153,16 +158,14 @@ proc line_device {w l side y} {
 proc draw_column {} {
     global size PITCH COL_X TAIL_X VSS_X IB_X UNIT_X0 TRACK_X0 TRACK_PITCH
 
-    set fingers [unit_fingers]
     set uw $size(trim_unit_w)
-    set ul $size(trim_unit_l)
     set y 0.8
     set bits $size(trim_bits)
     set col_bottom ""
 
     # Trim DAC, bit 0 at the bottom
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set units [expr {$size(trim_unit_instances) << $bit}]
+        lassign [bit_devices $bit] ul units fingers
         set tail_low ""
         while {$units > 0} {
             set n [expr {min($units, $fingers)}]

@@ -283,7 +283,7 @@ def rows_of(operating, settling, searches, names):
                 [f"{operating[corner][name][trim]['sink']:.5f}" for name in names],
                 "one column's sink drain current at the settle bench's operating point (reset on, row selected)")
         add(corner, 1, "dac_current", "uA", [f"{operating[corner][name][1]['dac']:.5f}" for name in names],
-            "one column's trim DAC current at the same operating point, code 63, mirrored from the bias line")
+            "one column's trim DAC current at the same operating point, top code, mirrored from the bias line")
 
         for trim in TRIMS:
             results = dict(zip(names, settling[corner][trim]))

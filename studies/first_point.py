@@ -20,7 +20,7 @@ def reset_deck(cells, corner, ibias):
     deck = study.header(cells, corner, "reset level")
     deck += f"Ib vdd ibias {ibias}u\nVsel sel_n 0 0\nVpre pre 0 0\n"
     deck += f"Vrst rst_n 0 PWL(0 0 {T_RESET} 0 {T_RESET + 1e-9} {vdd})\n"
-    deck += study.trim_sources([32] * 4, vdd)
+    deck += study.trim_sources([study.mid_code()] * 4, vdd)
     deck += "".join(f"Cl{c} col{c} 0 2p\n" for c in range(4))
     deck += study.tile_instance()
     deck += ".control\n"
@@ -32,7 +32,7 @@ def reset_deck(cells, corner, ibias):
 
 def transfer_deck(cells, corner, ibias, top):
     vdd = corner[1]
-    deck = fw.common(cells, corner, ibias, "transfer", [32] * 4)
+    deck = fw.common(cells, corner, ibias, "transfer", [study.mid_code()] * 4)
     deck += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vdd}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"dc Vpd 0 {top:.4f} {fw.STEP}\n"
@@ -50,7 +50,7 @@ def transfer_result(path):
 
 def supply_deck(cells, corner, ibias):
     vdd = corner[1]
-    deck = fw.common(cells, corner, ibias, "read current", [63] * 4)
+    deck = fw.common(cells, corner, ibias, "read current", [study.top_code()] * 4)
     deck += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vdd}\n"
     deck += ".control\nop\nlet itotal = -vdd#branch\nlet vread = v(col0)\nprint itotal vread\n.endc\n.end\n"
     return deck
@@ -69,7 +69,8 @@ def main():
     reset = {n: measures.printed_figures(out, ["reset_level"])["reset_level"] for n, out in zip(corners, outs)}
 
     # Run the transfers, the settling and the read current
-    print("running transfers, settling at codes 0 and 63, and the read current", flush=True)
+    top = study.top_code()
+    print(f"running transfers, settling at codes 0 and {top}, and the read current", flush=True)
     jobs, keys = [], []
     for n in corners:
         corner = study.CORNERS[n]
@@ -77,7 +78,7 @@ def main():
         keys.append(("vdd", n))
         jobs.append((transfer_deck(cells, corner, ibias, reset[n]), work / f"dc_reset_{n}", "transfer"))
         keys.append(("reset", n))
-        for code in (0, 63):
+        for code in (0, top):
             jobs.append((fw.settle_deck(cells, corner, ibias, code), work / f"settle_{code}_{n}", "settle"))
             keys.append((f"settle{code}", n))
         jobs.append((supply_deck(cells, corner, ibias), work / f"supply_{n}", "supply"))
@@ -103,11 +104,11 @@ def main():
             n, f"{reset[n]:.3f}",
             f"{results['vdd', n]['swing']:.3f}", f"{results['reset', n]['swing']:.3f}",
             f"{results['reset', n]['gain_min']:.3f}",
-            f"{results['settle0', n]:.0f}", f"{results['settle63', n]:.0f}",
+            f"{results['settle0', n]:.0f}", f"{results[f'settle{top}', n]:.0f}",
             f"{column * 1e6:.2f}", f"{estimate * 1e6:.2f}",
         ])
     print(study.table(["corner", "reset level V", "swing to vdd V", "swing to reset V", "least gain",
-                       "settle code 0 ns", "settle code 63 ns", "read current uA", "supply estimate uA"], rows))
+                       "settle code 0 ns", f"settle code {top} ns", "read current uA", "supply estimate uA"], rows))
     study.cleanup(work)
 
 

@@ -30,7 +30,7 @@ def common(cells, corner, ibias, title, codes):
 
 def transfer_deck(cells, corner, ibias, with_ac):
     vdd = corner[1]
-    deck = common(cells, corner, ibias, "transfer", [32] * 4)
+    deck = common(cells, corner, ibias, "transfer", [study.mid_code()] * 4)
     deck += "Vsel sel_n 0 0\nVpre pre 0 0\n"
     deck += f"Vpd pdf 0 {vdd} ac 1\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -121,14 +121,15 @@ def main():
             f"{tt['gm_id']:.1f}", f"{tt['id_mid'] * 1e6:.2f}", f"{tt['pd_mid']:.3f}",
             f"{cpd * 1e15:.2f}", f"{cg:.2f}", f"{sigma:.1f}", f"{w * LENGTH:.2f}",
         ])
-    print("Follower window: pixel_tile, L = 0.5 um, PMOS select, trim 32 (transfer) / 0 (settling)")
+    print(f"Follower window: pixel_tile, L = 0.5 um, PMOS select, trim {study.mid_code()} (transfer) / 0 (settling)")
     print(study.table(
         ["W um", "ibias uA", "swing ss_cold V", "col span ss_cold V", "gain ss_cold", "swing tt V", "gain tt",
          "settle ss_hot ns", "settle W/2 ns", "gm/Id tt 1/V", "Id tt uA", "pd mid tt V", "Cpd fF",
          "CG uV/e", "sigma mV", "W*L um2"], rows))
     print("swing and gain by the spec's measure, worst of four columns; settling: rising read edge, "
           "pd forced to vdd, worst column, 1 mV of the value at the end of a 10 us read; "
-          "gm/Id and Id of pixel 0's follower at the dc step nearest mid swing (tt, trim 32); Cpd from a 1 kHz .ac "
+          f"gm/Id and Id of pixel 0's follower at the dc step nearest mid swing (tt, trim {study.mid_code()}); "
+          "Cpd from a 1 kHz .ac "
           f"on the pd forcing source at vdd-0.3 V, sel_n=0, /4; CG = q*gain(vdd-0.3)/Cpd; sigma = {AVT} mV*um/sqrt(WL)")
     study.cleanup(work)
 

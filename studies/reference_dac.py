@@ -23,17 +23,17 @@ CASES = {
                                                            "reference_l": 2.0},
 }
 
-DECK = """* reference_dac: column currents at code 0 and 63 with the column lines held
+DECK = """* reference_dac: column currents at code 0 and the top code with the column lines held
 .include {operating}
 .param vdd=1.8
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Ib vdd ibias {{ibias}}
 Vt t 0 0
-Xc0 vss ibias c0 vss t t t t t t column
-Xc1 vss ibias c1 vss t t t t t t column
-Xc2 vss ibias c2 vss t t t t t t column
-Xc3 vss ibias c3 vss t t t t t t column
+Xc0 vss ibias c0 vss {trims} column
+Xc1 vss ibias c1 vss {trims} column
+Xc2 vss ibias c2 vss {trims} column
+Xc3 vss ibias c3 vss {trims} column
 Vc0 c0 vss {{vdd-0.6}}
 Vc1 c1 vss {{vdd-0.6}}
 Vc2 c2 vss {{vdd-0.6}}
@@ -46,8 +46,8 @@ print code0
 print gate
 alter vt = {{vdd}}
 op
-let code63 = -i(vc0)
-print code63
+let codetop = -i(vc0)
+print codetop
 .endc
 .end
 """
@@ -56,7 +56,8 @@ print code63
 def main():
     work = Path(tempfile.mkdtemp(prefix="sweep_sizer_reference_dac_"))
     deck = work / "reference_dac.sp"
-    deck.write_text(DECK.format(operating=study.ROOT / "build" / "benches" / "operating.spice"))
+    deck.write_text(DECK.format(operating=study.ROOT / "build" / "benches" / "operating.spice",
+                                trims=" ".join(["t"] * study.trim_bits())))
     base = sizes.load(study.SIZES)
     tables = [runner.candidate(base, overrides) for overrides in CASES.values()]
     corners = decks.corners()
@@ -66,15 +67,16 @@ def main():
     for name, entry in zip(CORNERS, jobs):
         reference = None
         for case, outcome in zip(CASES, outcomes[entry]):
-            if not outcome.ok or not {"code0", "code63", "gate"} <= set(outcome.figures):
+            if not outcome.ok or not {"code0", "codetop", "gate"} <= set(outcome.figures):
                 raise study.StudyError(f"{case} at {name}: {outcome.reason or 'a figure is missing'}")
-            code0, code63, gate = (outcome.figures[key] for key in ("code0", "code63", "gate"))
-            dac = code63 - code0
+            code0, top, gate = (outcome.figures[key] for key in ("code0", "codetop", "gate"))
+            dac = top - code0
             reference = dac if reference is None else reference
-            lines.append([name, case, f"{code0 * 1e6:.4f}", f"{code63 * 1e6:.4f}", f"{dac * 1e6:.4f}",
+            lines.append([name, case, f"{code0 * 1e6:.4f}", f"{top * 1e6:.4f}", f"{dac * 1e6:.4f}",
                           f"{dac / reference:.3f}", f"{gate:.4f}"])
     print(f"sizes {study.SIZES} with the cases' sink and reference quarter, schematic level, no mismatch")
-    print(study.table(["corner", "case", "code 0 uA", "code 63 uA", "DAC uA", "DAC / committed", "bias line V"],
+    print(study.table(["corner", "case", "code 0 uA", f"code {study.top_code()} uA", "DAC uA", "DAC / committed",
+                       "bias line V"],
                       lines))
     study.cleanup(work)
 

@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sweep_sizer import decks, measures, study  # noqa: E402
 
 IBIAS = 0.7          # per column; one column's reference quarter gets ibias/4
-TRIM = 32
 EDGE = 1e-9          # rise and fall time of every control edge
 T_RST = 0.5e-6       # end of the reset phase (reset runs from t = 0)
 T_PRE = 0.1e-6       # precharge
@@ -34,10 +33,10 @@ def deck(cells, corner, first, gap):
     text = study.header(cells, corner, "reset order")
     text += f"Ib vdd ibias {IBIAS / 4:g}u\n"
     text += f"Vrst rst_n 0 {rst}\nVsel sel_n 0 {sel}\nVpre pre 0 {sel}\n"
-    text += study.trim_sources([TRIM], vdd, prefix="trim", tile=False)
+    text += study.trim_sources([study.mid_code()], vdd, prefix="trim", tile=False)
     text += "Cl col 0 2p\n"
     text += "XP vdd vss rst_n sel_n pd col pixel\n"
-    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(study.TRIM_BITS)) + " column\n"
+    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(study.trim_bits())) + " column\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\n"
     text += f"tran 0.05n {t_end:.4e} 0 0.5n\n"
     text += "wrdata wave.txt v(pd) v(col)\n.endc\n.end\n"
@@ -79,7 +78,7 @@ def main():
         _, least = measures.worst_of(ok, "min")
         summary.append(f"{corner}: least gap (rst_n first) keeping pd within 1 mV of order A: "
                        f"{least * 1e9:g} ns (of 0, 2, 5, 10 ns)")
-    print(f"Reset order: one pixel + its column, 2 pF, ibias {IBIAS} uA per column, trim {TRIM}, "
+    print(f"Reset order: one pixel + its column, 2 pF, ibias {IBIAS} uA per column, trim {study.mid_code()}, "
           f"edges {EDGE * 1e9:g} ns; values at the end of the 1 us reset read")
     print(study.table(["corner", "order", "pd V", "vdd-pd mV", "pd - A mV", "col V", "col - A mV"], rows))
     for line in summary:

@@ -24,7 +24,7 @@ def deck(cells, corner, nmos):
     # PMOS select: sel_n = 0 selects; NMOS select: its gate (the sel_n pin) at vdd selects
     text += f"Vsel sel_n 0 {vdd if nmos else 0}\n"
     text += f"Vpd pdf 0 {vdd}\n"
-    text += study.trim_sources([32] * 4, vdd)
+    text += study.trim_sources([study.mid_code()] * 4, vdd)
     text += study.tile_instance(pd=None)
     text += ".control\nset wr_singlescale\nset wr_vecnames\n"
     text += f"dc Vpd 0 {vdd} {STEP}\nwrdata transfer.txt v(col0) v(col1) v(col2) v(col3)\n.endc\n.end\n"
@@ -69,7 +69,8 @@ def main():
         rows.append([VARIANTS[n][0], corner, f"{vdd:.2f}", f"{m['peak']:.3f}", f"{top['top_gain']:.3f}",
                      f"{top['pd_top']:.3f}", f"{vdd - top['pd_top']:.3f}", f"{swing:.3f}", f"{m['gain_min']:.3f}",
                      f"{m['pd_lo']:.3f}-{m['pd_hi']:.3f}", f"{same:.3f}"])
-    print(f"Select compare: pixel_tile, follower {FOLLOWER_W:g}/{FOLLOWER_L:g}, ibias {IBIAS} uA, trim 32")
+    print(f"Select compare: pixel_tile, follower {FOLLOWER_W:g}/{FOLLOWER_L:g}, ibias {IBIAS} uA, "
+          f"trim {study.mid_code()}")
     print(study.table(["select", "corner", "vdd V", "peak gain", "gain(pd=vdd)/peak",
                        "pd at 95% from top V", "vdd - that V", "swing V", "least gain", "swing pd span V",
                        "span gain>=0.95*PMOS peak V"], rows))

@@ -9,13 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sweep_sizer import bins, decks, render, runner, sizes, study  # noqa: E402
+from sweep_sizer import bins, calibrate, decks, render, runner, sizes, study  # noqa: E402
 
 CORNER = "ff_hot"
 SEEDS = 40
 WORKERS = 3
 COLUMNS = 4
-CODES = (0, 63)
 BIAS_FACTORS = (0.9, 0.95, 1.0, 1.05, 1.1)
 SIZINGS = {
     "committed": {},
@@ -160,13 +159,18 @@ def current_lines(table, code, columns=COLUMNS):
     return lines
 
 
-def trim_lines(level, columns=COLUMNS, bits=6):
+def codes(table):
+    """Code 0 and the top code of a sizes table's trim DAC."""
+    return 0, calibrate.top_code(table["column"]["trim_bits"])
+
+
+def trim_lines(level, bits, columns=COLUMNS):
     return [f"alter vt{c}_{b} = {level}" for c in range(columns) for b in range(bits)]
 
 
 def probe_deck(table, folder, vdd):
     """A copy of the settle bench that prints every column's sink and DAC current at the operating
-    point at code 0 and at code 63 before it runs the transient at code 0."""
+    point at code 0 and at the top code before it runs the transient at code 0."""
     source = decks.BENCHES / "settle.sp"
     lines = []
     for line in source.read_text().split("\n"):
@@ -175,8 +179,9 @@ def probe_deck(table, folder, vdd):
     runs = [n for n, line in enumerate(lines) if line.strip().lower() == "run"]
     if len(runs) != 1:
         raise study.StudyError(f"{source}: {len(runs)} run lines in the control block, not one")
+    bits = table["column"]["trim_bits"]
     added = ["op"] + current_lines(table, 0)
-    added += trim_lines(vdd) + ["op"] + current_lines(table, 63) + trim_lines(0)
+    added += trim_lines(vdd, bits) + ["op"] + current_lines(table, codes(table)[1]) + trim_lines(0, bits)
     lines[runs[0]:runs[0]] = added
 
     # Name the copy settle.sp so that the runner measures it as the settle bench
@@ -219,15 +224,15 @@ def run_sizing(name, overrides, corner, seeds, work):
             failures.append(str(error))
     if failures:
         raise study.StudyError("; ".join(failures))
-    return nominal_figures, probe_figures, bench_figures
+    return nominal_figures, probe_figures, bench_figures, codes(table)
 
 
-def sizing_figures(nominal_figures, probe_figures, bench_figures):
+def sizing_figures(nominal_figures, probe_figures, bench_figures, codes):
     """The rows of one sizes table, in the order of the printed table."""
     rows = {}
 
     # Column current over mismatch at the tile's operating point
-    for code in CODES:
+    for code in codes:
         currents = [column_currents(figures, code) for figures in probe_figures]
         total = spread([[sink + dac for sink, dac in sample] for sample in currents])
         mean = total["mean"]

@@ -19,11 +19,11 @@ def deck(cells, process, temp, codes):
     text = study.header(cells, (process, VDD, temp), "trim drift")
     text += f"Ib vdd ibias {IBIAS}u\nVrst rst_n 0 {VDD}\nVsel sel_n 0 0\nVpre pre 0 0\n"
     text += f"Vpd pdf 0 {VDD - 0.3:.3f}\n"
-    text += study.trim_sources([32] * 4, VDD)
+    text += study.trim_sources([study.mid_code()] * 4, VDD)
     text += study.tile_instance(pd=None)
     text += ".control\n"
     for code in codes:
-        for bit in range(study.TRIM_BITS):
+        for bit in range(study.trim_bits()):
             text += f"alter Vt0_{bit} dc = {VDD if (code >> bit) & 1 else 0}\n"
         text += f"op\necho code {code}\nprint v(col0)\n"
     text += ".endc\n.end\n"
@@ -47,7 +47,8 @@ def crossing(temps, drift):
 def main():
     work = study.workdir("trim_drift")
     cells = study.render({"ibias": IBIAS}, work / "build")
-    codes = list(range(64))
+    mid = study.mid_code()
+    codes = list(range(study.top_code() + 1))
     print(f"running every code at 27 C, {decks.workers()} decks at once", flush=True)
     outs = decks.run_many([(deck(cells, p, 27, codes), work / f"codes_{p}", "codes") for p in PROCESSES])
 
@@ -55,19 +56,19 @@ def main():
     code_rows, chosen = [], {}
     for p, out in zip(PROCESSES, outs):
         v = parse(out, codes)
-        steps = {c: v[c] - v[32] for c in codes}
+        steps = {c: v[c] - v[mid] for c in codes}
         minus, _ = measures.worst_of({c: abs(steps[c] + TARGET) for c in codes}, "min")
         plus, _ = measures.worst_of({c: abs(steps[c] - TARGET) for c in codes}, "min")
         chosen[p] = (minus, plus)
-        lsb = (v[33] - v[31]) / 2
-        code_rows.append([p, f"{v[32]:.4f}", f"{(v[0] - v[32]) * 1e3:+.1f}", f"{(v[63] - v[32]) * 1e3:+.1f}",
+        lsb = (v[mid + 1] - v[mid - 1]) / 2
+        code_rows.append([p, f"{v[mid]:.4f}", f"{(v[0] - v[mid]) * 1e3:+.1f}", f"{(v[codes[-1]] - v[mid]) * 1e3:+.1f}",
                           f"{lsb * 1e3:+.2f}", minus, f"{steps[minus] * 1e3:+.2f}", plus, f"{steps[plus] * 1e3:+.2f}"])
 
     # Run the chosen codes over temperature
     jobs, keys = [], []
     for p in PROCESSES:
         for t in TEMPS:
-            jobs.append((deck(cells, p, t, [32, *chosen[p]]), work / f"{p}_{t}", "drift"))
+            jobs.append((deck(cells, p, t, [mid, *chosen[p]]), work / f"{p}_{t}", "drift"))
             keys.append((p, t))
     print(f"running the chosen codes at {len(TEMPS)} temperatures", flush=True)
     outs = dict(zip(keys, decks.run_many(jobs)))
@@ -77,8 +78,8 @@ def main():
         for side, code in zip(("-18 mV", "+18 mV"), chosen[p]):
             corr = []
             for t in TEMPS:
-                v = parse(outs[(p, t)], [32, code])
-                corr.append(v[code] - v[32])
+                v = parse(outs[(p, t)], [mid, code])
+                corr.append(v[code] - v[mid])
             ref = corr[TEMPS.index(27)]
             drift = [c - ref for c in corr]
             for t, c, d in zip(TEMPS, corr, drift):
@@ -90,8 +91,9 @@ def main():
                             f"{measures.worst_of(span, 'min')[1] * 1e3:+.3f} / "
                             f"{measures.worst_of(span, 'max')[1] * 1e3:+.3f}"])
     print(f"Trim drift: pixel_tile, ibias {IBIAS} uA, vdd {VDD} V, pd at vdd-0.3 V, sel_n=0, "
-          "column 0 trimmed, others at 32")
-    print(study.table(["process", "Vcol(32) V 27C", "code0-32 mV", "code63-32 mV", "LSB near 32 mV",
+          f"column 0 trimmed, others at {mid}")
+    print(study.table(["process", f"Vcol({mid}) V 27C", f"code0-{mid} mV", f"code{codes[-1]}-{mid} mV",
+                       f"LSB near {mid} mV",
                        "code ~-18", "step mV", "code ~+18", "step mV"], code_rows))
     print()
     print(study.table(["process", "target", "code", "temp C", "correction mV", "drift from 27C mV"], rows))

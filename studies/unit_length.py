@@ -33,7 +33,8 @@ def main():
         result = fp.transfer_result(folder / "transfer.txt")
         column = measures.read_current(measures.printed_figures(out, ["itotal"])["itotal"], ibias * 1e-6)
         rows.append([f"{length}", f"{ibias}", f"{column * 1e6:.2f}", f"{result['swing']:.3f}", f"{result['gain_min']:.3f}"])
-    print(study.table(["unit L um", "ibias uA", "column current at code 32, pd at vdd (uA)", "swing to vdd V",
+    print(study.table(["unit L um", "ibias uA", f"column current at code {study.mid_code()}, pd at vdd (uA)",
+                       "swing to vdd V",
                        "least gain"], rows))
     study.cleanup(work)
 

@@ -52,21 +52,31 @@ def junctions(finger_width, fingers, units=1):
     }
 
 
-def unit_rows(bit, unit_length, instances=1):
-    """Fingers in each row of the instances * 2**bit unit transistors behind one trim bit."""
-    per_row = int(math.floor(UNIT_ROOM / (CONTACT_REGION + unit_length) + 1e-9))
+def bit_units(bit, instances=1):
+    """Transistors behind one trim bit: instances half units on bit 0, instances * 2**(bit - 1) units above it."""
+    return instances if bit == 0 else instances * 2 ** (bit - 1)
+
+
+def bit_length(bit, values):
+    """Length of the transistors behind one trim bit."""
+    return values["trim_lsb_l"] if bit == 0 else values["trim_unit_l"]
+
+
+def unit_rows(units, length):
+    """Fingers in each row of the given count of trim transistors of one length."""
+    per_row = int(math.floor(UNIT_ROOM / (CONTACT_REGION + length) + 1e-9))
     if per_row < 1:
-        raise ValueError(f"trim unit length {unit_length} does not fit the column pitch")
-    units, rows = instances * 2**bit, []
+        raise ValueError(f"trim unit length {length} does not fit the column pitch")
+    rows = []
     while units > 0:
         rows.append(min(units, per_row))
         units -= rows[-1]
     return rows
 
 
-def unit_junctions(bit, width, length, instances=1):
-    """Mean junctions of one unit instance over the rows of its bit."""
-    rows = unit_rows(bit, length, instances)
+def unit_junctions(units, width, length):
+    """Mean junctions of one trim transistor over the rows of its bit."""
+    rows = unit_rows(units, length)
     total = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
     for fingers in rows:
         for key, value in junctions(width, fingers).items():
@@ -88,15 +98,15 @@ def folds(values):
 
 def device_geometry(values):
     """Junctions of every drawn transistor, the folded devices' fingers and finger widths, and the
-    mean junctions of one trim unit for each bit."""
+    mean junctions of one trim transistor for each bit."""
     found = {device: {"fingers": 1, "width": values[f"{device}_w"],
                       "junctions": junctions(values[f"{device}_w"], 1)} for device in SINGLE}
     for device, (fingers, width) in folds(values).items():
         width = round(width, 4)
         found[device] = {"fingers": fingers, "width": width,
                          "junctions": junctions(values[f"{device}_w"] / fingers, fingers, units=fingers)}
-    found["trim_unit"] = [unit_junctions(bit, values["trim_unit_w"], values["trim_unit_l"],
-                                         values["trim_unit_instances"])
+    found["trim_unit"] = [unit_junctions(bit_units(bit, values["trim_unit_instances"]), values["trim_unit_w"],
+                                         bit_length(bit, values))
                           for bit in range(values["trim_bits"])]
     return found
 

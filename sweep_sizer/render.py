@@ -34,6 +34,9 @@ JUNCTIONS = ("ad", "as", "pd", "ps")
 # Values that set the cells' structure rather than a device's size
 STRUCTURE_KEYS = ("trim_bits", "trim_unit_instances")
 
+# Sizes of the trim DAC's transistors, whose rows in the column set their junctions
+TRIM_SIZE_KEYS = ("trim_unit_w", "trim_unit_l", "trim_lsb_l")
+
 
 def cell_texts(template_dir, netlist_values):
     """Each cell's SPICE template rendered with the given template values, by cell."""
@@ -119,12 +122,13 @@ def parameterised_texts(values, template_dir, variables=None):
     junction_text = lambda device: " ".join(f"{name}={{{device}_{name}}}" for name in JUNCTIONS)  # noqa: E731
     for device, drawn in geometry.device_geometry(values).items():
         if device == "trim_unit":
-            if variables & {"trim_unit_w", "trim_unit_l"}:
+            if variables & set(TRIM_SIZE_KEYS):
                 template_values["trim_unit_junctions"] = [
                     " ".join(f"{name}={{trim_unit_{name}_{bit}}}" for name in JUNCTIONS) for bit in range(len(drawn))]
-            if at_bin_edge(values["trim_unit_w"], values["trim_unit_l"]):
-                template_values["trim_unit_w"] = values["trim_unit_w"]
-                template_values["trim_unit_l"] = values["trim_unit_l"]
+            for length in ("trim_unit_l", "trim_lsb_l"):
+                if at_bin_edge(values["trim_unit_w"], values[length]):
+                    template_values["trim_unit_w"] = values["trim_unit_w"]
+                    template_values[length] = values[length]
             continue
         if f"{device}_w" in variables:
             template_values[f"{device}_junctions"] = junction_text(device)

@@ -36,10 +36,11 @@ COLUMN_KEYS = {
     "decap_l": 0.15,
     "precharge_w": 0.42,
     "precharge_l": 0.15,
-    "trim_bits": 6,
+    "trim_bits": 7,
     "trim_unit_instances": 1,
     "trim_unit_w": 0.42,
     "trim_unit_l": 0.15,
+    "trim_lsb_l": 0.15,
     "trim_switch_w": 0.42,
     "trim_switch_l": 0.15,
 }
@@ -92,7 +93,7 @@ def check(sizes, source="sizes"):
                 raise SizesError(f"{source}: {section}.{key} = {value} is beyond what the pixel's layout holds ({most})")
             if key == "trim_bits":
                 if not isinstance(value, int) or value > TRIM_BITS_MAX:
-                    raise SizesError(f"{source}: column.trim_bits must be a whole number from 6 to {TRIM_BITS_MAX}")
+                    raise SizesError(f"{source}: column.trim_bits must be a whole number from 7 to {TRIM_BITS_MAX}")
             elif key == "trim_unit_instances":
                 if not isinstance(value, int):
                     raise SizesError(f"{source}: column.trim_unit_instances must be a whole number of at least 1")
@@ -103,10 +104,11 @@ def check(sizes, source="sizes"):
                 if not _on_grid(value):
                     raise SizesError(f"{source}: {section}.{key} = {value} is off the {GRID_UM} um grid")
     calibration(sizes, source)
-    length = sizes["column"]["trim_unit_l"]
-    if geometry.CONTACT_REGION + length > geometry.UNIT_ROOM + 1e-9:
-        raise SizesError(f"{source}: column.trim_unit_l = {length} is longer than a row of the column holds "
-                         f"({geometry.UNIT_ROOM - geometry.CONTACT_REGION:g} um)")
+    for key in ("trim_unit_l", "trim_lsb_l"):
+        length = sizes["column"][key]
+        if geometry.CONTACT_REGION + length > geometry.UNIT_ROOM + 1e-9:
+            raise SizesError(f"{source}: column.{key} = {length} is longer than a row of the column holds "
+                             f"({geometry.UNIT_ROOM - geometry.CONTACT_REGION:g} um)")
     try:
         geometry.folds(flatten(sizes))
     except ValueError as error:

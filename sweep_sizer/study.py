@@ -18,7 +18,6 @@ TEMPLATES = ROOT / "cells"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 LIB = decks.library_path()
 OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-15"
-TRIM_BITS = 6
 
 # Process, vdd and temperature of the specification's corners; the study decks keep typical passives
 CORNERS = {name: (corner.process, corner.vdd, corner.temp) for name, corner in decks.corners().items()}
@@ -114,22 +113,39 @@ def header(cells, corner, title, options=OPTIONS):
     ]) + "\n"
 
 
-def trim_sources(codes, vdd, prefix="trim", tile=True):
+def trim_bits():
+    """The trim bits of the committed sizes file."""
+    return int(sizes_value("trim_bits"))
+
+
+def mid_code():
+    """The code that switches on the top bit alone, half of the DAC's span."""
+    return 2 ** (trim_bits() - 1)
+
+
+def top_code():
+    """The code that switches on every bit."""
+    return 2 ** trim_bits() - 1
+
+
+def trim_sources(codes, vdd, prefix="trim", tile=True, bits=None):
     """Voltage sources for each column's trim bits; codes holds one code a column."""
+    bits = trim_bits() if bits is None else bits
     lines = []
     for col, code in enumerate(codes):
-        for bit in range(TRIM_BITS):
+        for bit in range(bits):
             node = f"{prefix}{col}_{bit}" if tile else f"{prefix}{bit}"
             level = vdd if (code >> bit) & 1 else 0
             lines.append(f"Vt{col}_{bit} {node} 0 {level}")
     return "\n".join(lines) + "\n"
 
 
-def tile_instance(pd="pd", col="col"):
+def tile_instance(pd="pd", col="col", bits=None):
     """The tile with its own pd node a pixel, or every pd on pdf when pd is None."""
+    bits = trim_bits() if bits is None else bits
     pds = " ".join(f"{pd}{c}" if pd else "pdf" for c in range(4))
     cols = " ".join(f"{col}{c}" for c in range(4))
-    trims = " ".join(f"trim{c}_{b}" for c in range(4) for b in range(TRIM_BITS))
+    trims = " ".join(f"trim{c}_{b}" for c in range(4) for b in range(bits))
     return f"X1 vdd vss ibias rst_n sel_n pre {pds} {cols}\n+ {trims} pixel_tile\n"
 
 

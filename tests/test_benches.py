@@ -70,9 +70,10 @@ def test_trim_sources_cover_every_bit():
     assert sorted(nodes) == sorted(f"trim{c}_{b}" for c in range(4) for b in range(bits))
 
 
-@pytest.mark.parametrize("trim, code", [(0, 0), (0.5, 32), (1, 63), (0.25, 16)])
+@pytest.mark.parametrize("trim, code", [(0, 0), (0.5, 64), (1, 127), (0.25, 32), (0.004, 1)])
 def test_trim_fraction_sets_the_code(trim, code, tmp_path):
-    print(f"trim {trim} gives code {code}", flush=True)
+    bits = sizes.load(ROOT / "sizes" / "pixel_tile.toml")["column"]["trim_bits"]
+    print(f"trim {trim} gives code {code} of {bits} bits", flush=True)
     deck = "\n".join([
         "* trim code",
         f".include {ROOT / 'benches' / 'trim.spice'}",
@@ -81,12 +82,12 @@ def test_trim_fraction_sets_the_code(trim, code, tmp_path):
         "R0 trim0_0 0 1k",
         ".control",
         "op",
-        "print " + " ".join(f"v(trim{c}_{b})" for c in range(4) for b in range(6)),
+        "print " + " ".join(f"v(trim{c}_{b})" for c in range(4) for b in range(bits)),
         ".endc",
         ".end",
     ]) + "\n"
     output = decks.run(deck, tmp_path, "trim")
     for c in range(4):
-        levels = [float(re.search(rf"(?m)^v\(trim{c}_{b}\) = (\S+)", output).group(1)) for b in range(6)]
+        levels = [float(re.search(rf"(?m)^v\(trim{c}_{b}\) = (\S+)", output).group(1)) for b in range(bits)]
         assert all(level in (0.0, 1.8) for level in levels)
         assert sum(2**b for b, level in enumerate(levels) if level > 0.9) == code

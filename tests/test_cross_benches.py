@@ -14,7 +14,7 @@ from test_cross_pixel import sink as column_sink
 CORNER = decks.corners()["tt"]
 C_LOAD = 2e-12
 T_ROW = 2.7e-6
-TRIM_BITS = 6
+TRIM_BITS = study.trim_bits()
 MAX_RUNS = 4
 SWEEP_STEP = 0.002
 BENCH_RUNS = {"transfer": ("transfer", 0.5), "settle": ("settle", 0), "supply": ("supply", 1),
@@ -125,12 +125,12 @@ def test_trim_condition_reaches_the_deck(work, build, pool, benches):
                                  f"op at trim {trim}")
     for trim in trims:
         found = measures.printed_figures(jobs[trim].result(), list(names))
-        code = math.floor(trim * 63 + 0.5)
+        code = math.floor(trim * (2 ** TRIM_BITS - 1) + 0.5)
         expected = [CORNER.vdd * ((code >> b) & 1) for b in range(TRIM_BITS)]
         for c in range(4):
             bits = [found[f"t{c}_{b}"] for b in range(TRIM_BITS)]
-            print(f"trim {trim}: code {code}, column {c} bits 0-5 at " + " ".join(f"{v:.2f}" for v in bits) + " V",
-                  flush=True)
+            levels = " ".join(f"{v:.2f}" for v in bits)
+            print(f"trim {trim}: code {code}, column {c} bits 0-{TRIM_BITS - 1} at {levels} V", flush=True)
             assert bits == pytest.approx(expected, abs=1e-6)
 
     # Compare the supply bench at full scale and at code 0

@@ -10,7 +10,7 @@ import pytest
 import first_point as fp
 import follower_window as fw
 from sweep_sizer import decks, geometry, measures, sizes, study
-from test_cross_pixel import BIAS_FINGERS
+from test_cross_pixel import BIAS_FINGERS, MID, TRIM_BITS, TRIM_INSTANCES
 
 CORNER = study.CORNERS["tt"]
 VDD = CORNER[1]
@@ -20,6 +20,10 @@ GAIN_PD = VDD - 0.3
 SMALL_CHUNK_EVERY = 12
 FORCED_STEP = 0.004
 SETTLE_BAND = 1e-3
+
+# The top trim bit, which mid code switches on alone, and its units
+TOP_BIT = TRIM_BITS - 1
+TOP_UNITS = geometry.bit_units(TOP_BIT, TRIM_INSTANCES)
 
 
 def sink_gds():
@@ -62,19 +66,19 @@ def test_least_gain_against_small_signal(tmp_path):
     ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
-    # Run the study's dc transfer at trim 32
+    # Run the study's dc transfer at mid code
     study_run = (tmp_path / "transfer", fp.transfer_deck(cells, CORNER, ibias, VDD))
 
     # Read the follower and the sinking devices of column 0 from an op at the same pd
-    units = [column_device(f"xu5_{u}") for u in range(32)]
+    units = [column_device(f"xu{TOP_BIT}_{u}") for u in range(TOP_UNITS)]
     quantities = follower_quantities()
     quantities.update({"sink_gds": sink_gds(),
-                       "sw_gm": f"@{column_device('xsw5')}[gm]",
-                       "sw_gmbs": f"@{column_device('xsw5')}[gmbs]",
-                       "sw_gds": f"@{column_device('xsw5')}[gds]",
+                       "sw_gm": f"@{column_device(f'xsw{TOP_BIT}')}[gm]",
+                       "sw_gmbs": f"@{column_device(f'xsw{TOP_BIT}')}[gmbs]",
+                       "sw_gds": f"@{column_device(f'xsw{TOP_BIT}')}[gds]",
                        "vcol": "v(col0)"})
     quantities.update({f"unit{u}_gds": f"@{name}[gds]" for u, name in enumerate(units)})
-    second = (tmp_path / "op", tile_bench(cells, ibias, 32, f"{GAIN_PD:.4f}", "gain op")
+    second = (tmp_path / "op", tile_bench(cells, ibias, MID, f"{GAIN_PD:.4f}", "gain op")
               + op_control(quantities))
     print(f"running the transfer and the op at pd = {GAIN_PD:.3f} V", flush=True)
     _, out = decks.run_many([(deck, folder, "deck") for folder, deck in [study_run, second]])
@@ -87,9 +91,9 @@ def test_least_gain_against_small_signal(tmp_path):
 
     # Sum the conductances at col0
     q = measures.printed_figures(out, list(quantities))
-    r_units = 1 / sum(q[f"unit{u}_gds"] for u in range(32))
+    r_units = 1 / sum(q[f"unit{u}_gds"] for u in range(TOP_UNITS))
     r_switch = 1 / q["sw_gds"]
-    # The on switch cascodes the 32 units of bit 5 with its gm + gmbs
+    # The on switch cascodes the units of the top bit with its gm + gmbs
     g_trim = 1 / (r_switch + r_units + (q["sw_gm"] + q["sw_gmbs"]) * r_switch * r_units)
     g_load = q["sink_gds"] + g_trim
     # The follower's body is its source, so gmbs carries no signal current
@@ -106,7 +110,7 @@ def test_least_gain_against_small_signal(tmp_path):
 
 
 def ac_gain_deck(cells, ibias, points):
-    deck = tile_bench(cells, ibias, 32, "0 ac 1", "ac gain per dc point")
+    deck = tile_bench(cells, ibias, MID, "0 ac 1", "ac gain per dc point")
     deck += ".control\n"
     for vpd in points:
         deck += f"alter Vpd dc = {vpd:.4f}\nac lin 1 1 1\n"
@@ -241,16 +245,16 @@ def test_read_current_against_lone_devices(tmp_path):
     ibias = study.sizes_value("ibias")
     start = time.monotonic()
 
-    # Run the study's read current at code 63 with pd at vdd
+    # Run the study's read current at the top code with pd at vdd
     print("running the read current", flush=True)
     out = decks.run(fp.supply_deck(cells, CORNER, ibias), tmp_path / "supply")
     read = measures.printed_figures(out, ["itotal", "vread"])
     column_study = (read["itotal"] - ibias * 1e-6) / 4
     time_job("read current", start)
 
-    # Mirror a lone reference quarter into one sink and one unit with its switch
+    # Mirror a lone reference quarter into one sink, one unit and one half unit, each with its switch
     size = {key: study.sizes_value(key) for key in (
-        "reference_w", "reference_l", "bias_w", "bias_l", "trim_unit_w", "trim_unit_l",
+        "reference_w", "reference_l", "bias_w", "bias_l", "trim_unit_w", "trim_unit_l", "trim_lsb_l",
         "trim_switch_w", "trim_switch_l")}
     deck = study.header(cells, CORNER, "lone mirror devices")
     deck += f"Iref vdd gate {ibias / 4}u\n"
@@ -263,23 +267,26 @@ def test_read_current_against_lone_devices(tmp_path):
     fingers, width = folds["bias"]
     deck += "".join(f"XBIAS{f} dsink gate 0 0 sky130_fd_pr__nfet_01v8 w={width:.4g} l={size['bias_l']}\n"
                     for f in range(fingers))
-    deck += f"Vunit dunit 0 {read['vread']}\n"
-    deck += (f"XSW dunit vdd tail 0 sky130_fd_pr__nfet_01v8 "
-             f"w={size['trim_switch_w']} l={size['trim_switch_l']}\n")
-    deck += f"XU tail gate 0 0 sky130_fd_pr__nfet_01v8 w={size['trim_unit_w']} l={size['trim_unit_l']}\n"
-    deck += op_control({"isink": "-i(vsink)", "iunit": "-i(vunit)"})
+    for name, length in (("unit", "trim_unit_l"), ("lsb", "trim_lsb_l")):
+        deck += f"V{name} d{name} 0 {read['vread']}\n"
+        deck += (f"XSW{name} d{name} vdd tail{name} 0 sky130_fd_pr__nfet_01v8 "
+                 f"w={size['trim_switch_w']} l={size['trim_switch_l']}\n")
+        deck += f"X{name} tail{name} gate 0 0 sky130_fd_pr__nfet_01v8 w={size['trim_unit_w']} l={size[length]}\n"
+    deck += op_control({"isink": "-i(vsink)", "iunit": "-i(vunit)", "ilsb": "-i(vlsb)"})
     start = time.monotonic()
     print(f"running the lone devices at drain {read['vread']:.4f} V", flush=True)
-    q = measures.printed_figures(decks.run(deck, tmp_path / "lone"), ["isink", "iunit"])
+    q = measures.printed_figures(decks.run(deck, tmp_path / "lone"), ["isink", "iunit", "ilsb"])
     time_job("lone devices", start)
-    column_lone = q["isink"] + 63 * q["iunit"]
+    units = sum(geometry.bit_units(bit, TRIM_INSTANCES) for bit in range(1, TRIM_BITS))
+    column_lone = q["isink"] + units * q["iunit"] + TRIM_INSTANCES * q["ilsb"]
 
     ratio = (size["trim_unit_w"] / size["trim_unit_l"]) / (size["bias_w"] / size["bias_l"])
     print(f"read current: tile {column_study * 1e6:.4f} uA, lone devices {column_lone * 1e6:.4f} uA "
-          f"(sink {q['isink'] * 1e9:.1f} nA, unit {q['iunit'] * 1e9:.2f} nA, "
-          f"{q['iunit'] / q['isink']:.3f} of the sink against {ratio:.3f} by W/L)", flush=True)
+          f"(sink {q['isink'] * 1e9:.1f} nA, {units} units of {q['iunit'] * 1e9:.2f} nA, half unit "
+          f"{q['ilsb'] * 1e9:.2f} nA, a unit {q['iunit'] / q['isink']:.3f} of the sink against {ratio:.3f} by W/L)",
+          flush=True)
     # One model on both sides. The lone switch carries one unit's current, where the switch of
-    # bit 5 carries 32, so the tile's wider bits sit lower and carry a little less; 3% allows
+    # the top bit carries half the units, so the tile's wider bits sit lower and carry a little less; 3% allows
     # for that and still catches a factor of 2 or a wrong mirror ratio.
     assert column_study == pytest.approx(column_lone, rel=0.03)
 

@@ -200,14 +200,17 @@ def op_read(out, tag, names):
     return table
 
 
-# Fingers of the bias sink, each one instance in the rendered column
+# Fingers of the bias sink, each one instance in the rendered column, and the trim DAC's structure
 BIAS_FINGERS = geometry.folds(sizes.flatten(sizes.load(study.SIZES)))["bias"][0]
+TRIM_BITS = study.trim_bits()
+TRIM_INSTANCES = int(study.sizes_value("trim_unit_instances"))
+MID = study.mid_code()
 
 
 def column_devices(prefix):
     devices = {f"bias{f}": (f"m.{prefix}.xbias{f}.{NFET}", MOS_SMALL) for f in range(BIAS_FINGERS)}
     devices["pre"] = (f"m.{prefix}.xpre.{NFET}", MOS_SMALL)
-    for bit in range(study.TRIM_BITS):
+    for bit in range(TRIM_BITS):
         devices[f"sw{bit}"] = (f"m.{prefix}.xsw{bit}.{NFET}", MOS_SMALL)
         devices[f"unit{bit}"] = (f"m.{prefix}.xu{bit}_0.{NFET}", MOS_SMALL)
     return devices
@@ -221,10 +224,10 @@ def sink(op, quantity):
 def load_conductance(op):
     """Small-signal conductance of a column's sink, precharge and trim paths at col."""
     total = sink(op, "gds") + op["pre"]["gds"]
-    for bit in range(study.TRIM_BITS):
+    for bit in range(TRIM_BITS):
         switch = op[f"sw{bit}"]
         r_switch = 1 / switch["gds"]
-        r_units = 1 / (2 ** bit * op[f"unit{bit}"]["gds"])
+        r_units = 1 / (geometry.bit_units(bit, TRIM_INSTANCES) * op[f"unit{bit}"]["gds"])
         total += 1 / (r_switch + r_units + (switch["gm"] + switch["gmbs"]) * r_switch * r_units)
     return total
 
@@ -232,11 +235,11 @@ def load_conductance(op):
 def tile_op_deck(cells, corner, ibias, vpd, states):
     """The tile as the follower and trim studies bias it, one op per state."""
     vdd = corner[1]
-    text = fw.common(cells, corner, ibias, "pixel tile operating points", [32] * 4)
+    text = fw.common(cells, corner, ibias, "pixel tile operating points", [MID] * 4)
     text += f"Vsel sel_n 0 0\nVpre pre 0 0\nVpd pdf 0 {vpd:.4f}\n"
     text += ".control\n"
     for code, lines in states:
-        for bit in range(study.TRIM_BITS):
+        for bit in range(TRIM_BITS):
             text += f"alter Vt0_{bit} dc = {vdd if (code >> bit) & 1 else 0}\n"
         text += "op\n" + lines
     return text + ".endc\n.end\n"
@@ -256,7 +259,7 @@ def cells(work):
 @pytest.fixture(scope="module")
 def codes27(work, cells):
     print("running the trim study's code sweep at tt, 27 C", flush=True)
-    codes = list(range(64))
+    codes = list(range(study.top_code() + 1))
     out = decks.run(td.deck(cells, "tt", 27, codes), work / "trim_codes_27")
     return td.parse(out, codes)
 
@@ -279,7 +282,7 @@ def test_cpd_matches_junction_and_gate_capacitance(work, cells):
                "d0": (f"d.x1.xp0.xd0.d{DIODE}", ["cd"])}
     devices.update(column_devices("x1.xc0"))
     lines, names = op_print("ac", devices)
-    op_deck = tile_op_deck(cells, corner, ibias, vpd, [(32, lines)])
+    op_deck = tile_op_deck(cells, corner, ibias, vpd, [(MID, lines)])
 
     print(f"running the follower study's transfer and .ac, and the op, at tt, pd = {vpd} V", flush=True)
     study_out, op_out = decks.run_many([(fw.transfer_deck(cells, corner, ibias, True), work / "cpd_study", "deck"),
@@ -332,10 +335,10 @@ def pixel_op_deck(cells, corner, states):
     vdd = corner[1]
     text = study.header(cells, corner, "reset order operating points")
     text += f"Ib vdd ibias {ro.IBIAS / 4:g}u\nVrst rst_n 0 {vdd}\nVsel sel_n 0 0\nVpre pre 0 0\nVpd pd 0 {vdd}\n"
-    text += study.trim_sources([ro.TRIM], vdd, prefix="trim", tile=False)
+    text += study.trim_sources([MID], vdd, prefix="trim", tile=False)
     text += "Cl col 0 2p\n"
     text += "XP vdd vss rst_n sel_n pd col pixel\n"
-    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(study.TRIM_BITS)) + " column\n"
+    text += "XC vss ibias col pre " + " ".join(f"trim{b}" for b in range(TRIM_BITS)) + " column\n"
     text += ".control\n"
     for select, vpd, lines in states:
         text += f"alter Vsel dc = {select}\nalter Vpre dc = {select}\nalter Vpd dc = {vpd:.5f}\n"
@@ -424,18 +427,19 @@ def trim_op_lines(tag):
 
 @pytest.fixture(scope="module")
 def trim_ops(work, cells, codes27):
-    """Ops of the trim study's tile at tt, vdd 1.8 V, for codes 31, 32, 33 and the -18 mV code, 27 and 85 C."""
-    minus = min(codes27, key=lambda c: abs(codes27[c] - codes27[32] + td.TARGET))
+    """Ops of the trim study's tile at tt, vdd 1.8 V, for mid code, the codes either side of it and the
+    -18 mV code, 27 and 85 C."""
+    minus = min(codes27, key=lambda c: abs(codes27[c] - codes27[MID] + td.TARGET))
     jobs, keys = [], []
     for temp in (27, 85):
         states, names = [], {}
-        for code in (31, 32, 33, minus):
+        for code in (MID - 1, MID, MID + 1, minus):
             lines, names[code] = trim_op_lines(f"c{code}")
             states.append((code, lines))
         deck = tile_op_deck(cells, ("tt", td.VDD, temp), td.IBIAS, td.VDD - 0.3, states)
         jobs.append((work / f"trim_op_{temp}", deck))
         keys.append((temp, names))
-    print(f"running the trim ops at 27 and 85 C (codes 31, 32, 33, {minus})", flush=True)
+    print(f"running the trim ops at 27 and 85 C (codes {MID - 1}, {MID}, {MID + 1}, {minus})", flush=True)
     outs = decks.run_many([(deck, folder, "deck") for folder, deck in jobs])
     ops = {}
     for (temp, names), out in zip(keys, outs):
@@ -448,12 +452,12 @@ def trim_ops(work, cells, codes27):
 def corrections(work, cells, trim_ops):
     """The trim study's correction at the -18 mV code, 27 and 85 C."""
     minus = trim_ops[0]
-    print(f"running the trim study at code {minus} and 32, 27 and 85 C", flush=True)
-    outs = decks.run_many([(td.deck(cells, "tt", t, [32, minus]), work / f"trim_drift_{t}", "deck") for t in (27, 85)])
+    print(f"running the trim study at code {minus} and {MID}, 27 and 85 C", flush=True)
+    outs = decks.run_many([(td.deck(cells, "tt", t, [MID, minus]), work / f"trim_drift_{t}", "deck") for t in (27, 85)])
     correction = {}
     for t, out in zip((27, 85), outs):
-        v = td.parse(out, [32, minus])
-        correction[t] = v[minus] - v[32]
+        v = td.parse(out, [MID, minus])
+        correction[t] = v[minus] - v[MID]
     return correction
 
 
@@ -493,17 +497,17 @@ def test_trim_drift_scales_with_absolute_temperature(trim_ops, corrections):
         sf = ops[temp, code]["sf"]
         return sf["id"] / ((sf["gm"] + sf["gmbs"]) * K_OVER_Q * (temp + KELVIN))
 
-    factor = inversion(27, 32)
+    factor = inversion(27, MID)
     slope = (factor - 1) / (2 * factor - 1)
     exponent = 1 - slope / 2
     tolerance = 1 - (ptat ** exponent - 1) / (ptat - 1)
-    sf27 = ops[27, 32]["sf"]
-    print(f"follower at code 32, 27 C: gm/Id {sf27['gm'] / sf27['id']:.2f} 1/V, (gm + gmbs)/Id "
+    sf27 = ops[27, MID]["sf"]
+    print(f"follower at code {MID}, 27 C: gm/Id {sf27['gm'] / sf27['id']:.2f} 1/V, (gm + gmbs)/Id "
           f"{(sf27['gm'] + sf27['gmbs']) / sf27['id']:.2f} 1/V, F {factor:.3f}, exponent {exponent:.3f}, "
           f"tolerance on the drift {tolerance * 100:.1f} %", flush=True)
-    currents = {t: ops[t, minus]["sf"]["id"] / ops[t, 32]["sf"]["id"] for t in (27, 85)}
-    print(f"follower current ratio code {minus}/32: {currents[27]:.4f} at 27 C, {currents[85]:.4f} at 85 C; "
-          f"F {factor:.3f} at 27 C, {inversion(85, 32):.3f} at 85 C", flush=True)
+    currents = {t: ops[t, minus]["sf"]["id"] / ops[t, MID]["sf"]["id"] for t in (27, 85)}
+    print(f"follower current ratio code {minus}/{MID}: {currents[27]:.4f} at 27 C, {currents[85]:.4f} at 85 C; "
+          f"F {factor:.3f} at 27 C, {inversion(85, MID):.3f} at 85 C", flush=True)
     print(f"trim drift: correction {correction[27] * 1e3:+.3f} mV at 27 C, {correction[85] * 1e3:+.3f} mV at 85 C; "
           f"ratio study {ratio:.4f}, hand {ptat:.4f}; drift study {drift * 100:+.2f} %, hand {(ptat - 1) * 100:+.2f} %",
           flush=True)
@@ -515,20 +519,20 @@ def test_trim_drift_scales_with_absolute_temperature(trim_ops, corrections):
 
 def test_trim_lsb_matches_unit_current_over_source_conductance(codes27, trim_ops):
     _, ops = trim_ops
-    lsb = (codes27[33] - codes27[31]) / 2
+    lsb = (codes27[MID + 1] - codes27[MID - 1]) / 2
 
-    # divide one bit-0 unit's current (on at code 33) by the source-side conductance at code 32
-    unit = ops[27, 33]["unit0"]["id"]
-    op32 = ops[27, 32]
-    sf = op32["sf"]
-    load = load_conductance(op32)
+    # Divide bit 0's half-unit current (on at the code above mid) by the source-side conductance at mid code
+    unit = ops[27, MID + 1]["unit0"]["id"]
+    at_mid = ops[27, MID]
+    sf = at_mid["sf"]
+    load = load_conductance(at_mid)
     # The body moves with the source, so only gm and gds answer a source step
     conductance = sf["gm"] + sf["gds"] + load
     hand = -unit / conductance
-    print(f"hand: unit current {unit * 1e9:.3f} nA over gm {sf['gm'] * 1e6:.3f} + "
+    print(f"hand: bit 0 current {unit * 1e9:.3f} nA over gm {sf['gm'] * 1e6:.3f} + "
           f"gds {sf['gds'] * 1e6:.4f} + load {load * 1e6:.4f} uS", flush=True)
-    print(f"trim LSB near 32: study {lsb * 1e3:+.4f} mV, hand {hand * 1e3:+.4f} mV, ratio {lsb / hand:.4f}",
+    print(f"trim LSB near {MID}: study {lsb * 1e3:+.4f} mV, hand {hand * 1e3:+.4f} mV, ratio {lsb / hand:.4f}",
           flush=True)
 
-    # 10 %: first-order small signal; the study's two-step average also spans the major carry at 31 to 32
+    # 10 %: first-order small signal; the study's two-step average also spans the major carry into mid code
     assert lsb == pytest.approx(hand, rel=0.10)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from sweep_sizer import decks, render, sizes
+from sweep_sizer import decks, geometry, render, sizes
 
 ROOT = Path(__file__).parent.parent
 PATCH = ROOT / "tests" / "faults" / "doubled_trim_lsb.patch"
@@ -79,7 +79,7 @@ def test_patched_column_has_twice_the_units(builds):
     names = {label: set(unit_names(build)) for label, (_, build) in builds.items()}
     bits = builds["design"][0]["trim_bits"]
     print(f"trim units: design {counts['design']}, patched {counts['patched']}")
-    assert counts["design"] == 2**bits - 1
+    assert counts["design"] == sum(geometry.bit_units(bit) for bit in range(bits)) == 2 ** (bits - 1)
     assert counts["patched"] == 2 * counts["design"]
     assert len(names["patched"]) == counts["patched"]
     assert names["design"] < names["patched"]

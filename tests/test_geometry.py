@@ -32,34 +32,55 @@ def test_fold_matches_the_layout_grid():
     assert fingers == 2 and width == pytest.approx(1.05)
 
 
+def test_bits_carry_half_units_then_binary_weights():
+    assert [geometry.bit_units(bit) for bit in range(7)] == [1, 1, 2, 4, 8, 16, 32]
+    assert [geometry.bit_units(bit, instances=2) for bit in range(7)] == [2, 2, 4, 8, 16, 32, 64]
+    values = {"trim_unit_l": 2.6, "trim_lsb_l": 5.65}
+    assert [geometry.bit_length(bit, values) for bit in range(3)] == [5.65, 2.6, 2.6]
+
+
 def test_unit_rows_fill_the_column():
-    assert geometry.unit_rows(5, 2.25) == [3] * 10 + [2]
-    assert geometry.unit_rows(0, 3.6) == [1]
-    assert geometry.unit_rows(3, 3.6) == [2] * 4
+    assert geometry.unit_rows(32, 2.25) == [3] * 10 + [2]
+    assert geometry.unit_rows(1, 3.6) == [1]
+    assert geometry.unit_rows(8, 3.6) == [2] * 4
+    assert geometry.unit_rows(2, 5.65) == [1, 1]
     with pytest.raises(ValueError, match="does not fit"):
-        geometry.unit_rows(0, 8.0)
+        geometry.unit_rows(1, 8.0)
 
 
 def test_unit_mean_keeps_the_row_total():
-    mean = geometry.unit_junctions(5, 0.42, 2.25)
+    mean = geometry.unit_junctions(32, 0.42, 2.25)
     columns = 10 * 4 + 3
     assert (mean["ad"] + mean["as"]) * 32 == pytest.approx(columns * 0.42 * 0.29)
 
 
 def test_doubled_units_share_twice_the_rows():
-    assert geometry.unit_rows(0, 3.6, instances=2) == [2]
-    assert geometry.unit_rows(5, 2.25, instances=2) == [3] * 21 + [1]
+    assert geometry.unit_rows(2, 3.6) == [2]
+    assert geometry.unit_rows(64, 2.25) == [3] * 21 + [1]
 
     # 21 rows of 3 fingers and one of a single finger, over 64 instances
-    mean = geometry.unit_junctions(5, 0.42, 2.25, instances=2)
+    mean = geometry.unit_junctions(64, 0.42, 2.25)
     columns = 21 * 4 + 2
     assert (mean["ad"] + mean["as"]) * 64 == pytest.approx(columns * 0.42 * 0.29)
+
+
+def test_bit_zero_takes_the_lsb_rows():
+    values = {"follower_w": 0.84, "reset_w": 0.42, "select_w": 0.84, "precharge_w": 1.0, "trim_switch_w": 0.42,
+              "bias_w": 14.0, "reference_w": 3.5, "decap_w": 4.0, "trim_unit_w": 0.42, "trim_unit_l": 2.25,
+              "trim_lsb_l": 5.65, "trim_bits": 7, "trim_unit_instances": 2}
+    found = geometry.device_geometry(values)["trim_unit"]
+    print(f"bit 0: {found[0]}, bit 1: {found[1]}")
+    assert len(found) == 7
+
+    # Two half units of 5.65 um take a row each, two units of 2.25 um share one row
+    assert found[0] == pytest.approx(geometry.junctions(0.42, 1))
+    assert found[1] == pytest.approx(geometry.junctions(0.42, 2, units=2))
 
 
 def test_even_bias_fingers():
     values = {"follower_w": 0.84, "reset_w": 0.42, "select_w": 0.84, "precharge_w": 1.0, "trim_switch_w": 0.42,
               "bias_w": 14.0, "reference_w": 3.5, "decap_w": 4.0, "trim_unit_w": 0.42, "trim_unit_l": 3.6,
-              "trim_bits": 6, "trim_unit_instances": 1}
+              "trim_lsb_l": 7.2, "trim_bits": 7, "trim_unit_instances": 1}
     found = geometry.device_junctions(values)
     # 8 fingers of 1.75 um: 5 source columns and 4 drain columns shared out over 8 instances
     assert found["bias_fingers"] == 8 and found["bias_finger_w"] == "1.75"
@@ -197,3 +218,26 @@ def test_the_sink_folds_into_an_even_count_of_fingers_on_the_grid():
     table["column"]["bias_w"] = 12.005
     with pytest.raises(sizes.SizesError, match="12.005 um folds into no even count"):
         sizes.check(table, "sink off the fold")
+
+
+def test_bit_zero_junctions_match_magic(tmp_path):
+    text = extract("column", tmp_path)
+    values = sizes.flatten(sizes.load(ROOT / "sizes" / "pixel_tile.toml"))
+    lines = [line.split() for line in text.replace("\n+", " ").splitlines() if line[:1].upper() == "X"]
+    length = lambda words: float(dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))["l"])  # noqa: E731
+
+    # Find bit 0's tail as the net of the half units' drains, which bit 0's switch must share
+    lsb = [words for words in lines if "fet_01v8" in " ".join(words) and length(words) == values["trim_lsb_l"]]
+    assert len(lsb) == values["trim_unit_instances"], f"Magic drew {len(lsb)} transistors of the LSB length"
+    tails = {net for words in lsb for net in (words[1], words[3]) if net != "vss"}
+    assert len(tails) == 1, f"the half units' drains lie on {sorted(tails)}"
+    tail = tails.pop()
+    switch = [words for words in lines if words[2] == "trim0"]
+    assert len(switch) == 1 and tail in (switch[0][1], switch[0][3])
+
+    ours = net_sums((tmp_path / "cells" / "column.spice").read_text())["tail0"]
+    magic = net_sums(text)[tail]
+    print(f"bit 0 ({tail}): area {ours[0]:.4f} against Magic's {magic[0]:.4f} um2, "
+          f"perimeter {ours[1]:.3f} against {magic[1]:.3f} um")
+    assert ours[0] == pytest.approx(magic[0], rel=0.01)
+    assert ours[1] == pytest.approx(magic[1], rel=0.01)

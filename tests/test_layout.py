@@ -51,6 +51,8 @@ def test_sizes_draw_clean(tmp_path, case, cell):
 
 @pytest.mark.parametrize("case, cell, old, new, messages", [
     ("good.toml", "column", "trim_unit_l = 1.68", "trim_unit_l = 9.0", ["does not fit the column pitch"]),
+    ("good.toml", "column", "trim_lsb_l = 3.65", "trim_lsb_l = 7.56",
+     ["trim LSB length 7.56 does not fit the column pitch", "at most 7.555 um"]),
     ("greatest_sink.toml", "column", "bias_l = 2.0\nreference_w = 12.0\nreference_l = 2.0",
      "bias_l = 3.96\nreference_w = 12.0\nreference_l = 3.96",
      ["bias sink length 3.96 does not fit the column pitch", "at most 3.955 um"]),

@@ -13,7 +13,7 @@ from sweep_sizer import calibrate, decks, offset, render, sizes
 
 ROOT = Path(__file__).parent.parent
 SIZES = ROOT / "sizes" / "pixel_tile.toml"
-BITS = 6
+BITS = sizes.load(SIZES)["column"]["trim_bits"]
 TOP = 2 ** BITS - 1
 
 
@@ -44,8 +44,8 @@ def test_the_operating_reads_are_read_by_code(tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda rows: rows[:-1], "read 63 codes"),
-    (lambda rows: [row if row[0] != 7 else [7.5, *row[1:]] for row in rows], "read 64 codes"),
+    (lambda rows: rows[:-1], f"read {TOP} codes"),
+    (lambda rows: [row if row[0] != 7 else [7.5, *row[1:]] for row in rows], f"read {TOP + 1} codes"),
     (lambda rows: [row if row[0] != 3 else [3, float("nan"), 1, 1, 1] for row in rows], "not a finite number"),
 ])
 def test_missing_or_garbled_operating_reads_fail(tmp_path, damage, message):
@@ -94,11 +94,11 @@ def test_each_slot_sets_its_codes_and_samples_its_read():
 
 
 def test_window_reads_take_each_columns_codes_in_step():
-    plan, windows = calibrate.read_plan([1, 10, 62, 20], 2, calibrate.Target("step", 20e-3), BITS)
+    plan, windows = calibrate.read_plan([1, 10, TOP - 1, 20], 2, calibrate.Target("step", 20e-3), BITS)
     reads = [[k + column / 10 for column in range(4)] for k in range(len(plan))]
     found = offset.window_reads(plan, reads, windows)
     assert found[0] == {0: 1.0, 1: 2.0, 2: 3.0, 3: 4.0}
-    assert found[2] == {60: 1.2, 61: 2.2, 62: 3.2, 63: 4.2}
+    assert found[2] == {TOP - 3: 1.2, TOP - 2: 2.2, TOP - 1: 3.2, TOP: 4.2}
     assert sorted(found[1]) == [8, 9, 10, 11, 12]
 
 
@@ -189,11 +189,11 @@ def test_the_operating_point_form_agrees_with_the_reset_reads(sample):
 
 
 def test_the_window_finds_the_nearest_of_every_code(sample, schematic, tmp_path):
-    print("every code read after its own reset, in four transients, against the window's choice")
+    parts = [list(range(start, start + 16)) for start in range(0, TOP + 1, 16)]
+    print(f"every code read after its own reset, in {len(parts)} transients, against the window's choice")
     corner = decks.corners()["tt"]
     target = sizes.calibration(sizes.load(SIZES))[0]
     header = offset.header_lines(corner, 1)
-    parts = [list(range(start, start + 16)) for start in range(0, TOP + 1, 16)]
 
     def run(part):
         plan = [tuple([target.code(BITS)] * 4)] + [tuple([code] * 4) for code in part]

@@ -164,6 +164,9 @@ def test_probe_deck_sets_code_0_again_before_the_transient(tmp_path):
     operating = [n for n, line in enumerate(lines) if line == "op"]
     assert len(operating) == 2 and operating[-1] < run
     last = lines[operating[-1]:run]
-    assert sum(line.startswith("alter vt") and line.endswith("= 0") for line in last) == 24
-    assert "print isink3_code63" in last and "print idac3_code63" in last
+    bits = table["column"]["trim_bits"]
+    top = cause.codes(table)[1]
+    assert top == 2 ** bits - 1
+    assert sum(line.startswith("alter vt") and line.endswith("= 0") for line in last) == 4 * bits
+    assert f"print isink3_code{top}" in last and f"print idac3_code{top}" in last
     assert not any(line.startswith(".include ../") for line in lines)

@@ -18,7 +18,8 @@ def good():
 def test_good_file_loads():
     loaded = sizes.load(CASES / "good.toml")
     assert loaded["pixel"]["follower_w"] == 0.84
-    assert loaded["column"]["trim_bits"] == 6
+    assert loaded["column"]["trim_bits"] == 7
+    assert loaded["column"]["trim_lsb_l"] == 3.65
 
 
 def test_project_sizes_file_loads():
@@ -53,12 +54,15 @@ def test_garbled_file_fails():
         ("pixel", "photodiode_height", sizes.PIXEL_MOST["photodiode_height"] + 0.005, "beyond what the pixel's layout"),
         ("pixel", "reset_l", 0.495, "below its least value 0.5"),
         ("column", "trim_unit_w", 0.415, "below its least value 0.42"),
-        ("column", "trim_bits", 5, "below its least value 6"),
-        ("column", "trim_bits", 11, "whole number"),
-        ("column", "trim_bits", 6.5, "whole number"),
+        ("column", "trim_bits", 6, "below its least value 7"),
+        ("column", "trim_bits", 11, "whole number from 7 to 10"),
+        ("column", "trim_bits", 7.5, "whole number"),
         ("column", "bias_w", 100.005, "beyond the model bins"),
         ("column", "trim_unit_l", 20.205, "beyond the model bins"),
         ("column", "trim_unit_l", 7.56, "longer than a row of the column holds"),
+        ("column", "trim_lsb_l", 7.56, "trim_lsb_l = 7.56 is longer than a row of the column holds"),
+        ("column", "trim_lsb_l", 0.145, "below its least value 0.15"),
+        ("column", "trim_lsb_l", 5.652, "off the 0.005 um grid"),
         ("pixel", "select_w", 0.843, "off the 0.005 um grid"),
         ("pixel", "follower_l", -1.0, "positive number"),
         ("pixel", "follower_l", float("nan"), "positive number"),
@@ -86,6 +90,7 @@ def test_bad_value_fails(section, key, value, message):
         ("column", "trim_bits", 10),
         ("column", "bias_w", 100.0),
         ("column", "trim_unit_l", 7.555),
+        ("column", "trim_lsb_l", 7.555),
     ],
 )
 def test_value_at_its_limit_passes(section, key, value):
@@ -98,6 +103,13 @@ def test_missing_key_fails():
     table = good()
     del table["pixel"]["follower_w"]
     with pytest.raises(sizes.SizesError, match="pixel.follower_w is missing"):
+        sizes.check(table)
+
+
+def test_missing_lsb_length_fails():
+    table = good()
+    del table["column"]["trim_lsb_l"]
+    with pytest.raises(sizes.SizesError, match="column.trim_lsb_l is missing"):
         sizes.check(table)
 
 

@@ -306,10 +306,10 @@ def test_drift_parse_missing_code_fails(out):
         td.parse(out, [31, 32])
 
 
-@pytest.mark.parametrize("code, level", [(0, "0"), (63, "1.8")])
+@pytest.mark.parametrize("code, level", [(0, "0"), (2 ** study.trim_bits() - 1, "1.8")])
 def test_settle_deck_sets_every_trim_bit(tmp_path, code, level):
     print(f"settling deck at code {code}", flush=True)
     deck = fw.settle_deck(tmp_path, study.CORNERS["tt"], 0.45, code)
     lines = [line for line in deck.splitlines() if line.startswith("Vt")]
-    assert len(lines) == 4 * study.TRIM_BITS
+    assert len(lines) == 4 * study.trim_bits()
     assert all(line.split()[-1] == level for line in lines)

@@ -470,7 +470,8 @@ def test_patch_line_needs_exactly_one_line(tmp_path, lines, hits):
 
 def test_sizes_value_reads_the_committed_sizes():
     print("sizes values", flush=True)
-    assert study.sizes_value("trim_bits") == 6.0
+    assert study.sizes_value("trim_bits") == 7.0
+    assert study.trim_bits() == 7
     with pytest.raises(study.StudyError, match="not in"):
         study.sizes_value("no_such_key")
 
@@ -495,14 +496,18 @@ def test_render_bad_override_fails(tmp_path, overrides, message):
 
 
 def test_trim_sources_and_tile_instance():
-    print("trim sources at codes 0 and 63", flush=True)
-    lines = study.trim_sources([0, 63], 1.8).split("\n")[:-1]
-    assert len(lines) == 2 * study.TRIM_BITS
+    bits = study.trim_bits()
+    top = 2 ** bits - 1
+    print(f"trim sources at codes 0 and {top}", flush=True)
+    lines = study.trim_sources([0, top], 1.8).split("\n")[:-1]
+    assert len(lines) == 2 * bits
     assert lines[0] == "Vt0_0 trim0_0 0 0"
-    assert lines[-1] == "Vt1_5 trim1_5 0 1.8"
+    assert lines[-1] == f"Vt1_{bits - 1} trim1_{bits - 1} 0 1.8"
     instance = study.tile_instance(pd=None)
     assert instance.startswith("X1 vdd vss ibias rst_n sel_n pre pdf pdf pdf pdf col0 col1 col2 col3\n+ trim0_0 ")
-    assert instance.endswith(" trim3_5 pixel_tile\n")
+    assert instance.endswith(f" trim3_{bits - 1} pixel_tile\n")
+    assert len(study.trim_sources([5], 1.8, bits=6).split("\n")[:-1]) == 6
+    assert study.tile_instance(bits=6).endswith(" trim3_5 pixel_tile\n")
 
 
 @pytest.mark.parametrize("error", [study.StudyError("no column"), decks.RunError("ngspice failed")])

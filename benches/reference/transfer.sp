@@ -20,8 +20,8 @@ Cl1 col1 0 {cload}
 Cl2 col2 0 {cload}
 Cl3 col3 0 {cload}
 Xtile vdd vss ibias rst_n sel_n pre pdf pdf pdf pdf col0 col1 col2 col3
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
-+ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 pixel_tile
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6 pixel_tile
 
 * reset-level tile: reset, precharge and reset read with pd floating
 Ibiasr vdd ibiasr {ibias}
@@ -33,8 +33,8 @@ Clr1 colr1 0 {cload}
 Clr2 colr2 0 {cload}
 Clr3 colr3 0 {cload}
 Xreset vdd vss ibiasr rst_nr sel_nr prer pdr0 pdr1 pdr2 pdr3 colr0 colr1 colr2 colr3
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
-+ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 pixel_tile
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6 pixel_tile
 
 .control
 set wr_singlescale

@@ -19,10 +19,11 @@ decap_w = 4.0
 decap_l = 2.0
 precharge_w = 1.0
 precharge_l = 0.15
-trim_bits = 6
+trim_bits = 7
 trim_unit_instances = 1
 trim_unit_w = 0.42
 trim_unit_l = 2.25
+trim_lsb_l = 4.9
 trim_switch_w = 0.42
 trim_switch_l = 0.15
 

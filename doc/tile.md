@@ -1,6 +1,6 @@
 # Pixel tile
 
-The tile holds four columns. Each column is one pixel drawn directly above its column circuit, and the four columns sit side by side at a pitch of 10 um. The pixel holds the photodiode, a PMOS hard reset, the source follower in an isolated p-well with its body on col, and a PMOS row select on the follower's drain side. The column circuit holds a quarter of the shared bias reference, a MOS capacitor on the bias gate line, the bias sink, the precharge switch and a 6-bit binary-weighted trim DAC.
+The tile holds four columns. Each column is one pixel drawn directly above its column circuit, and the four columns sit side by side at a pitch of 10 um. The pixel holds the photodiode, a PMOS hard reset, the source follower in an isolated p-well with its body on col, and a PMOS row select on the follower's drain side. The column circuit holds a quarter of the shared bias reference, a MOS capacitor on the bias gate line, the bias sink, the precharge switch and a 7-bit binary-weighted trim DAC whose least significant bit is half a unit.
 
 Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE templates in cells/ with those sizes into build/cells/, and `make layout` runs the Magic generators in layout/ on the same values (build/sizes.tcl) to write build/gds/. A patched size therefore changes the schematic and the layout together.
 
@@ -16,8 +16,9 @@ Every size comes from sizes/pixel_tile.toml. `make netlists` renders the SPICE t
 | column | XDECAP bias line capacitor | nfet_01v8 | vss ibias vss vss |
 | column | XBIAS bias sink | nfet_01v8 | col ibias vss vss |
 | column | XPRE precharge | nfet_01v8 | col pre vss vss |
-| column | XSW0 to XSW5 trim switches | nfet_01v8 | col trimK tailK vss |
-| column | XUk_n trim units, 2^k on bit k | nfet_01v8 | tailK ibias vss vss |
+| column | XSW0 to XSW6 trim switches | nfet_01v8 | col trimK tailK vss |
+| column | XU0_n half units of bit 0 | nfet_01v8 | tail0 ibias vss vss |
+| column | XUk_n trim units, 2^(k-1) on bit k from 1 | nfet_01v8 | tailK ibias vss vss |
 
 The four reference quarters share the ibias input, so the tile's reference is four times one quarter, and each sink carries about the ibias current times the sink's W/L over the whole reference's at equal lengths (15.2/0.5 against 4 x 3/0.5, so about 1.27 times ibias). The sink's drain sits near the read level while the reference's sits at its gate, so at ff_hot a 12/0.5 um sink carried 1.14 times ibias ("Settling over mismatch"), and a sink of another length mirrors another multiple, because the kit's threshold falls with length ("The reference and the trim DAC"). The trim units are mirrored from the same line. The sizes and how they were chosen are in doc/sizing.md. The follower is drawn as one finger with its width across the p-well hole, and the column's wide devices are folded into fingers of at most 2 um, which LVS merges back into one device each.
 
@@ -34,7 +35,7 @@ Every transistor in the rendered netlists carries its drain and source junction 
 | pre | input | column precharge, active high, shared by the columns |
 | pd0 to pd3 | analog | photodiode nodes, for the bench's photocurrent source and probes |
 | col0 to col3 | output | column outputs |
-| trim0_0 to trim3_5 | input | trim code of each column, bit 0 first |
+| trim0_0 to trim3_6 | input | trim code of each column, bit 0 first |
 
 The row select is active low because it is a PMOS (see the design review table, second review, case 1). Every port is labelled on metal in the top cell. The row lines (vdd, vss, rst_n, sel_n) are metal1 across the top of the tile, the column lines (vss, ibias, pre) are metal1 across the columns, each col is a metal2 line from the follower to the column circuit, and each trim input is a metal3 track that ends at the lower edge of its column.
 
@@ -57,7 +58,7 @@ After reset, pd settles above vdd by the reset switch's charge injection and fee
 
 ## Trim and calibration
 
-Each column's trim code adds binary-weighted unit currents to its bias sink, which raises the follower's gate-source voltage and lowers the column output. Code 0 leaves the sink alone and code 63 adds every unit. Six bits are drawn, and each unit is one 0.42/2.6 um transistor mirrored from the bias line (column.trim_unit_instances counts the transistors of a unit and is 1). Because every code changes the follower's current, its transconductance and with it the LSB fall as the code rises, and the DAC's steps are not monotonic in every column: the units' mismatch can make a carry into a higher bit a step of the wrong sense.
+Each column's trim code adds binary-weighted unit currents to its bias sink, which raises the follower's gate-source voltage and lowers the column output. Code 0 leaves the sink alone and code 127 adds every unit. Seven bits are drawn, and each unit is one 0.42/2.6 um transistor mirrored from the bias line (column.trim_unit_instances counts the transistors of a unit and is 1). Bit 0 is half a unit, one 0.42/5.65 um transistor (column.trim_lsb_l), and bit k above it holds 2^(k-1) units, so code 127 carries 63.5 units, about the 63 of the earlier 6-bit DAC, with half its LSB. The length of the half unit was chosen on a 0.05 um grid so that bit 0 carries half of bit 1's current at tt at schematic level (`studies/trim_lsb.py`). Because every code changes the follower's current, its transconductance and with it the LSB fall as the code rises, and the DAC's steps are not monotonic in every column: the units' mismatch can make a carry into a higher bit a step of the wrong sense.
 
 ## Calibration
 
@@ -74,10 +75,10 @@ A reset read and an operating point are not the same thing. The reset switch's f
 
 1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 23.8 mV.
 2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0.
-3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 1.0 mV of the nearest code's distance from the target, because a reset read may order the codes differently. The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit the reset reads of a schematic sample at ff_hot (seed 22) preferred code 33 where the operating points put code 31 0.9 mV nearer the target, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 63.
+3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 1.0 mV of the nearest code's distance from the target, because a reset read may order the codes differently. The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit the reset reads of a schematic sample at ff_hot (seed 22) preferred code 33 where the operating points put code 31 0.9 mV nearer the target, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 127.
 4. Keep, for each column, the code of the window whose reset read is nearest the target.
 
-A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or 63, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
+A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or the top code, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
 
 The window and the step are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 23.8), so the schematic, the layout and the routine read the same file.
 
@@ -166,7 +167,7 @@ The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV 
 
 ### Doubled-LSB fault
 
-tests/faults/doubled_trim_lsb.patch writes every unit transistor twice (column.trim_unit_instances = 2), which doubles the DAC's current at code 63 to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. At the second study's sizes and its 23.8 mV step, `signoff run` on the working tree of this change caught the fault at 1.620 mV at ff_hot (at the first study's sizes, in the clean-clone CI run of commit 4f73e35, at -1.825 mV at ss_cold). The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
+tests/faults/doubled_trim_lsb.patch writes every unit transistor twice, the half units of bit 0 too (column.trim_unit_instances = 2), which doubles the DAC's current at the top code to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. At the second study's sizes and its 23.8 mV step, `signoff run` on the working tree of this change caught the fault at 1.620 mV at ff_hot (at the first study's sizes, in the clean-clone CI run of commit 4f73e35, at -1.825 mV at ss_cold). The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
 
 | corner | design, columns 0 to 3 (mV) | design, worst | doubled copy, columns 0 to 3 (mV) | doubled copy, worst | ratio of the worst |
 |---|---|---|---|---|---|
@@ -327,8 +328,8 @@ A photodiode taller than about 7.3 um runs under the metal1 row lines at the top
 | cell | width (um) | height (um) |
 |---|---|---|
 | pixel | 10.0 | 10.0 |
-| column | 10.0 | 84.16 |
-| pixel_tile | 40.0 | 94.16 |
+| column | 10.0 | 91.05 |
+| pixel_tile | 40.0 | 101.05 |
 
 ![pixel layout](pixel.png)
 
@@ -336,11 +337,11 @@ A photodiode taller than about 7.3 um runs under the metal1 row lines at the top
 
 The two pictures are made from build/gds/ by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`, where `$PYTHON_EXE` is a Python with the klayout module.
 
-The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml` reports in the clean-clone CI run of commit 06f051d (pixel.area_um2 = 100, column.area_um2 = 841.6, pixel_tile.area_um2 = 3766.4). The column grew from 68.7 um at the first sizes because the longer trim units fit two to a row instead of three. The stretch rows pixel_width and pixel_height read 10 um in the same run.
+The pixel pitch and the column pitch are both 10 um, so each column circuit lies exactly under its pixel. The sizes are the bounding boxes of build/gds/*.gds from `make layout` on the sizes of sizes/pixel_tile.toml, and agree with the areas that `signoff run signoff/pixel_tile.toml --only drc,lvs,pex` reports for them (pixel.area_um2 = 100, column.area_um2 = 910.5, pixel_tile.area_um2 = 4042). The column grew from 68.7 um at the first sizes because the longer trim units fit two to a row instead of three, and from 84.16 um by the row of the half unit and the seventh switch. The stretch rows pixel_width and pixel_height read 10 um in the clean-clone CI run of commit 06f051d.
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks. `signoff run` runs them on the extracted tile at every corner of the specification, and the cross-check tests run them on the schematic. Each bench writes its waveforms with wrdata, and `python -m sweep_sizer measure BENCH FOLDER` turns them into the figures that the specification's rows name. The conditions vdd, cload and trim are .param lines that the rows set. The trim condition is a fraction of full scale, which benches/trim.spice turns into the code floor(trim x 63 + 0.5) on all four columns, so 0.5 is code 32. The bias current comes from build/benches/operating.spice, which `make netlists` renders from the sizes file. The 2 pF loads, the photocurrent sources and the forcing source belong to the benches and are never part of a cell.
+The benches in benches/ are plain ngspice decks. `signoff run` runs them on the extracted tile at every corner of the specification, and the cross-check tests run them on the schematic. Each bench writes its waveforms with wrdata, and `python -m sweep_sizer measure BENCH FOLDER` turns them into the figures that the specification's rows name. The conditions vdd, cload and trim are .param lines that the rows set. The trim condition is a fraction of full scale, which benches/trim.spice turns into the code floor(trim x 127 + 0.5) on all four columns, so 0.5 is code 64. The bias current comes from build/benches/operating.spice, which `make netlists` renders from the sizes file. The 2 pF loads, the photocurrent sources and the forcing source belong to the benches and are never part of a cell.
 
 | bench | what it runs | figures |
 |---|---|---|
