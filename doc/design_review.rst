@@ -28,8 +28,8 @@ Findings of the plan's review
    * - DR-3
      - Every trim code changes the follower current, so settling, LSB and span move with the code, and a linear span estimate is too optimistic.
      - high
-     - Settling is held at the least and greatest code, supply at the greatest and gain and swing at mid code, by the locked specification's conditions. The column draws a 6-bit binary-weighted DAC of unit devices, 2^k units behind the switch of bit k.
-     - The settle bench at trim 0 and 1 and the supply bench at trim 1, at the seven corners on the extracted tile, in the clean-clone CI run of commit 06f051d (doc/datasheet.md, "Settling" and "Supply"). ``tests/test_benches.py`` turns the trim condition into the code's bits through ngspice, and ``tests/test_cross_benches.py`` prints the bits that reach the deck at trim 0, 0.5 and 1. The netlist test ``tests/test_render.py`` counts 2^k units on each bit's tail.
+     - Settling is held at the least and greatest code, supply at the greatest and gain and swing at mid code, by the locked specification's conditions. The column draws a 7-bit DAC of unit devices whose bit 0 is one half unit and whose bit k above it switches 2^(k-1) units.
+     - The settle bench at trim 0 and 1 and the supply bench at trim 1, at the seven corners on the extracted tile, in the clean-clone CI run of commit 06f051d (doc/datasheet.md, "Settling" and "Supply"). ``tests/test_benches.py`` turns the trim condition into the code's bits through ngspice, and ``tests/test_cross_benches.py`` prints the bits that reach the deck at trim 0, 0.5 and 1. The netlist test ``tests/test_render.py`` counts the units on each bit's tail.
    * - DR-4
      - The supply budget left out the recharge of 2 pF at every read, about 1.5 uA a column at the shortest row time.
      - medium

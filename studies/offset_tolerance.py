@@ -29,7 +29,7 @@ def sample(cells, corner, seed, work, target, half, bits):
     """The plan of one sample and its reads under the reference and every candidate."""
     header = offset.header_lines(corner, seed)
     folder = work / f"{corner.name}_{seed}"
-    operating, _ = offset.run_operating(header, cells, corner.vdd, folder / "op", bits)
+    operating = offset.run_operating(header, cells, corner.vdd, folder / "op", bits)[0]
     predicted = [choice.code for choice in calibrate.operating_point_form(operating, target, bits)]
     plan, windows = calibrate.read_plan(predicted, calibrate.half_widths(operating, target, bits, half, offset.TIE),
                                         target, bits)

@@ -8,6 +8,8 @@ import re
 import zlib
 from pathlib import Path
 
+import numpy
+
 from . import calibrate, decks, measures
 
 COLUMNS = calibrate.COLUMNS
@@ -36,6 +38,10 @@ REPEAT_TOLERANCE = 0.1e-3
 # code's. The feedthrough's spread between columns is 0.6 mV at three sigma, and across the carry
 # into the top bit a schematic sample at ff_hot moved by 0.9 mV.
 TIE = 1.0e-3
+
+# Standard deviations of the difference of two codes' averaged reads that a window also holds, so that
+# read noise sends a choice to a window's edge in about one column in 30,000
+NOISE_REACH = 4.0
 
 
 class OffsetError(RuntimeError):
@@ -95,9 +101,10 @@ def bit_levels(code, bits):
     return [(code >> bit) & 1 for bit in range(bits)]
 
 
-def operating_text(bits, noise_codes=None, vdd=None):
+def operating_text(bits, noise_codes=None, vdd=None, every=True):
     """Trim sources that set every pin from the swept code, all four columns at one code, and the
-    control block that sweeps the codes in one dc analysis.
+    control block that sweeps the codes in dc analyses: every code, or else codes 0 to 2 and the even
+    codes above (odd_levels fills in the others).
 
     With noise_codes, the control block then runs the noise of the reads with every column at each of
     those codes in turn (noise_control gives them), which needs vdd."""
@@ -107,9 +114,13 @@ def operating_text(bits, noise_codes=None, vdd=None):
         for bit in range(bits):
             lines.append(f"Bt{column}_{bit} trim{column}_{bit} 0 "
                          f"V={{vdd}}*(floor({rounded}/{2 ** bit})-2*floor({rounded}/{2 ** (bit + 1)}))")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-              f"dc vcode 0 {2 ** bits - 1} 1",
-              "wrdata offset_op.txt " + " ".join(f"v(col{c})" for c in range(COLUMNS))]
+    columns = " ".join(f"v(col{c})" for c in range(COLUMNS))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+    if every:
+        lines += [f"dc vcode 0 {2 ** bits - 1} 1", f"wrdata offset_op.txt {columns}"]
+    else:
+        lines += ["dc vcode 0 2 1", f"wrdata offset_op.txt {columns}",
+                  f"dc vcode 4 {2 ** bits - 2} 2", f"wrdata offset_op_even.txt {columns}"]
     if noise_codes:
         if vdd is None:
             raise OffsetError("the noise runs need the supply voltage")
@@ -166,16 +177,65 @@ def deck(bench, header, cells, vdd, generated, include_name, settings=None, buil
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse_operating(path, bits):
-    """levels[code][column] from the table that the operating-point deck wrote."""
+def read_codes(path, expected):
+    """{code: [col0..col3]} of one table that the operating-point deck wrote, which must hold exactly
+    the expected codes."""
     try:
         table = measures.read_table(path, ["v-sweep"] + [f"v(col{c})" for c in range(COLUMNS)])
     except measures.MeasureError as error:
         raise OffsetError(f"operating-point reads: {error}") from None
     codes = table["v-sweep"]
-    if len(codes) != 2 ** bits or any(abs(code - expected) > 1e-6 for expected, code in enumerate(codes)):
-        raise OffsetError(f"the operating-point deck read {len(codes)} codes where a {bits}-bit DAC has {2 ** bits}")
-    return [[float(table[f"v(col{c})"][code]) for c in range(COLUMNS)] for code in range(2 ** bits)]
+    if len(codes) != len(expected) or any(abs(code - wanted) > 1e-6 for wanted, code in zip(expected, codes)):
+        raise OffsetError(f"the operating-point deck read {len(codes)} codes in {Path(path).name} where "
+                          f"{len(expected)} were swept")
+    return {wanted: [float(table[f"v(col{c})"][index]) for c in range(COLUMNS)] for index, wanted in enumerate(expected)}
+
+
+def parse_operating(path, bits, every=True):
+    """levels[code][column] from the tables that the operating-point deck wrote, the odd codes above 1
+    filled in by odd_levels unless every code was swept."""
+    top = 2 ** bits - 1
+    if every:
+        found = read_codes(path, list(range(top + 1)))
+        return [found[code] for code in range(top + 1)]
+    found = read_codes(path, [0, 1, 2])
+    found.update(read_codes(Path(path).with_name("offset_op_even.txt"), list(range(4, top, 2))))
+    return odd_levels(found, bits)
+
+
+# Codes either side of an odd code over which the four columns' mean is fitted for bit 0's step there
+SLOPE_CODES = 16
+
+
+def odd_levels(found, bits):
+    """levels[code][column] of every code from codes 0, 1, 2 and the even codes above.
+
+    An odd code is the even code below it less bit 0's step, which is bit 0's half-unit current over the
+    follower's gm there: the column's own bit 0 step at code 0 (its mismatch included), scaled by the
+    slope of the four columns' mean there against its slope at code 0.5. Each slope comes from a
+    quadratic fitted to the mean's even codes within 16 codes, which keeps the units' mismatch out of
+    the scale."""
+    top = 2 ** bits - 1
+    missing = [code for code in [0, 1] + list(range(2, top, 2)) if code not in found]
+    if missing:
+        raise OffsetError(f"no operating point at code {missing[0]}")
+    levels = [found.get(code) for code in range(top + 1)]
+    even = numpy.arange(0, top, 2)
+    mean = numpy.array([sum(levels[code]) / COLUMNS for code in even])
+
+    def slope(point):
+        near = numpy.abs(even - point) <= SLOPE_CODES
+        if near.sum() < 5:
+            near = numpy.argsort(numpy.abs(even - point))[:5]
+        fit = numpy.polyfit(even[near] - point, mean[near], 2)
+        return fit[1]
+
+    first = slope(0.5)
+    for code in range(3, top + 1, 2):
+        scale = slope(code - 0.5) / first
+        levels[code] = [levels[code - 1][column] - (levels[0][column] - levels[1][column]) * scale
+                        for column in range(COLUMNS)]
+    return levels
 
 
 def parse_reads(output, count):
@@ -405,13 +465,15 @@ def cell_bits(cells):
     return netlist_bits("\n".join(Path(cell).read_text() for cell in cells))
 
 
-def run_operating(header, cells, vdd, folder, bits, build=decks.ROOT / "build", noise_codes=None, kelvin=None):
-    """levels[code][column] of every code at the operating point, the run's CPU seconds, and with
-    noise_codes the read noise noise[index][column] at each of those codes (kelvin the temperature)."""
-    text = deck(OPERATING_BENCH, header, cells, vdd, operating_text(bits, noise_codes, vdd), "codes.spice",
+def run_operating(header, cells, vdd, folder, bits, build=decks.ROOT / "build", noise_codes=None, kelvin=None,
+                  every=True):
+    """levels[code][column] at the operating point, every code swept or else the even codes and code 1
+    (odd_levels), the run's CPU seconds, and with noise_codes the read noise noise[index][column] at each
+    of those codes (kelvin the temperature)."""
+    text = deck(OPERATING_BENCH, header, cells, vdd, operating_text(bits, noise_codes, vdd, every), "codes.spice",
                 build=build)
     output, seconds = decks.run_timed(text, folder, "offset_op")
-    levels = parse_operating(Path(folder) / "offset_op.txt", bits)
+    levels = parse_operating(Path(folder) / "offset_op.txt", bits, every)
     if not noise_codes:
         return levels, seconds, None
     if kelvin is None:
@@ -427,9 +489,10 @@ def run_reads(header, cells, vdd, plan, bits, folder, settings=None, build=decks
 
 
 def run_sample(header, cells, vdd, target, half, folder, settings=None, bits=None, build=decks.ROOT / "build",
-               tie=TIE, draws=None, kelvin=None):
-    """Calibrate one mismatch sample: every code at the operating point, then one transient of reset
-    reads at the target's code and around each column's predicted code.
+               tie=TIE, draws=None, kelvin=None, every=False):
+    """Calibrate one mismatch sample: the codes at the operating point (every code, or the even codes and
+    code 1 with the odd codes filled in), then one transient of reset reads at the target's code and
+    around each column's predicted code.
 
     With draws, the routine decides on reads that carry the tile's own noise, from a noise run at the
     sample's corner (kelvin its temperature), and each column's offset is its noiseless reset read at
@@ -440,12 +503,14 @@ def run_sample(header, cells, vdd, target, half, folder, settings=None, bits=Non
 
     # Predict each column's code from operating points, read with the column's noise when drawn
     noise_codes = None if draws is None else [2 ** (bits - 1)]
-    operating, seconds, noise = run_operating(header, cells, vdd, folder, bits, build, noise_codes, kelvin)
+    operating, seconds, noise = run_operating(header, cells, vdd, folder, bits, build, noise_codes, kelvin, every)
     noise = noise[0] if noise else None
     decided = operating if draws is None else draws.operating(operating, noise)
     predicted = [choice.code for choice in calibrate.operating_point_form(decided, target, bits)]
 
-    # Decide on reset reads over each column's window
+    # Decide on reset reads over each column's window, widened for the reads' noise
+    if noise:
+        tie += NOISE_REACH * math.sqrt(2) * max(item.read for item in noise) / math.sqrt(draws.count)
     halves = calibrate.half_widths(decided, target, bits, half, tie)
     plan, windows = calibrate.read_plan(predicted, halves, target, bits)
     start, reads, used, output = run_reads(header, cells, vdd, plan, bits, folder, settings, build)

@@ -413,3 +413,46 @@ def test_a_record_is_calibrated_again_with_another_draw(noisy, tmp_path):
     (tmp_path / "garbled.json").write_text("{")
     with pytest.raises(offset.OffsetError, match="no readable sample record"):
         offset.load_record(tmp_path / "garbled.json")
+
+
+# Odd codes filled in from the even codes
+
+def test_odd_codes_follow_bit_0_scaled_by_the_slope():
+    print("a DAC whose steps shrink with the code: odd codes from the even ones and code 1")
+    top = TOP
+
+    def level(code, column):
+        return 1.2 - (code * 1e-3 + column * 1e-4) * (1 - code / (4 * top))
+
+    found = {code: [level(code, column) for column in range(4)] for code in [0, 1] + list(range(2, top, 2))}
+    levels = offset.odd_levels(found, BITS)
+    worst = max(abs(levels[code][column] - level(code, column)) for code in range(top + 1) for column in range(4))
+    print(f"worst odd code error {worst * 1e6:.2f} uV of a {1e3 * 1e-3:.1f} mV step")
+    assert worst < 0.02e-3
+    assert levels[64] == found[64]
+    del found[40]
+    with pytest.raises(offset.OffsetError, match="no operating point at code 40"):
+        offset.odd_levels(found, BITS)
+
+
+def test_the_even_sweep_reads_two_tables(tmp_path):
+    write_levels(tmp_path / "offset_op.txt", [[code, 1.0 - code * 1e-3, 1.1, 1.2, 1.3] for code in (0, 1, 2)])
+    with pytest.raises(offset.OffsetError, match="offset_op_even.txt"):
+        offset.parse_operating(tmp_path / "offset_op.txt", BITS, every=False)
+    write_levels(tmp_path / "offset_op_even.txt", [[code, 1.0 - code * 1e-3, 1.1, 1.2, 1.3]
+                                                   for code in range(4, TOP, 2)])
+    levels = offset.parse_operating(tmp_path / "offset_op.txt", BITS, every=False)
+    assert len(levels) == TOP + 1 and levels[37][0] == pytest.approx(0.963)
+    text = offset.operating_text(BITS, every=False)
+    assert "dc vcode 0 2 1" in text and f"dc vcode 4 {TOP - 1} 2" in text
+
+
+def test_the_benchs_odd_codes_agree_with_a_sweep_of_every_code(sample, schematic, tmp_path):
+    print("odd codes filled in by the bench against every code swept, tt sample 1 at schematic level")
+    corner = decks.corners()["tt"]
+    every = offset.run_operating(offset.header_lines(corner, 1), decks.schematic_cells(schematic), corner.vdd,
+                                 tmp_path, BITS, build=schematic)[0]
+    worst = max(abs(every[code][column] - sample.operating[code][column])
+                for code in range(TOP + 1) for column in range(4))
+    print(f"worst difference {worst * 1e3:.4f} mV")
+    assert worst < 0.1e-3

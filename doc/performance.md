@@ -170,7 +170,7 @@ An offset sample is one dc sweep of every trim code at the operating point and o
 
 The bench runs at reltol 3e-4 with the truncation error tolerance (trtol) at 1 instead of 7 and a 100 ns maximum step. It holds with more than twice the margin of the 5e-4 setting, which missed at ff_hot. Its CPU time and that of the 2e-4 setting lie within the 10 to 30% that CPU seconds scatter between runs on this machine. In a two-sample run before this one, with the fixed windows of that time, the 2e-4 setting cost 17.6 CPU s against 13.6 for the bench's.
 
-The dc sweep of 64 codes starts every point afresh in the HSPICE compatible mode. Without a starting point about half the points at ss_cold needed dynamic gmin stepping, 4753 Newton iterations for the sweep of one sample of the extracted tile and 6008 for one of the doubled-LSB copy. A .nodeset of every col at vdd less 0.7 V and every pd at vdd brought both to 1223 and 1257 and left every level within 1.3 uV, and at tt and ff_hot the count stayed the same (1157 to 1335). These counts come from ngspice's usage report on decks of the clean-clone CI run of commit 4f73e35, rerun with and without the .nodeset. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly, put the column 74 uV apart without mismatch and drew other mismatch samples from the same seed (columns 10 to 20 mV apart), and sign-off runs in the compatible mode, so the bench keeps that mode.
+The offset bench sweeps codes 0 to 2 and the even codes above in dc, 65 points of the 128, and fills in the odd codes from bit 0's own step at code 0, scaled by the slope of the four columns' mean (sweep_sizer/offset.py, odd_levels). A filled-in code lay within 0.021 mV of a swept one at ff_hot (seed 3) and 0.073 mV at ss_cold (seed 5) on the extracted tile of this change, against the 1.43 mV allowance of the windows, and the operating-point deck took 4.1 and 4.0 CPU s against 6.9 and 6.5 s for the sweep of every code, run one after the other. A dc sweep starts every point afresh in the HSPICE compatible mode. At the 6-bit DAC's 64 codes and without a starting point, about half the points at ss_cold needed dynamic gmin stepping, 4753 Newton iterations for the sweep of one sample of the extracted tile and 6008 for one of the doubled-LSB copy. A .nodeset of every col at vdd less 0.7 V and every pd at vdd brought both to 1223 and 1257 and left every level within 1.3 uV, and at tt and ff_hot the count stayed the same (1157 to 1335). These counts come from ngspice's usage report on decks of the clean-clone CI run of commit 4f73e35, rerun with and without the .nodeset. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly, put the column 74 uV apart without mismatch and drew other mismatch samples from the same seed (columns 10 to 20 mV apart), and sign-off runs in the compatible mode, so the bench keeps that mode.
 
 ## Estimate of settling over mismatch
 

@@ -12,11 +12,12 @@ The sizes in sizes/pixel_tile.toml are the sized point of the recorded sizer stu
 | bias line capacitor | decap_w / decap_l | 4.0 / 2.0 um |
 | bias sink | bias_w / bias_l | 15.2 / 0.5 um (eight fingers) |
 | precharge | precharge_w / precharge_l | 1.0 / 0.15 um |
-| trim DAC | trim_bits | 6 |
+| trim DAC | trim_bits | 7, bit 0 a half unit |
 | trim unit | trim_unit_w / trim_unit_l | 0.42 / 2.6 um, one transistor a unit (trim_unit_instances = 1) |
+| trim half unit | trim_unit_w / trim_lsb_l | 0.42 / 5.65 um, bit 0 |
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
 | bias input | ibias | 0.58 uA |
-| calibration | target, step_mv, window | a fixed step of 23.8 mV below the code-0 mean, windows of at least 2 codes either side |
+| calibration | target, step_mv, window, reads | a fixed step of 24.9 mV below the code-0 mean, windows of at least 2 codes either side, 64 reads averaged a code |
 
 The trim unit was 3.6 um long at the sized point of the first recorded study. The calibration work shortened it to 2.6 um so that the DAC's span leaves 3.5 sigma of the column offset on both sides of the target at every offset corner (doc/tile.md, "Calibration"). That raised the supply row's worst figure after extraction from 3.919 to 4.251 uA at ff_cold (the clean-clone CI run of commit 4f73e35), and the DAC's unit, bits and the follower's length are to be sized together with the bias in the whole-tile sizing.
 
@@ -359,7 +360,7 @@ The first sizes had the follower's body on vss. They are kept here because the d
 | bias line capacitor | decap_w / decap_l | 4.0 / 2.0 um |
 | bias sink | bias_w / bias_l | 4.0 / 1.0 um |
 | precharge | precharge_w / precharge_l | 1.0 / 0.15 um |
-| trim DAC | trim_bits | 6 |
+| trim DAC | trim_bits | 7, bit 0 a half unit |
 | trim unit | trim_unit_w / trim_unit_l | 0.42 / 2.25 um |
 | trim switch | trim_switch_w / trim_switch_l | 0.42 / 0.15 um |
 | bias input | ibias | 0.45 uA |

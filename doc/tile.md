@@ -71,16 +71,40 @@ The calibration routine trims every column of a row to one target in the dark an
 
 A reset read and an operating point are not the same thing. The reset switch's feedthrough lifts pd by about 28 mV at tt, and the column follows by 0.97 of that, so the reset read sits about 27 mV above the operating point, and the lift differs between columns by a few tenths of a millivolt. The operating-point form therefore only predicts, and the reset reads decide.
 
+Every read that the routine decides on carries the tile's own noise, as a controller's reads on a chip do (see "Read noise" below). A single reset read has about 0.44 to 0.61 mV rms of noise, more than half the LSB, so the routine averages 64 reads at every code it reads. Each of them follows its own reset, so their kTC charges are independent.
+
 ### Running it
 
-1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column. The target is the four columns' mean less the step, 23.8 mV.
-2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0.
-3. Read each column over a window around its predicted code, one reset read a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within 1.0 mV of the nearest code's distance from the target, because a reset read may order the codes differently. The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit the reset reads of a schematic sample at ff_hot (seed 22) preferred code 33 where the operating points put code 31 0.9 mV nearer the target, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 127.
-4. Keep, for each column, the code of the window whose reset read is nearest the target.
+1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column, 64 times, and average them. The target is the four columns' mean less the step, 24.9 mV.
+2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0. Each operating point is also an average of 64 reads.
+3. Read each column over a window around its predicted code, 64 reset reads a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within an allowance of the nearest code's distance from the target, because a reset read may order the codes differently and the averaged reads still carry some noise. The allowance is 1.0 mV for the order plus four standard deviations of the difference between two codes' averaged reads (0.43 mV at ff_hot). The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit of the 6-bit DAC the reset reads of a schematic sample at ff_hot (seed 22) preferred a code 0.9 mV farther from the target than the operating points' nearest, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 127.
+4. Keep, for each column, the code of the window whose averaged reset read is nearest the target.
 
 A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or the top code, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
 
-The window and the step are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 23.8), so the schematic, the layout and the routine read the same file.
+The window, the step and the reads a code are in the sizes file's [calibration] section (window = 2 is the least half width, step_mv = 24.9, reads = 64), so the schematic, the layout and the routine read the same file.
+
+### Read noise
+
+The offset bench (`python -m sweep_sizer offset`) draws the noise of every read that the routine decides on from the tile's own noise at the sample's corner. The operating-point deck, after its dc sweep, sets every column to mid code and runs three small-signal analyses on the same circuit:
+
+| figure | analysis | state |
+|---|---|---|
+| pd's capacitance while the reset is on | .noise of pd from 1 kHz to 1 THz, C = kT over its mean square | reset on, row selected |
+| pd's capacitance and the gain from pd to col in a read | .ac of a test current into pd at 50 kHz | reset off, pd held by a noiseless 1 Gohm, 2 pF on col |
+| the column's own noise | .noise of col from 10 kHz to 10 GHz | reset off, as above |
+
+The reset leaves a charge of sqrt(kT C) rms on pd, which reaches col through the conversion gain, q times the gain over pd's capacitance in the read. The column's own noise (follower, sink, trim units and row select into 2 pF) adds to it. Slower noise moves the reads of one calibration together, so it is left out. Each reset read carries both, and each operating point the column's noise alone. The draws come from a generator fixed by the sample's seed and corner, so a sample draws the same noise in every run, and each column's offset is its noiseless reset read at the chosen code less the mean of the four. The bench prints the figures of the noise beside the codes. On the extracted tile at the present sizes (signoff sim of this change, seed 1):
+
+| corner | pd with the reset on (fF) | conversion gain (uV/e) | kTC at col (mV rms) | column (mV rms) | one read (mV rms) | mean of 64 (mV rms) |
+|---|---|---|---|---|---|---|
+| tt | 30.6 | 6.54 | 0.460 | 0.202 | 0.502 | 0.063 |
+| ss_cold | 34.6 | 5.75 | 0.395 | 0.199 | 0.442 | 0.055 |
+| ff_hot | 26.2 | 7.70 | 0.547 | 0.274 | 0.612 | 0.077 |
+
+The noise figures are checked at schematic level at tt (tests/test_offset.py). kT/C agrees with pd's capacitance from an ac run at 100 MHz within 15% (28.9 against 25.9 fF, because the kit's reset channel puts about 10% less than kT/C on pd), the conversion gain with the column's step after a 4 nA by 1 us charge in a read, less a dark read, within 3% (6.90 against 6.85 uV/e), and the column's noise with its own spectrum summed over the band.
+
+To see how much the figure of one run of 40 samples owes to its draw, `build/venv/bin/python studies/offset_noise.py FOLDER --draws 300` calibrates every sample of a run folder again on the same windows with 300 other draws of the noise, from the sample records that the bench writes (sample.json), and prints the worst column's median and its 10% and 90% points.
 
 ### Target
 
