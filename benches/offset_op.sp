@@ -37,6 +37,10 @@ Vpre pre 0 0
 .nodeset v(col0)={vdd-0.7} v(col1)={vdd-0.7} v(col2)={vdd-0.7} v(col3)={vdd-0.7}
 .nodeset v(pd0)={vdd} v(pd1)={vdd} v(pd2)={vdd} v(pd3)={vdd}
 
+* Start the bias line near its level as well, which saves about a quarter of the Newton iterations of the
+* doubled-LSB copy's sweep
+.nodeset v(ibias)=0.5
+
 * trim sources, one a pin, and the control block that steps the codes and runs the noise
 .include codes.spice
 

@@ -308,3 +308,8 @@ DR-36 and DR-39 to DR-41 come with the search corners and the coordinate search 
      - medium
      - Each band is checked against the extracted worst of the seven corners over the schematic worst at the row's search corners, and is not loosened below what that needs.
      - The band check of the extracted confirmation at commit 5b0e0b9 (doc/sizing.md, "Extracted confirmation and the bands"): settling at code 63 went from 673.0 ns at ss_hot at schematic level to 836.9 ns at ff_hot after extraction, +24.4% against the 25.0% that its 20% band leaves; every other band leaves more room than extraction took. The code-63 band is the closest, and the next sizing should raise it to 22%.
+   * - DR-47
+     - Single reset reads carrying the tile's own noise left the 6-bit routine at 1.43 to 1.89 mV.
+     - high
+     - A half-unit seventh bit, 64 reads averaged a code, windows widened for the noise.
+     - The offset rows in ``signoff run``.

@@ -101,35 +101,42 @@ def operating_point_form(levels, target, bits):
 
 
 def window(predicted, half, bits):
-    """The codes read around a predicted code; a window that reaches an end of the range ends there."""
+    """The codes read around a predicted code, half codes either side or (below, above); a window that
+    reaches an end of the range ends there."""
     top = top_code(bits)
     if not 0 <= predicted <= top:
         raise CalibrationError(f"predicted code {predicted} is outside 0 to {top}")
-    if isinstance(half, bool) or not isinstance(half, int) or half < 1:
-        raise CalibrationError(f"the window's half width must be a whole number of at least 1, not {half!r}")
-    return list(range(max(0, predicted - half), min(top, predicted + half) + 1))
+    below, above = half if isinstance(half, (list, tuple)) else (half, half)
+    for width in (below, above):
+        if isinstance(width, bool) or not isinstance(width, int) or width < 1:
+            raise CalibrationError(f"the window's half width must be a whole number of at least 1, not {width!r}")
+    return list(range(max(0, predicted - below), min(top, predicted + above) + 1))
 
 
 def half_widths(levels, target, bits, least, tie):
-    """Each column's window half width from operating points of every code: at least least, and wide
-    enough to hold, one code inside its edge, every code whose level lies within tie of the target
-    beyond the nearest code's own distance, since a reset read may prefer any of them."""
+    """Each column's window half widths (below, above) from operating points of every code: at least
+    least on each side, and wide enough to hold, one code inside its edge, every code whose level lies
+    within tie of the target beyond the nearest code's own distance, since a reset read may prefer any
+    of them. Each side is sized alone, so a far tie on one side does not widen the other."""
     wanted = target.level(_levels(levels[target.code(bits)], f"code {target.code(bits)}"))
     halves = []
     for column in range(COLUMNS):
         column_levels = {code: _levels(row, f"code {code}")[column] for code, row in enumerate(levels)}
         code = nearest(column_levels, wanted)
         reach = abs(column_levels[code] - wanted) + tie
-        far = max(abs(other - code) for other, level in column_levels.items() if abs(level - wanted) <= reach)
-        halves.append(max(least, far + 1))
+        near = [other for other, level in column_levels.items() if abs(level - wanted) <= reach]
+        halves.append((max(least, code - min(near) + 1), max(least, max(near) - code + 1)))
     return halves
 
 
 def read_plan(predicted, half, target, bits):
     """The codes of the four columns at each reset read: the target's code, then each column's window
-    in step, a column whose window is shorter holding its last code. half is one half width for every
-    column or one for each."""
-    halves = half if isinstance(half, (list, tuple)) else [half] * len(predicted)
+    in step, a column whose window is shorter holding its last code. half is one half width or one
+    (below, above) pair for every column, or a list of either, one for each column."""
+    if isinstance(half, list):
+        halves = half
+    else:
+        halves = [half] * len(predicted)
     if len(halves) != len(predicted):
         raise CalibrationError(f"{len(halves)} half widths for {len(predicted)} columns")
     windows = [window(code, width, bits) for code, width in zip(predicted, halves)]

@@ -227,15 +227,24 @@ def test_an_empty_clip_free_window_has_no_middle():
 
 
 def test_a_tie_far_from_the_nearest_code_widens_that_columns_window():
-    print("a code of the wrong-sense carry that ties with the nearest widens its column's window, in both orders")
+    print("a code of the wrong-sense carry that ties with the nearest widens its column's window on its own side,")
+    print("in both orders of the columns")
     carry = [1.000, 0.999, 0.998, 0.997, 0.996, 0.9973, 0.9963, 0.9953]
     plain = ramp(1.000)
     target = Target("step", 2.9e-3)
     halves = calibrate.half_widths(table([carry, plain, plain, plain]), target, BITS, 1, 0.3e-3)
-    assert halves == [3, 1, 1, 1]
-    assert calibrate.half_widths(table([plain, plain, plain, carry]), target, BITS, 1, 0.3e-3) == [1, 1, 1, 3]
-    assert calibrate.half_widths(table([carry, plain, plain, plain]), target, BITS, 1, 0.05e-3) == [1, 1, 1, 1]
-    assert calibrate.half_widths(table([carry, plain, plain, plain]), target, BITS, 4, 0.3e-3) == [4, 4, 4, 4]
+    assert halves == [(1, 3), (1, 1), (1, 1), (1, 1)]
+    assert calibrate.half_widths(table([plain, plain, plain, carry]), target, BITS, 1, 0.3e-3)[::-1] == halves
+    assert calibrate.half_widths(table([carry, plain, plain, plain]), target, BITS, 1, 0.05e-3) == [(1, 1)] * 4
+    assert calibrate.half_widths(table([carry, plain, plain, plain]), target, BITS, 4, 0.3e-3) == [(4, 4)] * 4
     plan, windows = calibrate.read_plan([3, 3, 3, 3], halves, target, BITS)
-    assert windows[0] == [0, 1, 2, 3, 4, 5, 6] and windows[1] == [2, 3, 4]
-    assert len(plan) == 8
+    assert windows[0] == [2, 3, 4, 5, 6] and windows[1] == [2, 3, 4]
+    assert len(plan) == 6
+
+    # A tie below the nearest code widens the window downwards only
+    falling = [1.000, 0.9973, 0.9963, 0.9953, 0.995, 0.994, 0.993, 0.992]
+    assert calibrate.half_widths(table([plain, falling, plain, plain]), target, BITS, 1, 0.3e-3)[1] == (1, 1)
+    mirrored = [1.000, 0.9990, 0.9973, 0.998, 0.9971, 0.996, 0.995, 0.994]
+    assert calibrate.half_widths(table([plain, mirrored, plain, plain]), target, BITS, 1, 0.3e-3)[1] == (3, 1)
+    with pytest.raises(calibrate.CalibrationError, match="whole number of at least 1"):
+        calibrate.window(3, (0, 2), BITS)

@@ -23,7 +23,7 @@ The package's command line serves the benches and the datasheet:
 |---|---|
 | `build/venv/bin/python -m sweep_sizer evaluate [--sizes FILE] [--corners NAME...] [--work FOLDER]` | runs the binding rows' benches for a sizes file (sizes/pixel_tile.toml by default) at the specification's seven corners at schematic level, shows its progress, and prints each row's worst figure, its corner and its margin to the limit; it exits with 1 when a figure can't be measured. `make evaluate` runs it after setting up build/venv |
 | `build/venv/bin/python -m sweep_sizer size [--sizing FILE] [--sampler tpe\|random\|de] [--seed N] [--trials N] [--batch N] [--points N] [--all-corners] [--storage PATH\|URL] [--output FILE] [--no-write]` | runs or resumes the study that sizing/pixel_tile.toml names and the coordinate search after its sampler (at most `--points` points, the sizing file's [search] budget by default), shows its progress and each round of the search's moves, prints every feasible candidate with its halved twin's settling on both settling rows, marking those run at their search corners only, and the best point run at every corner with each guarded row's worst figure and margin, and writes that point to sizes/pixel_tile.toml. Each row runs at its own search corners; `--all-corners` runs every candidate at every corner instead, in a study of its own (NAME-SAMPLER-seedSEED-all). The study is kept in build/sizing/STUDY.db, and a run that is stopped resumes from it. It exits with 1 and leaves the sizes file as it was when no candidate is feasible or the study fails. `make size` runs it after setting up build/venv |
-| `build/venv/bin/python -m sweep_sizer offset [--sizes FILE]` | the offset bench: run by `signoff run` once for each corner and mismatch sample, with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` set, it calibrates the four columns on reset reads and prints offset_col0 to offset_col3 in mV, the chosen codes and the CPU seconds; it exits with 1 when a sample can't be calibrated or a read is missing |
+| `build/venv/bin/python -m sweep_sizer offset [--sizes FILE]` | the offset bench: run by `signoff run` once for each corner and mismatch sample, with `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR`, `$SIGNOFF_SEED`, `$SIGNOFF_CORNER` and `$SIGNOFF_TEMP` set, it runs the noise of the reads, calibrates the four columns on averaged reset reads that carry that noise, and prints offset_col0 to offset_col3 in mV, the chosen codes, the read noise and the CPU seconds, and writes the sample's record (sample.json); it exits with 1 when a sample can't be calibrated or a read or noise figure is missing |
 | `build/venv/bin/python -m sweep_sizer measure BENCH FOLDER` | prints the figures of one run of the transfer, settle or supply bench from the files that it wrote, and exits with 1 when they can't be measured |
 | `build/venv/bin/python -m sweep_sizer datasheet --schematic CSV... --extracted CSV ROW...` | prints a table of each row at every corner from the values.csv files of sign-off runs |
 
@@ -41,7 +41,7 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 | sweep_sizer/ | the Python package (sizes reader, renderer with the drawn junction geometry and the parameterised cells, the kit's model bins, the specification's rows and corners, bench measures, deck and batch runners, the benches' tolerances against their reference, the evaluate command, the sizing file reader, the search's estimate of the settling row over mismatch, the Optuna and SciPy drivers and the size command, the calibration routine and the offset bench, study helpers and datasheet tables) |
 | benchmarks/ | the batch runner's benchmark, batched against one process each, the short benches against their reference, or the sizer's bench runs with the estimate of settling over mismatch against without it (doc/performance.md) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance studies, the calibration's range, target and drift studies, a summary of sign-off's offset runs, the cause of the settling's spread over mismatch, the estimate's comparison with its 40-sample bench, the reference's hold on the DAC's current, the bias line's kick at the largest sink and the samplers' convergence plot |
+| studies/ | schematic studies behind the sizes, the column capacitance and the supply parts, the benches' tolerance studies, the calibration's range, target and drift studies, a summary of sign-off's offset runs, the offset over redraws of the read noise, the length of the trim DAC's half unit, the cause of the settling's spread over mismatch, the estimate's comparison with its 40-sample bench, the reference's hold on the DAC's current, the bias line's kick at the largest sink and the samplers' convergence plot |
 | doc/ | the tile's design notes and datasheet, sizing notes and design review table |
 | tools/ | scripts for the layout pictures and the datasheet plots |
 | tests/ | unit and layout generator tests, with their cases in tests/cases/ and the planted faults in tests/faults/ |

@@ -110,7 +110,7 @@ To see how much the figure of one run of 40 samples owes to its draw, `build/ven
 
 The target is a fixed step below the mean of the four columns with every code at 0. It does not move with the DAC's unit current, so a DAC whose unit current is wrong moves the columns' codes and leaves its larger LSB in the residual. A target at the four columns' mean at mid code moves with the unit current and hides part of that fault.
 
-The step is half the DAC's span at ss_cold, the offset corner with the least span, from the mean levels at code 0 and code 63 of the extracted tile without mismatch, and it is set again whenever the sizes change. At the first study's sizes the span was 52.64 mV there, so the step was 26.3 mV (`studies/calibration_target.py` at commit dde19ed). At the second study's sizes it is 47.66 mV, so the step is 23.8 mV (see "Range at the second study's sizes" below). That puts the target in the middle of the window where no column reaches an end of the DAC. It is never chosen by scanning the offset bench's own samples, which picks noise. The range study (`studies/calibration_target.py`) reads every code at the operating point on the extracted tile for the offset bench's seeds (1 to 40) and a second set that the bench never uses (41 to 80), and gives the range on both sides of each target in units of one column's sigma (a column less the mean of four at code 0):
+The step is half the DAC's span at ss_cold, the offset corner with the least span, from the mean levels at code 0 and the top code of the extracted tile without mismatch, and it is set again whenever the sizes change. At the first study's sizes the span was 52.64 mV there, so the step was 26.3 mV (`studies/calibration_target.py` at commit dde19ed). At the present sizes, with the 7-bit DAC, it is 49.73 mV, so the step is 24.9 mV (see "Range at the present sizes" below). That puts the target in the middle of the window where no column reaches an end of the DAC. It is never chosen by scanning the offset bench's own samples, which picks noise. The range study (`studies/calibration_target.py`) reads every code at the operating point on the extracted tile for the offset bench's seeds (1 to 40) and a second set that the bench never uses (41 to 80), and gives the range on both sides of each target in units of one column's sigma (a column less the mean of four at code 0). At the first study's sizes, with the 6-bit DAC:
 
 | corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) |
 |---|---|---|---|---|---|---|
@@ -144,20 +144,20 @@ The fixed step reaches 1.053 mV at ff_hot on the bench's seeds and 1.044 mV on t
 
 The two tables above are of the first study's sizes, at which the step was chosen.
 
-### Range at the second study's sizes
+### Range at the present sizes
 
-The sizing of the sink (doc/sizing.md, "Study of the sink and the settling row over mismatch") moved the span, so the step was set again from it. `build/venv/bin/python studies/calibration_target.py` on the extracted tile of the working tree of this change, with build/extracted holding the netlists of its `signoff run --only drc,lvs,pex`, printed spans without mismatch of 53.51 mV at tt, 47.66 mV at ss_cold and 60.03 mV at ff_hot, and with the 23.8 mV step:
+`build/venv/bin/python studies/calibration_target.py` on the extracted tile of commit fddc37a, with build/extracted holding the netlists of its `signoff run --only drc,lvs,pex`, printed spans without mismatch of 55.63 mV at tt, 49.73 mV at ss_cold and 62.16 mV at ff_hot, and with the 24.9 mV step:
 
 | corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) | operating-point form, worst \|mean\| + 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1-40 | 53.62 | 5.88 | 11.8 to 38.2 | 4.05 / 5.07 | 5.41 / 3.71 | 0.790 |
-| tt | 41-80 | 53.64 | 6.54 | 18.6 to 34.9 | 3.64 / 4.56 | 4.87 / 3.33 | 0.867 |
-| ss_cold | 1-40 | 47.78 | 5.91 | 11.8 to 32.2 | 4.03 / 4.06 | 4.76 / 3.33 | 0.748 |
-| ss_cold | 41-80 | 47.81 | 6.57 | 18.5 to 28.9 | 3.62 / 3.66 | 4.29 / 2.99 | 0.792 |
-| ff_hot | 1-40 | 60.12 | 5.86 | 11.7 to 44.9 | 4.06 / 6.20 | 6.14 / 4.13 | 0.894 |
-| ff_hot | 41-80 | 60.14 | 6.52 | 18.6 to 41.5 | 3.65 / 5.57 | 5.52 / 3.71 | 0.896 |
+| tt | 1-40 | 55.47 | 6.93 | 18.4 to 37.9 | 3.59 / 4.41 | 4.73 / 3.27 | 0.559 |
+| tt | 41-80 | 55.38 | 7.36 | 14.9 to 36.7 | 3.38 / 4.14 | 4.45 / 3.08 | 0.480 |
+| ss_cold | 1-40 | 49.58 | 6.96 | 18.4 to 32.1 | 3.58 / 3.55 | 4.18 / 2.94 | 0.474 |
+| ss_cold | 41-80 | 49.49 | 7.39 | 15.0 to 30.9 | 3.37 / 3.33 | 3.93 / 2.77 | 0.400 |
+| ff_hot | 1-40 | 61.99 | 6.91 | 18.3 to 44.4 | 3.60 / 5.37 | 5.34 / 3.63 | 0.524 |
+| ff_hot | 41-80 | 61.90 | 7.33 | 14.7 to 43.2 | 3.40 / 5.05 | 5.03 / 3.42 | 0.463 |
 
-The column offset's sigma fell from about 7.1 to 7.4 mV to 5.9 to 6.6 mV as the follower's gate grew from 0.39 to 0.46 um2, so the narrower span still leaves at least 3.6 sigma on both sides of the step on both seed sets, and no column was out of range in the operating-point form. The offset bench on reset reads was not run by this study here; `signoff run` measures it on the bench's seeds (doc/datasheet.md, "Offset").
+The smaller follower of the present sizes (0.42 against 0.46 um2 of gate at the second study's point) widened the column sigma to 6.9 to 7.4 mV, and the span did not follow. The step leaves 3.5 sigma on both sides on the bench's seeds, but only 3.33 to 3.40 sigma on seeds 41 to 80, where no column of the 80 samples was out of range. 3.5 sigma on both sides of that set needs a span of about 51.7 mV at ss_cold, about 4% more, which a shorter trim unit gives, at the cost of a larger LSB. The unit is to be sized with the bits and the follower in the whole-tile sizing.
 
 A 40-sample three-sigma figure carries about 11% of standard error, and a change of a few tens of microvolts in one read can move a column whose codes nearly tie by one LSB, so the same seeds read under other tolerances move the worst column by about 0.1 mV (doc/performance.md, "Offset bench").
 
@@ -173,7 +173,7 @@ With the 0.42/3.6 um unit of the sized point the DAC's span at ss_cold was too n
 
 On the extracted tile the 2.6 um unit spans 52.64 mV at ss_cold, 59.08 mV at tt and 66.37 mV at ff_hot without mismatch (the same run), and at schematic level the DAC draws 1.27 uA at code 63 at tt, where the 3.6 um unit drew 0.96 uA (the current test of tests/test_doubled_trim_lsb.py, which prints the design's current, run at both lengths). Two units still fit a row, so the column's height is unchanged.
 
-The wider span raised the LSB, and the residual with it. At the first study's sizes the offset rows were met at tt and ss_cold, and three of the four columns missed at ff_hot (up to 1.053 mV in the clean-clone CI run of 4f73e35), where the LSB is largest. At the second study's sizes, with the 23.8 mV step, every offset row is met at every offset corner, the worst column reading 0.916 mV at ff_hot (doc/datasheet.md, "Offset"). The DAC's unit, its bits and the follower's length are sized together in the whole-tile sizing.
+The wider span raised the LSB, and the residual with it. At the first study's sizes the offset rows were met at tt and ss_cold, and three of the four columns missed at ff_hot (up to 1.053 mV in the clean-clone CI run of 4f73e35), where the LSB is largest. Once the routine's reads carried the tile's own noise, the 6-bit DAC's quantisation alone (0.6 to 1.0 mV at three sigma) left no room for the noise of its decisions, so bit 0 became a half unit at the same span ("Trim and calibration").
 
 ### Temperature
 
@@ -187,7 +187,7 @@ The codes sit on static pins, while the correction of a current-ratio DAC grows 
 | 50 | 1.171 | 0.311 |
 | 85 | 1.810 | 0.919 |
 
-The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The residual at 27 C already takes 0.95 mV of the 1 mV row in these 20 samples, so the worst column reaches the row's limit at 32.1 C, 5.1 C above the calibration. Run the calibration again after the die's temperature has moved by 5 C from where it last ran. That figure grows as the residual shrinks, and it is to be taken again once the whole-tile sizing has set the DAC.
+The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The residual at 27 C already takes 0.95 mV of the 1 mV row in these 20 samples, so the worst column reaches the row's limit at 32.1 C, 5.1 C above the calibration. Run the calibration again after the die's temperature has moved by 5 C from where it last ran. The table is of the 6-bit DAC on noiseless reads, and the study was not run again with the half-unit bit and the averaged reads, whose smaller residual leaves more room.
 
 ### Doubled-LSB fault
 
