@@ -120,16 +120,19 @@ def schematic(tmp_path_factory):
     return build
 
 
-@pytest.fixture(scope="module")
-def sample(schematic, tmp_path_factory):
+def calibrated(schematic, folder, what, **noise):
     corner = decks.corners()["tt"]
     target, half = sizes.calibration(sizes.load(SIZES))
-    folder = tmp_path_factory.mktemp("offset_sample")
-    print(f"calibrating tt sample 1 at schematic level in {folder}")
+    print(f"calibrating tt sample 1 at schematic level{what} in {folder}")
     found = offset.run_sample(offset.header_lines(corner, 1), decks.schematic_cells(schematic), corner.vdd,
-                              target, half, folder, build=schematic)
+                              target, half, folder, build=schematic, **noise)
     print("\n".join(found.lines()))
     return found
+
+
+@pytest.fixture(scope="module")
+def sample(schematic, tmp_path_factory):
+    return calibrated(schematic, tmp_path_factory.mktemp("offset_sample"), "")
 
 
 def test_a_sample_calibrates_every_column_inside_its_window(sample):
@@ -307,14 +310,11 @@ def test_the_operating_deck_runs_the_noise_at_each_code():
 
 @pytest.fixture(scope="module")
 def noisy(schematic, tmp_path_factory):
-    corner = decks.corners()["tt"]
-    target, half = sizes.calibration(sizes.load(SIZES))
     folder = tmp_path_factory.mktemp("offset_noisy")
-    print(f"calibrating tt sample 1 at schematic level on noisy reads in {folder}")
-    found = offset.run_sample(offset.header_lines(corner, 1), decks.schematic_cells(schematic), corner.vdd,
-                              target, half, folder, build=schematic, draws=offset.Draws(1, "tt", 1),
-                              kelvin=corner.temp + 273.15)
-    print("\n".join(found.lines()))
+    reads = sizes.reads_per_code(sizes.load(SIZES))
+    corner = decks.corners()["tt"]
+    found = calibrated(schematic, folder, f" on {reads} noisy reads a code", draws=offset.Draws(1, "tt", reads),
+                       kelvin=corner.temp + 273.15)
     return found, folder
 
 

@@ -1,44 +1,44 @@
 # Pixel tile datasheet
 
-These are the figures of the four-column tile, measured by the transfer, settle, supply and offset benches at the seven corners of the specification (the offset bench at tt, ss_cold and ff_hot). The present sizes in sizes/pixel_tile.toml are the sized point of the third recorded sizer study, pixel_tile_search-tpe-seed1, with its coordinate search (Sizes of the pixel tile, "Study with the coordinate search"): a follower of 0.86/0.49 um, a photodiode of 3.57 x 7.7 um, a column sink of 14.8/0.5 um, 0.58 uA of bias, the 0.42/2.6 um trim unit and the 23.8 mV calibration step. "At the present sizes" below gives their figures after extraction. The sections after it are of the second study's point (pixel_tile_sink-tpe-seed1: follower 0.94/0.49 um, photodiode 3.57 x 7.1 um, sink 15.2/0.5 um, the same bias, unit and step), whose runs were not made again at the present sizes. Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (Pixel tile, "Benches"), and the sizes in the sizing notes (Sizes of the pixel tile).
+These are the figures of the four-column tile, measured by the transfer, settle, supply and offset benches at the seven corners of the specification (the offset bench at tt, ss_cold and ff_hot). The present sizes in sizes/pixel_tile.toml are the sized point of the third recorded sizer study, pixel_tile_search-tpe-seed1, with its coordinate search (Sizes of the pixel tile, "Study with the coordinate search"): a follower of 0.86/0.49 um, a photodiode of 3.57 x 7.7 um, a column sink of 14.8/0.5 um, 0.58 uA of bias, a 7-bit trim DAC of 0.42/2.6 um units whose bit 0 is one 0.42/5.65 um half unit, and a calibration step of 24.9 mV on averages of 64 reads a code. "At the present sizes" below gives their figures after extraction. The sections after it are of the second study's point (pixel_tile_sink-tpe-seed1: follower 0.94/0.49 um, photodiode 3.57 x 7.1 um, sink 15.2/0.5 um, the same bias and unit, the 6-bit DAC, a step of 23.8 mV and noiseless reads), whose runs were not made again at the present sizes. Each row is judged at the conditions that the specification sets for it. The benches and their choices are described in the tile's design notes (Pixel tile, "Benches"), and the sizes in the sizing notes (Sizes of the pixel tile).
 
 ## At the present sizes
 
-After extraction the figures come from `bash .ci/run` on a clean clone of commit 5b0e0b9 with an empty HOME on the build machine (8 cores, shared with two sizing studies), which runs `make tile` and `signoff run signoff/pixel_tile.toml`. At schematic level they are the sized point's worst figures over the seven corners as the study stored them (the estimate stands for the row over mismatch); no `signoff sim --schematic` run was made at these sizes, so the offset rows have no schematic figure here.
+After extraction the figures come from `signoff run signoff/pixel_tile.toml` on the working tree of commit fddc37a on the build machine (8 cores), whose spec check passed every row, and the offset rows from `signoff sim signoff/pixel_tile.toml offset --corner C --samples 40` at tt, ss_cold and ff_hot at commit 4542eb5, which sized the calibration windows on each side apart. That run's faults check was stopped during the doubled-LSB copy, whose offset rows come from the same sim command on the planted copy of commit 4542eb5. No `signoff sim --schematic` run was made at these sizes.
 
-| row | limit | schematic, worst (study) | after extraction, worst (5b0e0b9) | second study's point, after extraction (03b1f64) | status |
-|---|---|---|---|---|---|
-| sf_gain | at least 0.75 V/V | 0.9355 V/V at ff_hot | 0.9355 V/V at ff_hot | 0.9344 V/V at ff_hot | met |
-| swing | at least 0.7 V | 0.8992 V at ss_cold | 0.9110 V at ss_cold | 0.9151 V at ss_cold | met |
-| settling | at most 1000 ns | 826.3 ns at ff_hot, trim 0 | 882.4 ns at ff_hot, trim 0 | 872.0 ns at ff_hot, trim 0 | met |
-| settling_mismatch | at most 1000 ns | 938.8 ns at ff_hot, trim 0 (estimate) | 948.0 ns at ff_hot, trim 0 | 964.8 ns at ff_hot, trim 0 | met |
-| supply_current | at most 5 uA | 4.315 uA at ff_cold | 4.390 uA at ff_cold | 4.414 uA at ff_cold | met |
-| offset_col0 | within 1 mV | not run | 0.916 mV at ff_hot | 0.845 mV at ff_hot | met |
-| offset_col1 | within 1 mV | not run | 0.914 mV at ff_hot | 0.786 mV at tt | met |
-| offset_col2 | within 1 mV | not run | 0.919 mV at ff_hot | 0.828 mV at ss_cold | met |
-| offset_col3 | within 1 mV | not run | 0.928 mV at ff_hot | 0.916 mV at ff_hot | met |
+| row | limit | after extraction, worst | before the half-unit bit, after extraction (5b0e0b9) | status |
+|---|---|---|---|---|
+| sf_gain | at least 0.75 V/V | 0.9355 V/V at ff_hot | 0.9355 V/V at ff_hot | met |
+| swing | at least 0.7 V | 0.9110 V at ss_cold | 0.9110 V at ss_cold | met |
+| settling | at most 1000 ns | 885.4 ns at ff_hot, trim 0 | 882.4 ns at ff_hot, trim 0 | met |
+| settling_mismatch | at most 1000 ns | 982.5 ns at ff_hot, trim 0 | 948.0 ns at ff_hot, trim 0 | met |
+| supply_current | at most 5 uA | 4.408 uA at ff_cold | 4.390 uA at ff_cold | met |
+| offset_col0 | within 1 mV | 0.552 mV at ff_hot | 0.916 mV at ff_hot, noiseless reads | met |
+| offset_col1 | within 1 mV | 0.570 mV at ff_hot | 0.914 mV at ff_hot, noiseless reads | met |
+| offset_col2 | within 1 mV | 0.489 mV at ff_hot | 0.919 mV at ff_hot, noiseless reads | met |
+| offset_col3 | within 1 mV | 0.707 mV at tt | 0.928 mV at ff_hot, noiseless reads | met |
 
-The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples. Every binding row is met at every corner, the offset rows by 0.072 mV at the least (column 3 at ff_hot) and the row over mismatch by 52.0 ns. Against the second study's point the tile draws 0.5% less supply current (4.390 against 4.414 uA) and settles 1.2% slower at its worst corner, and the offsets at ff_hot are wider, with the smaller follower (0.42 against 0.46 um2 of gate).
+The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples, on reads that carry the tile's own reset and column noise (Pixel tile, "Read noise"). Every binding row is met at every corner, the offset rows by 0.293 mV at the least (column 3 at tt) and the row over mismatch by 17.5 ns. The half-unit bit adds one device to every column, so the kit draws the mismatch of the devices after it from other numbers of the same seed, and the 40 samples of the row over mismatch are another draw than at 5b0e0b9. Over 300 other draws of the read noise on the same samples (`studies/offset_noise.py`), the worst column's median is 0.668 mV at tt, 0.527 mV at ss_cold and 0.568 mV at ff_hot, and its 90% point 0.703, 0.557 and 0.614 mV.
 
 | settling at | after extraction (ns) |
 |---|---|
-| tt, trim 0 / 1 | 773.6 / 732.0 |
-| ss_cold, trim 0 / 1 | 695.0 / 648.4 |
-| ss_hot, trim 0 / 1 | 869.7 / 827.3 |
-| ff_cold, trim 0 / 1 | 708.5 / 658.8 |
-| ff_hot, trim 0 / 1 | 882.4 / 836.9 |
-| sf_cold, trim 0 / 1 | 730.6 / 666.9 |
-| fs_hot, trim 0 / 1 | 851.7 / 813.6 |
+| tt, trim 0 / 1 | 776.4 / 747.2 |
+| ss_cold, trim 0 / 1 | 697.7 / 662.4 |
+| ss_hot, trim 0 / 1 | 872.5 / 844.1 |
+| ff_cold, trim 0 / 1 | 711.4 / 673.2 |
+| ff_hot, trim 0 / 1 | 885.4 / 854.1 |
+| sf_cold, trim 0 / 1 | 733.1 / 681.7 |
+| fs_hot, trim 0 / 1 | 854.6 / 830.0 |
 
-The verdict of that run was SIGNOFF FAIL, because signoff/pending still held the halved-follower entry on the settling row, and that entry is now caught. With the entry taken off the list, the clean-clone CI run of commit dccd47c (same sizes) ended with SIGNOFF PASS pixel_tile; signoff/pending still holds the parts of the plan that are not built yet. The faults check ran the three planted faults, and all three were caught:
+Trim 1 is code 127, which carries 63.5 units where code 63 of the 6-bit DAC carried 63.
 
-| fault | row | caught | figure in the extracted run (5b0e0b9) |
+| fault | row | caught | figure |
 |---|---|---|---|
-| halved_follower_width | settling | yes | 1012.1 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit |
-| halved_follower_width_mismatch | settling_mismatch | yes | 1080.9 ns at ss_hot, trim 0, 2 of the 8 values outside the limit |
-| doubled_trim_lsb | offset_col0 | yes | 1.609 mV at tt, 6 of the 6 values outside the limit |
+| halved_follower_width | settling | yes | 1015.0 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit (fddc37a) |
+| halved_follower_width_mismatch | settling_mismatch | yes | 1116.4 ns at ss_hot, trim 0, 2 of the 8 values outside the limit (fddc37a) |
+| doubled_trim_lsb | offset_col0 | no | 0.953 mV at ff_hot, column 0 inside the limit at every corner (4542eb5) |
 
-The halved copy has a follower of 0.43 um. The search never reads the twin, and the follower became smaller because that lowered the column current inside every band (Sizes of the pixel tile, "Study with the coordinate search"); the halved copy then settles 12.1 ns past the settling row's limit, where at the second study's point it settled 23.1 ns inside it. The catch on the settling row rests on that 1.2% and is not a margin that the sizing holds.
+The halved copy has a follower of 0.43 um and settles 15.0 ns past the settling row's limit. The search never reads the twin, so that catch is not a margin that the sizing holds. The doubled-LSB copy's LSB is the LSB of the earlier 6-bit DAC, and column 0 meets the row, so signoff/pending lists the entry with its figures (Pixel tile, "Doubled-LSB fault").
 
 ## At the second study's point
 

@@ -77,7 +77,7 @@ Every read that the routine decides on carries the tile's own noise, as a contro
 
 1. Set every column to code 0 (the target's code), reset, precharge and take the reset read of each column, 64 times, and average them. The target is the four columns' mean less the step, 24.9 mV.
 2. Predict each column's code as the code whose operating point is nearest the target formed the same way from the operating points at code 0. Each operating point is also an average of 64 reads.
-3. Read each column over a window around its predicted code, 64 reset reads a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider where another code's operating point lies within an allowance of the nearest code's distance from the target, because a reset read may order the codes differently and the averaged reads still carry some noise. The allowance is 1.0 mV for the order plus four standard deviations of the difference between two codes' averaged reads (0.43 mV at ff_hot). The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit of the 6-bit DAC the reset reads of a schematic sample at ff_hot (seed 22) preferred a code 0.9 mV farther from the target than the operating points' nearest, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 127.
+3. Read each column over a window around its predicted code, 64 reset reads a code, the four columns stepping through their windows together. A window is at least 2 codes either side of the predicted code, and wider on the side of every other code whose operating point lies within an allowance of the nearest code's distance from the target, so that every such code lies at least one code inside the window's edge, because a reset read may order the codes differently and the averaged reads still carry some noise. Each side is widened for its own codes alone. The allowance is 1.0 mV for the order plus four standard deviations of the difference between two codes' averaged reads (0.43 mV at ff_hot). The feedthrough's spread between columns is about 0.6 mV at three sigma, and across the carry into the top bit of the 6-bit DAC the reset reads of a schematic sample at ff_hot (seed 22) preferred a code 0.9 mV farther from the target than the operating points' nearest, which failed that sample with a 0.6 mV allowance. A window ends at code 0 or 127.
 4. Keep, for each column, the code of the window whose averaged reset read is nearest the target.
 
 A code chosen on a window's edge fails the calibration, because a nearer code may lie outside the window. Where that edge is code 0 or the top code, the column is reported as out of range with its code instead, because its target lies beyond what the DAC can reach. Every reset read of the window follows its own reset at that code, because the charge that the reset leaves on pd depends on the column's level during the reset.
@@ -191,15 +191,17 @@ The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV 
 
 ### Doubled-LSB fault
 
-tests/faults/doubled_trim_lsb.patch writes every unit transistor twice, the half units of bit 0 too (column.trim_unit_instances = 2), which doubles the DAC's current at the top code to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design. At the second study's sizes and its 23.8 mV step, `signoff run` on the working tree of this change caught the fault at 1.620 mV at ff_hot (at the first study's sizes, in the clean-clone CI run of commit 4f73e35, at -1.825 mV at ss_cold). The four columns of the copy, printed by `studies/offset_summary.py` from that run's logs, against the design's in the same run:
+tests/faults/doubled_trim_lsb.patch writes every unit transistor twice, the half units of bit 0 too (column.trim_unit_instances = 2), which doubles the DAC's current at the top code to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design.
+
+With the half-unit bit, the copy's LSB is the LSB of the earlier 6-bit DAC, whose noiseless residual met the rows. Its figures, from `signoff sim signoff/pixel_tile.toml offset --corner C --samples 40` on the copy of commit 4542eb5 and on the design at the same commit, are:
 
 | corner | design, columns 0 to 3 (mV) | design, worst | doubled copy, columns 0 to 3 (mV) | doubled copy, worst | ratio of the worst |
 |---|---|---|---|---|---|
-| tt | 0.831 0.786 0.718 0.729 | 0.831 | 1.372 1.355 1.416 1.417 | 1.417 | 1.705 |
-| ss_cold | 0.631 0.713 0.828 0.754 | 0.828 | 1.017 1.439 1.412 1.103 | 1.439 | 1.738 |
-| ff_hot | 0.845 0.770 0.772 0.916 | 0.916 | 1.620 1.367 1.951 1.497 | 1.951 | 2.130 |
+| tt | 0.517 0.435 0.439 0.707 | 0.707 | 0.742 0.873 0.807 0.810 | 0.873 | 1.235 |
+| ss_cold | 0.544 0.521 0.435 0.412 | 0.544 | 0.703 0.632 0.869 0.807 | 0.869 | 1.597 |
+| ff_hot | 0.552 0.570 0.489 0.490 | 0.570 | 0.953 1.098 0.791 1.033 | 1.098 | 1.926 |
 
-Every column of the copy misses the row at every corner, the least by 0.017 mV (column 0 at ss_cold), so the entry's column 0 is caught at tt and ff_hot with room and at ss_cold only narrowly. The fixed step does not follow the doubled unit current, so the copy's codes halve and its residual grows with its LSB. The copy's samples cost 14 to 17 CPU s each on average at a corner against 7 to 9 for the design's in this run (14 to 27 against 8 to 12 at the first study's sizes), because its column holds twice the units. In a rerun of one of its ss_cold samples with ngspice's usage report, its dc sweep took 6130 Newton iterations over the 64 codes and needed dynamic gmin stepping at 30 of them.
+Column 1 of the copy reads 1.098 mV at ff_hot and column 3 reads 1.033 mV, but column 0 meets the row at every corner (0.953 mV at ff_hot), so the entry does not catch the fault, and signoff/pending lists it with these figures. The design is not made weaker to catch it. The copy's samples took 48 to 55 CPU s each on average at a corner against 25 to 35 for the design's in these runs, which shared the machine with each other, because its column holds twice the units.
 
 ## Settling over mismatch
 
@@ -395,4 +397,4 @@ The supply bench runs in the dark, where the read levels, and with them the rech
 
 ## Build and sign-off
 
-`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners, settling_mismatch over 40 samples at ss_hot and ff_hot, and the four offset rows over 40 samples at tt, ss_cold and ff_hot, all on the extracted tile. The faults check plants the doubled trim unit and the halved follower width in copies and expects offset_col0 to fail on the first, and the settling row and the settling row over mismatch, one entry each, on the second. At the present sizes all three entries catch their fault (the halved copy by 12.1 ns on the settling row, doc/datasheet.md, "At the present sizes"). The clean-clone CI run of commit dccd47c ended with SIGNOFF PASS pixel_tile. signoff/pending still lists the parts of the plan that are not built yet (the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells), which `signoff run` does not judge, so no release is cut while they stand. The datasheet (doc/datasheet.md) gives the figures after extraction at the present sizes, and every figure at schematic level and after extraction at the second study's point.
+`make test` runs the unit tests, builds the tile and runs `signoff run signoff/pixel_tile.toml` whole. The README gives the time that `bash .ci/run` took on a clean clone with an empty HOME. In that run, DRC, LVS and extraction pass for pixel, column and pixel_tile, and the spec check measures sf_gain, swing, settling and supply_current at the seven corners, settling_mismatch over 40 samples at ss_hot and ff_hot, and the four offset rows over 40 samples at tt, ss_cold and ff_hot, all on the extracted tile. The faults check plants the doubled trim unit and the halved follower width in copies and expects offset_col0 to fail on the first, and the settling row and the settling row over mismatch, one entry each, on the second. At the present sizes the halved copy fails both settling rows, and the doubled-LSB copy meets offset_col0, which signoff/pending lists (see "Doubled-LSB fault"). signoff/pending also lists the parts of the plan that are not built yet (the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells), which `signoff run` does not judge, so no release is cut while they stand. The datasheet (doc/datasheet.md) gives the figures after extraction at the present sizes, and every figure at schematic level and after extraction at the second study's point.
