@@ -225,8 +225,6 @@ def odd_levels(found, bits):
 
     def slope(point):
         near = numpy.abs(even - point) <= SLOPE_CODES
-        if near.sum() < 5:
-            near = numpy.argsort(numpy.abs(even - point))[:5]
         fit = numpy.polyfit(even[near] - point, mean[near], 2)
         return fit[1]
 
@@ -269,7 +267,7 @@ def parse_pd(output):
 
 @dataclasses.dataclass(frozen=True)
 class ReadNoise:
-    """The noise of one column's reads at one set of codes, from the noise deck.
+    """The noise of one column's reads at one code, from the operating-point deck's noise runs.
 
     reset_pd is the rms on pd with the reset on, node and gain are pd's capacitance and the gain from
     pd to col while pd floats in a read, column is the column's own rms from 10 kHz up in a read, and
@@ -331,7 +329,7 @@ def noise_control(codes, vdd):
 
 
 def parse_noise(output, sets, kelvin):
-    """noise[set][column] from the noise deck's output."""
+    """noise[index][column] from the operating-point deck's output, one index a code of its noise runs."""
     found = {}
     for name, value in re.findall(r"(?im)^(set\d+_(?:reset_pd|column|node|gain)\d)\s*=\s*(\S+)\s*$", output):
         try:
@@ -352,7 +350,7 @@ def parse_noise(output, sets, kelvin):
 
 
 def noise_lines(noise, reads_per_code):
-    """The read noise of each column at the window's codes, in the bench's log."""
+    """The read noise of each column, in the bench's log."""
     found = [f"read noise at mid code, {reads_per_code} read{'s' if reads_per_code > 1 else ''} a code:"]
     for column, item in enumerate(noise):
         found.append(f"  column {column}: reset {item.reset * 1e3:.3f} mV rms (pd {item.reset_capacitance * 1e15:.1f} fF "

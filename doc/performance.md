@@ -156,7 +156,7 @@ The greatest change at any single point of these rows was -1.96 mV of swing at f
 
 ## Offset bench
 
-An offset sample is one dc sweep of every trim code at the operating point and one transient of reset reads, each read after its own reset at its codes. The transient is judged on what the offset rows judge, each column's read less the mean of the four. A reltol of 1e-3, which serves the settle bench, moved that figure by up to 0.15 mV from the tight reference at ff_hot, more than the 0.05 mV that the offset bench may move it, because the error of each read lands on a floating pd.
+An offset sample is one operating-point deck, which sweeps the trim codes in dc and then runs the noise of the reads, and one transient of reset reads, each read after its own reset at its codes. The transient is judged on what the offset rows judge, each column's read less the mean of the four. A reltol of 1e-3, which serves the settle bench, moved that figure by up to 0.15 mV from the tight reference at ff_hot, more than the 0.05 mV that the offset bench may move it, because the error of each read lands on a floating pd.
 
 `studies/offset_tolerance.py` reads the same codes of six samples (seeds 1 and 2 at tt, ss_cold and ff_hot on the extracted tile) under a tight reference (reltol 1e-5, vntol 1e-8, abstol 1e-14, a 2 ns maximum step) and under each candidate, and takes the largest difference of any read's column less the mean of four. In an earlier run of the study on a seven-bit trial of the DAC, which was not kept, reltol 1e-6 with a 1 ns step agreed with the reference within 0.005 mV at ff_hot and tt (seed 2), so the reference had converged there. That check was not run again on the committed DAC. The run below is of commit f873a4e on the build machine, four decks at once.
 
@@ -170,7 +170,9 @@ An offset sample is one dc sweep of every trim code at the operating point and o
 
 The bench runs at reltol 3e-4 with the truncation error tolerance (trtol) at 1 instead of 7 and a 100 ns maximum step. It holds with more than twice the margin of the 5e-4 setting, which missed at ff_hot. Its CPU time and that of the 2e-4 setting lie within the 10 to 30% that CPU seconds scatter between runs on this machine. In a two-sample run before this one, with the fixed windows of that time, the 2e-4 setting cost 17.6 CPU s against 13.6 for the bench's.
 
-The offset bench sweeps codes 0 to 2 and the even codes above in dc, 65 points of the 128, and fills in the odd codes from bit 0's own step at code 0, scaled by the slope of the four columns' mean (sweep_sizer/offset.py, odd_levels). A filled-in code lay within 0.021 mV of a swept one at ff_hot (seed 3) and 0.073 mV at ss_cold (seed 5) on the extracted tile of this change, against the 1.43 mV allowance of the windows, and the operating-point deck took 4.1 and 4.0 CPU s against 6.9 and 6.5 s for the sweep of every code, run one after the other. A dc sweep starts every point afresh in the HSPICE compatible mode. At the 6-bit DAC's 64 codes and without a starting point, about half the points at ss_cold needed dynamic gmin stepping, 4753 Newton iterations for the sweep of one sample of the extracted tile and 6008 for one of the doubled-LSB copy. A .nodeset of every col at vdd less 0.7 V and every pd at vdd brought both to 1223 and 1257 and left every level within 1.3 uV, and at tt and ff_hot the count stayed the same (1157 to 1335). These counts come from ngspice's usage report on decks of the clean-clone CI run of commit 4f73e35, rerun with and without the .nodeset. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly, put the column 74 uV apart without mismatch and drew other mismatch samples from the same seed (columns 10 to 20 mV apart), and sign-off runs in the compatible mode, so the bench keeps that mode.
+The offset bench sweeps codes 0 to 2 and the even codes above in dc, 65 points of the 128, and fills in the odd codes from bit 0's own step at code 0, scaled by the slope of the four columns' mean (sweep_sizer/offset.py, odd_levels). A filled-in code lay within 0.021 mV of a swept one at ff_hot (seed 3) and 0.073 mV at ss_cold (seed 5) on the extracted tile of commit 8ed8c7c, against the 1.43 mV allowance of the windows, and the operating-point deck took 4.1 and 4.0 CPU s against 6.9 and 6.5 s for the sweep of every code, run one after the other. A dc sweep starts every point afresh in the HSPICE compatible mode. At the 6-bit DAC's 64 codes and without a starting point, about half the points at ss_cold needed dynamic gmin stepping, 4753 Newton iterations for the sweep of one sample of the extracted tile and 6008 for one of the doubled-LSB copy. A .nodeset of every col at vdd less 0.7 V and every pd at vdd brought both to 1223 and 1257 and left every level within 1.3 uV, and at tt and ff_hot the count stayed the same (1157 to 1335). These counts come from ngspice's usage report on decks of the clean-clone CI run of commit 4f73e35, rerun with and without the .nodeset. ngspice's own mode took about 13 instead of 62 Newton iterations a point in a probe of a 128-code sweep, but it parsed the kit's models more slowly, put the column 74 uV apart without mismatch and drew other mismatch samples from the same seed (columns 10 to 20 mV apart), and sign-off runs in the compatible mode, so the bench keeps that mode.
+
+The tolerance study above ran on the 6-bit DAC and was not run again with the half-unit bit. The half-unit bit, the widened windows and the noise runs make a sample dearer. Side by side in one run, four samples each at ss_cold and ff_hot (seeds 1 to 4) of commit 9957853 (the 6-bit DAC on single noiseless reads) and of commit 4542eb5, four workers each on the 8 cores, took 13.9 and 20.7 CPU s a sample on average, with 7.75 and 10.75 reads a transient.
 
 ## Estimate of settling over mismatch
 

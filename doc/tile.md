@@ -66,7 +66,7 @@ The calibration routine trims every column of a row to one target in the dark an
 
 | form | reads | decides on | used by |
 |---|---|---|---|
-| operating point | every code at the operating point, with pd held at vdd through the reset and the row selected, all four columns at one code, in one dc sweep of a code source (benches/offset_op.sp) | operating points | the prediction of the reset-read form, the range and target studies, and the sizer's search later |
+| operating point | the codes at the operating point, with pd held at vdd through the reset and the row selected, all four columns at one code, in dc sweeps of a code source (benches/offset_op.sp): every code in the range and target studies, and in the offset bench codes 0 to 2 and the even codes, the odd codes filled in from bit 0's own step (doc/performance.md, "Offset bench") | operating points | the prediction of the reset-read form, the range and target studies, and the sizer's search later |
 | reset read | one transient (benches/offset.sp) of reads, each after its own reset at the read's codes: the target's code, then a window of codes around each column's predicted code | reset reads | the offset bench under sign-off, and a tile's controller |
 
 A reset read and an operating point are not the same thing. The reset switch's feedthrough lifts pd by about 28 mV at tt, and the column follows by 0.97 of that, so the reset read sits about 27 mV above the operating point, and the lift differs between columns by a few tenths of a millivolt. The operating-point form therefore only predicts, and the reset reads decide.
@@ -94,7 +94,7 @@ The offset bench (`python -m sweep_sizer offset`) draws the noise of every read 
 | pd's capacitance and the gain from pd to col in a read | .ac of a test current into pd at 50 kHz | reset off, pd held by a noiseless 1 Gohm, 2 pF on col |
 | the column's own noise | .noise of col from 10 kHz to 10 GHz | reset off, as above |
 
-The reset leaves a charge of sqrt(kT C) rms on pd, which reaches col through the conversion gain, q times the gain over pd's capacitance in the read. The column's own noise (follower, sink, trim units and row select into 2 pF) adds to it. Slower noise moves the reads of one calibration together, so it is left out. Each reset read carries both, and each operating point the column's noise alone. The draws come from a generator fixed by the sample's seed and corner, so a sample draws the same noise in every run, and each column's offset is its noiseless reset read at the chosen code less the mean of the four. The bench prints the figures of the noise beside the codes. On the extracted tile at the present sizes (signoff sim of this change, seed 1):
+The reset leaves a charge of sqrt(kT C) rms on pd, which reaches col through the conversion gain, q times the gain over pd's capacitance in the read. The column's own noise (follower, sink, trim units and row select into 2 pF) adds to it. Slower noise moves the reads of one calibration together, so it is left out. Each reset read carries both, and each operating point the column's noise alone. The draws come from a generator fixed by the sample's seed and corner, so a sample draws the same noise in every run, and each column's offset is its noiseless reset read at the chosen code less the mean of the four. The bench prints the figures of the noise beside the codes. On the extracted tile at the present sizes (`signoff sim` of the offset bench at commit fddc37a, sample 1, column 0):
 
 | corner | pd with the reset on (fF) | conversion gain (uV/e) | kTC at col (mV rms) | column (mV rms) | one read (mV rms) | mean of 64 (mV rms) |
 |---|---|---|---|---|---|---|
