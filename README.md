@@ -48,10 +48,8 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit dccd47c with an empty HOME, `bash .ci/run` took 1331 s on the build machine (8 cores), 131 s over the 20 minutes that a CI run on eight cores should stay under; for 81 s of it a two-worker unit-test run of tests/test_search.py shared the machine. The unit tests took 169 s. In the sign-off run the spec check took 225 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 894 s. signoff runs the three fault entries at once with half the cores each, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again, ends last. The run ended with SIGNOFF PASS pixel_tile; signoff/pending still lists the parts of the plan that are not built yet. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`. Before it, the clean clone of commit abe82f3 took 1282 s on 8 cores (199 s of unit tests, 191 s for the spec check, 853 s for the faults check).
+On a clean clone of commit 60a5f7f with an empty HOME, `bash .ci/run` took 3051 s on the build machine (8 cores), 51 minutes, well over the 20 minutes that a CI run on eight cores should stay under. The unit tests took 287 s. In the sign-off run the spec check took 488 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 2196 s. signoff runs the three fault entries at once, two samples at a time each on eight cores, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again, ends last, alone on two of the cores. The run ended with SIGNOFF OPEN pixel_tile, with the doubled-LSB entry and the parts of the plan that are not built yet on signoff/pending. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
 
-One offset sample (a dc sweep of the 64 codes and one transient of 6 to 10 reset reads) took 7.1 to 7.6 CPU s on the extracted tile and 13.5 to 13.6 CPU s on the doubled-LSB copy, averaged at each offset corner, in the run of abe82f3. On a clean clone of commit 03b1f64, with the same code and sizes, held to six cores by `taskset -c 2-7`, `bash .ci/run` took 1507 s: 247 s of unit tests, 289 s for the spec check and 927 s for the faults check.
-
-On a clean clone of commit b4ea237 (the same code and sizes as abe82f3), `bash .ci/run` took 1351 s held to six cores by `taskset -c 2-7` (208 s of unit tests, 256 s for the spec check, 845 s for the faults check) and, on a second clean clone at the same time, 2932 s (49 minutes) held to two cores by `taskset -c 0,1`: 398 s of unit tests, 759 s for the spec check and 1706 s for the faults check, with the same verdict and figures. That leaves about eleven minutes to the 60 that CI may take on a two-core machine. With two cores signoff runs each fault entry on one, so the doubled-LSB copy's 120 offset samples run one after another. No two-core run was made at dccd47c, whose eight-core run took 49 s more than that of abe82f3 (its faults check 41 s more), so the two-core time of the present code is not measured.
+This machine is slower than the one of the earlier runs: at commit dccd47c a clean clone took 1331 s (169 s of unit tests, 225 s for the spec check, 894 s for the faults check), and the same unit tests now take 287 s. The offset bench also costs more than it did. Side by side in one run, an offset sample of commit 9957853 (the 6-bit DAC on single noiseless reads) took 13.9 CPU s and one of commit 4542eb5 took 20.7 CPU s, 1.49 times as much, because the windows hold more codes at the half-unit LSB (10.75 against 7.75 reads a transient) and the deck runs the noise of the reads (doc/performance.md, "Offset bench"). No two-core run was made at this commit. The last one, at commit b4ea237 on the earlier machine, took 2932 s, 1706 s of it in the faults check, where the doubled-LSB copy's samples run one after another on one core. With the offset samples 1.5 times as costly and this machine's speed, a two-core run of this commit would take well over the 60 minutes that CI may take on a two-core machine.
 
 The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine. The third, pixel_tile_search-tpe-seed1 with the coordinate search, which gave the present sizes, took 2605 s on 4 of the 8 cores on the working tree of commit 5b0e0b9 (run by `benchmarks/corner_sets.py` beside the same study at every corner, which took about 4940 s on the other 4, while a CI run and other studies shared the machine). Neither was run again on a clean clone (doc/sizing.md).

@@ -4,7 +4,7 @@ These are the figures of the four-column tile, measured by the transfer, settle,
 
 ## At the present sizes
 
-After extraction the figures come from `signoff run signoff/pixel_tile.toml` on the working tree of commit fddc37a on the build machine (8 cores), whose spec check passed every row, and the offset rows from `signoff sim signoff/pixel_tile.toml offset --corner C --samples 40` at tt, ss_cold and ff_hot at commit 4542eb5, which sized the calibration windows on each side apart. That run's faults check was stopped during the doubled-LSB copy, whose offset rows come from the same sim command on the planted copy of commit 4542eb5. No `signoff sim --schematic` run was made at these sizes.
+After extraction the figures come from `bash .ci/run` on a clean clone of commit 60a5f7f with an empty HOME on the build machine (8 cores), which runs `make tile` and `signoff run signoff/pixel_tile.toml`, and the doubled-LSB copy's from that run's faults check. The same figures came from the earlier runs named in the tables. No `signoff sim --schematic` run was made at these sizes.
 
 | row | limit | after extraction, worst | before the half-unit bit, after extraction (5b0e0b9) | status |
 |---|---|---|---|---|
@@ -34,9 +34,9 @@ Trim 1 is code 127, which carries 63.5 units where code 63 of the 6-bit DAC carr
 
 | fault | row | caught | figure |
 |---|---|---|---|
-| halved_follower_width | settling | yes | 1015.0 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit (fddc37a) |
-| halved_follower_width_mismatch | settling_mismatch | yes | 1116.4 ns at ss_hot, trim 0, 2 of the 8 values outside the limit (fddc37a) |
-| doubled_trim_lsb | offset_col0 | no | 0.953 mV at ff_hot, column 0 inside the limit at every corner (4542eb5) |
+| halved_follower_width | settling | yes | 1015.0 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit (fddc37a, 60a5f7f) |
+| halved_follower_width_mismatch | settling_mismatch | yes | 1116.4 ns at ss_hot, trim 0, 2 of the 8 values outside the limit (fddc37a, 60a5f7f) |
+| doubled_trim_lsb | offset_col0 | no | 0.953 mV at ff_hot, column 0 inside the limit at every corner (60a5f7f) |
 
 The halved copy has a follower of 0.43 um and settles 15.0 ns past the settling row's limit. The search never reads the twin, so that catch is not a margin that the sizing holds. The doubled-LSB copy's LSB is the LSB of the earlier 6-bit DAC, and column 0 meets the row, so signoff/pending lists the entry with its figures (Pixel tile, "Doubled-LSB fault").
 

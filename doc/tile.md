@@ -146,7 +146,7 @@ The two tables above are of the first study's sizes, at which the step was chose
 
 ### Range at the present sizes
 
-`build/venv/bin/python studies/calibration_target.py` on the extracted tile of commit fddc37a, with build/extracted holding the netlists of its `signoff run --only drc,lvs,pex`, printed spans without mismatch of 55.63 mV at tt, 49.73 mV at ss_cold and 62.16 mV at ff_hot, and with the 24.9 mV step:
+`build/venv/bin/python studies/calibration_target.py` on the extracted tile of commit a3dc89c (whose netlists the step and reads of fddc37a leave as they are), with build/extracted holding the netlists of its `signoff run --only drc,lvs,pex`, printed spans without mismatch of 55.63 mV at tt, 49.73 mV at ss_cold and 62.16 mV at ff_hot, and with the 24.9 mV step:
 
 | corner | seeds | span (mV) | column sigma (mV) | clip-free steps (mV) | fixed step: below / above (sigma) | mid-code mean: below / above (sigma) | operating-point form, worst \|mean\| + 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -177,23 +177,23 @@ The wider span raised the LSB, and the residual with it. At the first study's si
 
 ### Temperature
 
-The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile, holds their codes and reads them again from -20 C to 85 C (a run of commit f873a4e on the build machine):
+The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile on noiseless reads, holds their codes and reads them again from -20 C to 85 C (a run on the extracted tile of commit a3dc89c with the routine of commit 60a5f7f, on the build machine):
 
 | temperature (C) | worst column, \|mean\| + 3 sigma (mV) | largest move of one column from 27 C (mV) |
 |---|---|---|
-| -20 | 0.947 | 0.472 |
-| 0 | 0.889 | 0.294 |
-| 27 | 0.951 | 0 |
-| 50 | 1.171 | 0.311 |
-| 85 | 1.810 | 0.919 |
+| -20 | 0.975 | 0.503 |
+| 0 | 0.881 | 0.305 |
+| 27 | 0.815 | 0 |
+| 50 | 0.895 | 0.322 |
+| 85 | 1.352 | 0.918 |
 
-The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The residual at 27 C already takes 0.95 mV of the 1 mV row in these 20 samples, so the worst column reaches the row's limit at 32.1 C, 5.1 C above the calibration. Run the calibration again after the die's temperature has moved by 5 C from where it last ran. The table is of the 6-bit DAC on noiseless reads, and the study was not run again with the half-unit bit and the averaged reads, whose smaller residual leaves more room.
+The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The worst column of these 20 samples reaches the row's limit at 58.0 C, 31.0 C above the calibration, and stays inside it down to -20 C. Run the calibration again after the die's temperature has moved by 30 C from where it last ran. The figure comes from noiseless reads of 20 samples and was not taken with the supply moved.
 
 ### Doubled-LSB fault
 
 tests/faults/doubled_trim_lsb.patch writes every unit transistor twice, the half units of bit 0 too (column.trim_unit_instances = 2), which doubles the DAC's current at the top code to 1.98 to 2.00 times the design's at tt, ss_cold and ff_hot (tests/test_doubled_trim_lsb.py). A doubled width would not do, because the kit's threshold shift grows as the width falls, so it raises the current only 1.4 to 1.8 times. The faults check plants the copy and runs offset_col0 over the 120 samples. Column 0 was fixed before any run, because the four columns are alike by design.
 
-With the half-unit bit, the copy's LSB is the LSB of the earlier 6-bit DAC, whose noiseless residual met the rows. Its figures, from `signoff sim signoff/pixel_tile.toml offset --corner C --samples 40` on the copy of commit 4542eb5 and on the design at the same commit, are:
+With the half-unit bit, the copy's LSB is the LSB of the earlier 6-bit DAC, whose noiseless residual met the rows. Its figures, from `signoff sim signoff/pixel_tile.toml offset --corner C --samples 40` on the copy of commit 4542eb5 and on the design at the same commit, are as follows. The clean-clone CI run of commit 60a5f7f gave the same figures.
 
 | corner | design, columns 0 to 3 (mV) | design, worst | doubled copy, columns 0 to 3 (mV) | doubled copy, worst | ratio of the worst |
 |---|---|---|---|---|---|
