@@ -18,7 +18,7 @@ After extraction the figures come from `bash .ci/run` on a clean clone of commit
 | offset_col2 | within 1 mV | 0.489 mV at ff_hot | 0.919 mV at ff_hot, noiseless reads | met |
 | offset_col3 | within 1 mV | 0.707 mV at tt | 0.928 mV at ff_hot, noiseless reads | met |
 
-The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples, on reads that carry the tile's own reset and column noise (Pixel tile, "Read noise"). Every binding row is met at every corner, the offset rows by 0.293 mV at the least (column 3 at tt) and the row over mismatch by 17.5 ns. The half-unit bit adds one device to every column, so the kit draws the mismatch of the devices after it from other numbers of the same seed, and the 40 samples of the row over mismatch are another draw than at 5b0e0b9. Over 300 other draws of the read noise on the same samples (`studies/offset_noise.py`), the worst column's median is 0.668 mV at tt, 0.527 mV at ss_cold and 0.568 mV at ff_hot, and its 90% point 0.703, 0.557 and 0.614 mV.
+The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples, on reads that carry the tile's own reset and column noise (Pixel tile, "Read noise"), with each sample calibrated at the corner where it is read ("Offset"). Every binding row is met at every corner, the offset rows by 0.293 mV at the least (column 3 at tt) and the row over mismatch by 17.5 ns. The half-unit bit adds one device to every column, so the kit draws the mismatch of the devices after it from other numbers of the same seed, and the 40 samples of the row over mismatch are another draw than at 5b0e0b9. Over 300 other draws of the read noise on the same samples (`studies/offset_noise.py`), the worst column's median is 0.668 mV at tt, 0.527 mV at ss_cold and 0.568 mV at ff_hot, and its 90% point 0.703, 0.557 and 0.614 mV.
 
 | settling at | after extraction (ns) |
 |---|---|
@@ -177,6 +177,8 @@ The supply-parts run split the figure at the worst corner, ff_cold, at schematic
 ### Offset
 
 Each offset sample draws the tile's mismatch with its own seed (1 to 40) and runs the calibration routine's reset-read form on it (Pixel tile, "Calibration"). The command bench prints each column's dark output at its chosen code less the mean of the four columns, and the row judges the mean plus and less three sigma of the 40 values of one column at each corner. The tables give the farther of the two from zero, \|mean\| + 3 sigma.
+
+Each sample is calibrated at the corner where it is read. Codes calibrated at 27 C and 1.8 V and held fail the row at 85 C, and at -20 C with a 1.71 V supply (1.352 mV and 1.073 mV for the worst column of 20 samples at tt on noiseless reads, at the present sizes), so run the calibration again as Pixel tile, "Temperature", says.
 
 | corner | level | column 0 (mV) | column 1 (mV) | column 2 (mV) | column 3 (mV) | worst (mV) | CPU s a sample |
 |---|---|---|---|---|---|---|---|

@@ -177,17 +177,17 @@ The wider span raised the LSB, and the residual with it. At the first study's si
 
 ### Temperature
 
-The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py` calibrates 20 samples at tt and 27 C on the extracted tile on noiseless reads, holds their codes and reads them again from -20 C to 85 C (a run on the extracted tile of commit a3dc89c with the routine of commit 60a5f7f, on the build machine):
+The codes sit on static pins, while the correction of a current-ratio DAC grows with absolute temperature. `studies/calibration_drift.py --supplies 1.8 1.71` calibrates 20 samples at tt, 27 C and 1.8 V on the extracted tile on noiseless reads, holds their codes and reads them again from -20 C to 85 C at 1.8 V and at 1.71 V, the specification's lowest supply (a run at commit bdaf8a6 on the build machine, on the tile that `signoff run` extracted from the layout, which no commit since a3dc89c has changed):
 
-| temperature (C) | worst column, \|mean\| + 3 sigma (mV) | largest move of one column from 27 C (mV) |
-|---|---|---|
-| -20 | 0.975 | 0.503 |
-| 0 | 0.881 | 0.305 |
-| 27 | 0.815 | 0 |
-| 50 | 0.895 | 0.322 |
-| 85 | 1.352 | 0.918 |
+| temperature (C) | worst column at 1.8 V, \|mean\| + 3 sigma (mV) | largest move of one column at 1.8 V (mV) | worst column at 1.71 V (mV) | largest move of one column at 1.71 V (mV) |
+|---|---|---|---|---|
+| -20 | 0.975 | 0.503 | 1.073 | 0.643 |
+| 0 | 0.881 | 0.305 | 0.943 | 0.446 |
+| 27 | 0.815 | 0 | 0.830 | 0.134 |
+| 50 | 0.895 | 0.322 | 0.849 | 0.190 |
+| 85 | 1.352 | 0.918 | 1.246 | 0.792 |
 
-The held codes move a column by up to 0.3 mV over 23 C either way and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. The worst column of these 20 samples reaches the row's limit at 58.0 C, 31.0 C above the calibration, and stays inside it down to -20 C. Run the calibration again after the die's temperature has moved by 30 C from where it last ran. The figure comes from noiseless reads of 20 samples and was not taken with the supply moved.
+Each move is from the same column's offset at 27 C and 1.8 V. The held codes move a column by up to 0.3 mV over 23 C either way at 1.8 V and by 0.9 mV at 85 C, growing faster on the hot side, as a current-ratio correction does. At 1.8 V the worst column of these 20 samples reaches the row's limit at 58.0 C, 31.0 C above the calibration, and stays inside it down to -20 C. At 1.71 V it reaches the limit at -8.8 C, 35.8 C below the calibration, and fails the row at -20 C with 1.073 mV and at 85 C with 1.246 mV. Run the calibration again after the die's temperature has moved by 30 C from where it last ran, which on these samples, interpolated linearly between the temperatures run, keeps the worst column inside the row at both supplies. The figures come from noiseless reads of 20 samples at tt, and the supply's highest value, 1.89 V, was not run.
 
 ### Doubled-LSB fault
 
