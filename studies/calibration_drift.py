@@ -37,14 +37,14 @@ def main():
     parser.add_argument("--cells", nargs="+", default=[str(study.ROOT / "build" / "extracted" / "pixel_tile.spice")])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=20)
-    parser.add_argument("--supplies", type=float, nargs="+",
-                        help="supplies (V) of the held reads; the corner's supply by default")
+    parser.add_argument("--supplies", type=float, nargs="+", default=[],
+                        help="supplies (V) of the held reads beside the corner's own, which is always read")
     arguments = parser.parse_args()
     target, half = sizes.calibration(sizes.load(study.SIZES))
     cells = [Path(cell).resolve() for cell in arguments.cells]
     bits = offset.cell_bits(cells)
     base = decks.corners()[arguments.corner]
-    supplies = arguments.supplies or [base.vdd]
+    supplies = [base.vdd] + [vdd for vdd in dict.fromkeys(arguments.supplies) if vdd != base.vdd]
     work = study.workdir("calibration_drift")
     seeds = list(range(1, arguments.seeds + 1))
     print(f"{len(seeds)} samples at {base.process}, calibrated at {base.vdd} V and {REFERENCE} C and read with the "
