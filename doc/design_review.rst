@@ -231,7 +231,7 @@ Of this review's findings (DR-23 to DR-33), the table carries those whose part i
    * - DR-29
      - The doubled copy misses by a thin margin that depends on the column, and a search that favours finer steps could add a bit until the fault passes.
      - high
-     - The doubled copy is judged with the design's target and step. Its column is fixed (column 0) before any run. The bit count stays at six here; the whole-tile sizing sets it as the fewest that meet the offset rows with their band.
+     - The doubled copy is judged with the design's target and step. Its column: DR-48. The bit count stays at six here; the whole-tile sizing sets it as the fewest that meet the offset rows with their band.
      - The fault entry ``doubled_trim_lsb`` in ``signoff run`` and the four columns of its copy in doc/tile.md ("Doubled-LSB fault"), with the ratio to the design at each corner.
    * - DR-30
      - The 10% guard band covered the 5 to 6% that extraction adds to settling at code 0, but extraction added 18 to 22% at code 63, so a candidate at 818 to 900 ns at code 63 passes the band and misses after extraction.
@@ -313,3 +313,8 @@ DR-36 and DR-39 to DR-41 come with the search corners and the coordinate search 
      - high
      - A half-unit seventh bit, 64 reads averaged a code, windows widened for the noise.
      - The offset rows in ``signoff run``.
+   * - DR-48
+     - Column 0, the entry's column, meets the row in the doubled copy; columns 1 and 3 miss at ff_hot.
+     - high
+     - The entry holds column 1, the copy's worst.
+     - ``doubled_trim_lsb`` in ``signoff run``.

@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 7-bit offset trim DAC with a half-unit LSB).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the column sink for the least column current under guard bands on the binding rows, the settling row over mismatch through an estimate that costs two runs a corner, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its third recorded study, pixel_tile_search-tpe-seed1 with the coordinate search, with the trim DAC's half-unit bit and the calibration's step and reads set after it, and they meet every binding row at every corner and over mismatch after extraction (doc/datasheet.md, "At the present sizes"). The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on averages of 64 reset reads at each code around a code that operating points predict. The offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot, with every read carrying the tile's own reset and column noise (doc/tile.md, "Calibration"). The planted halved-follower fault fails the settling row and the settling row over mismatch. The planted doubled-LSB fault no longer fails offset_col0, because with the half-unit bit its LSB is that of the earlier 6-bit DAC, and signoff/pending lists it with its figures. The tile is not signed off: signoff/pending lists the doubled-LSB entry, the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the column sink for the least column current under guard bands on the binding rows, the settling row over mismatch through an estimate that costs two runs a corner, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its third recorded study, pixel_tile_search-tpe-seed1 with the coordinate search, with the trim DAC's half-unit bit and the calibration's step and reads set after it, and they meet every binding row at every corner and over mismatch after extraction (doc/datasheet.md, "At the present sizes"). The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on averages of 64 reset reads at each code around a code that operating points predict. The offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot, with every read carrying the tile's own reset and column noise (doc/tile.md, "Calibration"). The planted halved-follower fault fails the settling row and the settling row over mismatch. The planted doubled-LSB fault, whose LSB with the half-unit bit is that of the earlier 6-bit DAC, fails the offset row in column 1 at ff_hot. The tile is not signed off: signoff/pending lists the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells.
 
 ## Commands
 
