@@ -2,7 +2,7 @@
 
 sweep-sizer sizes small vision-sensor blocks on SKY130. It turns a specification table into device sizes by driving batch ngspice, and writes one sizes file from which the schematics and the Magic layouts are built. The first block is a four-column pixel tile (pixel with PMOS reset, n+/p-well photodiode, a follower in an isolated p-well with its body on the column line, and row select; column bias, precharge and a 7-bit offset trim DAC with a half-unit LSB).
 
-This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the column sink for the least column current under guard bands on the binding rows, the settling row over mismatch through an estimate that costs two runs a corner, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its third recorded study, pixel_tile_search-tpe-seed1 with the coordinate search, with the trim DAC's half-unit bit and the calibration's step and reads set after it, and they meet every binding row at every corner and over mismatch after extraction (doc/datasheet.md, "At the present sizes"). The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on averages of 64 reset reads at each code around a code that operating points predict. The offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot, with every read carrying the tile's own reset and column noise (doc/tile.md, "Calibration"). The planted halved-follower fault fails the settling row and the settling row over mismatch. The planted doubled-LSB fault, whose LSB with the half-unit bit is that of the earlier 6-bit DAC, fails the offset row in column 1 at ff_hot. The tile is not signed off: signoff/pending lists the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells.
+This release builds the tile's cells from the sizes file, signs off their layout, and measures the tile's gain, swing, settling and supply on the extracted layout at every corner of the specification with the benches in benches/. Its batch runner evaluates many candidate sizes at every corner with the same benches, one ngspice process serving a whole batch, and `make evaluate` prints the worst figure of each binding row at schematic level. The benches are short forms whose tolerances a recorded study chose against their tight reference, so that a candidate at the seven corners costs about a seventh of the CPU time it did (doc/performance.md). Its sizer searches the follower, the photodiode and the column sink for the least column current under guard bands on the binding rows, the settling row over mismatch through an estimate that costs two runs a corner, with Optuna's TPE or random sampler or SciPy's differential evolution, and stores each study in SQLite so that an interrupted study resumes (doc/sizing.md, "Sizer"). The committed sizes are the best point of its third recorded study, pixel_tile_search-tpe-seed1 with the coordinate search, with the trim DAC's half-unit bit and the calibration's step and reads set after it, and they meet every binding row at every corner and over mismatch after extraction (doc/datasheet.md, "At the present sizes"). The calibration routine trims every column to a fixed step below the four columns' mean at code 0, deciding on averages of 64 reset reads at each code around a code that operating points predict. The offset bench runs it under sign-off over 40 samples at tt, ss_cold and ff_hot, with every read carrying the tile's own reset and column noise (doc/tile.md, "Calibration"). The planted halved-follower fault fails the settling row and the settling row over mismatch. The planted doubled-LSB fault, whose LSB with the half-unit bit is that of the earlier 6-bit DAC, fails the offset row in column 1 at ff_hot. `signoff run` ends with SIGNOFF PASS pixel_tile, because every check that it judges passes, but signoff/pending still lists the characterisation, the crossings study, the density fill, the stretch rows that have no bench and the later cells, which it does not judge, so no release is cut.
 
 ## Commands
 
@@ -48,8 +48,8 @@ To see one bench at schematic level while you work, run `signoff sim signoff/pix
 
 ## Run time
 
-On a clean clone of commit 60a5f7f with an empty HOME, `bash .ci/run` took 3051 s on the build machine (8 cores), 51 minutes, well over the 20 minutes that a CI run on eight cores should stay under. The unit tests took 287 s. In the sign-off run the spec check took 488 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 2196 s. signoff runs the three fault entries at once, two samples at a time each on eight cores, and the doubled-LSB copy, which runs the 120 offset samples of offset_col0 again, ends last, alone on two of the cores. The run ended with SIGNOFF OPEN pixel_tile, with the doubled-LSB entry and the parts of the plan that are not built yet on signoff/pending. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
+On a clean clone of commit 783cd68 with an empty HOME, `bash .ci/run` took 1726 s on the build machine (8 cores), 29 minutes, over the 20 minutes that a CI run on eight cores should stay under. The unit tests took 148 s. In the sign-off run the spec check took 296 s: the transfer, settle and supply benches at the seven corners, settling_mismatch's 160 settle runs and the offset bench's 120 samples. The faults check took 1242 s. signoff starts the three fault entries at once. In this run the two halved-follower entries ended 36 s and 4.7 minutes after the start, and the doubled-LSB copy, which runs the 120 offset samples of offset_col1 again, ended last, 20.7 minutes after it. The run ended with SIGNOFF PASS pixel_tile. The rest went to apt, the Python environment, the tile build, the other sign-off checks and `make evaluate`.
 
-This machine is slower than the one of the earlier runs: at commit dccd47c a clean clone took 1331 s (169 s of unit tests, 225 s for the spec check, 894 s for the faults check), and the same unit tests now take 287 s. The offset bench also costs more than it did. Side by side in one run, an offset sample of commit 9957853 (the 6-bit DAC on single noiseless reads) took 13.9 CPU s and one of commit 4542eb5 took 20.7 CPU s, 1.49 times as much, because the windows hold more codes at the half-unit LSB (10.75 against 7.75 reads a transient) and the deck runs the noise of the reads (doc/performance.md, "Offset bench"). No two-core run was made at this commit. The last one, at commit b4ea237 on the earlier machine, took 2932 s, 1706 s of it in the faults check, where the doubled-LSB copy's samples run one after another on one core. With the offset samples 1.5 times as costly and this machine's speed, a two-core run of this commit would take well over the 60 minutes that CI may take on a two-core machine.
+The build machine's speed differs from one session to the next. A clean clone of commit 4ffd4c1, whose benches, samples and fault entries are those of 783cd68 but for the doubled-LSB entry's column, took 3271 s, and one of 60a5f7f took 3051 s (287 s of unit tests, 488 s for the spec check, 2196 s for the faults check). At commit dccd47c a clean clone took 1331 s (169 s of unit tests, 225 s for the spec check, 894 s for the faults check). The offset bench costs more than it did then. Side by side in one run, an offset sample of commit 9957853 (the 6-bit DAC on single noiseless reads) took 13.9 CPU s and one of commit 4542eb5 took 20.7 CPU s, 1.49 times as much, because the windows hold more codes at the half-unit LSB (10.75 against 7.75 reads a transient) and the deck runs the noise of the reads (doc/performance.md, "Offset bench"). No two-core run was made at this commit. The last one, at commit b4ea237 on an earlier machine, took 2932 s, 1706 s of it in the faults check, where the doubled-LSB copy's samples run one after another on one core. With the offset samples 1.5 times as costly, a two-core run of this commit would most likely take more than the 60 minutes that CI may take on a two-core machine.
 
 The first recorded sizing study, `make size` on the clean clone of commit 10d1ff5, took 1095 s on the same machine (8 cores) and wrote sizes/pixel_tile.toml byte for byte as it was committed then. The second took 2210 s on the working tree of commit 03b1f64 while other runs shared the machine. The third, pixel_tile_search-tpe-seed1 with the coordinate search, which gave the present sizes, took 2605 s on 4 of the 8 cores on the working tree of commit 5b0e0b9 (run by `benchmarks/corner_sets.py` beside the same study at every corner, which took about 4940 s on the other 4, while a CI run and other studies shared the machine). Neither was run again on a clean clone (doc/sizing.md).

@@ -4,7 +4,7 @@ These are the figures of the four-column tile, measured by the transfer, settle,
 
 ## At the present sizes
 
-After extraction the figures come from `bash .ci/run` on a clean clone of commit 60a5f7f with an empty HOME on the build machine (8 cores), which runs `make tile` and `signoff run signoff/pixel_tile.toml`, and the halved copies' from that run's faults check. The doubled-LSB copy's come from a faults run of its entry alone on the working tree of 4ffd4c1 with the entry on offset_col1, which took 623 s on 8 cores. The same figures came from the earlier runs named in the tables. No `signoff sim --schematic` run was made at these sizes.
+After extraction the figures come from `bash .ci/run` on a clean clone of commit 783cd68 with an empty HOME on the build machine (8 cores), which runs `make tile` and `signoff run signoff/pixel_tile.toml`, and the planted copies' from that run's faults check. The clean-clone run of 60a5f7f gave the same figures, but for the doubled-LSB entry, which then ran column 0. The same figures came from the earlier runs named in the tables. No `signoff sim --schematic` run was made at these sizes.
 
 | row | limit | after extraction, worst | before the half-unit bit, after extraction (5b0e0b9) | status |
 |---|---|---|---|---|
@@ -34,9 +34,9 @@ Trim 1 is code 127, which carries 63.5 units where code 63 of the 6-bit DAC carr
 
 | fault | row | caught | figure |
 |---|---|---|---|
-| halved_follower_width | settling | yes | 1015.0 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit (fddc37a, 60a5f7f) |
-| halved_follower_width_mismatch | settling_mismatch | yes | 1116.4 ns at ss_hot, trim 0, 2 of the 8 values outside the limit (fddc37a, 60a5f7f) |
-| doubled_trim_lsb | offset_col1 | yes | -1.098 mV at ff_hot (mean less three sigma), 2 of the 6 values outside the limit, both at ff_hot (the faults run of 4ffd4c1's tree) |
+| halved_follower_width | settling | yes | 1015.0 ns at ss_hot, trim 0, 1 of the 14 settling points over the limit (fddc37a, 60a5f7f, 783cd68) |
+| halved_follower_width_mismatch | settling_mismatch | yes | 1116.4 ns at ss_hot, trim 0, 2 of the 8 values outside the limit (fddc37a, 60a5f7f, 783cd68) |
+| doubled_trim_lsb | offset_col1 | yes | -1.098 mV at ff_hot (mean less three sigma), 2 of the 6 values outside the limit, both at ff_hot (783cd68) |
 
 The halved copy has a follower of 0.43 um and settles 15.0 ns past the settling row's limit. The search never reads the twin, so that catch is not a margin that the sizing holds. The doubled-LSB copy's LSB is the LSB of the earlier 6-bit DAC. It misses the offset row in column 1 at ff_hot by 0.098 mV, and the entry is held to that column (Pixel tile, "Doubled-LSB fault").
 

@@ -201,7 +201,7 @@ With the half-unit bit, the copy's LSB is the LSB of the earlier 6-bit DAC, whos
 | ss_cold | 0.544 0.521 0.435 0.412 | 0.544 | 0.703 0.632 0.869 0.807 | 0.869 | 1.597 |
 | ff_hot | 0.552 0.570 0.489 0.490 | 0.570 | 0.953 1.098 0.791 1.033 | 1.098 | 1.926 |
 
-Column 1 of the copy reads 1.098 mV at ff_hot and column 3 reads 1.033 mV, where column 0 meets the row at every corner (0.953 mV at ff_hot). The faults check catches the copy on column 1 at ff_hot, where its mean less three sigma is -1.098 mV and its mean plus three sigma 1.002 mV, 2 of the row's 6 values outside the limit (a faults run of this entry alone on the working tree of 4ffd4c1). The catch is 0.098 mV, a tenth of the limit, in one column at one corner. A change that moves the copy's worst column off column 1, or brings it inside the row, leaves the entry not caught, and the faults check then fails. The design is not made weaker to catch it. The copy's samples took 48 to 55 CPU s each on average at a corner against 25 to 35 for the design's in these runs, which shared the machine with each other, because its column holds twice the units.
+Column 1 of the copy reads 1.098 mV at ff_hot and column 3 reads 1.033 mV, where column 0 meets the row at every corner (0.953 mV at ff_hot). The faults check catches the copy on column 1 at ff_hot, where its mean less three sigma is -1.098 mV and its mean plus three sigma 1.002 mV, 2 of the row's 6 values outside the limit (the clean-clone CI run of 783cd68). The catch is 0.098 mV, a tenth of the limit, in one column at one corner. A change that moves the copy's worst column off column 1, or brings it inside the row, leaves the entry not caught, and the faults check then fails. The design is not made weaker to catch it. The copy's samples took 48 to 55 CPU s each on average at a corner against 25 to 35 for the design's in these runs, which shared the machine with each other, because its column holds twice the units.
 
 ## Settling over mismatch
 
