@@ -29,7 +29,7 @@ Every transistor in the rendered netlists carries its drain and source junction 
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.8 V and ground |
-| ibias | input | bias current, sunk into the tile |
+| ibias | input | bias current, 0.58 uA sunk into the tile from a current source; every figure is for that whole current in the pin |
 | rst_n | input | pixel reset, active low, shared by the row |
 | sel_n | input | row select, active low, shared by the row |
 | pre | input | column precharge, active high, shared by the columns |
