@@ -18,7 +18,7 @@ After extraction the figures come from `bash .ci/run` on a clean clone of commit
 | offset_col2 | within 1 mV | 0.489 mV at ff_hot | 0.919 mV at ff_hot, noiseless reads | met |
 | offset_col3 | within 1 mV | 0.707 mV at tt | 0.928 mV at ff_hot, noiseless reads | met |
 
-The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples, on reads that carry the tile's own reset and column noise (Pixel tile, "Read noise"), with each sample calibrated at the corner where it is read ("Offset"). Every binding row is met at every corner, the offset rows by 0.293 mV at the least (column 3 at tt) and the row over mismatch by 17.5 ns. That margin needs nearly the whole 0.58 uA in the ibias pin. The row over mismatch slows by about 0.76% for each 1% less bias: on the same 40 samples at ff_hot, trim 0, it reads 993.9, 997.4 and 999.0 ns with 1.5%, 2.0% and 2.2% less bias and 1000.02 ns, a miss, with 2.34% less, so a source that delivers about 2.3% less fails it. At ss_hot it still holds with 2.5% less (986.4 ns). A source with 50 Mohm across the pin loses about 1.5% of the bias into it at ff_hot, where the pin sits at 0.443 V, and meets the row by about 6 ns. These figures come from `signoff sim signoff/pixel_tile.toml settle --corner ff_hot --samples 40 --at trim=0 --at ibias=...` (and `--corner ss_hot`) on the extracted tile of the working tree of 7331183, and the pin's voltage from an operating point of that run's ff_hot deck without mismatch. The half-unit bit adds one device to every column, so the kit draws the mismatch of the devices after it from other numbers of the same seed, and the 40 samples of the row over mismatch are another draw than at 5b0e0b9. Over 300 other draws of the read noise on the same samples (`studies/offset_noise.py`), the worst column's median is 0.668 mV at tt, 0.527 mV at ss_cold and 0.568 mV at ff_hot, and its 90% point 0.703, 0.557 and 0.614 mV.
+The settling_mismatch figure is the mean plus three sigma of 40 samples, and each offset figure is the column's \|mean\| + 3 sigma over 40 samples, on reads that carry the tile's own reset and column noise (Pixel tile, "Read noise"), with each sample calibrated at the corner where it is read ("Offset"). Every binding row is met at every corner, the offset rows by 0.293 mV at the least (column 3 at tt) and the row over mismatch by 17.5 ns. That margin needs nearly the whole 0.58 uA in the ibias pin. The row over mismatch slows by about 0.76% for each 1% less bias: on the same 40 samples at ff_hot, trim 0, it reads 993.9, 997.4 and 999.0 ns with 1.5%, 2.0% and 2.2% less bias and 1000.02 ns, a miss, with 2.34% less, so a source short by more than about 2.3% fails it. At ss_hot it still holds with 2.5% less (986.4 ns). A source with 50 Mohm across the pin loses about 1.5% of the bias into it at ff_hot, where the pin sits at 0.443 V, and meets the row by about 6 ns. These figures come from `signoff sim signoff/pixel_tile.toml settle --corner ff_hot --samples 40 --at trim=0 --at ibias=...` (and `--corner ss_hot`) on the extracted tile of the working tree of 7331183, and the pin's voltage from an operating point of that run's ff_hot deck without mismatch. The half-unit bit adds one device to every column, so the kit draws the mismatch of the devices after it from other numbers of the same seed, and the 40 samples of the row over mismatch are another draw than at 5b0e0b9. Over 300 other draws of the read noise on the same samples (`studies/offset_noise.py`), the worst column's median is 0.668 mV at tt, 0.527 mV at ss_cold and 0.568 mV at ff_hot, and its 90% point 0.703, 0.557 and 0.614 mV.
 
 | settling at | after extraction (ns) |
 |---|---|
